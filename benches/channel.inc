@@ -1,0 +1,27 @@
+* CHANNEL FIXTURE
+.include ../cells/nectime_channel.spice
+.include encoder.inc
+
+* SUPPLIES AND BIAS
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd} $ bench clock driver, kept out of the analog power
+IREF VDD IREF 10u
+
+* CLOCK
+VCLKSRC CLKSRC 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+XCLKDRIVE CLK CLKSRC VDDB 0 sg13g2_buf_4
+
+* INPUTS
+* Each bench adds VFBSRC from FBSRC to REFSRC, the error it applies.
+VREFSRC REFSRC 0 0.6
+RREF REFSRC VREF 1k
+CREF VREF 0 0.5p
+RFB FBSRC VFB 1k
+CFB VFB 0 0.5p
+
+* CHANNEL AND ENCODER
+* Reset is released during the first evaluation, after the CLK rise and before
+* TEND, so that the first code is loaded without a CLK edge before it.
+XCH VDD 0 CLK VFB VREF IREF DONE SIGN Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 TEND nectime_channel
+XENC VDD 0 CLK TEND RSTN DONE SIGN Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 SIGN_O MAG3 MAG2 MAG1 MAG0 VALID nectime_encoder
+VRST RSTN 0 PWL(0 0 6n 0 6.05n {vdd})

@@ -1,0 +1,122 @@
+nectime comparator and done detector, decision time against input
+
+.param vdd=1.2
+.include ../cells/nectime_comp.spice
+.include ../cells/nectime_done.spice
+
+* SUPPLIES
+* Separate sources so the comparator, the detector and the bias are read apart.
+VDDC VDDC 0 {vdd}
+VDDD VDDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+
+* CLOCK
+VCLK CLK 0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)
+
+* VBL BRANCH AS IN THE DELAY LINE
+IREF VDDB IREF 10u
+XMB1 IREF IREF 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XMB2 VBL IREF 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XMB3 VBL VBL VDDB VDDB sg13_lv_pmos w=2u l=1u ng=1
+XCB VDDB VBL cap_cmim w=10u l=10u
+
+* INPUTS
+* V_FB steps at each CLK fall: a warm-up cycle, +-50 +-20 +-10 +-5 +-2 +-1 mV
+* alternating in sign, then one cycle at zero.
+VFB FB 0 PWL(0 0.55
++ 6.975n 0.55 7.025n 0.65
++ 16.975n 0.65 17.025n 0.55
++ 26.975n 0.55 27.025n 0.62
++ 36.975n 0.62 37.025n 0.58
++ 46.975n 0.58 47.025n 0.61
++ 56.975n 0.61 57.025n 0.59
++ 66.975n 0.59 67.025n 0.605
++ 76.975n 0.605 77.025n 0.595
++ 86.975n 0.595 87.025n 0.602
++ 96.975n 0.602 97.025n 0.598
++ 106.975n 0.598 107.025n 0.601
++ 116.975n 0.601 117.025n 0.599
++ 126.975n 0.599 127.025n 0.6)
+VREF REF 0 0.6
+RFB FB INP 1k
+RREF REF INN 1k
+CFB INP 0 0.5p
+CREF INN 0 0.5p
+
+* DEVICES UNDER TEST
+XCOMP VDDC 0 CLK INP INN VBL OUTP OUTN nectime_comp
+XDONE VDDD 0 OUTP OUTN DONE SIGN nectime_done
+
+* LOADS
+XCDONE DONE 0 cparasitic c=70f $ estimated capture-latch enables and wire
+XCSIGN SIGN 0 cparasitic c=5f $ estimated encoder input and wire
+
+* A 2 ps step stalls at one of the input steps (timestep too small), so the
+* maximum step is left at 10 ps and the edges are interpolated.
+.tran 10p 140n
+
+.control
+set num_threads=1
+save v(vddc) v(vddd) v(clk) v(inp) v(inn) v(outp) v(outn) v(done) v(sign) v(vbl) i(vddc) i(vddd) i(vddb) v(xcomp.dip) v(xcomp.din) v(xcomp.lat)
+run
+
+let vh = 0.5*v(vddc)[0]
+
+* DECISION TIME, SIGN AND DETECTOR DELAY PER CYCLE
+* Cycle k starts at 10 ns k + 2 ns. The detector delay runs from the winning
+* output at VDD/2 to DONE at VDD/2.
+set labels = ( p50 n50 p20 n20 p10 n10 p5 n5 p2 n2 p1 n1 )
+compose positive values 1 0 1 0 1 0 1 0 1 0 1 0
+compose magnitude values 50m 50m 20m 20m 10m 10m 5m 5m 2m 2m 1m 1m
+let tdec = vector(12)
+let sign_errors = 0
+let tdone_sum = 0
+let k = 0
+foreach lab $labels
+  let tstart = 10n*k + 11.5n
+  let tsample = 10n*k + 16.5n
+  meas tran tdec_{$lab} trig v(clk) val=$&vh rise=1 td=$&tstart targ v(done) val=$&vh rise=1 td=$&tstart
+  meas tran done_at_{$lab} when v(done)=$&vh rise=1 td=$&tstart
+  meas tran sign_level_{$lab} find v(sign) at=$&tsample
+  if positive[k] gt 0.5
+    meas tran split_at_{$lab} when v(outp)=$&vh rise=1 td=$&tstart
+    let sign_ok_{$lab} = sign_level_{$lab} gt vh
+  else
+    meas tran split_at_{$lab} when v(outn)=$&vh rise=1 td=$&tstart
+    let sign_ok_{$lab} = sign_level_{$lab} lt vh
+  end
+  let tdone_{$lab} = done_at_{$lab} - split_at_{$lab}
+  let tdec[k] = tdec_{$lab}
+  let sign_errors = sign_errors + 1 - sign_ok_{$lab}
+  let tdone_sum = tdone_sum + tdone_{$lab}
+  print sign_ok_{$lab} tdone_{$lab}
+  let k = k + 1
+end
+let tdone = tdone_sum/12
+print sign_errors tdone
+
+* LEAST-SQUARES FIT OVER 1 TO 50 MV
+* t0 is the fitted decision time at 50 mV, so it includes the detector delay.
+let x = ln(1/magnitude)
+let xmean = mean(x)
+let ymean = mean(tdec)
+let tau = mean((x - xmean)*(tdec - ymean))/mean((x - xmean)*(x - xmean))
+let t0 = ymean + tau*(ln(1/50m) - xmean)
+print tau t0
+
+* POWER OVER THE WHOLE RUN AND IN THE ZERO CYCLE
+meas tran comp_charge integ i(vddc) from=0 to=140n
+meas tran done_charge integ i(vddd) from=0 to=140n
+meas tran zero_charge integ i(vddc) from=130n to=140n
+let comp_uw = -1e6*v(vddc)[0]*comp_charge/140n
+let done_uw = -1e6*v(vddd)[0]*done_charge/140n
+let comp_zero_uw = -1e6*v(vddc)[0]*zero_charge/10n
+print comp_uw done_uw comp_zero_uw
+
+* ZERO INPUT
+meas tran zero_done_max max v(done) from=132n to=137n
+meas tran zero_outp find v(outp) at=136.5n
+meas tran zero_outn find v(outn) at=136.5n
+.endc
+
+.end

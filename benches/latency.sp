@@ -1,0 +1,14 @@
+nectime latency at +1, 0 and -1 mV
+.include channel.inc
+.include stimulus/latency.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk fbsrc refsrc done tend sign_o mag3 mag2 mag1 mag0 valid
+tran 10p $&stop
+linearize
+let dvin = fbsrc - refsrc
+wrdata latency.txt clk dvin done tend sign_o mag3 mag2 mag1 mag0 valid
+.endc

@@ -1,0 +1,104 @@
+namespace eval search {
+    variable split_share 0.6   ;# |OUTP - OUTN| / VDD that counts as a decision
+    variable check_step 0.5e-3 ;# the checks sit this far either side of the trip point, in V
+}
+
+# READ A SEARCH RECORD
+# Lines written by the deck's control script:
+#   supply VDD
+#   range LOW HIGH
+#   step N VIN OUTP OUTN
+#   check VIN OUTP OUTN
+proc search::read {path} {
+    if {![file readable $path]} {
+        error "search record $path is missing"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set record [dict create supply {} range {} steps {} checks {}]
+    set number 0
+    foreach line [split [string trim $text] "\n"] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set kind [lindex $words 0]
+        set values [lrange $words 1 end]
+        set counts {supply 1 range 2 step 4 check 3}
+        if {![dict exists $counts $kind] || [llength $values] != [dict get $counts $kind]} {
+            error "search record line $number is not understood: $line"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "search record line $number holds '$value'"
+            }
+        }
+        switch -- $kind {
+            supply { dict set record supply [lindex $values 0] }
+            range { dict set record range $values }
+            step { dict lappend record steps [lrange $values 1 end] }
+            check { dict lappend record checks $values }
+        }
+    }
+    foreach part {supply range steps} {
+        if {[dict get $record $part] eq ""} {
+            error "search record $path has no $part"
+        }
+    }
+    return $record
+}
+
+# DECISION OF ONE STEP
+# 1 for OUTP high, 0 for OUTN high; an error where the outputs never split.
+proc search::decision {supply outp outn where} {
+    variable split_share
+    if {abs($outp - $outn) < $split_share * $supply} {
+        error [format "decision edge missing at %s (OUTP %.3f V, OUTN %.3f V)" $where $outp $outn]
+    }
+    return [expr {$outp > $outn}]
+}
+
+# TRIP POINT
+# Replays the successive approximation from the range, so that a record whose
+# inputs do not follow its own decisions is refused, then checks that inputs a
+# little above and below the result decide each way and repeat.
+proc search::trip {record} {
+    variable check_step
+    set supply [dict get $record supply]
+    lassign [dict get $record range] low high
+    set number 0
+    foreach step [dict get $record steps] {
+        incr number
+        lassign $step input outp outn
+        set middle [expr {($low + $high) / 2.0}]
+        if {abs($input - $middle) > 1e-7 + 1e-6 * abs($middle)} {
+            error [format "step %d applied %.6g V where the search needs %.6g V" $number $input $middle]
+        }
+        if {[decision $supply $outp $outn "step $number"]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set trip [expr {($low + $high) / 2.0}]
+
+    set seen {}
+    set number 0
+    foreach check [dict get $record checks] {
+        incr number
+        lassign $check input outp outn
+        set above [expr {$input > $trip}]
+        if {abs(abs($input - $trip) - $check_step) > 1e-6} {
+            error [format "check %d applied %.6g V, not %.3g V from the trip point" $number $input $check_step]
+        }
+        set decided [decision $supply $outp $outn "check $number"]
+        if {$decided != $above} {
+            error [format "check %d at %+.3f mV from the trip point decided the other way" $number [expr {1000 * ($input - $trip)}]]
+        }
+        dict lappend seen $above $decided
+    }
+    if {[dict size $seen] != 2 || [llength [dict get $seen 0]] < 2 || [llength [dict get $seen 1]] < 2} {
+        error "search record holds no repeated check on each side of the trip point"
+    }
+    return $trip
+}

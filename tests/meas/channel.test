@@ -1,0 +1,171 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. meas channel.tcl]
+source [file join $here synth.tcl]
+set scratch [makeDirectory channel_scratch]
+
+proc decode {name cycles} {
+    set path [file join $::scratch $name.txt]
+    synth::write $path $cycles
+    channel::cycles [trace::read $path $channel::columns]
+}
+
+proc staircase {} {
+    set cycles {}
+    foreach {dv mag} {-0.040 12 -0.020 10 -0.006 6 -0.002 3 0 0 0.002 3 0.006 6 0.020 10 0.040 12} {
+        lappend cycles [synth::cycle $dv $mag]
+    }
+    return $cycles
+}
+
+# DECODING
+test decode-1 {every cycle is read with its input and outputs} -body {
+    set cycles [decode decode [list [synth::cycle 0.010 7] [synth::cycle -0.003 4]]]
+    list [llength $cycles] [dict get [lindex $cycles 0] mag] [dict get [lindex $cycles 0] sign] \
+        [format %.4f [dict get [lindex $cycles 1] dv]] [dict get [lindex $cycles 1] sign]
+} -result {2 7 1 -0.0030 0}
+
+test decode-2 {MAG bits are weighted 8 4 2 1, not reversed} -body {
+    dict get [lindex [decode bits [list [synth::cycle 0.010 1] [synth::cycle 0.010 1]]] 0] mag
+} -result 1
+
+# RAMP
+test ramp-1 {an ordered staircase has no error} -body {
+    dict get [channel::ramp [decode ramp [staircase]]] errors
+} -result 0
+
+test ramp-2 {a wrong sign at 6 mV is one error} -body {
+    set cycles [staircase]
+    lset cycles 6 [synth::cycle 0.006 6 sign 0]
+    dict get [channel::ramp [decode ramp_sign $cycles]] errors
+} -result 1
+
+test ramp-3 {a wrong sign below 5 mV from a 3 mV offset is not judged} -body {
+    set cycles {}
+    foreach {dv sign mag} {-0.006 0 6 -0.002 0 4 0 0 3 0.002 0 1 0.006 1 2 0.020 1 8} {
+        lappend cycles [synth::cycle $dv $mag sign $sign decide 1e-9]
+    }
+    dict get [channel::ramp [decode ramp_small $cycles]] errors
+} -result 0
+
+test ramp-3b {a sign that flips back below 5 mV puts the code out of order} -body {
+    set cycles [staircase]
+    lset cycles 5 [synth::cycle 0.002 1 sign 0]
+    dict get [channel::ramp [decode ramp_flip $cycles]] errors
+} -result 1
+
+test ramp-4 {a code out of order is an error} -body {
+    set cycles [staircase]
+    lset cycles 7 [synth::cycle 0.020 5]
+    dict get [channel::ramp [decode ramp_order $cycles]] errors
+} -result 1
+
+test ramp-5 {a cycle without TEND leaves VALID low and is an error} -body {
+    set cycles [staircase]
+    lset cycles 2 [synth::cycle -0.006 6 tend none]
+    dict get [channel::ramp [decode ramp_tend $cycles]] errors
+} -result 1
+
+test ramp-6 {a cycle whose decision edge is missing at 20 mV is an error} -body {
+    set cycles [staircase]
+    lset cycles 1 [synth::cycle -0.020 10 decide none]
+    dict get [channel::ramp [decode ramp_edge $cycles]] errors
+} -result 1
+
+# SIGN
+test sign-1 {exactly 5 mV of either polarity is judged} -body {
+    set cycles [list [synth::cycle 0.005 5] [synth::cycle -0.005 5 sign 1] [synth::cycle -0.050 12] [synth::cycle 0.005 5 sign 0]]
+    dict get [channel::sign [decode sign $cycles]] errors
+} -result 2
+
+# SWEEP
+proc sweep_cycles {trip positive negative} {
+    set cycles {}
+    foreach size {0.001 0.004 0.016 0.050} mag $positive {
+        lappend cycles [synth::cycle [expr {$trip + $size}] $mag]
+    }
+    foreach size {0.001 0.004 0.016 0.050} mag $negative {
+        lappend cycles [synth::cycle [expr {$trip - $size}] $mag sign 0]
+    }
+    return $cycles
+}
+
+test sweep-1 {codes and reversals from the trip point} -body {
+    set result [channel::sweep [decode sweep [sweep_cycles 0.002 {2 5 8 11} {1 4 8 11}]] 0.002]
+    list [dict get $result reversals] [dict get $result codes]
+} -result {0 4}
+
+test sweep-2 {the polarity with fewer codes sets the count, in either order} -body {
+    set first [channel::sweep [decode sweep_a [sweep_cycles 0 {2 5 8 11} {2 2 8 8}]] 0]
+    set second [channel::sweep [decode sweep_b [sweep_cycles 0 {2 2 8 8} {2 5 8 11}]] 0]
+    list [dict get $first codes] [dict get $second codes]
+} -result {2 2}
+
+test sweep-3 {a falling MAG is a reversal} -body {
+    dict get [channel::sweep [decode sweep_c [sweep_cycles 0 {2 5 4 11} {1 4 8 11}]] 0] reversals
+} -result 1
+
+test sweep-4 {errors are taken from the trip point, not from zero} -body {
+    set cycles [sweep_cycles 0.003 {2 5 8 11} {1 4 8 11}]
+    list [dict get [channel::sweep [decode sweep_d $cycles] 0.003] reversals] \
+        [dict get [channel::sweep [decode sweep_e $cycles] 0] reversals]
+} -result {0 1}
+
+# LATENCY
+test latency-1 {ready time is the TEND of the slowest cycle} -setup {
+    synth::write [file join $scratch lat.txt] [list [synth::cycle 0.001 3] [synth::cycle 0 0] [synth::cycle -0.001 3]]
+} -body {
+    set table [trace::read [file join $scratch lat.txt] $channel::columns]
+    expr {abs([dict get [channel::latency $table [channel::cycles $table]] ready_ns] - 2.30) < 0.02}
+} -result 1
+
+proc latency_of {name cycles} {
+    set path [file join $::scratch $name.txt]
+    synth::write $path $cycles
+    set table [trace::read $path $channel::columns]
+    channel::latency $table [channel::cycles $table]
+}
+
+test latency-2 {the worst cycle wins in either order} -body {
+    set first [latency_of lat_a [list [synth::cycle 0.001 3 tend 2.0e-9] [synth::cycle -0.001 3 tend 3.0e-9]]]
+    set second [latency_of lat_b [list [synth::cycle 0.001 3 tend 3.0e-9] [synth::cycle -0.001 3 tend 2.0e-9]]]
+    list [expr {abs([dict get $first ready_ns] - 3.0) < 0.02}] [expr {abs([dict get $second ready_ns] - 3.0) < 0.02}]
+} -result {1 1}
+
+test latency-3 {a trace with a wrong sign at 1 mV never gets ready} -body {
+    dict get [latency_of lat_sign [list [synth::cycle 0.001 3] [synth::cycle -0.001 3 sign 1]]] missed
+} -result 2
+
+test latency-4 {a cycle without TEND never gets ready} -body {
+    dict get [latency_of lat_tend [list [synth::cycle 0.001 3] [synth::cycle 0 0 tend none]]] missed
+} -result 2
+
+# BAD INPUT
+test input-1 {a missing trace is refused} -body {
+    trace::read [file join $scratch absent.txt] $channel::columns
+} -returnCodes error -match glob -result {*is missing}
+
+test input-2 {a missing column is refused} -body {
+    set path [file join $scratch short.txt]
+    synth::write $path [list [synth::cycle 0.01 7]] {clk dvin done tend sign_o mag3 mag2 mag1 mag0}
+    trace::read $path $channel::columns
+} -returnCodes error -match glob -result {*no column valid}
+
+test input-3 {a garbled number is refused} -body {
+    trace::read [file join $here .. cases garbled_trace.txt] $channel::columns
+} -returnCodes error -match glob -result {*holds*}
+
+test input-4 {a trace with no clock edge is refused} -body {
+    set path [file join $scratch flat.txt]
+    set handle [open $path w]
+    puts $handle "time clk dvin done tend sign_o mag3 mag2 mag1 mag0 valid"
+    foreach time {0 1e-9 2e-9} {
+        puts $handle "$time 0 0 0 0 0 0 0 0 0 0"
+    }
+    close $handle
+    channel::cycles [trace::read $path $channel::columns]
+} -returnCodes error -match glob -result {*too small to be a clock}
+
+cleanupTests

@@ -1,0 +1,51 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. meas search.tcl]
+source [file join $here synth.tcl]
+set scratch [makeDirectory search_scratch]
+
+proc trip_of {name trip args} {
+    set path [file join $::scratch $name.txt]
+    synth::record $path $trip 12 0.02 {*}$args
+    search::trip [search::read $path]
+}
+
+test search-1 {a 3 mV trip point is returned within 0.1 mV} -body {
+    expr {abs([trip_of known 0.003] - 0.003) < 1e-4}
+} -result 1
+
+test search-2 {a negative trip point keeps its sign} -body {
+    expr {abs([trip_of negative -0.0017] + 0.0017) < 1e-4}
+} -result 1
+
+test search-3 {a search that moves the wrong way is refused} -body {
+    trip_of swapped 0.003 swap 1
+} -returnCodes error -match glob -result {step 2 applied*}
+
+test search-4 {a step whose outputs never split is refused} -body {
+    trip_of tie 0.003 tie 5
+} -returnCodes error -match glob -result {decision edge missing at step 5*}
+
+test search-5 {a repeated check that decides differently is refused} -body {
+    trip_of recheck 0.003 recheck 0
+} -returnCodes error -match glob -result {check 3*decided the other way}
+
+test search-6 {a missing record is refused} -body {
+    search::read [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {*is missing}
+
+test search-7 {a garbled record is refused} -body {
+    search::read [file join $here .. cases garbled_search.txt]
+} -returnCodes error -match glob -result {*holds*}
+
+test search-8 {a record with no steps is refused} -body {
+    set path [file join $scratch empty.txt]
+    set handle [open $path w]
+    puts $handle "supply 1.2\nrange -0.02 0.02"
+    close $handle
+    search::read $path
+} -returnCodes error -match glob -result {*has no steps}
+
+cleanupTests
