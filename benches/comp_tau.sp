@@ -61,10 +61,11 @@ save v(vddc) v(vddd) v(clk) v(inp) v(inn) v(outp) v(outn) v(done) v(sign) v(vbl)
 run
 
 let vh = 0.5*v(vddc)[0]
+let vsplit = 0.7*v(vddc)[0]
 
 * DECISION TIME, SIGN AND DETECTOR DELAY PER CYCLE
 * Cycle k starts at 10 ns k + 2 ns. The detector delay runs from the winning
-* output at VDD/2 to DONE at VDD/2.
+* output at 0.7 VDD, where the pair counts as split, to DONE at VDD/2.
 set labels = ( p50 n50 p20 n20 p10 n10 p5 n5 p2 n2 p1 n1 )
 compose positive values 1 0 1 0 1 0 1 0 1 0 1 0
 compose magnitude values 50m 50m 20m 20m 10m 10m 5m 5m 2m 2m 1m 1m
@@ -79,10 +80,10 @@ foreach lab $labels
   meas tran done_at_{$lab} when v(done)=$&vh rise=1 td=$&tstart
   meas tran sign_level_{$lab} find v(sign) at=$&tsample
   if positive[k] gt 0.5
-    meas tran split_at_{$lab} when v(outp)=$&vh rise=1 td=$&tstart
+    meas tran split_at_{$lab} when v(outp)=$&vsplit rise=1 td=$&tstart
     let sign_ok_{$lab} = sign_level_{$lab} gt vh
   else
-    meas tran split_at_{$lab} when v(outn)=$&vh rise=1 td=$&tstart
+    meas tran split_at_{$lab} when v(outn)=$&vsplit rise=1 td=$&tstart
     let sign_ok_{$lab} = sign_level_{$lab} lt vh
   end
   let tdone_{$lab} = done_at_{$lab} - split_at_{$lab}
@@ -114,9 +115,13 @@ let comp_zero_uw = -1e6*v(vddc)[0]*zero_charge/10n
 print comp_uw done_uw comp_zero_uw
 
 * ZERO INPUT
-meas tran zero_done_max max v(done) from=132n to=137n
-meas tran zero_outp find v(outp) at=136.5n
-meas tran zero_outn find v(outn) at=136.5n
+* DONE must stay low for the first 2 ns of the zero cycle. The latch current is
+* averaged over the same window, while the pair sits near its metastable point.
+meas tran zero_done_max max v(done) from=132n to=134n
+meas tran zero_outp find v(outp) at=133.5n
+meas tran zero_outn find v(outn) at=133.5n
+meas tran zero_comp_current avg i(vddc) from=132.5n to=133.5n
+meas tran zero_done_current avg i(vddd) from=132.5n to=133.5n
 .endc
 
 .end

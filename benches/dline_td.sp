@@ -115,11 +115,15 @@ let t_d_max = vecmax(steps)
 * strobe and return to zero
 meas tran ttend1 when v(TEND)=$&vh rise=1
 meas tran ttend2 when v(TEND)=$&vh rise=2
-meas tran tlastf when v(xline.nload)=$&vh fall=1
-meas tran ttendf when v(TEND)=$&vh fall=1
 meas tran tlast_low when v(xline.nload)=$&vlo fall=1
+meas tran ttap_low when v(TAP16)=$&vlo fall=1
+meas tran ttend_low when v(TEND)=$&vlo fall=1
 let tend_margin = ttend1 - ta[15]
-let t_return = tlast_low - tclkf1
+let lows = vector(3)
+let lows[0] = tlast_low
+let lows[1] = ttap_low
+let lows[2] = ttend_low
+let t_return = vecmax(lows) - tclkf1
 
 * capture, cycle 1 all ones, cycle 2 the taps passed before DONE
 let qa = vector(16)
@@ -137,6 +141,12 @@ let capture_ones_idle = mean(qa)*length(qa)
 let capture_ones = mean(qb)*length(qb)
 let capture_expected = mean(passed)*length(passed)
 let capture_mismatch = mean(abs(qb - passed))*length(qb)
+let edge = vecmax(passed*tb)
+let capture_edge = tdone - edge
+
+* a tap within 60 ps of DONE is inside the latch aperture and may go either way
+let clear = abs(tb - tdone) gt 60p
+let capture_errors = mean(clear*abs(qb - passed))*length(qb)
 
 * D to Q of tap 1 while transparent
 meas tran tq1 when v(Q1)=$&vh rise=1
@@ -160,6 +170,8 @@ echo "capture_ones_idle = $&capture_ones_idle"
 echo "capture_ones = $&capture_ones"
 echo "capture_expected = $&capture_expected"
 echo "capture_mismatch = $&capture_mismatch"
+echo "capture_edge = $&capture_edge"
+echo "capture_errors = $&capture_errors"
 echo "dline_uw = $&dline_uw"
 echo "capture_uw = $&capture_uw"
 .endc

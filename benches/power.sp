@@ -5,7 +5,7 @@ nectime analog power at 100 MHz
 .control
 set num_threads=1
 save vdd#branch
-tran 10p $&stop
+tran 10p $&stop 0 100p
 meas tran mixed_current avg vdd#branch from=5n to=105n
 meas tran zero_current avg vdd#branch from=105n to=205n
 let supply = @vdd[dc]

@@ -15,7 +15,7 @@ repeat 13
   let step = step + 1
   let input = (low + high) / 2
   alter vsar dc = $&input
-  tran 10p 9.5n
+  tran 10p 9.5n 0 100p
   let last = length(time) - 1
   let positive = $outp
   let negative = $outn
@@ -34,7 +34,7 @@ repeat 2
   foreach side 1 -1
     let input = trip + $side * 0.5e-3
     alter vsar dc = $&input
-    tran 10p 9.5n
+    tran 10p 9.5n 0 100p
     let last = length(time) - 1
     let positive = $outp
     let negative = $outn

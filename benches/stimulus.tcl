@@ -83,3 +83,8 @@ write_stimulus latency {0.001 0 -0.001 0.001 0 -0.001} "+1, 0 and -1 mV in turn,
 # Ten cycles through zero, then ten at zero.
 write_stimulus power {-0.02 -0.01 -0.005 -0.002 -0.001 0 0.001 0.002 0.005 0.01 0 0 0 0 0 0 0 0 0 0} \
     "Mixed errors through zero, then all zero, 20 cycles."
+
+# TRACKING
+# Decision times over 1 to 50 mV of both polarities, then two cycles at zero.
+write_stimulus track {0.05 -0.05 0.02 -0.02 0.01 -0.01 0.005 -0.005 0.002 -0.002 0.001 -0.001 0 0} \
+    "Errors for the tau and tap fit, 14 cycles."

@@ -15,7 +15,7 @@ save clk fbsrc refsrc done tend sign_o mag3 mag2 mag1 mag0 valid xch.outp xch.ou
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p $&stop
+tran 10p $&stop 0 100p
 linearize
 let dvin = fbsrc - refsrc
 wrdata sweep.txt clk dvin done tend sign_o mag3 mag2 mag1 mag0 valid

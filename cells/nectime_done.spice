@@ -1,19 +1,36 @@
 .subckt nectime_done VDD VSS OUTP OUTN DONE SIGN
 
-* SPLIT INPUT STAGES
-* Each NMOS has its source on the other latch output, so it conducts only when
-* the pair has split by more than a threshold (OUTP - OUTN > VTN). A pair at
-* mid-rail or rising in common mode leaves both off and draws no current.
-XMPP HIPB OUTP VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ skewed strong, trip near 0.6 VDD with OUTN low
-XMNP HIPB OUTP OUTN VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ source on OUTN makes it differential
-XMPN HINB OUTN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ same as the OUTP side
-XMNN HINB OUTN OUTP VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ same as the OUTP side
+* HIGH-SIDE INPUT INVERTERS
+* A short NMOS (VTN near 0.5 V) sits below threshold at the latch's metastable
+* common mode (about 0.45 V), which limits a pair held there to a few uA. It is
+* not stacked because a floating stack node keeps the last decision and loads
+* the two latch outputs unequally in the next cycle.
+XMPH1 HIP OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ skewed up, trip above VDD/2
+XMNH1 HIP OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ short L for a high VTN
+XMPH2 HIN OUTN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ same as the OUTP side
+XMNH2 HIN OUTN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ same as the OUTP side
 
-* XOR OF THE TWO SPLITS
-XMPX1 SPLIT HIPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ either side low raises SPLIT
-XMPX2 SPLIT HINB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ either side low raises SPLIT
-XMNX1 SPLIT HIPB MIDX VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ series pair, held low while neither fired
-XMNX2 MIDX HINB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ series pair, held low while neither fired
+* SPLIT GATE
+* SPLIT = (OUTP high and OUTN low) or (OUTN high and OUTP low). Each pull-up
+* path needs one high-side inverter low, so the common-mode rise of the pair
+* never opens it, and the strong NMOS on the other output holds SPLIT low
+* until that output is below about 0.3 VDD. The PMOS gated by a latch output
+* has its source on VDD, so its gate load on the latch is the same every cycle.
+XMPS1 UPP OUTN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ weak against the OUTN pull-downs
+XMPS2 SPLIT HIP UPP VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ enabled once OUTP passes the high trip
+XMPS3 UPN OUTP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ weak against the OUTP pull-downs
+XMPS4 SPLIT HIN UPN VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ enabled once OUTN passes the high trip
+
+* The pull-down is split in two halves with the stack order swapped, so OUTP
+* and OUTN see the same load and the detector adds no offset.
+XMNS1 SPLIT HIP MIDA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ off only when OUTP is high
+XMNS2 SPLIT OUTN MIDA VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ pulls the trip point on OUTN low
+XMNS3 MIDA HIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ off only when OUTN is high
+XMNS4 MIDA OUTP VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ pulls the trip point on OUTP low
+XMNS5 SPLIT HIN MIDB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ mirror half of XMNS3
+XMNS6 SPLIT OUTP MIDB VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ mirror half of XMNS4
+XMNS7 MIDB HIP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ mirror half of XMNS1
+XMNS8 MIDB OUTN VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ mirror half of XMNS2
 
 * DONE BUFFER TREE
 XMPD1 DONEB SPLIT VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ fanout about 4 toward the last stage
@@ -22,9 +39,9 @@ XMPD2 DONE DONEB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ 16 latch enables and 
 XMND2 DONE DONEB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ 16 latch enables and wire, about 70 fF
 
 * SIGN BUFFER AND DUMMY
-XMPG1 SIGN HIPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the encoder input
-XMNG1 SIGN HIPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the encoder input
-XMPG2 SIGND HINB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ dummy, loads HINB like HIPB
-XMNG2 SIGND HINB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ dummy, loads HINB like HIPB
+XMPG1 SIGN HIP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the encoder input
+XMNG1 SIGN HIP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the encoder input
+XMPG2 SIGND HIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ dummy, loads HIN like HIP
+XMNG2 SIGND HIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ dummy, loads HIN like HIP
 
 .ends nectime_done

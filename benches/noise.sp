@@ -1,0 +1,62 @@
+nectime input-referred noise of the first stage, an estimate from .noise
+.include ../cells/nectime_comp.spice
+.include ../cells/nectime_done.spice
+.include ../cells/nectime_dline.spice
+
+* SUPPLY, BIAS AND CLOCK
+* The clock starts high, so the operating point of .noise has the stage-1
+* tail on and the precharge off. The transient resets from 1 ns and evaluates
+* from 6 ns.
+VDD VDD 0 {vdd}
+IREF VDD IREF 10u
+VCLK CLK 0 PULSE({vdd} 0 1n 50p 50p 4.95n 10n)
+
+* INPUTS
+* The source resistors are kept as an impedance but made noiseless, so the
+* figure is the comparator's own noise.
+VREFSRC REFSRC 0 0.6
+VIN FBSRC REFSRC DC 0 AC 1
+RREF REFSRC VREF 1k noisy=0
+CREF VREF 0 0.5p
+RFB FBSRC VFB 1k noisy=0
+CFB VFB 0 0.5p
+
+* BLOCKS
+XCOMP VDD 0 CLK VFB VREF VBL OUTP OUTN nectime_comp
+XDETECT VDD 0 OUTP OUTN DONE SIGN nectime_done
+XLINE VDD 0 CLK VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
+CLOAD DONE 0 70f
+
+* MID-INTEGRATION HOLD
+* Open during the transient. For .noise the stage-1 outputs are held at their
+* mid-integration voltage through inductors, which are open at the noise
+* frequencies, so the nodes keep their own impedance.
+VMID MID 0 DC 0.9
+RHOLDP XCOMP.DIP HOLDP 1e12 noisy=0
+LHOLDP HOLDP MID 1
+RHOLDN XCOMP.DIN HOLDN 1e12 noisy=0
+LHOLDN HOLDN MID 1
+
+.control
+set num_threads=1
+save clk xcomp.dip xcomp.din
+
+* integration time and the voltage halfway through it
+tran 5p 12n
+let half = @vdd[dc] / 2
+meas tran clock_rise when v(clk)=$&half rise=1
+meas tran stage_trip when v(xcomp.dip)=$&half fall=1 from=6n
+let t_int = stage_trip - clock_rise
+let middle_time = clock_rise + t_int / 2
+meas tran middle_voltage find v(xcomp.dip) at=$&middle_time
+alter vmid dc = $&middle_voltage
+alter rholdp 1m
+alter rholdn 1m
+
+* noise integrated up to 1/(2 T_int)
+let top = 1 / (2 * t_int)
+noise v(xcomp.dip, xcomp.din) vin dec 20 1e6 $&top
+setplot noise2
+let vn_mv = 1e3 * inoise_total
+print t_int middle_voltage vn_mv
+.endc

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases
+through it. A second reading of the plan later raised two more cases (V1 and
+V2). Each row gives the failing case, its severity, the fix taken or the reason
+for none, and the test or run that covers it. Where a run is still to come, the
+row says what it waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The latch time constant and a tap delay set by a fixed current drift
+       apart over corners. At a ratio of 2 at ff_cold the 1 to 50 mV span takes
+       about 8 taps, and the same sizing takes 18 at ss_hot, so 1 and 2 mV
+       decide after the strobe.
+     - high
+     - The stage-2 tail is a PMOS current source biased from VBL, its own
+       decoupled branch of the line's mirror, so tau and t_d both scale with
+       IREF. The ratio tau/t_d must stay within 1.8 to 3.5.
+     - Corner table in doc/corners.md (tau, t_d, ratio, taps of 1 and 50 mV).
+       The sweep rows at every corner.
+   * - R2
+     - A fixed launch delay cannot follow t_0, which scales with tau and with
+       the input common mode. At ss_hot, 1 mV and even 5 mV decide after the
+       strobe and read as the zero bin.
+     - high
+     - The line is launched by a clocked replica of stage 1 with both inputs
+       at V_REF, so t_0 cancels to first order.
+     - sign and sweep rows at ss_hot and ff_cold, and the taps of 1 and 50 mV
+       in doc/corners.md.
+   * - R3
+     - The strobe one tap after tap 16 leaves no time for Q16 through its latch
+       and a flip-flop's setup (0.11 ns typical, 0.19 ns slow). Verilator has
+       no setup time, so no simulation shows the race.
+     - high
+     - TEND is a guard tap at least 0.3 ns after tap 16 at ss_cold.
+     - Q16-to-TEND margin per corner in doc/corners.md. Flow slack waits for
+       the OpenROAD flow.
+   * - R4
+     - VALID taken as DONE or Q16 at TEND is always 1, and a stuck line freezes
+       the old word with VALID high.
+     - high
+     - VALID rises when the cycle's code loads at TEND and falls at the next
+       CLK rise, so a cycle without TEND leaves it low.
+     - Planted fault tests/faults/iref_mirror_open.patch, caught by
+       function_tt. The ramp counts cycles with VALID low.
+   * - R5
+     - With constant latency, "last output change after CLK" times the line
+       and passes a wrong sign (ss_hot, +1 mV clipped to SIGN_O 0 reads
+       about 2 ns).
+     - high
+     - The latency bench alternates +1, 0 and -1 mV and times when SIGN_O, MAG
+       and VALID reach their expected values. A cycle that never gets there
+       leaves the figure unprinted, so the row fails.
+     - tests/meas/channel.test, cases latency-3 and latency-4.
+   * - R6
+     - A trip point searched on SIGN_O is biased, because no decision also
+       reads SIGN_O 0. The sweep then starts about 2 mV off at ss_hot.
+     - medium
+     - The offset and sweep searches read the comparator's own outputs
+       (OUTP and OUTN), and the record is replayed and checked by
+       meas/search.tcl.
+     - tests/meas/search.test (a 3 mV trip returned within 0.1 mV, a search
+       that moves the wrong way, an undecided step, a repeated check that
+       differs) and the test case with a 3 mV source in series with INP.
+   * - R7
+     - The offset budget counted only the pair's threshold. At L = 0.13 um,
+       length variation adds 2.2 mV and small stage-2 devices add 3.9 mV, for
+       about 4.6 mV at ss_cold.
+     - high
+     - Input pair of 10 unit devices a side (22 um^2, L = 0.5 um) in
+       common-centroid order. Stage-2 devices are at least 0.5 um^2.
+     - offset_sigma row at tt, ss_hot and ss_cold, 30 samples each.
+   * - R8
+     - Crowbar current of a latch and detector held near mid-rail at zero
+       error was missing from the power budget (about 40 uW more).
+     - medium
+     - The current-source tail and the current-limited detector inputs bound
+       it. The power figure is the larger of a mixed input and an all-zero
+       input.
+     - power row (benches/power.sp).
+   * - R9
+     - A fixed delay taken from the comparator alone misses t_done - t_launch,
+       about 6 codes at tt.
+     - high
+     - t_fix = t_0 + t_done - t_launch, with tau and t_fix fitted from block
+       runs at the corner. The model is compared with v_n = 0 and no tap
+       mismatch.
+     - model_agreement row, waiting for the model.
+   * - R10
+     - The CI time was not budgeted: about 1,400 channel cycles and 90 offset
+       runs would take 30 to 90 minutes on 8 cores.
+     - medium
+     - Benches are sized (ramp 63, sweep 32 plus the search, latency 6,
+       power 20, sign 100 cycles). Every run must stay within 15 minutes.
+     - doc/cpu-time.md and the CI wall time.
+   * - V1
+     - Two parity flops with VALID = equal invert for good when reset is
+       released after a CLK rise but before TEND, or when one TEND is
+       missing. VALID then flags stale codes.
+     - high
+     - VALID = loaded xor cleared, with loaded clocked by TEND and loaded
+       with the complement of cleared, and cleared clocked by CLK and loaded
+       with loaded. No sequence leaves them inverted.
+     - benches/enc_cosim.sp (reset released between CLK and TEND, a missing
+       TEND). Every channel bench releases reset between the first CLK rise
+       and its TEND.
+   * - V2
+     - The launch replica loads V_REF and not V_FB, so kickback through the
+       1 kOhm sources gives a systematic offset. A sign bench with random
+       errors above 5 mV need not contain an exact 5 mV cycle.
+     - high
+     - The replica's gates see V_REF through a kit resistor with a MIM
+       capacitor to ground, so its kick stays off the pin. Half of the sign
+       cycles are exactly +5 or -5 mV, each after a larger error of the
+       opposite sign.
+     - sign row at every corner (benches/stimulus/sign.inc).

@@ -1,0 +1,135 @@
+source [file join [file dirname [info script]] trace.tcl]
+
+namespace eval track {
+    variable columns {clk dvin done tend tap_first tap_last q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16}
+}
+
+# FIRST RISE IN A WINDOW, OR EMPTY
+proc track::first_rise {times values level from to} {
+    lindex [trace::crossings $times $values $level rise $from $to] 0
+}
+
+# PER-CYCLE TIMES AND TAPS
+# Decision time is CLK rise to DONE rise. Taps passed are the Q outputs high
+# just before TEND, which is when the encoder loads them.
+proc track::cycles {table} {
+    variable columns
+    set times [dict get $table time]
+    set level [trace::threshold [dict get $table clk]]
+    set rises [trace::crossings $times [dict get $table clk] $level rise]
+    if {[llength $rises] < 2} {
+        error "trace holds [llength $rises] clock rises, fewer than two"
+    }
+    set period [expr {[lindex $rises 1] - [lindex $rises 0]}]
+    set found {}
+    foreach start $rises {
+        set stop [expr {$start + $period / 2}]
+        if {$stop > [lindex $times end]} {
+            break
+        }
+        set tend [first_rise $times [dict get $table tend] $level $start $stop]
+        set first [first_rise $times [dict get $table tap_first] $level $start $stop]
+        set last [first_rise $times [dict get $table tap_last] $level $start $stop]
+        if {$tend eq "" || $first eq "" || $last eq ""} {
+            error [format "cycle at %.2f ns has no TEND, tap 1 or tap 16 edge" [expr {1e9 * $start}]]
+        }
+        set taps 0
+        foreach index {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
+            incr taps [expr {[trace::at $times [dict get $table q$index] [expr {$tend - 10e-12}]] > $level}]
+        }
+        set done [first_rise $times [dict get $table done] $level $start $stop]
+        set q16 [first_rise $times [dict get $table q16] $level $start $stop]
+        lappend found [dict create dv [trace::at $times [dict get $table dvin] $start] \
+            decision [expr {$done eq "" ? "" : $done - $start}] taps $taps \
+            launch [expr {$first - $start}] tap_delay [expr {($last - $first) / 15.0}] \
+            q16_margin [expr {$q16 eq "" ? "" : $tend - $q16}]]
+    }
+    return $found
+}
+
+# TAU FROM A LEAST-SQUARES FIT
+# t_dec = a - tau ln|dV| over the decided cycles from 1 to 50 mV.
+proc track::fit {cycles} {
+    set xs {}
+    set ys {}
+    foreach cycle $cycles {
+        set size [expr {abs([dict get $cycle dv])}]
+        if {$size >= 0.99e-3 && $size <= 50.01e-3} {
+            if {[dict get $cycle decision] eq ""} {
+                error [format "decision edge missing at %+.1f mV" [expr {1000 * [dict get $cycle dv]}]]
+            }
+            lappend xs [expr {log($size)}]
+            lappend ys [dict get $cycle decision]
+        }
+    }
+    set count [llength $xs]
+    if {$count < 3} {
+        error "only $count decided cycles between 1 and 50 mV"
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    return [expr {-$sxy / $sxx}]
+}
+
+# SUMMARY
+# tap_50mv and tap_1mv are the most taps passed by either polarity.
+proc track::summary {cycles} {
+    set tau [fit $cycles]
+    set delays {}
+    set launches {}
+    set margins {}
+    set taps [dict create 50 0 1 0]
+    foreach cycle $cycles {
+        lappend delays [dict get $cycle tap_delay]
+        lappend launches [dict get $cycle launch]
+        if {[dict get $cycle q16_margin] ne ""} {
+            lappend margins [dict get $cycle q16_margin]
+        }
+        foreach size {50 1} {
+            if {abs(abs([dict get $cycle dv]) - $size * 1e-3) < 1e-5} {
+                dict set taps $size [expr {max([dict get $taps $size], [dict get $cycle taps])}]
+            }
+        }
+    }
+    if {![llength $margins]} {
+        error "no cycle let Q16 rise before TEND, so the strobe margin is unknown"
+    }
+    set tap_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    set decisions {}
+    foreach cycle $cycles {
+        if {abs(abs([dict get $cycle dv]) - 0.05) < 1e-5} {
+            lappend decisions [dict get $cycle decision]
+        }
+    }
+    dict create tau_ps [expr {1e12 * $tau}] t_d_ps [expr {1e12 * $tap_delay}] ratio [expr {$tau / $tap_delay}] \
+        tdec50_ps [expr {1e12 * [tcl::mathfunc::min {*}$decisions]}] \
+        launch_ps [expr {1e12 * [tcl::mathop::+ {*}$launches] / [llength $launches]}] \
+        tap_50mv [dict get $taps 50] tap_1mv [dict get $taps 1] \
+        q16_tend_ns [expr {1e9 * [tcl::mathfunc::min {*}$margins]}]
+}
+
+proc track::main {arguments} {
+    variable columns
+    set cycles [cycles [trace::read [lindex $arguments 0] $columns]]
+    foreach cycle $cycles {
+        puts [format "dV %+6.1f mV  decision %s  taps %2d" [expr {1000 * [dict get $cycle dv]}] \
+            [expr {[dict get $cycle decision] eq "" ? "none" : [format "%.1f ps" [expr {1e12 * [dict get $cycle decision]}]]}] \
+            [dict get $cycle taps]]
+    }
+    dict for {name value} [summary $cycles] {
+        puts [format "%s = %.4g" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "track.tcl"} {
+    if {[catch {track::main $argv} message]} {
+        puts stderr "track.tcl: $message"
+        exit 1
+    }
+}
