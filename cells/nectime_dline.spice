@@ -62,7 +62,7 @@ XMRPN RN CKR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * trip detector
 * Skewed low to release near the NMOS threshold, like the stage-2 reset devices. RN carries an
 * identical dummy so both replica outputs see the same load.
-XMTN LAUNCH RP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ strong pull-down, trip near 0.45 V
+XMTN LAUNCH RP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ strong pull-down for a low trip point
 XMTP LAUNCH RP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak pull-up
 XMDN DUMMY RN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ load twin of the trip inverter
 XMDP DUMMY RN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -73,7 +73,7 @@ XMDP DUMMY RN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * fights the 80 uA starver. RSTB rises a few tens of ps after CLK, long before the launch edge.
 XMSN1 RSTN CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSP1 RSTN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMSN2 RSTB RSTN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 26 reset gates plus the footer
+XMSN2 RSTB RSTN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 24 reset gates plus the footer
 XMSP2 RSTB RSTN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ footer on quickly at CLK rise
 XMFOOT VSSL RSTB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=1 $ about 1 mV drop at one tap's 80 uA
 

@@ -41,3 +41,35 @@ The detector now looks at the outputs through gates only.
 The high-side inverters first used two stacked NMOS. The stack node floats while its output is low and kept about 45 mV from the previous decision. The detector's input capacitance then differed between OUTP and OUTN, so a zero-input cycle always followed the previous sign, and an input of +0.2 mV could not overcome it.
 
 A single short NMOS now limits the current instead, because its threshold (about 0.5 V) sits above the latch's metastable common mode. In the split gate, the PMOS gated by a latch output now has its source on VDD, so its gate load is the same in every cycle. After both changes the zero-input cycle follows an input of +50 uV. What is left is the microvolt settling of the bench's 1 kOhm inputs.
+
+## Delay line tap at 200 ps with the starvers beside the output
+
+The first tap had its starving devices between the switches and the output, so that no pre-discharged node sat next to the output. In a six-tap scratch run at tt the tap took about 200 ps. The PMOS starver (w=8u l=1u) stays in its linear region while its switch is off, so its whole channel charge (about 40 fF) hangs on the output and must be removed through the NMOS starver.
+
+The starvers now sit at the rails with the switches next to the output, and the tap is skewed for the rising wavefront (strong switch NMOS and static PMOS). The tap is 52 ps at tt in dline_td.
+
+## Delay line reset took 6 ns at ss_cold
+
+With the line cleared by the falling edge rippling back through the line (26 taps then), dline_td gave a return of 3.6 ns at tt and 6.1 ns at ss_cold, past the 5 ns reset phase. Each tap's falling edge runs on the weak devices of a tap skewed for the rise, at about 130 ps a tap.
+
+Every tap now has a reset PMOS on its starved node, driven by a buffered copy of CLK, so the whole line clears at once. The return is 0.67 ns at tt and 1.1 ns at ss_cold.
+
+## Parallel reset fought the starvers
+
+The first parallel reset (a 0.3 um PMOS on each starved node) did not win against the 80 uA NMOS starvers while the tap inputs were still high. All taps sat at mid-rail together and the line drew 313 uW at tt. A 1 um PMOS won but still drew 3.5 mA for about 200 ps at every reset.
+
+The NMOS starvers now share a source node (VSSL) with a 20 um footer gated by the reset, so the pull-down path is open during CLK low and a 0.4 um reset PMOS clears the taps without a fight.
+
+## Floating footer node pulled VBN down
+
+With the footer off, VSSL floated up to about 0.12 V. At CLK rise the footer pulled it down and the step coupled through the starvers' 1 pF of gate into VBN, whose 0.6 pF decoupling could not hold it. t_d at ss_cold went from 82 ps to 117 ps.
+
+A 0.3 um NMOS keeper with its gate at VDD now bleeds VSSL to VSS during CLK low. t_d at ss_cold is back to 82 ps.
+
+## Open: t_d follows IREF only weakly
+
+In a scratch run of six taps at tt, doubling IREF shortened t_d by only 4 %. When a switch turns on, the starved node discharges first into the small node between switch and starver, and the static stage adds a fixed delay. t_d therefore moves with process and supply like an inverter chain (35 ps at ff_cold, 82 ps at ss_hot and ss_cold). The tau/t_d window has to be checked with the comparator at every corner, and a tap that is more current-limited will cost speed at tt.
+
+## Open: delay line power over its plan
+
+dline_td gives 150 uW for the line at tt (IREF and the replica included) and 34 uW for the capture latches, against 50 uW and 20 uW planned. About 28 uW is the three bias branches. Most of the rest is charge. Each of the 16 tap outputs carries a latch input and 5 fF of wire, each of the 24 taps has about 10 fF of its own, and all of it is charged once a cycle. The parallel reset adds crowbar current on top.
