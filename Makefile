@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus sim corners clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners clean
 
 all: cosim
 
@@ -25,7 +25,11 @@ signoff: cosim
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: tcltest stimulus signoff
+# OFFSET SEARCH AGAINST A KNOWN SOURCE
+offset-case: cosim
+	tclsh tests/offset_case.tcl
+
+test: tcltest stimulus offset-case signoff
 
 # RAMP AT TT
 sim: cosim

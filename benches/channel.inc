@@ -8,7 +8,10 @@ VDDB VDDB 0 {vdd} $ bench clock driver, kept out of the analog power
 IREF VDD IREF 10u
 
 * CLOCK
-VCLKSRC CLKSRC 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+* The first rise at 5 ns lets each error settle through the pin's RC. The
+* offset benches, whose input is DC, take clock_delay=1n to save time.
+.param clock_delay=5n
+VCLKSRC CLKSRC 0 PULSE(0 {vdd} {clock_delay} 50p 50p 4.95n 10n)
 XCLKDRIVE CLK CLKSRC VDDB 0 sg13g2_buf_4
 
 * INPUTS

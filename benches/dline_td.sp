@@ -23,15 +23,11 @@ XCAP VDDC 0 DONE TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 
 + TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 nectime_capture
 
 * LOADS
-* comparator tail gate load on VBL, eight unit devices
+* comparator tail gate load on VBL, four unit devices
 XTAIL1 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XTAIL2 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XTAIL3 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XTAIL4 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL5 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL6 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL7 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL8 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * tap wire estimates
 XCWT1 TAP1 0 cparasitic c=5f
@@ -74,16 +70,14 @@ CTEND TEND 0 10f
 
 .control
 set num_threads=1
-save VDD CLK DONE TEND VBL IREF xline.vbp xline.nload xline.launch i(VDD) i(VDDC) TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
+save VDD CLK DONE TEND VBL IREF xline.vssl xline.rout xline.nload xline.launch i(VDD) i(VDDC) TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
 
 * OPERATING POINT
 op
 let vbn_op = v(IREF)
-let vbp_op = v(xline.vbp)
 let vbl_op = v(VBL)
 let idle_ua = -1e6*i(VDD)
 echo "vbn = $&vbn_op"
-echo "vbp = $&vbp_op"
 echo "vbl = $&vbl_op"
 echo "idle_ua = $&idle_ua"
 

@@ -39,16 +39,19 @@ LHOLDN HOLDN MID 1
 
 .control
 set num_threads=1
-save clk xcomp.dip xcomp.din
 
 * integration time and the voltage halfway through it
+* Integration runs from the start of the stage-1 output fall (5 % down) to its
+* crossing of VDD/2, where the stage-2 reset devices let go.
 tran 5p 12n
+let start_level = 0.95 * @vdd[dc]
 let half = @vdd[dc] / 2
-meas tran clock_rise when v(clk)=$&half rise=1
-meas tran stage_trip when v(xcomp.dip)=$&half fall=1 from=6n
-let t_int = stage_trip - clock_rise
-let middle_time = clock_rise + t_int / 2
+meas tran integration_start when v(xcomp.dip)=$&start_level fall=1 from=6n
+meas tran integration_end when v(xcomp.dip)=$&half fall=1 from=6n
+let t_int = integration_end - integration_start
+let middle_time = integration_start + t_int / 2
 meas tran middle_voltage find v(xcomp.dip) at=$&middle_time
+print t_int
 alter vmid dc = $&middle_voltage
 alter rholdp 1m
 alter rholdn 1m
@@ -58,5 +61,5 @@ let top = 1 / (2 * t_int)
 noise v(xcomp.dip, xcomp.din) vin dec 20 1e6 $&top
 setplot noise2
 let vn_mv = 1e3 * inoise_total
-print t_int middle_voltage vn_mv
+print vn_mv
 .endc

@@ -1,21 +1,24 @@
 * TRIP POINT SEARCH
 * Successive approximation on the comparator's own decision, one clock cycle a
 * step, with VSAR in series with the error source. The including deck sets the
-* variables record, outp and outn first. Four checks 0.5 mV either side of the
+* variables record, outp and outn and the vector search_stop (the time at which
+* the decision is read, before the first CLK fall) first. Four checks 0.5 mV either side of the
 * result, each run twice, show that the decision repeats with the same mismatch.
 .control
+* Vectors that outlive one transient are made before the first one.
 let supply = @vdd[dc]
-let low = -0.02
-let high = 0.02
+let trip = 0
+let low = -0.01
+let high = 0.01
 echo "supply $&supply" > $record
 echo "range $&low $&high" >> $record
 
 let step = 0
-repeat 13
+repeat 11
   let step = step + 1
   let input = (low + high) / 2
   alter vsar dc = $&input
-  tran 10p 9.5n 0 100p
+  tran 10p $&search_stop
   let last = length(time) - 1
   let positive = $outp
   let negative = $outn
@@ -34,7 +37,7 @@ repeat 2
   foreach side 1 -1
     let input = trip + $side * 0.5e-3
     alter vsar dc = $&input
-    tran 10p 9.5n 0 100p
+    tran 10p $&search_stop
     let last = length(time) - 1
     let positive = $outp
     let negative = $outn

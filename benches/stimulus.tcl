@@ -67,14 +67,15 @@ for {set k 0} {$k < 50} {incr k} {
 write_stimulus sign $sign "Fixed-seed errors of 5 mV and more, 100 cycles."
 
 # SWEEP
-# 16 log-spaced errors from 1 to 50 mV of each polarity, largest first,
-# alternating in sign. VSAR adds the trip point in series.
-set sweep {}
+# A cycle at the trip point, in which the search runs, then 16 log-spaced
+# errors from 1 to 50 mV of each polarity, largest first, alternating in sign.
+# VSAR adds the trip point in series.
+set sweep {0}
 for {set i 15} {$i >= 0} {incr i -1} {
     set size [expr {0.001 * pow(50.0, $i / 15.0)}]
     lappend sweep [format %.6f $size] [format %.6f [expr {-$size}]]
 }
-write_stimulus sweep $sweep "Errors from the trip point, 32 cycles." FBSRC TRIP
+write_stimulus sweep $sweep "Errors from the trip point, 33 cycles." FBSRC TRIP
 
 # LATENCY
 write_stimulus latency {0.001 0 -0.001 0.001 0 -0.001} "+1, 0 and -1 mV in turn, 6 cycles."

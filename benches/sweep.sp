@@ -8,6 +8,7 @@ set num_threads=1
 set record = sweep_search.txt
 set outp = xch.outp
 set outn = xch.outn
+let search_stop = 9.5e-9
 save clk fbsrc refsrc done tend sign_o mag3 mag2 mag1 mag0 valid xch.outp xch.outn
 .endc
 .include search.inc

@@ -1,24 +1,23 @@
 * ONE LATCH
-* Clocked-inverter latch, so the tap sees only two gates and never the storage node.
+* Only the rising tap edge is gated. A tap falls only when the line is cleared, after TEND has
+* loaded the code, so the XB pull-up needs no clock and DONE drives one small inverter a bit.
 .subckt nectime_capture_bit D DONE Q VDD VSS
-XMIP DONEB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ local DONE complement
+XMIP DONEB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ local DONE complement, about 1.5 fF on DONE
 XMIN DONEB DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* input clocked inverter, on while DONE is low
-XMDP1 PD D VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ reset edge only, kept small for the tap load
-XMDP2 XB DONE PD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XMDN2 XB DONEB ND VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stack sets D to Q on the rise
-XMDN1 ND D VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+* input stage, the rise passes while DONE is low
+XMDP XB D VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ reset edge only, beats XMKN
+XMDN2 XB DONEB ND VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stack sets D to Q, beats XMKP
+XMDN1 ND D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * output inverter
-XMOP Q XB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the bridge and 5 fF of wire
-XMON Q XB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMOP Q XB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ 5 fF of wire and the encoder input
+XMON Q XB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
 
-* feedback clocked inverter, on while DONE is high
-XMFP1 PF Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, only holds XB
-XMFP2 XB DONEB PF VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMFN2 XB DONE NF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMFN1 NF Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* keeper
+* Holds XB while DONE is high. Both devices are long so that the input stage overrides them.
+XMKP XB Q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMKN XB Q VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 .ends nectime_capture_bit
 
 .subckt nectime_capture VDD VSS DONE TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12

@@ -73,3 +73,11 @@ In a scratch run of six taps at tt, doubling IREF shortened t_d by only 4 %. Whe
 ## Open: delay line power over its plan
 
 dline_td gives 150 uW for the line at tt (IREF and the replica included) and 34 uW for the capture latches, against 50 uW and 20 uW planned. About 28 uW is the three bias branches. Most of the rest is charge. Each of the 16 tap outputs carries a latch input and 5 fF of wire, each of the 24 taps has about 10 fF of its own, and all of it is charged once a cycle. The parallel reset adds crowbar current on top.
+
+## Offset search off by 0.2 mV with a coarse time step
+
+The search against a known 3 mV source in series with INP moved by 3.22 mV instead of 3 mV. Each step of the search was a transient with a largest time step of 100 ps. The step sequence then differed with the input, and the integration error of the stage-1 outputs shifted the decision by about 0.2 mV. The search transients now run with a largest step of 10 ps, and the same test returned 2.998 mV. The long channel transients keep 100 ps, because they judge signs at 5 mV and codes, where 0.2 mV does not matter.
+
+## Sweep search ran on the first sweep error
+
+The sweep's search runs before the first CLK fall, where the error source still holds its first value. With the sweep starting at +50 mV, the search would have looked for the trip point 50 mV away, outside its range. The sweep stimulus now begins with one cycle at zero error, in which the search runs, and that cycle is not judged.
