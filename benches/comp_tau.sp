@@ -22,7 +22,7 @@ XCB VDDB VBL cap_cmim w=10u l=10u
 
 * INPUTS
 * V_FB steps at each CLK fall: a warm-up cycle, +-50 +-20 +-10 +-5 +-2 +-1 mV
-* alternating in sign, then one cycle at zero.
+* alternating in sign, then three cycles at zero.
 VFB FB 0 PWL(0 0.55
 + 6.975n 0.55 7.025n 0.65
 + 16.975n 0.65 17.025n 0.55
@@ -48,12 +48,12 @@ XCOMP VDDC 0 CLK INP INN VBL OUTP OUTN nectime_comp
 XDONE VDDD 0 OUTP OUTN DONE SIGN nectime_done
 
 * LOADS
-XCDONE DONE 0 cparasitic c=70f $ estimated capture-latch enables and wire
+XCDONE DONE 0 cparasitic c=45f $ estimated capture-latch load, 16 enables and wire
 XCSIGN SIGN 0 cparasitic c=5f $ estimated encoder input and wire
 
 * A 2 ps step stalls at one of the input steps (timestep too small), so the
 * maximum step is left at 10 ps and the edges are interpolated.
-.tran 10p 140n
+.tran 10p 160n
 
 .control
 set num_threads=1
@@ -105,23 +105,38 @@ let tau = mean((x - xmean)*(tdec - ymean))/mean((x - xmean)*(x - xmean))
 let t0 = ymean + tau*(ln(1/50m) - xmean)
 print tau t0
 
-* POWER OVER THE WHOLE RUN AND IN THE ZERO CYCLE
-meas tran comp_charge integ i(vddc) from=0 to=140n
-meas tran done_charge integ i(vddd) from=0 to=140n
-meas tran zero_charge integ i(vddc) from=130n to=140n
-let comp_uw = -1e6*v(vddc)[0]*comp_charge/140n
-let done_uw = -1e6*v(vddd)[0]*done_charge/140n
-let comp_zero_uw = -1e6*v(vddc)[0]*zero_charge/10n
-print comp_uw done_uw comp_zero_uw
+* POWER OVER WHOLE CYCLES
+* The twelve mixed cycles and the three zero cycles are averaged apart, and
+* the larger of the two counts.
+meas tran comp_mixed_charge integ i(vddc) from=10n to=130n
+meas tran done_mixed_charge integ i(vddd) from=10n to=130n
+meas tran comp_zero_charge integ i(vddc) from=130n to=160n
+meas tran done_zero_charge integ i(vddd) from=130n to=160n
+let comp_mixed_uw = -1e6*v(vddc)[0]*comp_mixed_charge/120n
+let done_mixed_uw = -1e6*v(vddd)[0]*done_mixed_charge/120n
+let comp_zero_uw = -1e6*v(vddc)[0]*comp_zero_charge/30n
+let done_zero_uw = -1e6*v(vddd)[0]*done_zero_charge/30n
+let comp_uw = comp_mixed_uw
+if comp_zero_uw gt comp_uw
+  let comp_uw = comp_zero_uw
+end
+let done_uw = done_mixed_uw
+if done_zero_uw gt done_uw
+  let done_uw = done_zero_uw
+end
+print comp_mixed_uw comp_zero_uw comp_uw done_mixed_uw done_zero_uw done_uw
 
 * ZERO INPUT
-* DONE must stay low for the first 2 ns of the zero cycle. The latch current is
-* averaged over the same window, while the pair sits near its metastable point.
+* DONE must stay low for the first 2 ns of the first zero cycle. The latch
+* current is averaged over the same window, while the pair sits near its
+* metastable point, and is the whole stage-2 tail current there.
 meas tran zero_done_max max v(done) from=132n to=134n
 meas tran zero_outp find v(outp) at=133.5n
 meas tran zero_outn find v(outn) at=133.5n
 meas tran zero_comp_current avg i(vddc) from=132.5n to=133.5n
 meas tran zero_done_current avg i(vddd) from=132.5n to=133.5n
+let zero_tail_ua = -1e6*zero_comp_current
+print zero_tail_ua
 .endc
 
 .end

@@ -13,8 +13,9 @@ VREFS VREFS 0 0.6
 RREF VREFS VREF 1k
 CREF VREF 0 0.5p
 
-* DONE stays low in the first cycle and rises 0.7 ns after the clock edge in the second
-VDONE DONE 0 PWL(0 0 12.7n 0 12.75n {vdd} 17.0n {vdd} 17.05n 0)
+* DONE stays low in the first cycle. In the second it rises mid-line and falls 1 ns after CLK,
+* as the comparator resets, so the taps clear while the latches still hold.
+VDONE DONE 0 PWL(0 0 13.75n 0 13.8n {vdd} 18.0n {vdd} 18.05n 0)
 
 * DEVICE UNDER TEST
 XLINE VDD 0 CLK VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
@@ -70,7 +71,7 @@ CTEND TEND 0 10f
 
 .control
 set num_threads=1
-save VDD CLK DONE TEND VBL IREF xline.vssl xline.rout xline.nload xline.launch i(VDD) i(VDDC) TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
+save VDD CLK DONE TEND VBL IREF xline.rout xline.nload xline.launch i(VDD) i(VDDC) TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
 
 * OPERATING POINT
 op

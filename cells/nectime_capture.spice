@@ -7,11 +7,11 @@ XMIN DONEB DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * input stage, the rise passes while DONE is low
 XMDP XB D VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ reset edge only, beats XMKN
-XMDN2 XB DONEB ND VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stack sets D to Q, beats XMKP
-XMDN1 ND D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDN2 XB DONEB ND VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stack sets D to Q, beats XMKP
+XMDN1 ND D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * output inverter
-XMOP Q XB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ 5 fF of wire and the encoder input
+XMOP Q XB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ 5 fF of wire and the encoder input
 XMON Q XB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
 
 * keeper

@@ -1,10 +1,10 @@
 .subckt nectime_comp VDD VSS CLK INP INN VBL OUTP OUTN
 
 * CLOCK BUFFER
-XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ light load on the shared clock pin
-XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ light load on the shared clock pin
-XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ drives stage-1 tail and precharge
-XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ drives stage-1 tail and precharge
+XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ light load on the shared clock pin
+XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the shared clock pin
+XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ 3.5 um of stage-1 gates, edge well under t_0
+XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ 3.5 um of stage-1 gates, edge well under t_0
 
 * STAGE 1 TAIL AND PRECHARGE
 * The tail is kept small on purpose. With a 4 um tail, DIP and DIN reached
@@ -39,7 +39,10 @@ XMIB10 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
 XMIA10 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
 
 * STAGE 2 TAIL
-* Each unit copies the delay line's VBL diode (10 uA), so tau tracks t_d.
+* Each unit copies the delay line's VBL diode (10 uA). Keep the latch's
+* headroom as it is. At 1.08 V the units leave saturation near mid-rail, and
+* the lost current slows the latch about as much as the slow corners slow
+* the line.
 XMS1 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
 XMS2 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
 XMS3 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
@@ -57,7 +60,7 @@ XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ 0.5 um^2, releases OUTP as
 XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ 0.5 um^2, releases OUTN as DIN falls
 
 * LATCH LOAD
-XCLP OUTP VSS cap_cmim w=2.5u l=2.5u $ about 9 fF, brings tau to about 2.3 t_d at tt
-XCLN OUTN VSS cap_cmim w=2.5u l=2.5u $ about 9 fF, brings tau to about 2.3 t_d at tt
+XCLP OUTP VSS cap_cmim w=3.9u l=3.9u $ about 23 fF, tau about 2.2 t_d at every corner
+XCLN OUTN VSS cap_cmim w=3.9u l=3.9u $ about 23 fF, tau about 2.2 t_d at every corner
 
 .ends nectime_comp

@@ -4,6 +4,7 @@ namespace eval channel {
     variable columns {clk dvin done tend sign_o mag3 mag2 mag1 mag0 valid}
     variable sample_share 0.95   ;# outputs are read this far into each clock period
     variable sign_floor 0.005    ;# smallest |dV| whose sign is judged, in V
+    variable sweep_floor 0.0005  ;# sweep errors nearer the trip point than this are not judged, in V
 }
 
 # DECODE EVERY CLOCK CYCLE
@@ -119,11 +120,13 @@ proc channel::sign {cycles} {
 }
 
 # SWEEP FROM THE TRIP POINT
-# Cycles are grouped by polarity of dV - trip. Within each group, ordered by
-# |error|, a step where MAG falls is a reversal, and so is a cycle with a fault.
-# codes is the smaller count of distinct MAG values of the two polarities.
+# Cycles are grouped by polarity of dV - trip, leaving out those within half
+# the smallest error of the trip point (the cycle in which the search ran).
+# Within each group, ordered by |error|, a step where MAG falls is a reversal,
+# and so is a cycle with a fault. codes is the smaller count of distinct MAG
+# values of the two polarities.
 proc channel::sweep {cycles trip} {
-    variable sign_floor
+    variable sweep_floor
     set reversals 0
     set report {}
     set counts {}
@@ -131,7 +134,7 @@ proc channel::sweep {cycles trip} {
         set group {}
         foreach cycle $cycles {
             set error [expr {[dict get $cycle dv] - $trip}]
-            if {$error * $polarity > 0} {
+            if {$error * $polarity > $sweep_floor} {
                 lappend group [list [expr {abs($error)}] $cycle]
             }
         }

@@ -113,6 +113,12 @@ test sweep-4 {errors are taken from the trip point, not from zero} -body {
         [dict get [channel::sweep [decode sweep_e $cycles] 0] reversals]
 } -result {0 1}
 
+test sweep-5 {the cycle at the trip point, where the search ran, is not judged} -body {
+    set cycles [linsert [sweep_cycles 0.002 {2 5 8 11} {1 4 8 11}] 0 [synth::cycle 0.00201 9 sign 0]]
+    set result [channel::sweep [decode sweep_f $cycles] 0.002]
+    list [dict get $result reversals] [dict get $result codes]
+} -result {0 4}
+
 # LATENCY
 test latency-1 {ready time is the TEND of the slowest cycle} -setup {
     synth::write [file join $scratch lat.txt] [list [synth::cycle 0.001 3] [synth::cycle 0 0] [synth::cycle -0.001 3]]

@@ -81,3 +81,42 @@ The search against a known 3 mV source in series with INP moved by 3.22 mV inste
 ## Sweep search ran on the first sweep error
 
 The sweep's search runs before the first CLK fall, where the error source still holds its first value. With the sweep starting at +50 mV, the search would have looked for the trip point 50 mV away, outside its range. The sweep stimulus now begins with one cycle at zero error, in which the search runs, and that cycle is not judged.
+
+## tau/t_d fell below 1.8 against the reworked line
+
+With the reworked delay line (t_d of 52 ps at tt, 82 ps at ss_hot and ss_cold, 35 ps at ff_cold), the first-cut comparator gave tau/t_d of 1.72 at tt, 1.79 at ss_hot, 1.76 at ss_cold and 1.80 at ff_cold. The latch load had been sized against a 40 ps tap.
+
+The ratio was nearly the same at every corner, so only the load had to grow. The two cap_cmim on OUTP and OUTN went from 2.5 um to 3.9 um square (about 9 fF to 23 fF). comp_tau now gives tau of 112, 189, 185 and 78 ps, which is a ratio of 2.15, 2.30, 2.25 and 2.22 against the same line figures.
+
+## Stage-2 headroom at 1.08 V was left as it is
+
+At 1.08 V the VBL units leave saturation while the latch sits near mid-rail. In the zero cycle comp_tau reads 32 uA of the 40 uA tail at ss_cold and 34 uA at ss_hot. We tried two ways to win the current back, and both moved tau away from the line.
+
+- A two-unit tail without the extra load keeps its current at 1.08 V. The ratio then ran from 1.61 (ss_cold) to 2.43 (ff_cold).
+- Latch PMOS twice as wide (8 um, ng=4) barely moved the tail current (32.4 uA) but cut tau at ss_cold from 185 ps to 149 ps, a ratio of 1.81 there against 1.99 at tt.
+
+The line's tap slows at low supply and high threshold like a logic gate, while a latch on a fixed current does not. The current lost at 1.08 V is what makes the latch follow, so the tail units and the latch devices are unchanged.
+
+## Comparator power stays above its plan
+
+comp_tau gives 43.5 uW over the mixed cycles and 49.1 uW over the zero cycles at tt, against 35 uW planned. A run with the supplies split by block gave this breakdown at tt.
+
+| Part | Mixed (uW) | Zero (uW) |
+|---|---|---|
+| Clock buffer | 3.6 | 3.6 |
+| Stage-1 precharge | 28.8 | 28.8 |
+| Stage-2 tail | 11.1 | 16.8 |
+
+Most of the stage-1 figure is the inversion charge of the input pair. Each reset returns it into DIP and DIN through the precharge devices. A pair of half the area gave 15.4 uW instead of 28.8 uW, so about 20 uW is tied to the 22 um^2 a side that offset needs. The same area at L of 1 um (w=2.2u units) saves 3 uW (40.4 and 46.5 uW) for 80 ps more t_0. It was not taken, because the line's launch replica copies stage 1 and the offset and noise benches have not been run on it.
+
+The clock buffer was halved, which took it from 5.1 uW to 3.6 uW. The tail figure is the charge of the winning output and LAT plus the tail current until the decision, which comes about 3 ns into a zero cycle.
+
+## DONE tree sized for 70 fF
+
+With the DONE load cut to 45 fF, the first-cut detector still drew 20 uW at tt, and its last two stages took 14 uW of it. Their own gates and drains were larger than the load.
+
+Both stages are now skewed for the rising DONE, with a 3 um PMOS and a 1 um NMOS last. The high-side inverters were narrowed as well, because they draw crowbar current while the latch sits near mid-rail (3.5 uW over the zero cycles, now 2.6 uW). The detector draws 12.6 uW mixed and 12.9 uW at zero input at tt, and t_done is 97 ps at tt and 376 ps at ss_cold.
+
+## Hand copies of a run deck ran at 1.2 V
+
+A copy of run.sp with other cells gave ss and ff figures at 1.2 V. The sign-off tool sets the corner's vdd with a .param after the deck's own `.param vdd=1.2`, and the last definition wins. A hand copy must keep that closing line.
