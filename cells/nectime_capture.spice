@@ -1,6 +1,6 @@
 * ONE LATCH
 * Only the rising tap edge is gated. A tap falls only when the line is cleared, after TEND has
-* loaded the code, so the XB pull-up needs no clock and DONE drives one small inverter a bit.
+* loaded the code, so the XB pull-up needs no clock and DONE drives one small inverter per latch.
 .subckt nectime_capture_bit D DONE Q VDD VSS
 XMIP DONEB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ local DONE complement, about 1.5 fF on DONE
 XMIN DONEB DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1

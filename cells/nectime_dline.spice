@@ -1,12 +1,12 @@
 * ONE TAP
-* Only the pull-down is starved, because the parallel reset clears the line and the rising
-* wavefront is the only edge that is timed. The tap pin has its own inverter on MID, so the wire
-* and the capture latch stay off the chain.
+* Only the pull-down goes through the VBN device, because the parallel reset clears the line and
+* the rising wavefront is the only edge that is timed. The tap pin has its own inverter on MID, so
+* the wire and the capture latch stay off the chain.
 .subckt nectime_dline_tap IN OUT TAP VDD VSS VBN RSTB
 XMPW MID IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds MID high until the wavefront arrives
 XMNW MID IN SW VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ wide, in series with the reset switch
 XMNR SW RSTB SN VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ opens the pull-down during reset
-XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=2 $ 24x the IREF diode, low drop in the series path
+XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the series switches and not VBN set the fall
 XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ charges MID alone, so its rise is short
 XMPO OUT MID VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ skewed high, next tap only
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
@@ -25,7 +25,7 @@ XMN DRAIN IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 + TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND
 
 * BIAS
-* The IREF diode is also VBN. The starvers mirror it 8:1 at the same L.
+* The IREF diode is also VBN for the tap pull-downs.
 XMNREF IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ VGS near 0.6 V at 10 uA for mirror accuracy
 XCBN IREF VSS cap_cmim w=20u l=20u $ 0.6 pF, holds VBN against the starvers' Cgd kick
 
@@ -36,9 +36,9 @@ XMPL VBL VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the comparator tail, 
 XCBL VBL VDD cap_cmim w=20u l=20u $ 0.6 pF against the tail switch kick
 
 * LAUNCH REPLICA
-* One side of the comparator at half scale, both stages, with its input at VREF. Its output rises
-* like the latch common mode, so the line starts once the latch is near its metastable point and
-* the common-mode rise drops out of the tap count. The other side is left out because with equal
+* One side of the comparator at half scale, both stages, with its input at VREF. Its output follows
+* the rise of the latch common mode, so the line starts near the latch's metastable point and the
+* common-mode rise drops out of the tap count. The other side is left out because with equal
 * inputs it carries the same waveforms, and in stage 2 the cross-coupled pair becomes a diode pair.
 XRREF VREF RG VSS rppd w=0.5u l=40u b=0 $ about 21 kOhm, keeps the replica kick off the VREF pin
 XCRG RG VSS cap_cmim w=15u l=15u $ 0.34 pF, takes the replica kick locally
@@ -63,7 +63,7 @@ XMRA5 RP RG RT VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
 * The tail switch opens again once LAUNCH is up, because the replica has done its job by then and
 * would otherwise draw its 10 uA to the end of the phase.
 XMWP1 SWG CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMWP2 SWG SENSE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMWP2 SWG SENSE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMWN1 SWG CLK WN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one gate after CLK, as CLKB in the comparator
 XMWN2 WN SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMRS RSRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ one VBL unit, half of one latch side
@@ -71,22 +71,23 @@ XMRSW RLAT SWG RSRC VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ a quarter of the compar
 XMRLP ROUT ROUT RLAT VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XMRLN ROUT ROUT VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1
 XMRR ROUT RP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XCROUT ROUT VSS cap_cmim w=1.5u l=1.5u $ replica output load, half the latch output load less the sense gate
+XCROUT ROUT VSS cap_cmim w=1u l=1u $ replica output load, retune with the latch load
 
 * trip detector
-* The sense NMOS has the latch NMOS length and runs at a twentieth of its current density, so it
-* trips about 0.1 V under the metastable point, where the comparator decides 50 mV. LAUNCH holds SENSE low until
-* reset, because the replica output stays near the trip point.
-XMSN SENSE ROUT VSS VSS sg13_lv_nmos w=3u l=0.25u ng=1 $ latch NMOS length
-XMSL SENSE VBL VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ 0.15 of a VBL unit, about 1.5 uA
-XMSC SENSE CKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ restores SENSE early in reset
-XMSK SENSE LAUNCH VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak, loses to XMSC at reset
-XMLP LAUNCH SENSE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMLN LAUNCH SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* The sense NMOS has the latch NMOS length and runs at about a fortieth of the replica NMOS current
+* density, so its static trip is about 0.1 V under the metastable point. SENSE is kept small because
+* the sense current is only a few uA when it trips, and LAUNCH then latches SENSE low until reset.
+XMSN SENSE ROUT VSS VSS sg13_lv_nmos w=4u l=0.25u ng=2 $ latch NMOS length, ng=2 halves the SENSE drain
+XMSL SENSE VBL VDD VDD sg13_lv_pmos w=0.2u l=1u ng=1 $ a tenth of a VBL unit, about 1 uA
+XMSC SENSE CKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ restores SENSE early in reset
+XMSK SENSE LAUNCH SK VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ regenerates the trip
+XMSK2 SK CKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper off in reset, so XMSC clears SENSE at once
+XMLP LAUNCH SENSE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak, so LAUNCH moves once SENSE leaves VDD
+XMLN LAUNCH SENSE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ trip near 0.7 VDD
 
 * LINE RESET
 * The taps are cleared in parallel while CLK is low. Each tap opens its own pull-down, so the
-* reset PMOS never fights a starver and MID rises in a few tens of ps.
+* reset PMOS never fights the VBN device and MID rises in a few tens of ps.
 XMSN1 RSTN CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 XMSP1 RSTN CLK VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMSN2 RSTB RSTN VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ 22 reset pairs, about 50 fF

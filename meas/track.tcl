@@ -42,7 +42,7 @@ proc track::cycles {table} {
         lappend found [dict create dv [trace::at $times [dict get $table dvin] $start] \
             decision [expr {$done eq "" ? "" : $done - $start}] taps $taps \
             launch [expr {$first - $start}] tap_delay [expr {($last - $first) / 15.0}] \
-            q16_margin [expr {$q16 eq "" ? "" : $tend - $q16}]]
+            tap16_margin [expr {$tend - $last}] q16_margin [expr {$q16 eq "" ? "" : $tend - $q16}]]
     }
     return $found
 }
@@ -78,16 +78,20 @@ proc track::fit {cycles} {
 }
 
 # SUMMARY
-# tap_50mv and tap_1mv are the most taps passed by either polarity.
+# tap_50mv and tap_1mv are the most taps passed by either polarity. The strobe
+# margin is taken from tap 16 in every cycle, and from Q16 where a cycle left
+# it transparent long enough to rise (a zero-input cycle that did not decide).
 proc track::summary {cycles} {
     set tau [fit $cycles]
     set delays {}
     set launches {}
     set margins {}
+    set tap_margins {}
     set taps [dict create 50 0 1 0]
     foreach cycle $cycles {
         lappend delays [dict get $cycle tap_delay]
         lappend launches [dict get $cycle launch]
+        lappend tap_margins [dict get $cycle tap16_margin]
         if {[dict get $cycle q16_margin] ne ""} {
             lappend margins [dict get $cycle q16_margin]
         }
@@ -97,9 +101,6 @@ proc track::summary {cycles} {
             }
         }
     }
-    if {![llength $margins]} {
-        error "no cycle let Q16 rise before TEND, so the strobe margin is unknown"
-    }
     set tap_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
     set decisions {}
     foreach cycle $cycles {
@@ -107,11 +108,15 @@ proc track::summary {cycles} {
             lappend decisions [dict get $cycle decision]
         }
     }
-    dict create tau_ps [expr {1e12 * $tau}] t_d_ps [expr {1e12 * $tap_delay}] ratio [expr {$tau / $tap_delay}] \
+    set result [dict create tau_ps [expr {1e12 * $tau}] t_d_ps [expr {1e12 * $tap_delay}] ratio [expr {$tau / $tap_delay}] \
         tdec50_ps [expr {1e12 * [tcl::mathfunc::min {*}$decisions]}] \
         launch_ps [expr {1e12 * [tcl::mathop::+ {*}$launches] / [llength $launches]}] \
         tap_50mv [dict get $taps 50] tap_1mv [dict get $taps 1] \
-        q16_tend_ns [expr {1e9 * [tcl::mathfunc::min {*}$margins]}]
+        tap16_tend_ns [expr {1e9 * [tcl::mathfunc::min {*}$tap_margins]}]]
+    if {[llength $margins]} {
+        dict set result q16_tend_ns [expr {1e9 * [tcl::mathfunc::min {*}$margins]}]
+    }
+    return $result
 }
 
 proc track::main {arguments} {
@@ -122,7 +127,11 @@ proc track::main {arguments} {
             [expr {[dict get $cycle decision] eq "" ? "none" : [format "%.1f ps" [expr {1e12 * [dict get $cycle decision]}]]}] \
             [dict get $cycle taps]]
     }
-    dict for {name value} [summary $cycles] {
+    set result [summary $cycles]
+    if {![dict exists $result q16_tend_ns]} {
+        puts "every zero-input cycle decided before tap 16, so Q16 never rose and only tap16_tend_ns is given"
+    }
+    dict for {name value} $result {
         puts [format "%s = %.4g" $name $value]
     }
 }

@@ -69,6 +69,11 @@ test track-4 {the strobe margin is TEND after Q16} -body {
     format %.2f [dict get [summary_of margin $errors 100e-12 40e-12] q16_tend_ns]
 } -result 1.45
 
+test track-4b {without an undecided cycle the margin is taken from tap 16 alone} -body {
+    set result [summary_of decided {0.05 -0.05 0.01 -0.001} 100e-12 40e-12]
+    list [dict exists $result q16_tend_ns] [expr {abs([dict get $result tap16_tend_ns] - 1.45) < 0.02}]
+} -result {0 1}
+
 test track-5 {a missing decision edge inside the fit is refused} -body {
     summary_of dropped $errors 100e-12 40e-12 drop 2
 } -returnCodes error -match glob -result {decision edge missing at +10.0 mV}

@@ -120,3 +120,49 @@ Both stages are now skewed for the rising DONE, with a 3 um PMOS and a 1 um NMOS
 ## Hand copies of a run deck ran at 1.2 V
 
 A copy of run.sp with other cells gave ss and ff figures at 1.2 V. The sign-off tool sets the corner's vdd with a .param after the deck's own `.param vdd=1.2`, and the last definition wins. A hand copy must keep that closing line.
+
+## Launch replica copied stage 1 only
+
+The first-cut replica copied stage 1 alone and launched the line 446 ps after CLK at tt. Against the current comparator the track bench put 50 mV at tap 15 or 16 and 1 mV past tap 16. The latch outputs start at ground and only the stage-2 tail lifts them to the metastable common mode, so about 0.7 ns of every decision is that common-mode rise, and a stage-1 replica does not see it.
+
+The replica is now one side of the comparator at half scale: five pair units on a 0.375 um tail, one VBL unit with a 1 um switch, the latch devices diode-connected (with equal inputs the cross-coupled pair is a diode pair), a reset NMOS gated by the replica's stage-1 output and one output load device, XCROUT. A sense NMOS at the latch NMOS length and a fortieth of its current density trips below the metastable point, and LAUNCH then holds SENSE low until reset. The replica tail switch opens again once SENSE has fallen, so the replica does not draw its 10 uA to the end of the phase. In a scratch run beside the comparator at tt and at ss_cold, the replica's stage-1 output fell with DIP and DIN within 0.1 V, and its stage-2 output rose about 1.5 times faster than the latch common mode.
+
+track at tt now launches at 1.38 ns and puts 50 mV at tap 3 and 1 mV at tap 11. ss_hot gives taps 2 and 11.
+
+## Open: launch late at ss_cold and early at ff_cold
+
+The replica output approaches its metastable level slowly, and near it the sense NMOS carries only a few uA, so SENSE takes up to 1 ns to fall. At ss_cold (1.08 V, where the VBL units also leave saturation) track launches at 2.52 ns against a 50 mV decision at 1.92 ns, so every error of 5 mV and more reads 0 taps. At ff_cold the launch is at 1.14 ns against 1.39 ns, and the taps for 50 mV and 1 mV are 6 and 14. A trip on the steep part of the rise (near 0.3 V at tt) with a detector that draws tens of uA only while it switches should fix both, with XCROUT then retuned against the latch load. It has not been tried.
+
+## Delay line power
+
+The first cut drew 150 uW at tt in dline_td. A split of the line's supply in a scratch copy of the bench showed where it went, and the second cut takes 90 uW.
+
+| Part | Second cut at tt (uW) |
+|---|---|
+| IREF diode and VBL branch | 23.8 |
+| Launch replica and trip detector | 13.0 |
+| 22 taps | 42.8 |
+| Reset driver and TEND | 10.7 |
+
+These changes made up the difference:
+
+- The VBP branch and the PMOS starvers went, because the parallel reset already clears MID (3.6 uW).
+- The shared footer on VSSL hid a reset crowbar. With the footer off, each reset PMOS charged VSSL (to 0.34 V) through every tap whose input was still high, so MID took 300 ps to rise while each output inverter conducted. The taps drew about 1 mA for 300 ps, 290 fC a cycle. Each tap now has its own reset switch (XMNR) in the pull-down, so MID rises alone, and the taps draw 127 fC in reset. VSSL, its footer and its keeper are gone.
+- The side pair was replaced by one inverter on MID, so each tap drives its latch and wire through one stage instead of two.
+- The guard taps went from six to four. TEND comes 0.44 ns after tap 16 at ss_cold, against 0.36 ns needed.
+
+The line is still 20 uW over the 70 uW aimed at. The reset driver carries 22 reset pairs (about 50 fF) every cycle, and the tap pins carry 16 latch inputs and 80 fF of wire.
+
+## Tap driving its latch directly was too slow
+
+With the side pair removed and the tap output driving the next tap, the latch and 5 fF of wire, t_d was 82 ps at tt. The output inverter then drives about 10 fF, and the slow edge slows the next tap's switch too. A second inverter on MID now drives the tap pin, and the chain output carries only the next tap. Widening the switches to 0.8 um and the VBN device to 12 um brought t_d to 59 ps at tt.
+
+## Open: t_d over 85 ps at ss
+
+dline_td gives t_d of 59, 94, 96 and 39 ps at tt, ss_hot, ss_cold and ff_cold. The pull-down runs through two series switches and the VBN device, none of them in saturation, so the tap behaves like a logic gate over the corners. Widening the switches beyond 0.8 um did not help, because their own drain and gate load grew with them.
+
+## Capture latch gates only the rising tap edge
+
+A tap falls only when the line is cleared, after TEND has loaded the code, so the latch's pull-up of XB needs no clock. The latch is now a jam latch with a long, weak keeper, and DONE drives one small inverter a bit (about 1.5 fF).
+
+dline_td had DONE falling 50 ps after CLK. Every latch past the capture point then followed its still-high tap once more, which cost 340 fC in that cycle. In the channel DONE falls about 1 ns after CLK, after the taps have cleared (0.54 ns), so the bench now does the same. The latches draw 41 uW in a cycle in which all 16 follow their taps and 16 uW in a cycle that captures five, 28 uW over the two. D to Q is 107 ps at tt, longer than one tap, and it takes from the Q16 margin before TEND (0.15 ns at tt in track).
