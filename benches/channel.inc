@@ -4,8 +4,14 @@
 
 * SUPPLIES AND BIAS
 VDD VDD 0 {vdd}
-VDDB VDDB 0 {vdd} $ bench clock driver, kept out of the analog power
-IREF VDD IREF 10u
+VDDB VDDB 0 {vdd} $ bench clock driver and bias diode, kept out of the analog power
+
+* REFERENCE CURRENT
+* A PMOS mirror from VDD, so IREF is counted in the analog power and has a
+* real compliance (about VDD - 0.2 V) where an ideal source would have none.
+IBIAS BIASP 0 10u
+XMBIAS BIASP BIASP VDDB VDDB sg13_lv_pmos w=4u l=2u ng=1
+XMIREF IREF BIASP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 
 * CLOCK
 * The first rise at 5 ns lets each error settle through the pin's RC. The

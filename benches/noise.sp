@@ -4,11 +4,15 @@ nectime input-referred noise of the first stage, an estimate from .noise
 .include ../cells/nectime_dline.spice
 
 * SUPPLY, BIAS AND CLOCK
+* IREF comes from a PMOS mirror as in the channel benches.
 * The clock starts high, so the operating point of .noise has the stage-1
 * tail on and the precharge off. The transient resets from 1 ns and evaluates
 * from 6 ns.
 VDD VDD 0 {vdd}
-IREF VDD IREF 10u
+VDDB VDDB 0 {vdd}
+IBIAS BIASP 0 10u
+XMBIAS BIASP BIASP VDDB VDDB sg13_lv_pmos w=4u l=2u ng=1
+XMIREF IREF BIASP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 VCLK CLK 0 PULSE({vdd} 0 1n 50p 50p 4.95n 10n)
 
 * INPUTS
