@@ -63,27 +63,36 @@ XMRA5 RP RG RT VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
 * The tail switch opens again once LAUNCH is up, because the replica has done its job by then and
 * would otherwise draw its 10 uA to the end of the phase.
 XMWP1 SWG CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMWP2 SWG SENSE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMWP2 SWG LAUNCHB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMWN1 SWG CLK WN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one gate after CLK, as CLKB in the comparator
-XMWN2 WN SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMWN2 WN LAUNCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMRS RSRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ one VBL unit, half of one latch side
 XMRSW RLAT SWG RSRC VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ a quarter of the comparator switch
 XMRLP ROUT ROUT RLAT VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XMRLN ROUT ROUT VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1
 XMRR ROUT RP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XCROUT ROUT VSS cap_cmim w=1u l=1u $ replica output load, retune with the latch load
+XCROUT ROUT VSS cap_cmim w=3.7u l=3.7u $ about 20 fF, sets launch against the 23 fF latch load
 
 * trip detector
-* The sense NMOS has the latch NMOS length and runs at about a fortieth of the replica NMOS current
-* density, so its static trip is about 0.1 V under the metastable point. SENSE is kept small because
-* the sense current is only a few uA when it trips, and LAUNCH then latches SENSE low until reset.
-XMSN SENSE ROUT VSS VSS sg13_lv_nmos w=4u l=0.25u ng=2 $ latch NMOS length, ng=2 halves the SENSE drain
-XMSL SENSE VBL VDD VDD sg13_lv_pmos w=0.2u l=1u ng=1 $ a tenth of a VBL unit, about 1 uA
+* A PMOS pair compares ROUT with a sixth of VDD, so the trip sits on the steep part of the rise at
+* every corner. An NMOS sense near its threshold trips close to the metastable level at ss_cold,
+* where ROUT levels off and the launch came 0.6 ns after the 50 mV decision.
+XRTOP VDD TRIPREF VSS rppd w=0.5u l=1900u b=0 $ about 2 uA, kept static because a clocked divider kicked the level
+XRTRIP TRIPREF VSS VSS rppd w=0.5u l=380u b=0 $ a sixth of VDD, 0.2 V at tt
+XCTRIP TRIPREF VSS cap_cmim w=5u l=5u $ holds the level against the pair kick
+XMCE CE SWG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ tail on only until launch
+XMCT CT VBL CE VDD sg13_lv_pmos w=4u l=1u ng=2 $ two VBL units, 20 uA for a short detector delay
+XMC1 SENSE ROUT CT VDD sg13_lv_pmos w=2u l=0.25u ng=2 $ small gate, so XCROUT sets the ROUT load
+XMC2 CREF TRIPREF CT VDD sg13_lv_pmos w=2u l=0.25u ng=2 $ matches XMC1
+XMC3 CREF CREF VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 $ small, keeps SENSE light
+XMC4 SENSE CREF VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 $ matches XMC3
 XMSC SENSE CKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ restores SENSE early in reset
 XMSK SENSE LAUNCH SK VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ regenerates the trip
 XMSK2 SK CKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper off in reset, so XMSC clears SENSE at once
-XMLP LAUNCH SENSE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak, so LAUNCH moves once SENSE leaves VDD
-XMLN LAUNCH SENSE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ trip near 0.7 VDD
+XMLP LAUNCH SENSE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ strong, so LAUNCH rises once SENSE leaves VDD
+XMLN LAUNCH SENSE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
+XMBP LAUNCHB LAUNCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ turns the replica and pair tails off
+XMBN LAUNCHB LAUNCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 
 * LINE RESET
 * The taps are cleared in parallel while CLK is low. Each tap opens its own pull-down, so the

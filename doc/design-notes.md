@@ -131,7 +131,7 @@ track at tt now launches at 1.38 ns and puts 50 mV at tap 3 and 1 mV at tap 11. 
 
 ## Open: launch late at ss_cold and early at ff_cold
 
-The replica output approaches its metastable level slowly, and near it the sense NMOS carries only a few uA, so SENSE takes up to 1 ns to fall. At ss_cold (1.08 V, where the VBL units also leave saturation) track launches at 2.52 ns against a 50 mV decision at 1.92 ns, so every error of 5 mV and more reads 0 taps. At ff_cold the launch is at 1.14 ns against 1.39 ns, and the taps for 50 mV and 1 mV are 6 and 14. A trip on the steep part of the rise (near 0.3 V at tt) with a detector that draws tens of uA only while it switches should fix both, with XCROUT then retuned against the latch load. It has not been tried.
+The replica output approaches its metastable level slowly, and near it the sense NMOS carries only a few uA, so SENSE takes up to 1 ns to fall. At ss_cold (1.08 V, where the VBL units also leave saturation) track launches at 2.52 ns against a 50 mV decision at 1.92 ns, so every error of 5 mV and more reads 0 taps. At ff_cold the launch is at 1.14 ns against 1.39 ns, and the taps for 50 mV and 1 mV are 6 and 14. A trip on the steep part of the rise with a faster detector was tried next; see the two notes that follow.
 
 ## Delay line power
 
@@ -166,3 +166,32 @@ dline_td gives t_d of 59, 94, 96 and 39 ps at tt, ss_hot, ss_cold and ff_cold. T
 A tap falls only when the line is cleared, after TEND has loaded the code, so the latch's pull-up of XB needs no clock. The latch is now a jam latch with a long, weak keeper, and DONE drives one small inverter a bit (about 1.5 fF).
 
 dline_td had DONE falling 50 ps after CLK. Every latch past the capture point then followed its still-high tap once more, which cost 340 fC in that cycle. In the channel DONE falls about 1 ns after CLK, after the taps have cleared (0.54 ns), so the bench now does the same. The latches draw 41 uW in a cycle in which all 16 follow their taps and 16 uW in a cycle that captures five, 28 uW over the two. D to Q is 107 ps at tt, longer than one tap, and it takes from the Q16 margin before TEND (0.15 ns at tt in track).
+
+## Offset search ran out of range
+
+The first mismatch run at tt gave trip points of -8.7 and +7.4 mV in two samples and failed the checks of most others, because their trip points lay outside the search range of +-10 mV, so both checks decided the same way. The search now covers +-40 mV in 13 steps (a final step of 10 uV). The offset itself is far above its budget; see the offset row in signoff/pending.
+
+## Launch trip moved to a PMOS pair
+
+The sense NMOS tripped when the replica's latch NMOS carried about a fortieth of its final current. At ss_cold that point lies within 50 mV of the level where ROUT flattens, and the few uA of sense current took about 1 ns to pull SENSE down. The LAUNCH inverter was also skewed the wrong way (1 um NMOS against a 0.3 um PMOS), so SENSE had to fall well below mid-rail before LAUNCH moved.
+
+We compared three detectors in scratch copies of the track deck (three cycles at 10, 50 and 1 mV):
+
+- An NMOS sense with a 10 uA pull-up that LAUNCH switches off. It launched later at ss_cold (3.1 ns), because the replica latch NMOS carries less current there.
+- An NMOS sense into a PMOS mirror against a small sink. ss_cold launched at 2.0 ns against 1.18 ns at tt, and the sink current barely moved either.
+- A PMOS pair that compares ROUT with a fixed level. It gave the closest spread of launch times over the corners and is now in the line.
+
+The pair's tail is two VBL units, and it is switched off at launch together with the replica tail, which now follows LAUNCHB instead of SENSE. Its level is a sixth of VDD from an rppd divider (about 0.2 V at tt). A level made from 2 uA into a resistor moved the wrong way with the resistor corners, and a divider clocked from CKD kicked the level so that ff_cold launched at 0.4 ns. The LAUNCH inverter now has a 0.6 um PMOS and a 0.15 um NMOS. XCROUT went from 1 um to 3.7 um square (about 20 fF), which puts the tt launch back at tap 3.
+
+| Corner | Launch (ps) | tdec50 (ps) | 50 mV tap | 1 mV tap | Launch before (ps) | Taps before |
+|---|---|---|---|---|---|---|
+| tt | 1414 | 1627 | 3 | 11 | 1380 | 3, 11 |
+| ss_hot | 1830 | 2045 | 2 | 11 | 1810 | 2, 11 |
+| ss_cold | 1891 | 1963 | 0 | 10 | 2527 | 0, 3 |
+| ff_cold | 1170 | 1437 | 7 | 14 | 1134 | 6, 14 |
+
+The divider draws 2 uA at all times and the pair about 20 uA until launch. We estimate 5 uW more than the NMOS sense at tt, but the power bench was not run.
+
+## Open: launch spread at ss_cold and ff_cold
+
+The launch still comes 72 ps after the 50 mV decision at ss_cold, so 50 mV reads 0 taps there, and ff_cold puts 50 mV at tap 7. Relative to tt the launch moves by 1.34 at ss_cold and 0.83 at ff_cold, where the decision times call for about 1.26 and 0.90. The ratios stayed close to these values for every trip level and XCROUT size we tried, so a different size alone will not close the gap. With tt held at tap 3, ss_cold cannot reach tap 1. A smaller XCROUT would move tt to tap 4 before ss_cold reaches tap 1.
