@@ -25,8 +25,8 @@ row says what it waits for.
      - The stage-2 tail is a PMOS current source biased from VBL, its own
        decoupled branch of the line's mirror, so tau and t_d both scale with
        IREF. The ratio tau/t_d must stay within 1.8 to 3.5.
-     - Corner table in doc/corners.md (tau, t_d, ratio, taps of 1 and 50 mV).
-       The sweep rows at every corner.
+     - Corner table in doc/corners.md (tau, t_d, ratio, taps of 1 and 50 mV):
+       the ratio spans 1.85 to 2.09. The sweep rows at every corner.
    * - R2
      - A fixed launch delay cannot follow t_0, which scales with tau and with
        the input common mode. At ss_hot, 1 mV and even 5 mV decide after the
@@ -34,8 +34,11 @@ row says what it waits for.
      - high
      - The line is launched by a clocked replica of stage 1 with both inputs
        at V_REF, so t_0 cancels to first order.
-     - sign and sweep rows at ss_hot and ff_cold, and the taps of 1 and 50 mV
-       in doc/corners.md.
+     - sign and sweep rows at every corner, and the taps of 1 and 50 mV in
+       doc/corners.md. The replica was extended to one half of stage 2,
+       because stage 2's common-mode rise is most of t_0. It holds at tt and
+       ss_hot. At ss_cold 50 mV passes no tap and at ff_cold 1 mV lands at
+       tap 14, so the case is still open there.
    * - R3
      - The strobe one tap after tap 16 leaves no time for Q16 through its latch
        and a flip-flop's setup (0.11 ns typical, 0.19 ns slow). Verilator has

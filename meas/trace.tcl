@@ -110,3 +110,14 @@ proc trace::threshold {values} {
     }
     return [expr {($high + $low) / 2.0}]
 }
+
+# CLOCK RISES
+# Returns the logic threshold, the times of the CLK rises and the period.
+proc trace::clock {table} {
+    set level [threshold [dict get $table clk]]
+    set rises [crossings [dict get $table time] [dict get $table clk] $level rise]
+    if {[llength $rises] < 2} {
+        error "trace holds [llength $rises] clock rises, fewer than two"
+    }
+    return [list $level $rises [expr {[lindex $rises 1] - [lindex $rises 0]}]]
+}

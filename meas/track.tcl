@@ -15,12 +15,7 @@ proc track::first_rise {times values level from to} {
 proc track::cycles {table} {
     variable columns
     set times [dict get $table time]
-    set level [trace::threshold [dict get $table clk]]
-    set rises [trace::crossings $times [dict get $table clk] $level rise]
-    if {[llength $rises] < 2} {
-        error "trace holds [llength $rises] clock rises, fewer than two"
-    }
-    set period [expr {[lindex $rises 1] - [lindex $rises 0]}]
+    lassign [trace::clock $table] level rises period
     set found {}
     foreach start $rises {
         set stop [expr {$start + $period / 2}]
