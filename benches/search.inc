@@ -8,13 +8,13 @@
 * Vectors that outlive one transient are made before the first one.
 let supply = @vdd[dc]
 let trip = 0
-let low = -0.04
-let high = 0.04
+let low = -0.15
+let high = 0.15
 echo "supply $&supply" > $record
 echo "range $&low $&high" >> $record
 
 let step = 0
-repeat 13
+repeat 15
   let step = step + 1
   let input = (low + high) / 2
   alter vsar dc = $&input

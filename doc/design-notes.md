@@ -169,7 +169,7 @@ dline_td had DONE falling 50 ps after CLK. Every latch past the capture point th
 
 ## Offset search ran out of range
 
-The first mismatch run at tt gave trip points of -8.7 and +7.4 mV in two samples and failed the checks of most others, because their trip points lay outside the search range of +-10 mV, so both checks decided the same way. The search now covers +-40 mV in 13 steps (a final step of 10 uV). The offset itself is far above its budget; see the offset row in signoff/pending.
+The first mismatch run at tt gave trip points of -8.7 and +7.4 mV in two samples and failed the checks of most others, because their trip points lay outside the search range of +-10 mV, so both checks decided the same way. We widened the search to +-40 mV in 13 steps, and the next mismatch run at tt still had 5 of 28 samples at or past 40 mV. It now covers +-150 mV in 15 steps (a final step of 9 uV). The offset itself is far above its budget; see the next note.
 
 ## Launch trip moved to a PMOS pair
 
@@ -195,3 +195,11 @@ The divider draws 2 uA at all times and the pair about 20 uA until launch. We es
 ## Open: launch spread at ss_cold and ff_cold
 
 The launch still comes 72 ps after the 50 mV decision at ss_cold, so 50 mV reads 0 taps there, and ff_cold puts 50 mV at tap 7. Relative to tt the launch moves by 1.34 at ss_cold and 0.83 at ff_cold, where the decision times call for about 1.26 and 0.90. The ratios stayed close to these values for every trip level and XCROUT size we tried, so a different size alone will not close the gap. With tt held at tap 3, ss_cold cannot reach tap 1. A smaller XCROUT would move tt to tap 4 before ss_cold reaches tap 1.
+
+## Sweep reads a trip point about 2 mV off in steady operation
+
+The sweep at tt (commit f0c4f5c, `signoff sim signoff/nectime.toml sweep --corner tt`) found its trip point at +0.08 mV, then read +1, +1.3 and +1.7 mV from it as negative, and gave the negative side one to seven codes more than the positive side at the same error. So in continuous operation the channel trips about 2 mV above the point that the search found. The search runs each step as one clock cycle from the operating point, while the sweep runs 33 cycles back to back, so a shift that builds up over cycles (the replica's kick on its V_REF filter, which settles with a time constant of about 7 ns, is the first suspect) is not seen by the search. It has not been traced yet. The fix is to run each search step over several cycles and read the last one, which costs about four times the offset bench's CPU time, or to remove the cause. The sweep row stays open until then.
+
+## Offset sigma about ten times its budget
+
+The mismatch run at tt in the CI run of commit f0c4f5c gave trip points from -29 to +40 mV in 23 samples, and 5 more lay past the +-40 mV search range, so the sigma is about 20 mV against 2.5 mV. The input pair (22 um^2 a side) alone would give about 1.2 mV, so the offset comes from later in the chain. Our reading, not yet shown by a run that switches mismatch off block by block, is that stage 1 has almost no gain by the time stage 2 takes over (it integrates for about 140 ps, and at first cut its outputs reached ground before the latch had gain), so the threshold mismatch of the 0.5 um^2 stage-2 devices at L = 0.13 to 0.25 um reaches the input nearly undivided. The fix is more stage-1 gain (a longer integration on larger stage-1 output capacitance, which also lowers the noise) and longer stage-2 devices, at the cost of power and t_0. Both tracking and the launch replica must then be retuned.
