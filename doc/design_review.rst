@@ -81,7 +81,10 @@ row says what it waits for.
      - high
      - Input pair of 10 unit devices a side (22 um^2, L = 0.5 um) in
        common-centroid order. Stage-2 devices are at least 0.5 um^2.
-     - offset_sigma row at tt, ss_hot and ss_cold, 30 samples each.
+     - offset_sigma row at tt, ss_hot and ss_cold, 30 samples each. The
+       first run gave a sigma of 12 to 18 mV, so the case is still open:
+       the stage-2 offset reaches the input through too little stage-1
+       gain.
    * - R8
      - Crowbar current of a latch and detector held near mid-rail at zero
        error was missing from the power budget (about 40 uW more).
@@ -89,7 +92,9 @@ row says what it waits for.
      - The current-source tail and the current-limited detector inputs bound
        it. The power figure is the larger of a mixed input and an all-zero
        input.
-     - power row (benches/power.sp).
+     - power row (benches/power.sp): 196 uW at tt with all-zero input
+       and 193 uW with the mixed input, so the crowbar term is bounded, but
+       the row is open.
    * - R9
      - A fixed delay taken from the comparator alone misses t_done - t_launch,
        about 6 codes at tt.
@@ -104,7 +109,8 @@ row says what it waits for.
      - medium
      - Benches are sized (ramp 63, sweep 32 plus the search, latency 6,
        power 20, sign 100 cycles). Every run must stay within 15 minutes.
-     - doc/cpu-time.md and the CI wall time.
+     - doc/cpu-time.md: every run within 15 minutes, CI 58 minutes against
+       the aim of 30, mostly the offset row.
    * - V1
      - Two parity flops with VALID = equal invert for good when reset is
        released after a CLK rise but before TEND, or when one TEND is

@@ -23,7 +23,29 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one run of `bash .ci/run` (whole `signoff run signoff/nectime.toml`) in a
+fresh clone of commit f0c4f5c with an empty HOME, on the schematic with estimated wire loads. That
+run ended with the offset search range at +-40 mV, which 16 of the 90 offset samples exceeded; the
+search now covers +-150 mV.
+
+| Row | Limit | Figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, ramp through zero | 0 cycles | 0 cycles | tt | schematic | met |
+| function_corners, the same ramp | 0 cycles | 0 cycles | all four | schematic | met |
+| sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | schematic | met |
+| code_count, 1 to 50 mV | at least 6 codes | 6 codes | ss_cold, ff_cold | schematic | met |
+| code_count_stretch | at least 8 codes | 6 codes | ss_cold, ff_cold | schematic | missed (stretch) |
+| code_monotonic | 0 reversals | 4 reversals | ff_cold | schematic | open |
+| latency at 1 mV and zero | 5 ns | not printed (+1 mV after -1 mV reads negative) | ss_hot, ss_cold | schematic | open |
+| offset_sigma | 2.5 mV | about 18 mV (25 of 30 samples) | tt | schematic, 30 samples | open |
+| noise (estimate from .noise) | 1 mV rms | 1.69 mV rms | tt | schematic | open |
+| power | 150 uW | 196 uW | tt | schematic | open |
+| encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
+| model_agreement, logic, flow rows | | not built | | | open |
+
+The planted fault (tests/faults/iref_open.patch) opens the delay line's IREF pin, and function_tt
+catches it with 63 error cycles of 63 (`signoff sim` of the ramp at tt on a patched copy of commit
+fddf3df).
 
 Every figure above comes from the schematic with estimated wire loads, since no block is drawn yet.
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
