@@ -13,7 +13,6 @@ proc track::first_rise {times values level from to} {
 # Decision time is CLK rise to DONE rise. Taps passed are the Q outputs high
 # just before TEND, which is when the encoder loads them.
 proc track::cycles {table} {
-    variable columns
     set times [dict get $table time]
     lassign [trace::clock $table] level rises period
     set found {}
@@ -82,6 +81,7 @@ proc track::summary {cycles} {
     set launches {}
     set margins {}
     set tap_margins {}
+    set decisions {}
     set taps [dict create 50 0 1 0]
     foreach cycle $cycles {
         lappend delays [dict get $cycle tap_delay]
@@ -95,14 +95,11 @@ proc track::summary {cycles} {
                 dict set taps $size [expr {max([dict get $taps $size], [dict get $cycle taps])}]
             }
         }
-    }
-    set tap_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
-    set decisions {}
-    foreach cycle $cycles {
         if {abs(abs([dict get $cycle dv]) - 0.05) < 1e-5} {
             lappend decisions [dict get $cycle decision]
         }
     }
+    set tap_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
     set result [dict create tau_ps [expr {1e12 * $tau}] t_d_ps [expr {1e12 * $tap_delay}] ratio [expr {$tau / $tap_delay}] \
         tdec50_ps [expr {1e12 * [tcl::mathfunc::min {*}$decisions]}] \
         launch_ps [expr {1e12 * [tcl::mathop::+ {*}$launches] / [llength $launches]}] \
