@@ -1,24 +1,30 @@
 * TRIP POINT SEARCH
 * Successive approximation on the comparator's own decision, one clock cycle a
-* step, with VSAR in series with the error source. The including deck sets the
-* variables record, outp and outn and the vector search_stop (the time at which
-* the decision is read, before the first CLK fall) first. Four checks 0.5 mV either side of the
+* step, all inside one transient: the run pauses just before each CLK fall, the
+* decision is read, VSAR takes its next level and the transient resumes. The
+* new level settles through the pin's RC in the reset phase that follows.
+* The including deck sets record, outp and outn, and the vectors first_read
+* (the first pause), period and range. Four checks 0.5 mV either side of the
 * result, each run twice, show that the decision repeats with the same mismatch.
 .control
-* Vectors that outlive one transient are made before the first one.
 let supply = @vdd[dc]
-let trip = 0
-let low = -0.15
-let high = 0.15
+let low = -range
+let high = range
 echo "supply $&supply" > $record
 echo "range $&low $&high" >> $record
 
+let steps = 16
+let checks = 4
+let last_read = first_read + (steps + checks - 1) * period
+let read_at = first_read
+let input = (low + high) / 2
+alter vsar dc = $&input
+stop when time > $&read_at
+tran 10p $&last_read 0 100p
+
 let step = 0
-repeat 15
+repeat $&steps
   let step = step + 1
-  let input = (low + high) / 2
-  alter vsar dc = $&input
-  tran 10p $&search_stop
   let last = length(time) - 1
   let positive = $outp
   let negative = $outn
@@ -30,21 +36,34 @@ repeat 15
   else
     let low = input
   end
+  let input = (low + high) / 2
+  if step = steps
+    let trip = input
+    let input = trip + 0.5e-3
+  end
+  alter vsar dc = $&input
+  delete all
+  let read_at = read_at + period
+  stop when time > $&read_at
+  resume
 end
 
-let trip = (low + high) / 2
-repeat 2
-  foreach side 1 -1
-    let input = trip + $side * 0.5e-3
+let check = 0
+repeat $&checks
+  let check = check + 1
+  let last = length(time) - 1
+  let positive = $outp
+  let negative = $outn
+  let positive = positive[last]
+  let negative = negative[last]
+  echo "check $&input $&positive $&negative" >> $record
+  if check < checks
+    let input = 2 * trip - input
     alter vsar dc = $&input
-    tran 10p $&search_stop
-    let last = length(time) - 1
-    let positive = $outp
-    let negative = $outn
-    let positive = positive[last]
-    let negative = negative[last]
-    echo "check $&input $&positive $&negative" >> $record
+    delete all
+    let read_at = read_at + period
+    stop when time > $&read_at
+    resume
   end
 end
-alter vsar dc = $&trip
 .endc

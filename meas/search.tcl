@@ -66,6 +66,8 @@ proc search::trip {record} {
     variable check_step
     set supply [dict get $record supply]
     lassign [dict get $record range] low high
+    set bottom $low
+    set top $high
     set number 0
     foreach step [dict get $record steps] {
         incr number
@@ -81,6 +83,12 @@ proc search::trip {record} {
         }
     }
     set trip [expr {($low + $high) / 2.0}]
+
+    # A trip point outside the range converges on one end of it.
+    set resolution [expr {$high - $low}]
+    if {$trip - $bottom < 2 * $resolution || $top - $trip < 2 * $resolution} {
+        error [format "trip point %+.3f mV is at the end of the search range" [expr {1000 * $trip}]]
+    }
 
     set seen {}
     set number 0

@@ -32,6 +32,10 @@ test search-5 {a repeated check that decides differently is refused} -body {
     trip_of recheck 0.003 recheck 0
 } -returnCodes error -match glob -result {check 3*decided the other way}
 
+test search-9 {a trip point beyond the search range is refused, either side} -body {
+    list [catch {trip_of above 0.025} above] [catch {trip_of below -0.025} below] $above $below
+} -match glob -result {1 1 {*end of the search range} {*end of the search range}}
+
 test search-6 {a missing record is refused} -body {
     search::read [file join $scratch absent.txt]
 } -returnCodes error -match glob -result {*is missing}
