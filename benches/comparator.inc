@@ -47,5 +47,6 @@ set outn = v(outn)
 let first_read = 5.8e-9
 let period = 10e-9
 let range = 0.128
+let after = 0
 save outp outn
 .endc

@@ -4,8 +4,10 @@
 * decision is read, VSAR takes its next level and the transient resumes. The
 * new level settles through the pin's RC in the reset phase that follows.
 * The including deck sets record, outp and outn, and the vectors first_read
-* (the first pause), period and range. Four checks 0.5 mV either side of the
-* result, each run twice, show that the decision repeats with the same mismatch.
+* (the first pause), period, range and after (time the transient runs on past
+* the last check). Four checks 0.5 mV either side of the result, each run twice,
+* show that the decision repeats with the same mismatch. VSAR is left at the
+* trip point and the transient paused, so a deck with after > 0 can resume it.
 .control
 let supply = @vdd[dc]
 let low = -range
@@ -17,10 +19,11 @@ let steps = 16
 let checks = 4
 let last_read = first_read + (steps + checks - 1) * period
 let read_at = first_read
+let end_time = last_read + after
 let input = (low + high) / 2
 alter vsar dc = $&input
 stop when time > $&read_at
-tran 10p $&last_read 0 100p
+tran 10p $&end_time 0 100p
 
 let step = 0
 repeat $&steps
@@ -66,4 +69,6 @@ repeat $&checks
     resume
   end
 end
+alter vsar dc = $&trip
+delete all
 .endc
