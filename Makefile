@@ -3,9 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test tcltest signoff stimulus offset-case sim corners clean
 
-all: cosim
+all: cosim layout
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # MEASUREMENT TESTS
 tcltest:
@@ -19,7 +20,7 @@ stimulus:
 
 # SIGN-OFF
 # Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -29,7 +30,7 @@ signoff: cosim
 offset-case: cosim
 	tclsh tests/offset_case.tcl
 
-test: tcltest stimulus offset-case signoff
+test: tcltest stimulus offset-case rules signoff
 
 # RAMP AT TT
 sim: cosim
