@@ -1,31 +1,33 @@
 # Row placement and channel routing of a hand-written SPICE subcircuit in Magic, from the kit's
-# device generators. A block script calls layout::build with its placement.
+# device generators. A block script calls layout::build for each part and layout::stack to
+# join the parts.
 
 namespace eval layout {
     # ROW AND CHANNEL GEOMETRY (um)
     variable rail 0.6           ;# width of the VDD and VSS rails on Metal1
     variable tie_gap 0.5        ;# rail tie to the nearest gate (pSD.i, pSD.j need 0.3)
-    variable wire 0.2           ;# Metal1 to Metal3 wire width
-    variable via 0.2            ;# via1 and via2 with their least metal
+    variable wire 0.2           ;# Metal1 to Metal4 wire width
+    variable via 0.2            ;# via1 to via3 with their least metal
     variable riser_gap 0.25     ;# riser beyond a source or drain contact
     variable column_gap 0.35    ;# free space between columns
     variable track_pitch 0.55   ;# Metal3 tracks, so risers of two nets meeting end to end keep 0.21 um
     variable channel_margin 0.6 ;# gate via to the first track, either side
-    variable well_margin 0.6    ;# NWell beyond the PMOS row
+    variable well_margin 0.6    ;# NWell beyond a PMOS row
+    variable strap_pitch 0.6    ;# Metal4 straps between stacked parts
     variable grid 0.005
 }
 
 # NETLIST
-# Devices of one subcircuit: name -> {model drain gate source bulk w l ng}, and its ports.
-proc layout::netlist {path subckt} {
+# Every subcircuit of a file as name -> {ports lines}, continuation lines joined
+# and comments dropped.
+proc layout::subcircuits {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
     regsub -all {\n\+} $text " " text
 
-    set inside 0
-    set devices [dict create]
-    set ports {}
+    set found [dict create]
+    set name {}
     foreach line [split $text "\n"] {
         regsub {\$.*} $line "" line
         set words [regexp -all -inline {\S+} $line]
@@ -33,36 +35,69 @@ proc layout::netlist {path subckt} {
             continue
         }
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $subckt} {
-            set inside 1
-            set ports [lrange $words 2 end]
-            continue
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+            dict set found $name [list [lrange $words 2 end] {}]
+        } elseif {$first eq ".ends"} {
+            set name {}
+        } elseif {$name ne ""} {
+            lassign [dict get $found $name] ports lines
+            dict set found $name [list $ports [linsert $lines end $words]]
         }
-        if {!$inside} {
-            continue
-        }
-        if {$first eq ".ends"} {
-            break
-        }
-        if {[string index $first 0] ne "x" || [llength $words] < 6} {
-            error "$path: $subckt holds a line that is no device: $line"
-        }
-        lassign $words name drain gate source bulk model
-        if {$model ni {sg13_lv_nmos sg13_lv_pmos}} {
-            error "$path: $name is a $model, which the row builder does not draw"
-        }
-        set values [dict create ng 1]
-        foreach word [lrange $words 6 end] {
-            lassign [split $word =] key value
-            dict set values $key [number $value]
-        }
-        dict set devices $name [list $model $drain $gate $source $bulk \
-            [dict get $values w] [dict get $values l] [expr {int([dict get $values ng])}]]
     }
-    if {!$inside} {
+    return $found
+}
+
+# Devices of one subcircuit, with the instances of the file's own subcircuits
+# expanded: name -> {model drain gate source bulk w l ng}, inner names as
+# XOUTER/XINNER and inner nets as XOUTER/NET. Also its ports.
+proc layout::netlist {path subckt} {
+    set all [subcircuits $path]
+    if {![dict exists $all $subckt]} {
         error "$path holds no subcircuit $subckt"
     }
+    set devices [dict create]
+    set ports [lindex [dict get $all $subckt] 0]
+    expand $all $subckt {} $ports devices
     dict create ports $ports devices $devices
+}
+
+proc layout::expand {all subckt prefix nets devicesName} {
+    upvar 1 $devicesName devices
+    lassign [dict get $all $subckt] ports lines
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    foreach words $lines {
+        set name [lindex $words 0]
+        if {[string index [string tolower $name] 0] ne "x"} {
+            error "$subckt holds a line that is no instance: $words"
+        }
+        set values [dict create ng 1]
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                lassign [split $word =] key value
+                dict set values $key $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lmap node [lrange $nodes 0 end-1] {
+            expr {[dict exists $map $node] ? [dict get $map $node] : "$prefix$node"}
+        }]
+        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            lassign $nodes drain gate source bulk
+            dict set devices $prefix$name [list $model $drain $gate $source $bulk \
+                [number [dict get $values w]] [number [dict get $values l]] [expr {int([dict get $values ng])}]]
+        } elseif {[dict exists $all $model]} {
+            expand $all $model $prefix$name/ $nodes devices
+        } else {
+            error "$prefix$name is a $model, which the row builder does not draw"
+        }
+    }
 }
 
 proc layout::number {text} {
@@ -89,16 +124,15 @@ proc layout::paint_box {layer x0 y0 x1 y1} {
 }
 
 # DEVICE CELLS
-# One generated cell a size, with its pins read back from the cell's labels.
-proc layout::device {model w l top} {
+# One generated cell a size and gate side, with its pins read back from the cell's labels.
+proc layout::device {model w l gate_up top} {
     variable devices_made
-    set key [list $model $w $l]
+    set key [list $model $w $l $gate_up]
     if {[info exists devices_made($key)]} {
         return $devices_made($key)
     }
-    set nmos [expr {$model eq "sg13_lv_nmos"}]
     set name [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 \
-        topc $nmos botc [expr {!$nmos}] viasrc 0 viadrn 0 viagate 0 guard 0]
+        topc $gate_up botc [expr {!$gate_up}] viasrc 0 viadrn 0 viagate 0 guard 0]
     load $name
     set pins [dict create name $name]
     foreach pin {D S G} {
@@ -111,62 +145,74 @@ proc layout::device {model w l top} {
     return $pins
 }
 
-# BUILD
-# columns: a list of {pmos_unit nmos_unit}; a unit is an instance name, NAME/K for
-# finger K of a device with ng > 1, or - for none. A trailing ' flip' on a unit
-# mirrors it, so its drain and source change sides.
-proc layout::build {top spice columns} {
+# BUILD ONE PART
+# Draws cell 'name' with two rows of devices from subcircuit 'top' of 'spice' and
+# a routing channel between them. columns: a list of {upper_unit lower_unit}; a
+# unit is a device name, NAME/K for finger K of a device with ng > 1, or - for
+# none, and a trailing ' flip' mirrors it, so its drain and source change sides.
+# The lower row is NMOS with its gates up and a VSS rail below. The upper row has
+# its gates down and is PMOS under a VDD rail in NWell (upper pmos) or NMOS
+# under a VSS rail (upper nmos). Every device of the subcircuit whose name matches
+# one of the patterns in 'devices' must be placed. Nets named in 'ports' are
+# labelled. Returns a dict: width, height, rails {bottom top}, tracks net -> {y from to}.
+proc layout::build {name top spice columns {options {}}} {
     variable rail
     variable tie_gap
     variable wire
-    variable via
     variable riser_gap
     variable column_gap
     variable track_pitch
     variable channel_margin
     variable well_margin
 
+    set options [dict merge {upper pmos devices * ports {}} $options]
+    set upper [dict get $options upper]
     set netlist [netlist $spice $top]
-    set devices [dict get $netlist devices]
-    set ports [dict get $netlist ports]
-    foreach rail_net {VDD VSS} {
-        if {$rail_net ni $ports} {
-            error "$top has no $rail_net port"
+    set devices [dict create]
+    dict for {device value} [dict get $netlist devices] {
+        foreach pattern [dict get $options devices] {
+            if {[string match $pattern $device]} {
+                dict set devices $device $value
+                break
+            }
         }
     }
+    set rails [list VSS [expr {$upper eq "pmos" ? "VDD" : "VSS"}]]
 
     # units placed against units in the netlist
     set placed [dict create]
     foreach column $columns {
-        foreach unit $column row {pmos nmos} {
+        foreach unit $column row {upper lower} {
             if {$unit eq "-"} {
                 continue
             }
-            set name [lindex $unit 0]
-            set base [lindex [split $name /] 0]
+            set unit_name [lindex $unit 0]
+            set base [lindex [split $unit_name /] 0]
+            regexp {^(.*)/[0-9]+$} $unit_name -> base
             if {![dict exists $devices $base]} {
-                error "column unit $name is not a device of $top"
+                error "column unit $unit_name is not a device of $name"
             }
             lassign [dict get $devices $base] model drain gate source bulk w l ng
-            if {$model ne "sg13_lv_$row"} {
-                error "$name is a $model placed in the $row row"
+            set kind [expr {$row eq "lower" ? "nmos" : $upper}]
+            if {$model ne "sg13_lv_$kind"} {
+                error "$unit_name is a $model placed in the $row row"
             }
-            if {$row eq "pmos" && $bulk ne "VDD" || $row eq "nmos" && $bulk ne "VSS"} {
-                error "$name has its bulk on $bulk"
+            if {$bulk ne [expr {$kind eq "pmos" ? "VDD" : "VSS"}]} {
+                error "$unit_name has its bulk on $bulk"
             }
-            if {[dict exists $placed $name]} {
-                error "$name is placed twice"
+            if {[dict exists $placed $unit_name]} {
+                error "$unit_name is placed twice"
             }
-            dict set placed $name 1
+            dict set placed $unit_name 1
         }
     }
-    dict for {name value} $devices {
+    dict for {device value} $devices {
         set ng [lindex $value 7]
-        set units [list $name]
+        set units [list $device]
         if {$ng > 1} {
             set units {}
             for {set k 1} {$k <= $ng} {incr k} {
-                lappend units $name/$k
+                lappend units $device/$k
             }
         }
         foreach unit $units {
@@ -177,8 +223,8 @@ proc layout::build {top spice columns} {
     }
 
     # a cell left from an earlier run would be loaded and drawn over
-    file delete $top.mag
-    load $top
+    file delete $name.mag
+    load $name
     box values 0 0 0 0
 
     # column positions and device cells
@@ -187,16 +233,18 @@ proc layout::build {top spice columns} {
     foreach column $columns {
         set half 0.0
         set cells {}
-        foreach unit $column row {pmos nmos} {
+        foreach unit $column row {upper lower} {
             if {$unit eq "-"} {
                 lappend cells {}
                 continue
             }
-            lassign [dict get $devices [lindex [split [lindex $unit 0] /] 0]] model drain gate source bulk w l ng
-            set pins [device $model [expr {$w / $ng}] $l $top]
+            set base [lindex $unit 0]
+            regexp {^(.*)/[0-9]+$} $base -> base
+            lassign [dict get $devices $base] model drain gate source bulk w l ng
+            set pins [device $model [expr {$w / $ng}] $l [expr {$row eq "lower"}] $name]
             set reach [expr {abs([lindex [dict get $pins D] 0]) + $riser_gap}]
             set half [expr {max($half, $reach + $wire / 2 + $column_gap / 2)}]
-            lappend cells [dict create unit $unit row $row pins $pins reach $reach \
+            lappend cells [dict create unit [lindex $unit 0] row $row pins $pins reach $reach \
                 flip [expr {[lindex $unit 1] eq "flip"}] drain $drain gate $gate source $source w [expr {$w / $ng}]]
         }
         set x [expr {$x + $half}]
@@ -210,72 +258,74 @@ proc layout::build {top spice columns} {
     }
     set width $x
 
-    # NMOS row: diffusion bottoms on one line above the VSS rail and its tie
-    set nmos_bottom [expr {$rail + $tie_gap}]
-    set nmos_gate_top 0.0
-    set pmos_gate_drop 0.0
+    # lower row: diffusion bottoms on one line above the bottom rail and its tie
+    set lower_bottom [expr {$rail + $tie_gap}]
+    set lower_gate_top 0.0
+    set upper_gate_drop 0.0
     foreach cell $units {
         lassign [dict get $cell pins D] - pad_y
         lassign [dict get $cell pins G] - gate_y
         set w [dict get $cell w]
-        if {[dict get $cell row] eq "nmos"} {
-            set origin [expr {$nmos_bottom - ($pad_y - $w / 2)}]
-            set nmos_gate_top [expr {max($nmos_gate_top, $origin + $gate_y)}]
+        if {[dict get $cell row] eq "lower"} {
+            set origin [expr {$lower_bottom - ($pad_y - $w / 2)}]
+            set lower_gate_top [expr {max($lower_gate_top, $origin + $gate_y)}]
         } else {
-            set pmos_gate_drop [expr {max($pmos_gate_drop, ($pad_y - $w / 2) - $gate_y)}]
+            set upper_gate_drop [expr {max($upper_gate_drop, ($pad_y - $w / 2) - $gate_y)}]
         }
     }
-    set channel_bottom [expr {$nmos_gate_top + $channel_margin}]
+    set channel_bottom [expr {$lower_gate_top + $channel_margin}]
 
     # NETS AND RISERS
-    # A terminal on a rail goes to it on Metal1; every other terminal rises on
-    # Metal2 to its net's track.
+    # A terminal on its row's rail goes to it on Metal1; every other terminal rises
+    # on Metal2 to its net's track.
     set risers {}
     set placed_cells {}
     foreach cell $units {
         set x [dict get $cell x]
         set reach [dict get $cell reach]
+        set row [dict get $cell row]
+        set row_rail [lindex $rails [expr {$row eq "upper"}]]
         set left [expr {[dict get $cell flip] ? "source" : "drain"}]
         set right [expr {[dict get $cell flip] ? "drain" : "source"}]
         foreach side {left gate right} offset [list [expr {-$reach}] 0.0 $reach] {
             set net [dict get $cell [expr {$side eq "gate" ? "gate" : [set $side]}]]
             dict set cell net_$side $net
-            if {$side ne "gate" && $net in {VDD VSS}} {
-                if {$net ne [expr {[dict get $cell row] eq "pmos" ? "VDD" : "VSS"}]} {
-                    error "[dict get $cell unit] reaches $net across the channel"
-                }
+            dict set cell rail_$side [expr {$side ne "gate" && $net eq $row_rail}]
+            if {[dict get $cell rail_$side]} {
                 continue
             }
-            lappend risers [list $net [expr {$x + $offset}] [dict get $cell row]]
+            if {$net in {VDD VSS}} {
+                error "[dict get $cell unit] reaches $net across the channel"
+            }
+            lappend risers [list $net [expr {$x + $offset}] $row]
         }
         lappend placed_cells $cell
     }
 
-    # tracks: one a net, ordered so that no riser from the bottom crosses one from the top
+    # tracks: one a net, ordered so that no riser from below crosses one from above
     set nets [lsort -unique [lmap riser $risers {lindex $riser 0}]]
-    foreach port $ports {
+    foreach port [dict get $options ports] {
         if {$port ni {VDD VSS} && $port ni $nets} {
-            error "port $port reaches no device terminal"
+            error "port $port reaches no device terminal of $name"
         }
     }
-    set order [track_order $risers $nets]
     set track [dict create]
     set index 0
-    foreach net $order {
+    foreach net [track_order $risers $nets] {
         dict set track $net [expr {$channel_bottom + $index * $track_pitch}]
         incr index
     }
-    set channel_top [expr {$channel_bottom + ([llength $order] - 1) * $track_pitch}]
+    set channel_top [expr {$channel_bottom + ($index - 1) * $track_pitch}]
 
-    set pmos_bottom [expr {$channel_top + $channel_margin + $pmos_gate_drop}]
-    set pmos_top 0.0
+    set upper_bottom [expr {$channel_top + $channel_margin + $upper_gate_drop}]
+    set upper_top 0.0
     foreach cell $placed_cells {
-        if {[dict get $cell row] eq "pmos"} {
-            set pmos_top [expr {max($pmos_top, $pmos_bottom + [dict get $cell w])}]
+        if {[dict get $cell row] eq "upper"} {
+            set upper_top [expr {max($upper_top, $upper_bottom + [dict get $cell w])}]
         }
     }
-    set vdd_bottom [expr {$pmos_top + $tie_gap}]
-    set height [expr {$vdd_bottom + $rail}]
+    set top_rail [expr {$upper_top + $tie_gap}]
+    set height [expr {$top_rail + $rail}]
 
     # DEVICES AND THEIR WIRES
     foreach cell $placed_cells {
@@ -284,8 +334,8 @@ proc layout::build {top spice columns} {
         lassign [dict get $pins G] - gate_y
         set w [dict get $cell w]
         set x [dict get $cell x]
-        set nmos [expr {[dict get $cell row] eq "nmos"}]
-        set bottom [expr {$nmos ? $nmos_bottom : $pmos_bottom}]
+        set lower [expr {[dict get $cell row] eq "lower"}]
+        set bottom [expr {$lower ? $lower_bottom : $upper_bottom}]
         set origin_y [snap [expr {$bottom - ($pad_y - $w / 2)}]]
         box values 0 0 0 0
         if {[dict get $cell flip]} {
@@ -303,9 +353,9 @@ proc layout::build {top spice columns} {
             set end [expr {$x + $sign * $reach}]
             paint_box metal1 [expr {$x + $sign * abs($pad_x)}] [expr {$diffusion_y - $wire / 2}] \
                 [expr {$end + $sign * $wire / 2}] [expr {$diffusion_y + $wire / 2}]
-            if {$net in {VDD VSS}} {
-                set rail_y [expr {$nmos ? $rail / 2 : $vdd_bottom + $rail / 2}]
+            if {[dict get $cell rail_$side]} {
                 # from the contact out, so no notch is left between the contact and the link
+                set rail_y [expr {$lower ? $rail / 2 : $top_rail + $rail / 2}]
                 paint_box metal1 [expr {$x + $sign * abs($pad_x)}] $diffusion_y [expr {$end + $sign * $wire / 2}] $rail_y
             } else {
                 via1 $end $diffusion_y
@@ -314,8 +364,8 @@ proc layout::build {top spice columns} {
             }
         }
 
-        # gate: a short Metal1 stub toward the channel, then via1 and the riser
-        set toward [expr {$nmos ? 1 : -1}]
+        # gate: a Metal1 stub toward the channel, then via1 and the riser
+        set toward [expr {$lower ? 1 : -1}]
         set stub [expr {$gate_at + $toward * 0.3}]
         paint_box metal1 [expr {$x - 0.155}] [expr {$gate_at - $toward * 0.08}] [expr {$x + 0.155}] [expr {$stub + $toward * 0.105}]
         via1 $x $stub
@@ -325,29 +375,37 @@ proc layout::build {top spice columns} {
     }
 
     # TRACKS AND PORT LABELS
+    set tracks [dict create]
     dict for {net y} $track {
         set xs [lmap riser $risers {expr {[lindex $riser 0] eq $net ? [lindex $riser 1] : [continue]}}]
         # at least 0.8 um long, for the Metal3 least area (M3.d)
         set from [expr {[tcl::mathfunc::min {*}$xs] - 0.155}]
         set to [expr {max([tcl::mathfunc::max {*}$xs] + 0.155, $from + 0.8)}]
         paint_box metal3 $from [expr {$y - $wire / 2}] $to [expr {$y + $wire / 2}]
-        if {$net in $ports} {
+        dict set tracks $net [list $y $from $to]
+        if {$net in [dict get $options ports]} {
             label_port $net metal3 $from $y
         }
     }
 
     # RAILS, TIES AND WELL
-    foreach {net bottom diffusion contact} [list VSS 0.0 psubdiff psc VDD $vdd_bottom nsubdiff nsc] {
+    foreach net $rails bottom [list 0.0 $top_rail] {
+        set tie [expr {$net eq "VDD" ? {nsubdiff nsc} : {psubdiff psc}}]
         paint_box metal1 0 $bottom $width [expr {$bottom + $rail}]
-        paint_box $diffusion 0.2 [expr {$bottom + 0.1}] [expr {$width - 0.2}] [expr {$bottom + $rail - 0.1}]
-        paint_box $contact 0.3 [expr {$bottom + 0.2}] [expr {$width - 0.3}] [expr {$bottom + $rail - 0.2}]
-        label_port $net metal1 0.1 [expr {$bottom + $rail / 2}]
+        paint_box [lindex $tie 0] 0.2 [expr {$bottom + 0.1}] [expr {$width - 0.2}] [expr {$bottom + $rail - 0.1}]
+        paint_box [lindex $tie 1] 0.3 [expr {$bottom + 0.2}] [expr {$width - 0.3}] [expr {$bottom + $rail - 0.2}]
+        if {$net in [dict get $options ports]} {
+            label_port $net metal1 0.1 [expr {$bottom + $rail / 2}]
+        }
     }
-    paint_box nwell [expr {-$well_margin}] [expr {$pmos_bottom - $well_margin - $pmos_gate_drop}] \
-        [expr {$width + $well_margin}] [expr {$height + $well_margin}]
+    if {$upper eq "pmos"} {
+        paint_box nwell [expr {-$well_margin}] [expr {$upper_bottom - $well_margin - $upper_gate_drop}] \
+            [expr {$width + $well_margin}] [expr {$height + $well_margin}]
+    }
 
     select top cell
-    return [list $width $height]
+    save $name
+    dict create name $name width $width height $height rails $rails tracks $tracks
 }
 
 proc layout::via1 {x y} {
@@ -364,6 +422,14 @@ proc layout::via2 {x y} {
     patch metal2 $x $y y
     patch metal3 $x $y x
     paint_box via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc layout::via3 {x y} {
+    variable via
+    set half [expr {$via / 2}]
+    patch metal3 $x $y x
+    patch metal4 $x $y y
+    paint_box via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Metal around a 0.19 um cut: 0.01 um on every side and 0.06 um at the two ends
@@ -384,12 +450,96 @@ proc layout::label_port {net layer x y} {
     port make
 }
 
+# STACK
+# Places parts (from layout::build, bottom first) one above the other, so that
+# the rails of neighbours overlap, and joins every net that two parts share with
+# a Metal4 strap left of the parts, reached by extending each part's track.
+# Labels the ports of the top cell.
+proc layout::stack {name parts ports} {
+    variable wire
+    variable rail
+    variable strap_pitch
+
+    file delete $name.mag
+    load $name
+    set y 0.0
+    set offsets {}
+    set below {}
+    foreach part $parts {
+        if {$below ne "" && [lindex [dict get $below rails] 1] ne [lindex [dict get $part rails] 0]} {
+            error "[dict get $part name] would put its [lindex [dict get $part rails] 0] rail on [lindex [dict get $below rails] 1]"
+        }
+        box values 0 0 0 0
+        getcell [dict get $part name] child 0 0 parent 0um [snap $y]um
+        identify [dict get $part name]
+        lappend offsets $y
+        set y [expr {$y + [dict get $part height] - $rail}]
+        set below $part
+    }
+    set height [expr {$y + $rail}]
+    set width [tcl::mathfunc::max {*}[lmap part $parts {dict get $part width}]]
+
+    # straps
+    set shared [dict create]
+    foreach part $parts offset $offsets {
+        dict for {net track} [dict get $part tracks] {
+            lassign $track track_y from to
+            dict lappend shared $net [list [expr {$offset + $track_y}] $from $to]
+        }
+    }
+    set strap_x [expr {-$strap_pitch}]
+    set labelled {}
+    dict for {net tracks} $shared {
+        if {[llength $tracks] > 1} {
+            set low Inf
+            set high -Inf
+            foreach track $tracks {
+                lassign $track track_y from
+                paint_box metal3 [expr {$strap_x - 0.155}] [expr {$track_y - $wire / 2}] $from [expr {$track_y + $wire / 2}]
+                via3 $strap_x $track_y
+                set low [expr {min($low, $track_y)}]
+                set high [expr {max($high, $track_y)}]
+            }
+            paint_box metal4 [expr {$strap_x - $wire / 2}] [expr {$low - 0.155}] [expr {$strap_x + $wire / 2}] [expr {$high + 0.155}]
+            set strap_x [expr {$strap_x - $strap_pitch}]
+        }
+        if {$net in $ports} {
+            lassign [lindex $tracks 0] track_y from
+            paint_box metal3 $from [expr {$track_y - $wire / 2}] [expr {$from + 0.8}] [expr {$track_y + $wire / 2}]
+            label_port $net metal3 $from $track_y
+            lappend labelled $net
+        }
+    }
+    foreach net {VSS VDD} {
+        if {$net ni $ports} {
+            continue
+        }
+        foreach part $parts offset $offsets {
+            set index [lsearch [dict get $part rails] $net]
+            if {$index >= 0} {
+                set rail_y [expr {$offset + ($index ? [dict get $part height] - $rail : 0) + $rail / 2}]
+                paint_box metal1 0 [expr {$rail_y - $rail / 2}] 1.0 [expr {$rail_y + $rail / 2}]
+                label_port $net metal1 0.1 $rail_y
+                lappend labelled $net
+                break
+            }
+        }
+    }
+    foreach port $ports {
+        if {$port ni $labelled} {
+            error "port $port of $name is in no part"
+        }
+    }
+    select top cell
+    list $width $height
+}
+
 # TRACK ORDER
-# Risers from the NMOS row come up from below and those from the PMOS row come
+# Risers from the lower row come up from below and those from the upper row come
 # down from above. Where two nets rise within one riser pitch of each other, the
-# bottom net's track must lie below the top net's, or the two Metal2 risers would
-# overlap. The order is a topological sort of those constraints; a cycle means
-# the placement must change.
+# lower net's track must lie below the upper net's, or the two Metal2 risers
+# would overlap. The order is a topological sort of those constraints; a cycle
+# means the placement must change.
 proc layout::track_order {risers nets} {
     variable wire
     set pitch [expr {$wire + 0.21}]
@@ -399,12 +549,12 @@ proc layout::track_order {risers nets} {
     }
     foreach low $risers {
         lassign $low low_net low_x low_row
-        if {$low_row ne "nmos"} {
+        if {$low_row ne "lower"} {
             continue
         }
         foreach high $risers {
             lassign $high high_net high_x high_row
-            if {$high_row ne "pmos" || $high_net eq $low_net || abs($high_x - $low_x) >= $pitch - 1e-6} {
+            if {$high_row ne "upper" || $high_net eq $low_net || abs($high_x - $low_x) >= $pitch - 1e-6} {
                 continue
             }
             dict lappend below $high_net $low_net

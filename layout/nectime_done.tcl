@@ -26,8 +26,8 @@ set columns {
 set out [lindex $argv end]
 file mkdir $out
 cd $out
-lassign [layout::build nectime_done [file join $here .. cells nectime_done.spice] $columns] width height
-puts "nectime_done: [format %.2f $width] um x [format %.2f $height] um"
-save nectime_done
+set part [layout::build nectime_done nectime_done [file join $here .. cells nectime_done.spice] $columns \
+    {ports {VDD VSS OUTP OUTN DONE SIGN}}]
+puts [format "nectime_done: %.2f um x %.2f um" [dict get $part width] [dict get $part height]]
 gds write nectime_done
 quit -noprompt
