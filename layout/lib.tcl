@@ -6,7 +6,7 @@ namespace eval layout {
     # ROW AND CHANNEL GEOMETRY (um)
     variable rail 0.6           ;# width of the VDD and VSS rails on Metal1
     variable tie_gap 0.5        ;# rail tie to the nearest gate (pSD.i, pSD.j need 0.3)
-    variable wire 0.2           ;# Metal1 to Metal4 wire width
+    variable wire 0.21          ;# Metal1 to Metal4 wire width, as wide as a via with its least metal
     variable via 0.2            ;# via1 to via3 with their least metal
     variable riser_gap 0.25     ;# riser beyond a source or drain contact
     variable column_gap 0.35    ;# free space between columns
@@ -326,6 +326,11 @@ proc layout::build {name top spice columns {options {}}} {
     }
     set top_rail [expr {$upper_top + $tie_gap}]
     set height [expr {$top_rail + $rail}]
+    if {![llength [lmap cell $placed_cells {expr {[dict get $cell row] eq "upper" ? 1 : [continue]}}]]} {
+        # a part with one row ends at its channel, to be met by a mirrored part
+        set rails [list VSS {}]
+        set height [expr {$channel_top + $channel_margin}]
+    }
 
     # DEVICES AND THEIR WIRES
     foreach cell $placed_cells {
@@ -359,7 +364,7 @@ proc layout::build {name top spice columns {options {}}} {
                 paint_box metal1 [expr {$x + $sign * abs($pad_x)}] $diffusion_y [expr {$end + $sign * $wire / 2}] $rail_y
             } else {
                 via1 $end $diffusion_y
-                paint_box metal2 [expr {$end - $wire / 2}] $diffusion_y [expr {$end + $wire / 2}] [dict get $track $net]
+                riser $end $diffusion_y [dict get $track $net]
                 via2 $end [dict get $track $net]
             }
         }
@@ -370,7 +375,7 @@ proc layout::build {name top spice columns {options {}}} {
         paint_box metal1 [expr {$x - 0.155}] [expr {$gate_at - $toward * 0.08}] [expr {$x + 0.155}] [expr {$stub + $toward * 0.105}]
         via1 $x $stub
         set net [dict get $cell net_gate]
-        paint_box metal2 [expr {$x - $wire / 2}] $stub [expr {$x + $wire / 2}] [dict get $track $net]
+        riser $x $stub [dict get $track $net]
         via2 $x [dict get $track $net]
     }
 
@@ -390,9 +395,12 @@ proc layout::build {name top spice columns {options {}}} {
 
     # RAILS, TIES AND WELL
     foreach net $rails bottom [list 0.0 $top_rail] {
+        if {$net eq ""} {
+            continue
+        }
         set tie [expr {$net eq "VDD" ? {nsubdiff nsc} : {psubdiff psc}}]
         paint_box metal1 0 $bottom $width [expr {$bottom + $rail}]
-        paint_box [lindex $tie 0] 0.2 [expr {$bottom + 0.1}] [expr {$width - 0.2}] [expr {$bottom + $rail - 0.1}]
+        paint_box [lindex $tie 0] 0.2 $bottom [expr {$width - 0.2}] [expr {$bottom + $rail}]
         paint_box [lindex $tie 1] 0.3 [expr {$bottom + 0.2}] [expr {$width - 0.3}] [expr {$bottom + $rail - 0.2}]
         if {$net in [dict get $options ports]} {
             label_port $net metal1 0.1 [expr {$bottom + $rail / 2}]
@@ -406,6 +414,15 @@ proc layout::build {name top spice columns {options {}}} {
     select top cell
     save $name
     dict create name $name width $width height $height rails $rails tracks $tracks
+}
+
+# A Metal2 riser from a via at 'from' to a track at 'to', at least 0.7 um long
+# for the Metal2 least area (M2.d); a short one grows away from the track.
+proc layout::riser {x from to} {
+    variable wire
+    set toward [expr {$to > $from ? 1 : -1}]
+    set start [expr {$toward > 0 ? min($from, $to - 0.7) : max($from, $to + 0.7)}]
+    paint_box metal2 [expr {$x - $wire / 2}] $start [expr {$x + $wire / 2}] $to
 }
 
 proc layout::via1 {x y} {
@@ -451,10 +468,11 @@ proc layout::label_port {net layer x y} {
 }
 
 # STACK
-# Places parts (from layout::build, bottom first) one above the other, so that
-# the rails of neighbours overlap, and joins every net that two parts share with
-# a Metal4 strap left of the parts, reached by extending each part's track.
-# Labels the ports of the top cell.
+# Places parts (each a list of a part from layout::build and, to turn it upside
+# down, the word mirror; bottom first) one above the other, so that the rails of
+# neighbours overlap, and joins every net that two parts share with a Metal4
+# strap left of the parts, reached by extending each part's track. Labels the
+# ports of the top cell.
 proc layout::stack {name parts ports} {
     variable wire
     variable rail
@@ -463,28 +481,42 @@ proc layout::stack {name parts ports} {
     file delete $name.mag
     load $name
     set y 0.0
-    set offsets {}
-    set below {}
-    foreach part $parts {
-        if {$below ne "" && [lindex [dict get $below rails] 1] ne [lindex [dict get $part rails] 0]} {
-            error "[dict get $part name] would put its [lindex [dict get $part rails] 0] rail on [lindex [dict get $below rails] 1]"
+    set placed {}
+    set below_rail VSS
+    foreach entry $parts {
+        lassign $entry part mirror
+        set mirror [expr {$mirror eq "mirror"}]
+        set height [dict get $part height]
+        lassign [dict get $part rails] bottom_rail top_rail
+        if {$mirror} {
+            lassign [list $top_rail $bottom_rail] bottom_rail top_rail
+        }
+        if {$y > 0 && $bottom_rail ne $below_rail} {
+            error "[dict get $part name] would meet the rail below it with '$bottom_rail'"
         }
         box values 0 0 0 0
-        getcell [dict get $part name] child 0 0 parent 0um [snap $y]um
+        if {$mirror} {
+            getcell [dict get $part name] v child 0 0 parent 0um [snap [expr {$y + $height}]]um
+        } else {
+            getcell [dict get $part name] child 0 0 parent 0um [snap $y]um
+        }
         identify [dict get $part name]
-        lappend offsets $y
-        set y [expr {$y + [dict get $part height] - $rail}]
-        set below $part
+        lappend placed [list $part $y $mirror]
+        # rails abut, because contact arrays of two cells laid over each other merge into bars
+        set y [expr {$y + $height}]
+        set below_rail $top_rail
     }
-    set height [expr {$y + $rail}]
-    set width [tcl::mathfunc::max {*}[lmap part $parts {dict get $part width}]]
+    set width [tcl::mathfunc::max {*}[lmap entry $parts {dict get [lindex $entry 0] width}]]
+
 
     # straps
     set shared [dict create]
-    foreach part $parts offset $offsets {
+    foreach entry $placed {
+        lassign $entry part offset mirror
         dict for {net track} [dict get $part tracks] {
             lassign $track track_y from to
-            dict lappend shared $net [list [expr {$offset + $track_y}] $from $to]
+            set track_y [expr {$mirror ? $offset + [dict get $part height] - $track_y : $offset + $track_y}]
+            dict lappend shared $net [list $track_y $from $to]
         }
     }
     set strap_x [expr {-$strap_pitch}]
@@ -514,15 +546,18 @@ proc layout::stack {name parts ports} {
         if {$net ni $ports} {
             continue
         }
-        foreach part $parts offset $offsets {
+        foreach entry $placed {
+            lassign $entry part offset mirror
             set index [lsearch [dict get $part rails] $net]
-            if {$index >= 0} {
-                set rail_y [expr {$offset + ($index ? [dict get $part height] - $rail : 0) + $rail / 2}]
-                paint_box metal1 0 [expr {$rail_y - $rail / 2}] 1.0 [expr {$rail_y + $rail / 2}]
-                label_port $net metal1 0.1 $rail_y
-                lappend labelled $net
-                break
+            if {$index < 0} {
+                continue
             }
+            set at_top [expr {$index != $mirror}]
+            set rail_y [expr {$offset + ($at_top ? [dict get $part height] - $rail / 2 : $rail / 2)}]
+            paint_box metal1 0 [expr {$rail_y - $rail / 2}] 1.0 [expr {$rail_y + $rail / 2}]
+            label_port $net metal1 0.1 $rail_y
+            lappend labelled $net
+            break
         }
     }
     foreach port $ports {
@@ -530,8 +565,43 @@ proc layout::stack {name parts ports} {
             error "port $port of $name is in no part"
         }
     }
+    # rails of one net in parts that do not touch, joined by Metal1 on the left
+    foreach net {VSS VDD} {
+        set levels {}
+        foreach entry $placed {
+            lassign $entry part offset mirror
+            set index [lsearch [dict get $part rails] $net]
+            if {$index >= 0} {
+                set at_top [expr {$index != $mirror}]
+                lappend levels [expr {$offset + ($at_top ? [dict get $part height] - $rail : 0)}]
+            }
+        }
+        if {[llength $levels] < 2} {
+            continue
+        }
+        set low [tcl::mathfunc::min {*}$levels]
+        set high [expr {[tcl::mathfunc::max {*}$levels] + $rail}]
+        foreach entry $placed {
+            lassign $entry part offset mirror
+            foreach other [dict get $part rails] index {0 1} {
+                if {$other eq "" || $other eq $net} {
+                    continue
+                }
+                set at_top [expr {$index != $mirror}]
+                set level [expr {$offset + ($at_top ? [dict get $part height] - $rail : 0)}]
+                if {$level > $low && $level < $high} {
+                    error "a $net strap would cross the $other rail of [dict get $part name]"
+                }
+            }
+        }
+        foreach level $levels {
+            paint_box metal1 -0.8 $level 0 [expr {$level + $rail}]
+        }
+        paint_box metal1 -0.8 $low -0.2 $high
+    }
+
     select top cell
-    list $width $height
+    list [expr {$width - $strap_x}] $y
 }
 
 # TRACK ORDER
