@@ -6,11 +6,12 @@ scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 mkdir -p "$scratch/a/layout" "$scratch/b/layout"
 cp layout/lib.tcl "$scratch/a/layout/lib.tcl"
-sed -e 's/\[lindex $tie 0\] 0.2 \[expr {$bottom + 0.1}\] \[expr {$width - 0.2}\]/[lindex $tie 0] 0.2 [expr {$bottom + 0.1}] 2.0/' \
-    -e 's/\[lindex $tie 1\] 0.3 \[expr {$bottom + 0.2}\] \[expr {$width - 0.3}\]/[lindex $tie 1] 0.3 [expr {$bottom + 0.2}] 1.9/' \
+sed -e '/lindex $tie 0/s/\[expr {$width - 0.2}\]/2.0/' \
+    -e '/lindex $tie 1/s/\[expr {$width - 0.3}\]/1.9/' \
     layout/lib.tcl > "$scratch/b/layout/lib.tcl"
-if cmp -s "$scratch/a/layout/lib.tcl" "$scratch/b/layout/lib.tcl"; then
-    echo "make_short_ties: the tie lines were not found in layout/lib.tcl" >&2
+changed=$(diff "$scratch/a/layout/lib.tcl" "$scratch/b/layout/lib.tcl" | grep -c '^>' || true)
+if [ "$changed" -ne 2 ]; then
+    echo "make_short_ties: expected the two tie lines of layout/lib.tcl to change, $changed did" >&2
     exit 1
 fi
 {
