@@ -203,3 +203,28 @@ The sweep at tt (commit f0c4f5c, `signoff sim signoff/nectime.toml sweep --corne
 ## Offset sigma about ten times its budget
 
 The mismatch run at tt in the CI run of commit f0c4f5c gave trip points from -29 to +40 mV in 23 samples, and 5 more lay past the +-40 mV search range, so the sigma is about 20 mV against 2.5 mV. The input pair (22 um^2 a side) alone would give about 1.2 mV, so the offset comes from later in the chain. Our reading, not yet shown by a run that switches mismatch off block by block, is that stage 1 has almost no gain by the time stage 2 takes over (it integrates for about 140 ps, and at first cut its outputs reached ground before the latch had gain), so the threshold mismatch of the 0.5 um^2 stage-2 devices at L = 0.13 to 0.25 um reaches the input nearly undivided. The fix is more stage-1 gain (a longer integration on larger stage-1 output capacitance, which also lowers the noise) and longer stage-2 devices, at the cost of power and t_0. Both tracking and the launch replica must then be retuned.
+
+## Drawn blocks: first DRC runs of the row builder
+
+The comparator and the done detector are drawn by layout/lib.tcl, which places the kit's generated devices in two rows, takes every terminal that is not on a rail to a Metal3 track in the channel between the rows on a Metal2 riser, and joins stacked parts with Metal4 straps. Its first runs on the done detector (`signoff run signoff/nectime_done.toml`) found these faults, each mended in the builder:
+
+- Metal1 notches (M1.b). A 0.2 um gate stub between the generator's gate pad and a via patch left 0.12 um notches beside it, and a rail link 0.02 um beside its own contact left another. The stub is now as wide as the via patch, and the rail link starts at the contact.
+- Via enclosure (V1.c, V1.c1). Magic's via1 area of 0.2 um left 0.005 um of metal around the 0.19 um cut against the deck's 0.01 um. Every via now gets its own patches, 0.01 um on all sides and 0.06 um at the ends along its wire.
+- Risers meeting end to end (M2.b). A riser from the upper row and one from the lower row at the same x, ending on tracks 0.5 um apart, left 0.19 um between their via patches. The track pitch is now 0.55 um.
+- Least area (M2.d, M3.d). Tracks and risers of nets that meet at one column were shorter than 0.144 um^2. Tracks are at least 0.8 um long and risers at least 0.7 um.
+- A stale cell. Magic loaded the cell saved by the previous run and drew the new one over it, which showed as shorts between every port and VDD. The builder deletes the old cell first.
+- Tie contacts laid over each other (CntB.a1, CntB.b). Stacked parts first overlapped their rails, so the contact arrays of two cells merged into bars. Parts now abut, and their rail ties run the full rail height so that abutting ties merge into one diffusion (Act.b).
+- A VSS split. The two rows of the comparator's input pair are two parts that meet at their channels, so the lower part's VSS rail reached the rest only through the substrate, and LVS refused it. Rails of one net in parts that do not touch are now joined by a Metal1 strap on the left.
+
+## Done detector slower when drawn
+
+The done detector as drawn (23.6 um x 13.4 um) is slower than its schematic, because its internal nets carry the channel's wiring. The done bench (benches/done.sp, DONE at VDD/2 after the winning output crosses VDD/2, 45 fF load) gave these figures, schematic from `signoff sim signoff/nectime_done.toml done --schematic` and extracted from `signoff run signoff/nectime_done.toml`, on the tree of commit 345956c:
+
+| Corner | Schematic (ps) | Extracted (ps) |
+|---|---|---|
+| tt | 229 | 364 |
+| ss_hot | 350 | 568 |
+| ss_cold | 356 | 581 |
+| ff_cold | 156 | 242 |
+
+The extraction puts 12.6 fF on SPLIT and 7 to 8 fF on HIP and HIN, against a few fF of device capacitance in the schematic. A first column order gave 630 ps at ss_cold; ordering the columns to shorten HIP, HIN, SPLIT and DONEB brought it to 581 ps. The extra delay matters twice in the channel. It adds to the latency, and it appears in the comparator's path but not in the launch replica's own detector copy while the line is schematic, so it shifts every code by about 2.6 tap delays at tt. The replica's detector copy must therefore carry the same wiring, either drawn alike or with wire estimates taken from this extraction, before the channel benches use the drawn detector.
