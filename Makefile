@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus offset-case sim corners clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings clean
 
 all: cosim layout
 
@@ -43,3 +43,8 @@ corners: cosim
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Once before the corners are called closed, outside CI.
+crossings: cosim
+	tclsh benches/crossings/run.tcl
