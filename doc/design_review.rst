@@ -53,7 +53,7 @@ row says what it waits for.
      - high
      - VALID rises when the cycle's code loads at TEND and falls at the next
        CLK rise, so a cycle without TEND leaves it low.
-     - Planted fault tests/faults/iref_mirror_open.patch, caught by
+     - Planted fault tests/faults/iref_open.patch, caught by
        function_tt. The ramp counts cycles with VALID low.
    * - R5
      - With constant latency, "last output change after CLK" times the line
