@@ -165,7 +165,7 @@ proc layout::build {name top spice columns {options {}}} {
     variable channel_margin
     variable well_margin
 
-    set options [dict merge {upper pmos devices * ports {}} $options]
+    set options [dict merge {upper pmos devices * ports {} shared {}} $options]
     set upper [dict get $options upper]
     set netlist [netlist $spice $top]
     set devices [dict create]
@@ -309,11 +309,13 @@ proc layout::build {name top spice columns {options {}}} {
             error "port $port reaches no device terminal of $name"
         }
     }
+    set exclusive [lsort -unique [concat [dict get $options ports] [dict get $options shared]]]
+    set slots [assign_tracks $risers $nets $exclusive]
     set track [dict create]
     set index 0
-    foreach net [track_order $risers $nets] {
-        dict set track $net [expr {$channel_bottom + $index * $track_pitch}]
-        incr index
+    dict for {net slot} $slots {
+        dict set track $net [expr {$channel_bottom + $slot * $track_pitch}]
+        set index [expr {max($index, $slot + 1)}]
     }
     set channel_top [expr {$channel_bottom + ($index - 1) * $track_pitch}]
 
@@ -604,18 +606,25 @@ proc layout::stack {name parts ports} {
     list [expr {$width - $strap_x}] $y
 }
 
-# TRACK ORDER
+# TRACKS
 # Risers from the lower row come up from below and those from the upper row come
 # down from above. Where two nets rise within one riser pitch of each other, the
 # lower net's track must lie below the upper net's, or the two Metal2 risers
-# would overlap. The order is a topological sort of those constraints; a cycle
-# means the placement must change.
-proc layout::track_order {risers nets} {
+# would overlap. Tracks are filled from the bottom, left edge first: a net goes
+# on the lowest track where every net it must clear is already below and its
+# span keeps 0.3 um from the spans there. Nets in 'exclusive' (ports, and nets
+# that a strap reaches from the left) get a track of their own. A cycle in the
+# constraints means the placement must change. Returns net -> track index.
+proc layout::assign_tracks {risers nets exclusive} {
     variable wire
     set pitch [expr {$wire + 0.21}]
     set below [dict create]
+    set span [dict create]
     foreach net $nets {
         dict set below $net {}
+        set xs [lmap riser $risers {expr {[lindex $riser 0] eq $net ? [lindex $riser 1] : [continue]}}]
+        set from [expr {[tcl::mathfunc::min {*}$xs] - 0.155}]
+        dict set span $net [list $from [expr {max([tcl::mathfunc::max {*}$xs] + 0.155, $from + 0.8)}]]
     }
     foreach low $risers {
         lassign $low low_net low_x low_row
@@ -630,13 +639,51 @@ proc layout::track_order {risers nets} {
             dict lappend below $high_net $low_net
         }
     }
-    set order {}
+
+    # a cycle check first, so that the filling below always ends
     set done [dict create]
     set visiting [dict create]
+    set order {}
     foreach net $nets {
         visit $net below order done visiting
     }
-    return $order
+
+    set left [lsort -real -index 1 [lmap net $nets {list $net [lindex [dict get $span $net] 0]}]]
+    set slots [dict create]
+    set slot 0
+    while {[dict size $slots] < [llength $nets]} {
+        set used {}
+        foreach entry $left {
+            set net [lindex $entry 0]
+            if {[dict exists $slots $net]} {
+                continue
+            }
+            set ready 1
+            foreach lower [dict get $below $net] {
+                if {![dict exists $slots $lower] || [dict get $slots $lower] >= $slot} {
+                    set ready 0
+                }
+            }
+            if {!$ready} {
+                continue
+            }
+            lassign [dict get $span $net] from to
+            set alone [expr {$net in $exclusive}]
+            set clear [expr {!($alone && [llength $used])}]
+            foreach other $used {
+                lassign [dict get $span $other] other_from other_to
+                if {$other in $exclusive || ($from < $other_to + 0.3 && $other_from < $to + 0.3)} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                dict set slots $net $slot
+                lappend used $net
+            }
+        }
+        incr slot
+    }
+    return $slots
 }
 
 proc layout::visit {net belowName orderName doneName visitingName} {

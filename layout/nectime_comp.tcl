@@ -38,11 +38,11 @@ set out [lindex $argv end]
 file mkdir $out
 cd $out
 set lower [layout::build nectime_comp_pair_lower nectime_comp $spice [fingers $lower_pair] \
-    [list devices $lower_pair]]
+    [list devices $lower_pair shared {DIP DIN TAIL INP INN}]]
 set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $upper_pair] \
-    [list devices $upper_pair]]
+    [list devices $upper_pair shared {DIP DIN TAIL INP INN}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
-    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*}}]
+    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} shared {DIP DIN TAIL}}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
     {VDD VSS CLK INP INN VBL OUTP OUTN}] width height
 puts [format "nectime_comp: %.2f um x %.2f um" $width $height]
