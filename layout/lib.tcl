@@ -154,7 +154,7 @@ proc layout::device {model w l gate_up top} {
 # its gates down and is PMOS under a VDD rail in NWell (upper pmos) or NMOS
 # under a VSS rail (upper nmos). Every device of the subcircuit whose name matches
 # one of the patterns in 'devices' must be placed. Nets named in 'ports' are
-# labelled. Returns a dict: width, height, rails {bottom top}, tracks net -> {y from to}.
+# labelled, and nets named in 'alone' get a track of their own. Returns a dict: width, height, rails {bottom top}, tracks net -> {y from to}.
 proc layout::build {name top spice columns {options {}}} {
     variable rail
     variable tie_gap
@@ -165,7 +165,7 @@ proc layout::build {name top spice columns {options {}}} {
     variable channel_margin
     variable well_margin
 
-    set options [dict merge {upper pmos devices * ports {} shared {}} $options]
+    set options [dict merge {upper pmos devices * ports {} alone {}} $options]
     set upper [dict get $options upper]
     set netlist [netlist $spice $top]
     set devices [dict create]
@@ -309,8 +309,7 @@ proc layout::build {name top spice columns {options {}}} {
             error "port $port reaches no device terminal of $name"
         }
     }
-    set exclusive [lsort -unique [concat [dict get $options ports] [dict get $options shared]]]
-    set slots [assign_tracks $risers $nets $exclusive]
+    set slots [assign_tracks $risers $nets [dict get $options alone]]
     set track [dict create]
     set index 0
     dict for {net slot} $slots {
@@ -471,17 +470,19 @@ proc layout::label_port {net layer x y} {
 
 # STACK
 # Places parts (each a list of a part from layout::build and, to turn it upside
-# down, the word mirror; bottom first) one above the other, so that the rails of
-# neighbours overlap, and joins every net that two parts share with a Metal4
-# strap left of the parts, reached by extending each part's track. Labels the
-# ports of the top cell.
-proc layout::stack {name parts ports} {
+# down, the word mirror; bottom first) one above the other with their rails
+# abutting, and joins every net that two parts share with a vertical Metal4
+# strap where all its tracks reach, at the x given in 'straps' (net -> um) or
+# else in the middle of the common span. Labels the ports of the top cell.
+proc layout::stack {name parts ports {straps {}}} {
     variable wire
     variable rail
     variable strap_pitch
 
     file delete $name.mag
     load $name
+    # narrower parts are centred, so that a symmetric part stays on the axis
+    set width [tcl::mathfunc::max {*}[lmap entry $parts {dict get [lindex $entry 0] width}]]
     set y 0.0
     set placed {}
     set below_rail VSS
@@ -496,46 +497,59 @@ proc layout::stack {name parts ports} {
         if {$y > 0 && $bottom_rail ne $below_rail} {
             error "[dict get $part name] would meet the rail below it with '$bottom_rail'"
         }
+        set shift [snap [expr {($width - [dict get $part width]) / 2}]]
         box values 0 0 0 0
         if {$mirror} {
-            getcell [dict get $part name] v child 0 0 parent 0um [snap [expr {$y + $height}]]um
+            getcell [dict get $part name] v child 0 0 parent ${shift}um [snap [expr {$y + $height}]]um
         } else {
-            getcell [dict get $part name] child 0 0 parent 0um [snap $y]um
+            getcell [dict get $part name] child 0 0 parent ${shift}um [snap $y]um
         }
         identify [dict get $part name]
-        lappend placed [list $part $y $mirror]
+        lappend placed [list $part $y $mirror $shift]
         # rails abut, because contact arrays of two cells laid over each other merge into bars
         set y [expr {$y + $height}]
         set below_rail $top_rail
     }
-    set width [tcl::mathfunc::max {*}[lmap entry $parts {dict get [lindex $entry 0] width}]]
-
 
     # straps
     set shared [dict create]
     foreach entry $placed {
-        lassign $entry part offset mirror
+        lassign $entry part offset mirror shift
         dict for {net track} [dict get $part tracks] {
             lassign $track track_y from to
             set track_y [expr {$mirror ? $offset + [dict get $part height] - $track_y : $offset + $track_y}]
-            dict lappend shared $net [list $track_y $from $to]
+            dict lappend shared $net [list $track_y [expr {$from + $shift}] [expr {$to + $shift}]]
         }
     }
-    set strap_x [expr {-$strap_pitch}]
     set labelled {}
+    set strapped {}
     dict for {net tracks} $shared {
         if {[llength $tracks] > 1} {
+            set from [tcl::mathfunc::max {*}[lmap track $tracks {expr {[lindex $track 1] + 0.155}}]]
+            set to [tcl::mathfunc::min {*}[lmap track $tracks {expr {[lindex $track 2] - 0.155}}]]
+            if {[dict exists $straps $net]} {
+                set strap_x [dict get $straps $net]
+            } else {
+                set strap_x [snap [expr {($from + $to) / 2}]]
+            }
+            if {$strap_x < $from || $strap_x > $to} {
+                error "no strap for $net at [format %.3f $strap_x] um: its tracks meet only from [format %.3f $from] to [format %.3f $to] um"
+            }
+            foreach other $strapped {
+                if {abs([lindex $other 1] - $strap_x) < $strap_pitch - 1e-6} {
+                    error "the straps of $net and [lindex $other 0] are closer than $strap_pitch um"
+                }
+            }
+            lappend strapped [list $net $strap_x]
             set low Inf
             set high -Inf
             foreach track $tracks {
-                lassign $track track_y from
-                paint_box metal3 [expr {$strap_x - 0.155}] [expr {$track_y - $wire / 2}] $from [expr {$track_y + $wire / 2}]
+                set track_y [lindex $track 0]
                 via3 $strap_x $track_y
                 set low [expr {min($low, $track_y)}]
                 set high [expr {max($high, $track_y)}]
             }
             paint_box metal4 [expr {$strap_x - $wire / 2}] [expr {$low - 0.155}] [expr {$strap_x + $wire / 2}] [expr {$high + 0.155}]
-            set strap_x [expr {$strap_x - $strap_pitch}]
         }
         if {$net in $ports} {
             lassign [lindex $tracks 0] track_y from
@@ -549,15 +563,15 @@ proc layout::stack {name parts ports} {
             continue
         }
         foreach entry $placed {
-            lassign $entry part offset mirror
+            lassign $entry part offset mirror shift
             set index [lsearch [dict get $part rails] $net]
             if {$index < 0} {
                 continue
             }
             set at_top [expr {$index != $mirror}]
             set rail_y [expr {$offset + ($at_top ? [dict get $part height] - $rail / 2 : $rail / 2)}]
-            paint_box metal1 0 [expr {$rail_y - $rail / 2}] 1.0 [expr {$rail_y + $rail / 2}]
-            label_port $net metal1 0.1 $rail_y
+            paint_box metal1 $shift [expr {$rail_y - $rail / 2}] [expr {$shift + 1.0}] [expr {$rail_y + $rail / 2}]
+            label_port $net metal1 [expr {$shift + 0.1}] $rail_y
             lappend labelled $net
             break
         }
@@ -571,18 +585,18 @@ proc layout::stack {name parts ports} {
     foreach net {VSS VDD} {
         set levels {}
         foreach entry $placed {
-            lassign $entry part offset mirror
+            lassign $entry part offset mirror shift
             set index [lsearch [dict get $part rails] $net]
             if {$index >= 0} {
                 set at_top [expr {$index != $mirror}]
-                lappend levels [expr {$offset + ($at_top ? [dict get $part height] - $rail : 0)}]
+                lappend levels [list [expr {$offset + ($at_top ? [dict get $part height] - $rail : 0)}] $shift]
             }
         }
         if {[llength $levels] < 2} {
             continue
         }
-        set low [tcl::mathfunc::min {*}$levels]
-        set high [expr {[tcl::mathfunc::max {*}$levels] + $rail}]
+        set low [tcl::mathfunc::min {*}[lmap level $levels {lindex $level 0}]]
+        set high [expr {[tcl::mathfunc::max {*}[lmap level $levels {lindex $level 0}]] + $rail}]
         foreach entry $placed {
             lassign $entry part offset mirror
             foreach other [dict get $part rails] index {0 1} {
@@ -597,13 +611,14 @@ proc layout::stack {name parts ports} {
             }
         }
         foreach level $levels {
-            paint_box metal1 -0.8 $level 0 [expr {$level + $rail}]
+            lassign $level level shift
+            paint_box metal1 -0.8 $level $shift [expr {$level + $rail}]
         }
         paint_box metal1 -0.8 $low -0.2 $high
     }
 
     select top cell
-    list [expr {$width - $strap_x}] $y
+    list [expr {$width + 0.8}] $y
 }
 
 # TRACKS
@@ -612,8 +627,8 @@ proc layout::stack {name parts ports} {
 # lower net's track must lie below the upper net's, or the two Metal2 risers
 # would overlap. Tracks are filled from the bottom, left edge first: a net goes
 # on the lowest track where every net it must clear is already below and its
-# span keeps 0.3 um from the spans there. Nets in 'exclusive' (ports, and nets
-# that a strap reaches from the left) get a track of their own. A cycle in the
+# span keeps 0.3 um from the spans there. Nets in 'exclusive' get a track of
+# their own. A cycle in the
 # constraints means the placement must change. Returns net -> track index.
 proc layout::assign_tracks {risers nets exclusive} {
     variable wire

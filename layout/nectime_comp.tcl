@@ -17,34 +17,38 @@ set lower_pair {XMIA1 XMIB1 XMIB2 XMIA2 XMIA3 XMIB3 XMIB4 XMIA4 XMIA5 XMIB5}
 set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 
 # STAGE 2, CLOCK BUFFER, TAIL AND PRECHARGE
-# PMOS over NMOS that share a gate where they can.
+# Mirrored about the middle column, the OUTP and DIP side on the left and the
+# OUTN and DIN side on the right, so that the two sides carry the same wiring.
+# PMOS stand over NMOS that share their gate or a drain net.
 set core {
-    {XMPK1 XMNK1}
-    {XMPK2 XMNK2}
-    {XMC1 XMT1}
-    {XMC2 XMR2}
+    {XMS3 -}
+    {XMC1 -}
     {XMS1 XMR1}
-    {XMS2 XMLN1}
-    {XMS3 XMLN2}
-    {XMS4 -}
-    {XMSW -}
-    {XMLP1/1 -}
+    {XMLP1/1 XMLN1}
     {XMLP1/2 -}
-    {XMLP2/1 -}
-    {XMLP2/2 -}
+    {XMPK1 XMNK1}
+    {XMSW XMT1}
+    {XMPK2 XMNK2}
+    {{XMLP2/2 flip} -}
+    {{XMLP2/1 flip} {XMLN2 flip}}
+    {{XMS2 flip} {XMR2 flip}}
+    {{XMC2 flip} -}
+    {{XMS4 flip} -}
 }
 
 set out [lindex $argv end]
 file mkdir $out
 cd $out
 set lower [layout::build nectime_comp_pair_lower nectime_comp $spice [fingers $lower_pair] \
-    [list devices $lower_pair shared {DIP DIN TAIL INP INN}]]
+    [list devices $lower_pair]]
 set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $upper_pair] \
-    [list devices $upper_pair shared {DIP DIN TAIL INP INN}]]
+    [list devices $upper_pair]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
-    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} shared {DIP DIN TAIL}}]
+    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*}}]
+# INP and INN reach only the two pair rows, so their straps are set apart by hand.
+set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
-    {VDD VSS CLK INP INN VBL OUTP OUTN}] width height
+    {VDD VSS CLK INP INN VBL OUTP OUTN} [list INP [expr {$middle - 3.0}] INN [expr {$middle + 3.0}]]] width height
 puts [format "nectime_comp: %.2f um x %.2f um" $width $height]
 save nectime_comp
 gds write nectime_comp
