@@ -21,22 +21,26 @@ XMB3 VBL VBL VDDB VDDB sg13_lv_pmos w=2u l=1u ng=1
 XCB VDDB VBL cap_cmim w=10u l=10u
 
 * INPUTS
-* V_FB steps at each CLK fall: a warm-up cycle, +-50 +-20 +-10 +-5 +-2 +-1 mV
-* alternating in sign, then three cycles at zero.
+* V_FB steps at each CLK fall: a warm-up cycle, +-300 +-100 +-50 +-20 +-10 +-5
+* +-2 +-1 mV alternating in sign, then three cycles at zero.
 VFB FB 0 PWL(0 0.55
-+ 6.975n 0.55 7.025n 0.65
-+ 16.975n 0.65 17.025n 0.55
-+ 26.975n 0.55 27.025n 0.62
-+ 36.975n 0.62 37.025n 0.58
-+ 46.975n 0.58 47.025n 0.61
-+ 56.975n 0.61 57.025n 0.59
-+ 66.975n 0.59 67.025n 0.605
-+ 76.975n 0.605 77.025n 0.595
-+ 86.975n 0.595 87.025n 0.602
-+ 96.975n 0.602 97.025n 0.598
-+ 106.975n 0.598 107.025n 0.601
-+ 116.975n 0.601 117.025n 0.599
-+ 126.975n 0.599 127.025n 0.6)
++ 6.975n 0.55 7.025n 0.9
++ 16.975n 0.9 17.025n 0.3
++ 26.975n 0.3 27.025n 0.7
++ 36.975n 0.7 37.025n 0.5
++ 46.975n 0.5 47.025n 0.65
++ 56.975n 0.65 57.025n 0.55
++ 66.975n 0.55 67.025n 0.62
++ 76.975n 0.62 77.025n 0.58
++ 86.975n 0.58 87.025n 0.61
++ 96.975n 0.61 97.025n 0.59
++ 106.975n 0.59 107.025n 0.605
++ 116.975n 0.605 117.025n 0.595
++ 126.975n 0.595 127.025n 0.602
++ 136.975n 0.602 137.025n 0.598
++ 146.975n 0.598 147.025n 0.601
++ 156.975n 0.601 157.025n 0.599
++ 166.975n 0.599 167.025n 0.6)
 VREF REF 0 0.6
 RFB FB INP 1k
 RREF REF INN 1k
@@ -53,7 +57,7 @@ XCSIGN SIGN 0 cparasitic c=5f $ estimated encoder input and wire
 
 * A 2 ps step stalls at one of the input steps (timestep too small), so the
 * maximum step is left at 10 ps and the edges are interpolated.
-.tran 10p 160n
+.tran 10p 200n
 
 .control
 set num_threads=1
@@ -66,10 +70,10 @@ let vsplit = 0.7*v(vddc)[0]
 * DECISION TIME, SIGN AND DETECTOR DELAY PER CYCLE
 * Cycle k starts at 10 ns k + 2 ns. The detector delay runs from the winning
 * output at 0.7 VDD, where the pair counts as split, to DONE at VDD/2.
-set labels = ( p50 n50 p20 n20 p10 n10 p5 n5 p2 n2 p1 n1 )
-compose positive values 1 0 1 0 1 0 1 0 1 0 1 0
-compose magnitude values 50m 50m 20m 20m 10m 10m 5m 5m 2m 2m 1m 1m
-let tdec = vector(12)
+set labels = ( p300 n300 p100 n100 p50 n50 p20 n20 p10 n10 p5 n5 p2 n2 p1 n1 )
+compose positive values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
+compose magnitude values 300m 300m 100m 100m 50m 50m 20m 20m 10m 10m 5m 5m 2m 2m 1m 1m
+let tdec = vector(16)
 let sign_errors = 0
 let tdone_sum = 0
 let k = 0
@@ -93,25 +97,31 @@ foreach lab $labels
   print sign_ok_{$lab} tdone_{$lab}
   let k = k + 1
 end
-let tdone = tdone_sum/12
+let tdone = tdone_sum/16
 print sign_errors tdone
 
 * LEAST-SQUARES FIT OVER 1 TO 50 MV
 * t0 is the fitted decision time at 50 mV, so it includes the detector delay.
-let x = ln(1/magnitude)
+* t_sat is the mean decision time at 300 mV, and V_knee is where the fitted
+* line meets it.
+let small = magnitude[4,15]
+let tsmall = tdec[4,15]
+let x = ln(1/small)
 let xmean = mean(x)
-let ymean = mean(tdec)
-let tau = mean((x - xmean)*(tdec - ymean))/mean((x - xmean)*(x - xmean))
+let ymean = mean(tsmall)
+let tau = mean((x - xmean)*(tsmall - ymean))/mean((x - xmean)*(x - xmean))
 let t0 = ymean + tau*(ln(1/50m) - xmean)
-print tau t0
+let t_sat = (tdec[0] + tdec[1])/2
+let vknee_mv = 50*exp((t0 - t_sat)/tau)
+print tau t0 t_sat vknee_mv
 
 * POWER OVER WHOLE CYCLES
-* The twelve mixed cycles and the three zero cycles are averaged apart, and
-* the larger of the two counts.
-meas tran comp_mixed_charge integ i(vddc) from=10n to=130n
-meas tran done_mixed_charge integ i(vddd) from=10n to=130n
-meas tran comp_zero_charge integ i(vddc) from=130n to=160n
-meas tran done_zero_charge integ i(vddd) from=130n to=160n
+* The twelve cycles from 50 mV down and the three zero cycles are averaged
+* apart, and the larger of the two counts.
+meas tran comp_mixed_charge integ i(vddc) from=50n to=170n
+meas tran done_mixed_charge integ i(vddd) from=50n to=170n
+meas tran comp_zero_charge integ i(vddc) from=170n to=200n
+meas tran done_zero_charge integ i(vddd) from=170n to=200n
 let comp_mixed_uw = -1e6*v(vddc)[0]*comp_mixed_charge/120n
 let done_mixed_uw = -1e6*v(vddd)[0]*done_mixed_charge/120n
 let comp_zero_uw = -1e6*v(vddc)[0]*comp_zero_charge/30n
@@ -130,11 +140,11 @@ print comp_mixed_uw comp_zero_uw comp_uw done_mixed_uw done_zero_uw done_uw
 * DONE must stay low for the first 2 ns of the first zero cycle. The latch
 * current is averaged over the same window, while the pair sits near its
 * metastable point, and is the whole stage-2 tail current there.
-meas tran zero_done_max max v(done) from=132n to=134n
-meas tran zero_outp find v(outp) at=133.5n
-meas tran zero_outn find v(outn) at=133.5n
-meas tran zero_comp_current avg i(vddc) from=132.5n to=133.5n
-meas tran zero_done_current avg i(vddd) from=132.5n to=133.5n
+meas tran zero_done_max max v(done) from=172n to=174n
+meas tran zero_outp find v(outp) at=173.5n
+meas tran zero_outn find v(outn) at=173.5n
+meas tran zero_comp_current avg i(vddc) from=172.5n to=173.5n
+meas tran zero_done_current avg i(vddd) from=172.5n to=173.5n
 let zero_tail_ua = -1e6*zero_comp_current
 print zero_tail_ua
 .endc
