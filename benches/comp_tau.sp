@@ -22,7 +22,8 @@ XCB VDDB VBL cap_cmim w=10u l=10u
 
 * INPUTS
 * V_FB steps at each CLK fall: a warm-up cycle, +-300 +-100 +-50 +-20 +-10 +-5
-* +-2 +-1 mV alternating in sign, then three cycles at zero.
+* +-2 +-1 mV alternating in sign, -50 +1 +50 -1 mV for the kickback memory,
+* then three cycles at zero.
 VFB FB 0 PWL(0 0.55
 + 6.975n 0.55 7.025n 0.9
 + 16.975n 0.9 17.025n 0.3
@@ -40,7 +41,11 @@ VFB FB 0 PWL(0 0.55
 + 136.975n 0.602 137.025n 0.598
 + 146.975n 0.598 147.025n 0.601
 + 156.975n 0.601 157.025n 0.599
-+ 166.975n 0.599 167.025n 0.6)
++ 166.975n 0.599 167.025n 0.55
++ 176.975n 0.55 177.025n 0.601
++ 186.975n 0.601 187.025n 0.65
++ 196.975n 0.65 197.025n 0.599
++ 206.975n 0.599 207.025n 0.6)
 VREF REF 0 0.6
 RFB FB INP 1k
 RREF REF INN 1k
@@ -57,7 +62,7 @@ XCSIGN SIGN 0 cparasitic c=5f $ estimated encoder input and wire
 
 * A 2 ps step stalls at one of the input steps (timestep too small), so the
 * maximum step is left at 10 ps and the edges are interpolated.
-.tran 10p 200n
+.tran 10p 240n
 
 .control
 set num_threads=1
@@ -70,10 +75,10 @@ let vsplit = 0.7*v(vddc)[0]
 * DECISION TIME, SIGN AND DETECTOR DELAY PER CYCLE
 * Cycle k starts at 10 ns k + 2 ns. The detector delay runs from the winning
 * output at 0.7 VDD, where the pair counts as split, to DONE at VDD/2.
-set labels = ( p300 n300 p100 n100 p50 n50 p20 n20 p10 n10 p5 n5 p2 n2 p1 n1 )
-compose positive values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
-compose magnitude values 300m 300m 100m 100m 50m 50m 20m 20m 10m 10m 5m 5m 2m 2m 1m 1m
-let tdec = vector(16)
+set labels = ( p300 n300 p100 n100 p50 n50 p20 n20 p10 n10 p5 n5 p2 n2 p1 n1 n50k p1k p50k n1k )
+compose positive values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 1 0
+compose magnitude values 300m 300m 100m 100m 50m 50m 20m 20m 10m 10m 5m 5m 2m 2m 1m 1m 50m 1m 50m 1m
+let tdec = vector(20)
 let sign_errors = 0
 let tdone_sum = 0
 let k = 0
@@ -97,7 +102,7 @@ foreach lab $labels
   print sign_ok_{$lab} tdone_{$lab}
   let k = k + 1
 end
-let tdone = tdone_sum/16
+let tdone = tdone_sum/20
 print sign_errors tdone
 
 * LEAST-SQUARES FIT OVER 1 TO 50 MV
@@ -120,8 +125,8 @@ print tau t0 t_sat vknee_mv
 * apart, and the larger of the two counts.
 meas tran comp_mixed_charge integ i(vddc) from=50n to=170n
 meas tran done_mixed_charge integ i(vddd) from=50n to=170n
-meas tran comp_zero_charge integ i(vddc) from=170n to=200n
-meas tran done_zero_charge integ i(vddd) from=170n to=200n
+meas tran comp_zero_charge integ i(vddc) from=210n to=240n
+meas tran done_zero_charge integ i(vddd) from=210n to=240n
 let comp_mixed_uw = -1e6*v(vddc)[0]*comp_mixed_charge/120n
 let done_mixed_uw = -1e6*v(vddd)[0]*done_mixed_charge/120n
 let comp_zero_uw = -1e6*v(vddc)[0]*comp_zero_charge/30n
@@ -140,11 +145,11 @@ print comp_mixed_uw comp_zero_uw comp_uw done_mixed_uw done_zero_uw done_uw
 * DONE must stay low for the first 2 ns of the first zero cycle. The latch
 * current is averaged over the same window, while the pair sits near its
 * metastable point, and is the whole stage-2 tail current there.
-meas tran zero_done_max max v(done) from=172n to=174n
-meas tran zero_outp find v(outp) at=173.5n
-meas tran zero_outn find v(outn) at=173.5n
-meas tran zero_comp_current avg i(vddc) from=172.5n to=173.5n
-meas tran zero_done_current avg i(vddd) from=172.5n to=173.5n
+meas tran zero_done_max max v(done) from=212n to=214n
+meas tran zero_outp find v(outp) at=213.5n
+meas tran zero_outn find v(outn) at=213.5n
+meas tran zero_comp_current avg i(vddc) from=212.5n to=213.5n
+meas tran zero_done_current avg i(vddd) from=212.5n to=213.5n
 let zero_tail_ua = -1e6*zero_comp_current
 print zero_tail_ua
 .endc

@@ -2,65 +2,67 @@
 
 * CLOCK BUFFER
 XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ light load on the shared clock pin
-XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the shared clock pin
-XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ 3.5 um of stage-1 gates, edge well under t_0
-XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ 3.5 um of stage-1 gates, edge well under t_0
+XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ fast CLKB fall, it opens the latch tail
+XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ fast CLKD rise into the stage-1 tail and precharge gates
+XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ CLKD falls in reset, time to spare
 
 * STAGE 1 TAIL AND PRECHARGE
-* The tail is kept small on purpose. With a 4 um tail, DIP and DIN reached
-* ground before the current-limited latch had started, and kickback through
-* the reset devices then decided +50 mV the wrong way.
-XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ slow enough that DIP-DIN survives into stage 2
+* The tail sets the handover gain. A weak tail lets DIP and DIN fall slowly,
+* so the reset devices stay in their sensitive range for longer and the latch
+* starts from a larger imbalance. A 1.5 um tail at L = 0.13 um gave a
+* handover gain below 1 and 11 to 25 mV of offset.
+XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=1u l=0.35u ng=1 $ DI fall of about 0.5 ns at tt
 XMC1 DIP CLKD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge well inside 5 ns reset
 XMC2 DIN CLKD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge well inside 5 ns reset
 
 * INPUT PAIR
-* Units are listed in placement order ABBA ABBA ... (A on INP, B on INN), a
-* common-centroid row, so a linear gradient cancels between the two sides.
+* Two rows of ten units (A on INP, B on INN), listed in placement order:
+* ABBAABBAAB over BAABBAABBA. Both sides share one centroid, and the mirror
+* between the rows maps A onto B, so DIP and DIN can be drawn alike.
 XMIA1 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ 10 units, 22 um^2 a side for offset, ng=2 halves DI drain area
 XMIB1 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ 10 units, 22 um^2 a side for offset, ng=2 halves DI drain area
-XMIB2 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA2 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA3 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIB3 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIB4 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA4 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA5 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIB5 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIB6 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA6 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA7 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIB7 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIB8 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA8 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA9 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIB9 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIB10 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
-XMIA10 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ unit
+XMIB2 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA2 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA3 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB3 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB4 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA4 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA5 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB5 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+
+XMIB6 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA6 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA7 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB7 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB8 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA8 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA9 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB9 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB10 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA10 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
 
 * STAGE 2 TAIL
-* Each unit copies the delay line's VBL diode (10 uA). Keep the latch's
-* headroom as it is. At 1.08 V the units leave saturation near mid-rail, and
-* the lost current slows the latch about as much as the slow corners slow
-* the line.
+* Each unit copies the delay line's VBL diode (10 uA), so tau follows t_d.
 XMS1 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
 XMS2 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
 XMS3 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
 XMS4 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
-XMSW LAT CLKB SRC VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ 0.52 um^2, low drop at 40 uA
+XMSW LAT CLKB SRC VDD sg13_lv_pmos w=6u l=0.13u ng=1 $ low drop, leaves the VBL units their headroom
 
 * LATCH
-XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 0.52 um^2, wide for low VSG so the tail source keeps headroom
-XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 0.52 um^2, wide for low VSG so the tail source keeps headroom
-XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1 $ 0.5 um^2 for offset, metastable point near 0.45 V
-XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1 $ 0.5 um^2 for offset, metastable point near 0.45 V
+* The latch devices' own capacitance is the load (no MIM). The PMOS are wide
+* for a low VSG: at ss_hot and 1.08 V a 3 um PMOS at L = 0.5 um pushed the
+* tail units into triode at the metastable point, and inputs below 0.1 mV were
+* still undecided 4.8 ns after CLK.
+XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=6u l=0.35u ng=2 $ 2.1 um^2, 1.5 mV, L off minimum against the roll-off spread
+XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=6u l=0.35u ng=2 $ 2.1 um^2, 1.5 mV, L off minimum against the roll-off spread
+XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=4u l=0.35u ng=1 $ 1.4 um^2, metastable point near 0.38 V at tt
+XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=4u l=0.35u ng=1 $ 1.4 um^2, metastable point near 0.38 V at tt
 
 * RESET AND INJECTION
-XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ 0.5 um^2, releases OUTP as DIP falls
-XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ 0.5 um^2, releases OUTN as DIN falls
-
-* LATCH LOAD
-XCLP OUTP VSS cap_cmim w=3.9u l=3.9u $ about 23 fF, tau about 2.2 t_d at every corner
-XCLN OUTN VSS cap_cmim w=3.9u l=3.9u $ about 23 fF, tau about 2.2 t_d at every corner
+* Strong reset devices hand over a larger imbalance. At 1 um and 1.5 um wide
+* the offset sigma rose to 3.3 and 2.1 mV.
+XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 $ 1.5 um^2, releases OUTP as DIP falls
+XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 $ 1.5 um^2, releases OUTN as DIN falls
 
 .ends nectime_comp
