@@ -203,3 +203,78 @@ The sweep at tt (commit f0c4f5c, `signoff sim signoff/nectime.toml sweep --corne
 ## Offset sigma about ten times its budget
 
 The mismatch run at tt in the CI run of commit f0c4f5c gave trip points from -29 to +40 mV in 23 samples, and 5 more lay past the +-40 mV search range, so the sigma is about 20 mV against 2.5 mV. The input pair (22 um^2 a side) alone would give about 1.2 mV, so the offset comes from later in the chain. Our reading, not yet shown by a run that switches mismatch off block by block, is that stage 1 has almost no gain by the time stage 2 takes over (it integrates for about 140 ps, and at first cut its outputs reached ground before the latch had gain), so the threshold mismatch of the 0.5 um^2 stage-2 devices at L = 0.13 to 0.25 um reaches the input nearly undivided. The fix is more stage-1 gain (a longer integration on larger stage-1 output capacitance, which also lowers the noise) and longer stage-2 devices, at the cost of power and t_0. Both tracking and the launch replica must then be retuned.
+
+## Offset breakdown by device group
+
+To find where the offset came from, we ran a scratch comparator fixture (not committed): comparator, done detector and the VBL branch, with a trip search of 18 clock cycles inside one transient at tt. In each run every device outside one group had mm_ok=0. Seeds 1 to 4 were used for every group, and the table gives the rms over the four seeds. The fixture takes about 20 CPU-s a run. Because mm_ok=0 changes the draw sequence, the groups do not add up sample by sample, only in rms.
+
+| Group | First cut (cell of 27db0df) | Resized (cell of 6fe45eb) |
+|---|---|---|
+| Input pair | 0.76 mV | 0.74 mV |
+| Stage-1 tail, precharge and clock buffer | 0.10 mV | 0.02 mV |
+| Latch PMOS | 15.3 mV | 0.97 mV |
+| Latch NMOS | 0.25 mV | 0.18 mV |
+| Reset devices | 3.0 mV | 0.40 mV |
+| Stage-2 tail and switch | 0.00 mV | 0.00 mV |
+| Done detector | 0.52 mV | 0.13 mV |
+| All devices | 32 mV | not run |
+
+In the first cut the latch PMOS (L = 0.13 um) set the offset almost alone. The latch outputs start at ground, so the latch NMOS stay off while the imbalance is made, and the PMOS currents race against the reset devices. A waveform at tt with 2 mV in showed why stage 2 was not divided down: DIP and DIN fell from 1.2 V to 0.18 V in about 300 ps, DIP - DIN peaked at 14 mV as they passed 0.4 V and had collapsed to 3 mV by the time the outputs began to rise. The reset devices are sensitive only while DIP and DIN pass their threshold, which took about 50 ps.
+
+## Comparator resized for handover gain
+
+The changes, each measured on its own before they were combined:
+
+- Stage-1 tail from 1.5 um at L = 0.13 um to 1 um at L = 0.35 um. DIP and DIN now fall in about 0.5 ns at tt and DIP - DIN peaks at about 8 times the input.
+- Latch PMOS at L = 0.35 um (6 um, ng=2) and latch NMOS at L = 0.35 um (4 um), so no device in the decision path is at minimum length.
+- Reset devices 3 um at L = 0.5 um. They must stay strong: 1.5 um at L = 0.75 um and 1 um at L = 1 um gave 2.1 and 3.3 mV (10 samples at tt) against 1.5 mV.
+- The MIM capacitors on OUTP and OUTN removed. The latch devices' own capacitance is the load now.
+
+The trade is between the stage-1 tail and t_sat. With the rest held, a tail at L = 0.25, 0.35 and 0.5 um, and 0.5 um wide at L = 0.5 um, gave these figures (offset from the scratch fixture, 6 seeds at tt, comp_tau at tt, uncommitted tree of branch wt-comp, schematic):
+
+| Stage-1 tail | Offset rms | t_sat | tau |
+|---|---|---|---|
+| 1 um, L = 0.25 um | 1.83 mV | 1.36 ns | 162 ps |
+| 1 um, L = 0.35 um | 1.59 mV | 1.55 ns | 161 ps |
+| 1 um, L = 0.5 um | 1.37 mV | 1.64 ns | 163 ps |
+| 0.5 um, L = 0.5 um | 1.04 mV | 2.01 ns | 183 ps |
+
+We kept L = 0.35 um, because t_sat + 23 t_d must stay well under 4 ns at ss.
+
+The offset row on the committed cell (commit 6fe45eb, `signoff sim signoff/nectime.toml offset --corner C --samples 30 -j 2`, schematic with mismatch) gives the figures below. Each sample takes about 8 CPU-s.
+
+| Corner | Offset sigma, 30 samples | Range |
+|---|---|---|
+| tt | 2.09 mV | -4.84 to +3.68 mV |
+| ss_hot | 2.28 mV | -5.31 to +4.16 mV |
+| ss_cold | 1.89 mV | -4.45 to +3.38 mV |
+
+The row (at most 2.5 mV) is met at all three corners. The stretch row (1.5 mV) is missed everywhere. The input pair alone accounts for about 1.2 mV, so stage 2 still adds about 1.7 mV at tt, mostly from the latch PMOS.
+
+comp_tau on the same commit (`signoff sim signoff/nectime.toml comp_tau --corner C`, schematic) gives the decision law. t_sat is the mean decision time at +-300 mV, CLK to DONE, and V_knee is where the fit over 1 to 50 mV meets t_sat.
+
+| Corner | tau | t_sat | V_knee | Comparator power (mixed, zero input) |
+|---|---|---|---|---|
+| tt | 134 ps | 1.58 ns | 107 mV | 50.6 uW, 57.2 uW |
+| ss_hot | 197 ps | 2.07 ns | 97 mV | 42.9 uW, 47.7 uW |
+| ss_cold | 175 ps | 1.82 ns | 75 mV | 36.3 uW, 39.9 uW |
+| ff_cold | 104 ps | 1.38 ns | 112 mV | 61.1 uW, 68.9 uW |
+
+All twenty decisions are correct at each of the four corners, including +1 mV right after -50 mV and -1 mV right after +50 mV. V_knee stayed near 100 mV, so the handover gain is lower than the plan's guess and no tau/t_d increase is needed. Against the first line's t_d (52, 82, 82 and 35 ps) N_1mV is 12.0 at tt, 11.0 at ss_hot, 9.2 at ss_cold and 14.0 at ff_cold. TEND at ss_hot would come at about 2.07 + 23 x 0.082 = 3.96 ns, which is too late, so the line needs a shorter t_d at ss.
+
+## Small inputs undecided at ss_hot
+
+A first resized cell with the latch PMOS at 4 um and 3 um (ng=2, L = 0.5 um) met the offset at tt and ss_cold, but at ss_hot 19 of 30 offset runs failed because a search step within 0.1 mV of the trip point was still undecided 4.8 ns after CLK (offset.tcl: decision edge missing). At 1.08 V and 125 C the latch outputs settled at about 0.39 V, and the PMOS at L = 0.5 um needed so much VSG that the VBL units went into triode. With their current gone, the pair regenerated over about 1 ns per e-fold near the metastable point, far slower than the tau of 243 ps that comp_tau fits above 1 mV. The latch PMOS are now 6 um at L = 0.35 um, the NMOS 4 um (which lowers the metastable point) and the tail switch 6 um. All 30 ss_hot runs then decided.
+
+## Comparator power over its budget
+
+At tt the resized comparator draws 50.6 uW over mixed cycles and 57.2 uW at zero input against 45 uW. The first cut drew 43.5 and 49.1 uW. The extra comes from the larger latch and reset devices, which are charged every cycle. Two recorded attempts did not pay off:
+
+- Three VBL units in the stage-2 tail instead of four gave 54.4 uW at zero input, and t_sat rose from 1.58 to 1.90 ns at tt.
+- The input pair at L = 1 um (2.2 um units, same area) gave 56.5 uW, and t_sat rose to 1.64 ns.
+
+Most of the rest is the stage-1 charge of the 22 um^2 pair, which the offset needs. The comparator figure stays over its budget for now.
+
+## Noise contributions
+
+The noise bench (commit 6fe45eb, `signoff sim signoff/nectime.toml noise --corner tt`, schematic, an estimate from .noise) gives T_int = 371 ps and 0.485 mV rms input-referred, integrated to 1/(2 T_int). The first cut had 140 ps and 1.69 mV. A scratch copy of the deck with the contributions printed put 99.9 % of the output noise power in the input pair, 0.1 % in the reset devices, and less than 0.01 % in the stage-1 tail, precharge devices, latch, clock buffer, detector and line.
