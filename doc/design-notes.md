@@ -230,11 +230,11 @@ The changes, each measured on its own before they were combined:
 - Reset devices 3 um at L = 0.5 um. They must stay strong: 1.5 um at L = 0.75 um and 1 um at L = 1 um gave 2.1 and 3.3 mV (10 samples at tt) against 1.5 mV.
 - The MIM capacitors on OUTP and OUTN removed. The latch devices' own capacitance is the load now.
 
-The trade is between the stage-1 tail and t_sat. With the rest held, a tail at L = 0.25, 0.35 and 0.5 um, and 0.5 um wide at L = 0.5 um, gave these figures (offset from the scratch fixture, 6 seeds at tt, comp_tau at tt, uncommitted tree of branch wt-comp, schematic):
+The trade is between the stage-1 tail and t_sat. With the latch PMOS at 4 um (ng=2, L = 0.5 um), the latch NMOS at 3 um and the reset devices as above, the stage-1 tail gave these figures (offset from the scratch fixture, 6 seeds at tt, comp_tau at tt, uncommitted tree of branch wt-comp, schematic):
 
 | Stage-1 tail | Offset rms | t_sat | tau |
 |---|---|---|---|
-| 1 um, L = 0.25 um | 1.83 mV | 1.36 ns | 162 ps |
+| 1 um, L = 0.25 um | 1.83 mV | not run | not run |
 | 1 um, L = 0.35 um | 1.59 mV | 1.55 ns | 161 ps |
 | 1 um, L = 0.5 um | 1.37 mV | 1.64 ns | 163 ps |
 | 0.5 um, L = 0.5 um | 1.04 mV | 2.01 ns | 183 ps |
@@ -264,7 +264,7 @@ All twenty decisions are correct at each of the four corners, including +1 mV ri
 
 ## Small inputs undecided at ss_hot
 
-A first resized cell with the latch PMOS at 4 um and 3 um (ng=2, L = 0.5 um) met the offset at tt and ss_cold, but at ss_hot 19 of 30 offset runs failed because a search step within 0.1 mV of the trip point was still undecided 4.8 ns after CLK (offset.tcl: decision edge missing). At 1.08 V and 125 C the latch outputs settled at about 0.39 V, and the PMOS at L = 0.5 um needed so much VSG that the VBL units went into triode. With their current gone, the pair regenerated over about 1 ns per e-fold near the metastable point, far slower than the tau of 243 ps that comp_tau fits above 1 mV. The latch PMOS are now 6 um at L = 0.35 um, the NMOS 4 um (which lowers the metastable point) and the tail switch 6 um. All 30 ss_hot runs then decided.
+A first resized cell with the latch PMOS at 4 um (ng=2, L = 0.5 um) met the offset at tt (1.86 mV) and ss_cold (1.72 mV, 30 samples each), but at ss_hot 19 of 30 offset runs failed because a search step within 0.1 mV of the trip point was still undecided 4.8 ns after CLK (offset.tcl: decision edge missing). At 1.08 V and 125 C the latch outputs settled at about 0.39 V, and the PMOS at L = 0.5 um needed so much VSG that the VBL units went into triode. With their current gone, the pair regenerated over about 1 ns per e-fold near the metastable point, far slower than the tau of 243 ps that comp_tau fits above 1 mV. With 3 um PMOS 4 of 10 runs still failed. The latch PMOS are now 6 um at L = 0.35 um, the NMOS 4 um (which lowers the metastable point) and the tail switch 6 um. All 30 ss_hot runs then decided.
 
 ## Comparator power over its budget
 
