@@ -70,11 +70,11 @@ save v(vddc) v(vddd) v(clk) v(inp) v(inn) v(outp) v(outn) v(done) v(sign) v(vbl)
 run
 
 let vh = 0.5*v(vddc)[0]
-let vsplit = 0.7*v(vddc)[0]
 
 * DECISION TIME, SIGN AND DETECTOR DELAY PER CYCLE
 * Cycle k starts at 10 ns k + 2 ns. The detector delay runs from the winning
-* output at 0.7 VDD, where the pair counts as split, to DONE at VDD/2.
+* output at VDD/2 to DONE at VDD/2. With the latch's own capacitance as its
+* load the winner rises slowly, and at ff_cold DONE came before 0.7 VDD.
 set labels = ( p300 n300 p100 n100 p50 n50 p20 n20 p10 n10 p5 n5 p2 n2 p1 n1 n50k p1k p50k n1k )
 compose positive values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 1 0
 compose magnitude values 300m 300m 100m 100m 50m 50m 20m 20m 10m 10m 5m 5m 2m 2m 1m 1m 50m 1m 50m 1m
@@ -89,10 +89,10 @@ foreach lab $labels
   meas tran done_at_{$lab} when v(done)=$&vh rise=1 td=$&tstart
   meas tran sign_level_{$lab} find v(sign) at=$&tsample
   if positive[k] gt 0.5
-    meas tran split_at_{$lab} when v(outp)=$&vsplit rise=1 td=$&tstart
+    meas tran split_at_{$lab} when v(outp)=$&vh rise=1 td=$&tstart
     let sign_ok_{$lab} = sign_level_{$lab} gt vh
   else
-    meas tran split_at_{$lab} when v(outn)=$&vsplit rise=1 td=$&tstart
+    meas tran split_at_{$lab} when v(outn)=$&vh rise=1 td=$&tstart
     let sign_ok_{$lab} = sign_level_{$lab} lt vh
   end
   let tdone_{$lab} = done_at_{$lab} - split_at_{$lab}

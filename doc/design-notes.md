@@ -249,7 +249,12 @@ The offset row on the committed cell (commit 6fe45eb, `signoff sim signoff/necti
 | ss_hot | 2.28 mV | -5.31 to +4.16 mV |
 | ss_cold | 1.89 mV | -4.45 to +3.38 mV |
 
-The row (at most 2.5 mV) is met at all three corners. The stretch row (1.5 mV) is missed everywhere. The input pair alone accounts for about 1.2 mV, so stage 2 still adds about 1.7 mV at tt, mostly from the latch PMOS.
+The row (at most 2.5 mV) is met at all three corners. The stretch row (1.5 mV) is missed everywhere. The input pair alone accounts for about 1.2 mV, so stage 2 still adds about 1.7 mV at tt, mostly from the latch PMOS. Two larger stage-2 variants were tried against the committed cell on the first 10 samples at tt (1.71 mV there) and not taken:
+
+- Latch PMOS 8 um at L = 0.5 um: 1.65 mV, but t_sat 1.80 ns at tt and 2.30 ns at ss_hot, tau 187 ps at tt, and 60.9 uW at zero input.
+- Reset devices 4 um at L = 0.5 um: 1.55 mV, but t_sat 1.66 ns at tt and 2.19 ns at ss_hot, and 59.2 uW at zero input.
+
+The winning output now rises slowly from the metastable point to the rail on the 40 uA tail, so comp_tau reads the detector delay from the winner at VDD/2 (412 ps at tt, 315 ps at ff_cold). It was read from 0.7 VDD before, and at ff_cold DONE then came first.
 
 comp_tau on the same commit (`signoff sim signoff/nectime.toml comp_tau --corner C`, schematic) gives the decision law. t_sat is the mean decision time at +-300 mV, CLK to DONE, and V_knee is where the fit over 1 to 50 mV meets t_sat.
 
