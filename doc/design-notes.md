@@ -278,7 +278,15 @@ At tt the resized comparator draws 50.6 uW over mixed cycles and 57.2 uW at zero
 - Three VBL units in the stage-2 tail instead of four gave 54.4 uW at zero input, and t_sat rose from 1.58 to 1.90 ns at tt.
 - The input pair at L = 1 um (2.2 um units, same area) gave 56.5 uW, and t_sat rose to 1.64 ns.
 
-Most of the rest is the stage-1 charge of the 22 um^2 pair, which the offset needs. The comparator figure stays over its budget for now.
+A scratch copy of comp_tau at tt (commit f4459aa cell, schematic) with the precharge devices and the clock buffer on supplies of their own split the figure as below.
+
+| Part | Mixed | Zero input |
+|---|---|---|
+| Stage-1 precharge | 31.6 uW | 31.6 uW |
+| Clock buffer | 4.7 uW | 4.7 uW |
+| Stage-2 tail and latch | 14.2 uW | 20.9 uW |
+
+Stage 1 is the largest part, and most of it is the charge of the 22 um^2 pair and of the reset gates on DIP and DIN, which the offset needs. Stage 2 at zero input is the 40 uA tail held at the metastable point. The comparator figure stays over its budget for now.
 
 ## Noise contributions
 
