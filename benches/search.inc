@@ -10,8 +10,11 @@
 * trip point and the transient paused, so a deck with after > 0 can resume it.
 .control
 let supply = @vdd[dc]
+* The range reaches 20 uV further above zero, so the first step is not at
+* exactly 0 V, where a comparator without mismatch would stay metastable. The
+* ends must print exactly, because the record is replayed from them.
 let low = -range
-let high = range
+let high = range + 20e-6
 echo "supply $&supply" > $record
 echo "range $&low $&high" >> $record
 
