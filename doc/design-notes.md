@@ -218,16 +218,16 @@ The comparator and the done detector are drawn by layout/lib.tcl, which places t
 
 ## Done detector slower when drawn
 
-The done detector as drawn (23.6 um x 13.4 um) is slower than its schematic, because its internal nets carry the channel's wiring. The done bench (benches/done.sp, DONE at VDD/2 after the winning output crosses VDD/2, 45 fF load) gave these figures, schematic from `signoff sim signoff/nectime_done.toml done --schematic` and extracted from `signoff run signoff/nectime_done.toml`, on the tree of commit 345956c:
+The done detector as drawn (23.6 um x 10.1 um) is slower than its schematic, because its internal nets carry the channel's wiring. The done bench (benches/done.sp, DONE at VDD/2 after the winning output crosses VDD/2, 45 fF load) gave these figures, schematic from `signoff sim signoff/nectime_done.toml done --schematic` and extracted from `signoff run signoff/nectime_done.toml`, on the tree of commit a635423:
 
 | Corner | Schematic (ps) | Extracted (ps) |
 |---|---|---|
-| tt | 229 | 364 |
-| ss_hot | 350 | 568 |
-| ss_cold | 356 | 581 |
-| ff_cold | 156 | 242 |
+| tt | 229 | 320 |
+| ss_hot | 350 | 496 |
+| ss_cold | 356 | 507 |
+| ff_cold | 156 | 214 |
 
-The extraction puts 12.6 fF on SPLIT and 7 to 8 fF on HIP and HIN, against a few fF of device capacitance in the schematic. A first column order gave 630 ps at ss_cold; ordering the columns to shorten HIP, HIN, SPLIT and DONEB brought it to 581 ps. The extra delay matters twice in the channel. It adds to the latency, and it appears in the comparator's path but not in the launch replica's own detector copy while the line is schematic, so it shifts every code by about 2.6 tap delays at tt. The replica's detector copy must therefore carry the same wiring, either drawn alike or with wire estimates taken from this extraction, before the channel benches use the drawn detector.
+The extraction puts about 11 fF on SPLIT and 7 to 8 fF on HIP and HIN, against a few fF of device capacitance in the schematic. A first column order with one track a net gave 630 ps at ss_cold; ordering the columns to shorten HIP, HIN, SPLIT and DONEB gave 581 ps, and sharing tracks between nets whose spans do not meet gave 507 ps. The extra delay matters twice in the channel. It adds to the latency, and it appears in the comparator's path but not in the launch replica's own detector copy while the line is schematic, so it shifts every code by about 1.7 tap delays at tt. The replica's detector copy must therefore carry the same wiring, either drawn alike or with wire estimates taken from this extraction, before the channel benches use the drawn detector.
 
 ## Offset breakdown by device group
 
