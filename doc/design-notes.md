@@ -316,3 +316,20 @@ Stage 1 is the largest part, and most of it is the charge of the 22 um^2 pair an
 ## Noise contributions
 
 The noise bench (commit 6fe45eb, `signoff sim signoff/nectime.toml noise --corner tt`, schematic, an estimate from .noise) gives T_int = 371 ps and 0.485 mV rms input-referred, integrated to 1/(2 T_int). The first cut had 140 ps and 1.69 mV. A scratch copy of the deck with the contributions printed put 99.9 % of the output noise power in the input pair, 0.1 % in the reset devices, and less than 0.01 % in the stage-1 tail, precharge devices, latch, clock buffer, detector and line.
+
+## Comparator drawn: a first core placement gave a systematic offset
+
+The comparator is drawn as three parts (layout/nectime_comp.tcl): the input pair's lower row (ABBAABBAAB, gates up), its upper row (BAABBAABBA) drawn as the mirror image of a row like the lower one, and the stage-2 core with the clock buffer, tail and precharge. In the first core placement the OUTP and DIP devices and the OUTN and DIN devices stood in different columns with different neighbours. The extracted comparator then read -2 mV and -1 mV as positive at every corner (comp_tau, 2 to 3 wrong signs a corner), and a negative input decided about 0.2 ns later than a positive one at 300 mV. DIN carried 1.4 fF more wiring than DIP (42.8 against 41.4 fF).
+
+The core is now mirrored about its middle column (the OUTP and DIP side on the left, flipped devices on the right), and the straps between the parts stand inside the block, DIP's on the left half and DIN's at the mirrored place. DIP and DIN now carry 37.7 and 38.0 fF and OUTP and OUTN 11.7 and 10.3 fF, and comp_tau decides all 20 cycles right at every corner on the extracted comparator (`signoff run signoff/nectime_comp.toml`, commit 54f849a). The OUTP and OUTN wiring still differs by 1.3 fF, which the mirrored core does not remove because the two nets' tracks lie at different heights of the channel.
+
+The wiring also slows the comparator. From comp_tau on the same commit, schematic (`signoff sim signoff/nectime_comp.toml comp_tau --schematic`) against extracted:
+
+| Corner | tau (ps) | t_sat (ns) | V_knee (mV) |
+|---|---|---|---|
+| tt | 134 / 154 | 1.58 / 1.87 | 107 / 195 |
+| ss_hot | 197 / 228 | 2.07 / 2.49 | 97 / 156 |
+| ss_cold | 175 / 203 | 1.82 / 2.16 | 75 / 122 |
+| ff_cold | 104 / 118 | 1.38 / 1.59 | 112 / 229 |
+
+With the extracted figures N_1mV rises by about 3 at every corner against the present line, so the line's tap delay and the launch replica, which is still a schematic inside the line, must be tuned against the drawn comparator before the channel benches use it. Until then the channel benches simulate the schematic.
