@@ -5,6 +5,7 @@ namespace eval channel {
     variable sample_share 0.95   ;# outputs are read this far into each clock period
     variable sign_floor 0.005    ;# smallest |dV| whose sign is judged, in V
     variable sweep_floor 0.0005  ;# sweep errors nearer the trip point than this are not judged, in V
+    variable zero_band 0.0001    ;# a latency input smaller than this is a zero input, in V
 }
 
 # DECODE EVERY CLOCK CYCLE
@@ -169,11 +170,15 @@ proc channel::sweep {cycles trip} {
 }
 
 # LATENCY
-# Each cycle must end with VALID high and, for a nonzero input, the sign of dV.
-# Its ready time is the last threshold crossing of SIGN_O, MAG or VALID after
-# the CLK rise and before the sample; the figure is the worst cycle's. A cycle
-# that never gets there makes the result undecided.
+# A cycle with an error must end with VALID high and the sign of dV, after a
+# decision edge. A zero-input cycle must end with MAG 0 and VALID high, and
+# either sign is right: TEND comes about 23 tap delays after LAUNCH, so a trip
+# point a few uV off decides late and reads its sign with MAG 0. The ready time
+# is the last threshold crossing of SIGN_O, MAG or VALID after the CLK rise and
+# before the sample; the figure is the worst cycle's. A cycle that never gets
+# there makes the result undecided.
 proc channel::latency {table cycles} {
+    variable zero_band
     set times [dict get $table time]
     set level [trace::threshold [dict get $table clk]]
     set worst 0.0
@@ -187,7 +192,13 @@ proc channel::latency {table cycles} {
             lappend found "VALID low"
         }
         set dv [dict get $cycle dv]
-        if {abs($dv) > 1e-4 && [dict get $cycle sign] != ($dv > 0)} {
+        if {abs($dv) < $zero_band} {
+            if {[dict get $cycle mag] != 0} {
+                lappend found "MAG [dict get $cycle mag] at zero input"
+            }
+        } elseif {![dict get $cycle decided]} {
+            lappend found "no decision edge"
+        } elseif {[dict get $cycle sign] != ($dv > 0)} {
             lappend found "wrong sign"
         }
         set start [dict get $cycle start]

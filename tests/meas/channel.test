@@ -148,6 +148,21 @@ test latency-4 {a cycle without TEND never gets ready} -body {
     dict get [latency_of lat_tend [list [synth::cycle 0.001 3] [synth::cycle 0 0 tend none]]] missed
 } -result 2
 
+test latency-5 {a zero input reads MAG 0 with either sign} -body {
+    set result [latency_of lat_zero [list [synth::cycle 0 0 sign 1 decide 2.2e-9 tend 2.6e-9] \
+        [synth::cycle 0.001 3] [synth::cycle 0 0 sign 0]]]
+    list [dict get $result missed] [expr {abs([dict get $result ready_ns] - 2.6) < 0.02}]
+} -result {{} 1}
+
+test latency-6 {a zero input with a nonzero MAG never gets ready, in either sign} -body {
+    list [dict get [latency_of lat_zero_mag1 [list [synth::cycle 0.001 3] [synth::cycle 0 2 sign 1 decide 1.9e-9]]] missed] \
+        [dict get [latency_of lat_zero_mag0 [list [synth::cycle 0 1] [synth::cycle -0.001 3]]] missed]
+} -result {2 1}
+
+test latency-7 {a 1 mV cycle without a decision edge never gets ready} -body {
+    dict get [latency_of lat_edge [list [synth::cycle 0.001 3] [synth::cycle -0.001 0 decide none]]] missed
+} -result 2
+
 # BAD INPUT
 test input-1 {a missing trace is refused} -body {
     trace::read [file join $scratch absent.txt] $channel::columns
