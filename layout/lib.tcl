@@ -1,0 +1,704 @@
+# Row placement and channel routing of a hand-written SPICE subcircuit in Magic, from the kit's
+# device generators. A block script calls layout::build for each part and layout::stack to
+# join the parts.
+
+namespace eval layout {
+    # ROW AND CHANNEL GEOMETRY (um)
+    variable rail 0.6           ;# width of the VDD and VSS rails on Metal1
+    variable tie_gap 0.5        ;# rail tie to the nearest gate (pSD.i, pSD.j need 0.3)
+    variable wire 0.21          ;# Metal1 to Metal4 wire width, as wide as a via with its least metal
+    variable via 0.2            ;# via1 to via3 with their least metal
+    variable riser_gap 0.25     ;# riser beyond a source or drain contact
+    variable column_gap 0.35    ;# free space between columns
+    variable track_pitch 0.55   ;# Metal3 tracks, so risers of two nets meeting end to end keep 0.21 um
+    variable channel_margin 0.6 ;# gate via to the first track, either side
+    variable well_margin 0.6    ;# NWell beyond a PMOS row
+    variable strap_pitch 0.6    ;# Metal4 straps between stacked parts
+    variable grid 0.005
+}
+
+# NETLIST
+# Every subcircuit of a file as name -> {ports lines}, continuation lines joined
+# and comments dropped.
+proc layout::subcircuits {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+
+    set found [dict create]
+    set name {}
+    foreach line [split $text "\n"] {
+        regsub {\$.*} $line "" line
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+            dict set found $name [list [lrange $words 2 end] {}]
+        } elseif {$first eq ".ends"} {
+            set name {}
+        } elseif {$name ne ""} {
+            lassign [dict get $found $name] ports lines
+            dict set found $name [list $ports [linsert $lines end $words]]
+        }
+    }
+    return $found
+}
+
+# Devices of one subcircuit, with the instances of the file's own subcircuits
+# expanded: name -> {model drain gate source bulk w l ng}, inner names as
+# XOUTER/XINNER and inner nets as XOUTER/NET. Also its ports.
+proc layout::netlist {path subckt} {
+    set all [subcircuits $path]
+    if {![dict exists $all $subckt]} {
+        error "$path holds no subcircuit $subckt"
+    }
+    set devices [dict create]
+    set ports [lindex [dict get $all $subckt] 0]
+    expand $all $subckt {} $ports devices
+    dict create ports $ports devices $devices
+}
+
+proc layout::expand {all subckt prefix nets devicesName} {
+    upvar 1 $devicesName devices
+    lassign [dict get $all $subckt] ports lines
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    foreach words $lines {
+        set name [lindex $words 0]
+        if {[string index [string tolower $name] 0] ne "x"} {
+            error "$subckt holds a line that is no instance: $words"
+        }
+        set values [dict create ng 1]
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                lassign [split $word =] key value
+                dict set values $key $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lmap node [lrange $nodes 0 end-1] {
+            expr {[dict exists $map $node] ? [dict get $map $node] : "$prefix$node"}
+        }]
+        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            lassign $nodes drain gate source bulk
+            dict set devices $prefix$name [list $model $drain $gate $source $bulk \
+                [number [dict get $values w]] [number [dict get $values l]] [expr {int([dict get $values ng])}]]
+        } elseif {[dict exists $all $model]} {
+            expand $all $model $prefix$name/ $nodes devices
+        } else {
+            error "$prefix$name is a $model, which the row builder does not draw"
+        }
+    }
+}
+
+proc layout::number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> value unit]} {
+        if {$unit eq ""} {
+            return $value
+        }
+        # sizes are given in um
+        return [expr {$value * [dict get $scale $unit] / 1e-6}]
+    }
+    error "size '$text' is not understood"
+}
+
+proc layout::snap {value} {
+    variable grid
+    expr {round($value / $grid) * $grid}
+}
+
+proc layout::paint_box {layer x0 y0 x1 y1} {
+    box values [snap [expr {min($x0, $x1)}]]um [snap [expr {min($y0, $y1)}]]um \
+        [snap [expr {max($x0, $x1)}]]um [snap [expr {max($y0, $y1)}]]um
+    paint $layer
+}
+
+# DEVICE CELLS
+# One generated cell a size and gate side, with its pins read back from the cell's labels.
+proc layout::device {model w l gate_up top} {
+    variable devices_made
+    set key [list $model $w $l $gate_up]
+    if {[info exists devices_made($key)]} {
+        return $devices_made($key)
+    }
+    set name [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 \
+        topc $gate_up botc [expr {!$gate_up}] viasrc 0 viadrn 0 viagate 0 guard 0]
+    load $name
+    set pins [dict create name $name]
+    foreach pin {D S G} {
+        findlabel $pin
+        lassign [box values] x y
+        dict set pins $pin [list $x $y]
+    }
+    load $top
+    set devices_made($key) $pins
+    return $pins
+}
+
+# BUILD ONE PART
+# Draws cell 'name' with two rows of devices from subcircuit 'top' of 'spice' and
+# a routing channel between them. columns: a list of {upper_unit lower_unit}; a
+# unit is a device name, NAME/K for finger K of a device with ng > 1, or - for
+# none, and a trailing ' flip' mirrors it, so its drain and source change sides.
+# The lower row is NMOS with its gates up and a VSS rail below. The upper row has
+# its gates down and is PMOS under a VDD rail in NWell (upper pmos) or NMOS
+# under a VSS rail (upper nmos). Every device of the subcircuit whose name matches
+# one of the patterns in 'devices' must be placed. Nets named in 'ports' are
+# labelled. Returns a dict: width, height, rails {bottom top}, tracks net -> {y from to}.
+proc layout::build {name top spice columns {options {}}} {
+    variable rail
+    variable tie_gap
+    variable wire
+    variable riser_gap
+    variable column_gap
+    variable track_pitch
+    variable channel_margin
+    variable well_margin
+
+    set options [dict merge {upper pmos devices * ports {} shared {}} $options]
+    set upper [dict get $options upper]
+    set netlist [netlist $spice $top]
+    set devices [dict create]
+    dict for {device value} [dict get $netlist devices] {
+        foreach pattern [dict get $options devices] {
+            if {[string match $pattern $device]} {
+                dict set devices $device $value
+                break
+            }
+        }
+    }
+    set rails [list VSS [expr {$upper eq "pmos" ? "VDD" : "VSS"}]]
+
+    # units placed against units in the netlist
+    set placed [dict create]
+    foreach column $columns {
+        foreach unit $column row {upper lower} {
+            if {$unit eq "-"} {
+                continue
+            }
+            set unit_name [lindex $unit 0]
+            set base [lindex [split $unit_name /] 0]
+            regexp {^(.*)/[0-9]+$} $unit_name -> base
+            if {![dict exists $devices $base]} {
+                error "column unit $unit_name is not a device of $name"
+            }
+            lassign [dict get $devices $base] model drain gate source bulk w l ng
+            set kind [expr {$row eq "lower" ? "nmos" : $upper}]
+            if {$model ne "sg13_lv_$kind"} {
+                error "$unit_name is a $model placed in the $row row"
+            }
+            if {$bulk ne [expr {$kind eq "pmos" ? "VDD" : "VSS"}]} {
+                error "$unit_name has its bulk on $bulk"
+            }
+            if {[dict exists $placed $unit_name]} {
+                error "$unit_name is placed twice"
+            }
+            dict set placed $unit_name 1
+        }
+    }
+    dict for {device value} $devices {
+        set ng [lindex $value 7]
+        set units [list $device]
+        if {$ng > 1} {
+            set units {}
+            for {set k 1} {$k <= $ng} {incr k} {
+                lappend units $device/$k
+            }
+        }
+        foreach unit $units {
+            if {![dict exists $placed $unit]} {
+                error "$unit is not placed"
+            }
+        }
+    }
+
+    # a cell left from an earlier run would be loaded and drawn over
+    file delete $name.mag
+    load $name
+    box values 0 0 0 0
+
+    # column positions and device cells
+    set x 0.0
+    set units {}
+    foreach column $columns {
+        set half 0.0
+        set cells {}
+        foreach unit $column row {upper lower} {
+            if {$unit eq "-"} {
+                lappend cells {}
+                continue
+            }
+            set base [lindex $unit 0]
+            regexp {^(.*)/[0-9]+$} $base -> base
+            lassign [dict get $devices $base] model drain gate source bulk w l ng
+            set pins [device $model [expr {$w / $ng}] $l [expr {$row eq "lower"}] $name]
+            set reach [expr {abs([lindex [dict get $pins D] 0]) + $riser_gap}]
+            set half [expr {max($half, $reach + $wire / 2 + $column_gap / 2)}]
+            lappend cells [dict create unit [lindex $unit 0] row $row pins $pins reach $reach \
+                flip [expr {[lindex $unit 1] eq "flip"}] drain $drain gate $gate source $source w [expr {$w / $ng}]]
+        }
+        set x [expr {$x + $half}]
+        foreach cell $cells {
+            if {$cell ne ""} {
+                dict set cell x [snap $x]
+                lappend units $cell
+            }
+        }
+        set x [expr {$x + $half}]
+    }
+    set width $x
+
+    # lower row: diffusion bottoms on one line above the bottom rail and its tie
+    set lower_bottom [expr {$rail + $tie_gap}]
+    set lower_gate_top 0.0
+    set upper_gate_drop 0.0
+    foreach cell $units {
+        lassign [dict get $cell pins D] - pad_y
+        lassign [dict get $cell pins G] - gate_y
+        set w [dict get $cell w]
+        if {[dict get $cell row] eq "lower"} {
+            set origin [expr {$lower_bottom - ($pad_y - $w / 2)}]
+            set lower_gate_top [expr {max($lower_gate_top, $origin + $gate_y)}]
+        } else {
+            set upper_gate_drop [expr {max($upper_gate_drop, ($pad_y - $w / 2) - $gate_y)}]
+        }
+    }
+    set channel_bottom [expr {$lower_gate_top + $channel_margin}]
+
+    # NETS AND RISERS
+    # A terminal on its row's rail goes to it on Metal1; every other terminal rises
+    # on Metal2 to its net's track.
+    set risers {}
+    set placed_cells {}
+    foreach cell $units {
+        set x [dict get $cell x]
+        set reach [dict get $cell reach]
+        set row [dict get $cell row]
+        set row_rail [lindex $rails [expr {$row eq "upper"}]]
+        set left [expr {[dict get $cell flip] ? "source" : "drain"}]
+        set right [expr {[dict get $cell flip] ? "drain" : "source"}]
+        foreach side {left gate right} offset [list [expr {-$reach}] 0.0 $reach] {
+            set net [dict get $cell [expr {$side eq "gate" ? "gate" : [set $side]}]]
+            dict set cell net_$side $net
+            dict set cell rail_$side [expr {$side ne "gate" && $net eq $row_rail}]
+            if {[dict get $cell rail_$side]} {
+                continue
+            }
+            if {$net in {VDD VSS}} {
+                error "[dict get $cell unit] reaches $net across the channel"
+            }
+            lappend risers [list $net [expr {$x + $offset}] $row]
+        }
+        lappend placed_cells $cell
+    }
+
+    # tracks: one a net, ordered so that no riser from below crosses one from above
+    set nets [lsort -unique [lmap riser $risers {lindex $riser 0}]]
+    foreach port [dict get $options ports] {
+        if {$port ni {VDD VSS} && $port ni $nets} {
+            error "port $port reaches no device terminal of $name"
+        }
+    }
+    set exclusive [lsort -unique [concat [dict get $options ports] [dict get $options shared]]]
+    set slots [assign_tracks $risers $nets $exclusive]
+    set track [dict create]
+    set index 0
+    dict for {net slot} $slots {
+        dict set track $net [expr {$channel_bottom + $slot * $track_pitch}]
+        set index [expr {max($index, $slot + 1)}]
+    }
+    set channel_top [expr {$channel_bottom + ($index - 1) * $track_pitch}]
+
+    set upper_bottom [expr {$channel_top + $channel_margin + $upper_gate_drop}]
+    set upper_top 0.0
+    foreach cell $placed_cells {
+        if {[dict get $cell row] eq "upper"} {
+            set upper_top [expr {max($upper_top, $upper_bottom + [dict get $cell w])}]
+        }
+    }
+    set top_rail [expr {$upper_top + $tie_gap}]
+    set height [expr {$top_rail + $rail}]
+    if {![llength [lmap cell $placed_cells {expr {[dict get $cell row] eq "upper" ? 1 : [continue]}}]]} {
+        # a part with one row ends at its channel, to be met by a mirrored part
+        set rails [list VSS {}]
+        set height [expr {$channel_top + $channel_margin}]
+    }
+
+    # DEVICES AND THEIR WIRES
+    foreach cell $placed_cells {
+        set pins [dict get $cell pins]
+        lassign [dict get $pins D] pad_x pad_y
+        lassign [dict get $pins G] - gate_y
+        set w [dict get $cell w]
+        set x [dict get $cell x]
+        set lower [expr {[dict get $cell row] eq "lower"}]
+        set bottom [expr {$lower ? $lower_bottom : $upper_bottom}]
+        set origin_y [snap [expr {$bottom - ($pad_y - $w / 2)}]]
+        box values 0 0 0 0
+        if {[dict get $cell flip]} {
+            getcell [dict get $pins name] h child 0 0 parent ${x}um ${origin_y}um
+        } else {
+            getcell [dict get $pins name] child 0 0 parent ${x}um ${origin_y}um
+        }
+        identify [string map {/ _} [dict get $cell unit]]
+
+        set diffusion_y [expr {$origin_y + $pad_y}]
+        set gate_at [expr {$origin_y + $gate_y}]
+        set reach [dict get $cell reach]
+        foreach side {left right} sign {-1 1} {
+            set net [dict get $cell net_$side]
+            set end [expr {$x + $sign * $reach}]
+            paint_box metal1 [expr {$x + $sign * abs($pad_x)}] [expr {$diffusion_y - $wire / 2}] \
+                [expr {$end + $sign * $wire / 2}] [expr {$diffusion_y + $wire / 2}]
+            if {[dict get $cell rail_$side]} {
+                # from the contact out, so no notch is left between the contact and the link
+                set rail_y [expr {$lower ? $rail / 2 : $top_rail + $rail / 2}]
+                paint_box metal1 [expr {$x + $sign * abs($pad_x)}] $diffusion_y [expr {$end + $sign * $wire / 2}] $rail_y
+            } else {
+                via1 $end $diffusion_y
+                riser $end $diffusion_y [dict get $track $net]
+                via2 $end [dict get $track $net]
+            }
+        }
+
+        # gate: a Metal1 stub toward the channel, then via1 and the riser
+        set toward [expr {$lower ? 1 : -1}]
+        set stub [expr {$gate_at + $toward * 0.3}]
+        paint_box metal1 [expr {$x - 0.155}] [expr {$gate_at - $toward * 0.08}] [expr {$x + 0.155}] [expr {$stub + $toward * 0.105}]
+        via1 $x $stub
+        set net [dict get $cell net_gate]
+        riser $x $stub [dict get $track $net]
+        via2 $x [dict get $track $net]
+    }
+
+    # TRACKS AND PORT LABELS
+    set tracks [dict create]
+    dict for {net y} $track {
+        set xs [lmap riser $risers {expr {[lindex $riser 0] eq $net ? [lindex $riser 1] : [continue]}}]
+        # at least 0.8 um long, for the Metal3 least area (M3.d)
+        set from [expr {[tcl::mathfunc::min {*}$xs] - 0.155}]
+        set to [expr {max([tcl::mathfunc::max {*}$xs] + 0.155, $from + 0.8)}]
+        paint_box metal3 $from [expr {$y - $wire / 2}] $to [expr {$y + $wire / 2}]
+        dict set tracks $net [list $y $from $to]
+        if {$net in [dict get $options ports]} {
+            label_port $net metal3 $from $y
+        }
+    }
+
+    # RAILS, TIES AND WELL
+    foreach net $rails bottom [list 0.0 $top_rail] {
+        if {$net eq ""} {
+            continue
+        }
+        set tie [expr {$net eq "VDD" ? {nsubdiff nsc} : {psubdiff psc}}]
+        paint_box metal1 0 $bottom $width [expr {$bottom + $rail}]
+        paint_box [lindex $tie 0] 0.2 $bottom [expr {$width - 0.2}] [expr {$bottom + $rail}]
+        paint_box [lindex $tie 1] 0.3 [expr {$bottom + 0.2}] [expr {$width - 0.3}] [expr {$bottom + $rail - 0.2}]
+        if {$net in [dict get $options ports]} {
+            label_port $net metal1 0.1 [expr {$bottom + $rail / 2}]
+        }
+    }
+    if {$upper eq "pmos"} {
+        paint_box nwell [expr {-$well_margin}] [expr {$upper_bottom - $well_margin - $upper_gate_drop}] \
+            [expr {$width + $well_margin}] [expr {$height + $well_margin}]
+    }
+
+    select top cell
+    save $name
+    dict create name $name width $width height $height rails $rails tracks $tracks
+}
+
+# A Metal2 riser from a via at 'from' to a track at 'to', at least 0.7 um long
+# for the Metal2 least area (M2.d); a short one grows away from the track.
+proc layout::riser {x from to} {
+    variable wire
+    set toward [expr {$to > $from ? 1 : -1}]
+    set start [expr {$toward > 0 ? min($from, $to - 0.7) : max($from, $to + 0.7)}]
+    paint_box metal2 [expr {$x - $wire / 2}] $start [expr {$x + $wire / 2}] $to
+}
+
+proc layout::via1 {x y} {
+    variable via
+    set half [expr {$via / 2}]
+    patch metal1 $x $y x
+    patch metal2 $x $y y
+    paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc layout::via2 {x y} {
+    variable via
+    set half [expr {$via / 2}]
+    patch metal2 $x $y y
+    patch metal3 $x $y x
+    paint_box via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc layout::via3 {x y} {
+    variable via
+    set half [expr {$via / 2}]
+    patch metal3 $x $y x
+    patch metal4 $x $y y
+    paint_box via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Metal around a 0.19 um cut: 0.01 um on every side and 0.06 um at the two ends
+# that lie along the given axis.
+proc layout::patch {layer x y along} {
+    set long 0.155
+    set short 0.105
+    if {$along eq "x"} {
+        paint_box $layer [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    } else {
+        paint_box $layer [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
+    }
+}
+
+proc layout::label_port {net layer x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c $layer
+    port make
+}
+
+# STACK
+# Places parts (each a list of a part from layout::build and, to turn it upside
+# down, the word mirror; bottom first) one above the other, so that the rails of
+# neighbours overlap, and joins every net that two parts share with a Metal4
+# strap left of the parts, reached by extending each part's track. Labels the
+# ports of the top cell.
+proc layout::stack {name parts ports} {
+    variable wire
+    variable rail
+    variable strap_pitch
+
+    file delete $name.mag
+    load $name
+    set y 0.0
+    set placed {}
+    set below_rail VSS
+    foreach entry $parts {
+        lassign $entry part mirror
+        set mirror [expr {$mirror eq "mirror"}]
+        set height [dict get $part height]
+        lassign [dict get $part rails] bottom_rail top_rail
+        if {$mirror} {
+            lassign [list $top_rail $bottom_rail] bottom_rail top_rail
+        }
+        if {$y > 0 && $bottom_rail ne $below_rail} {
+            error "[dict get $part name] would meet the rail below it with '$bottom_rail'"
+        }
+        box values 0 0 0 0
+        if {$mirror} {
+            getcell [dict get $part name] v child 0 0 parent 0um [snap [expr {$y + $height}]]um
+        } else {
+            getcell [dict get $part name] child 0 0 parent 0um [snap $y]um
+        }
+        identify [dict get $part name]
+        lappend placed [list $part $y $mirror]
+        # rails abut, because contact arrays of two cells laid over each other merge into bars
+        set y [expr {$y + $height}]
+        set below_rail $top_rail
+    }
+    set width [tcl::mathfunc::max {*}[lmap entry $parts {dict get [lindex $entry 0] width}]]
+
+
+    # straps
+    set shared [dict create]
+    foreach entry $placed {
+        lassign $entry part offset mirror
+        dict for {net track} [dict get $part tracks] {
+            lassign $track track_y from to
+            set track_y [expr {$mirror ? $offset + [dict get $part height] - $track_y : $offset + $track_y}]
+            dict lappend shared $net [list $track_y $from $to]
+        }
+    }
+    set strap_x [expr {-$strap_pitch}]
+    set labelled {}
+    dict for {net tracks} $shared {
+        if {[llength $tracks] > 1} {
+            set low Inf
+            set high -Inf
+            foreach track $tracks {
+                lassign $track track_y from
+                paint_box metal3 [expr {$strap_x - 0.155}] [expr {$track_y - $wire / 2}] $from [expr {$track_y + $wire / 2}]
+                via3 $strap_x $track_y
+                set low [expr {min($low, $track_y)}]
+                set high [expr {max($high, $track_y)}]
+            }
+            paint_box metal4 [expr {$strap_x - $wire / 2}] [expr {$low - 0.155}] [expr {$strap_x + $wire / 2}] [expr {$high + 0.155}]
+            set strap_x [expr {$strap_x - $strap_pitch}]
+        }
+        if {$net in $ports} {
+            lassign [lindex $tracks 0] track_y from
+            paint_box metal3 $from [expr {$track_y - $wire / 2}] [expr {$from + 0.8}] [expr {$track_y + $wire / 2}]
+            label_port $net metal3 $from $track_y
+            lappend labelled $net
+        }
+    }
+    foreach net {VSS VDD} {
+        if {$net ni $ports} {
+            continue
+        }
+        foreach entry $placed {
+            lassign $entry part offset mirror
+            set index [lsearch [dict get $part rails] $net]
+            if {$index < 0} {
+                continue
+            }
+            set at_top [expr {$index != $mirror}]
+            set rail_y [expr {$offset + ($at_top ? [dict get $part height] - $rail / 2 : $rail / 2)}]
+            paint_box metal1 0 [expr {$rail_y - $rail / 2}] 1.0 [expr {$rail_y + $rail / 2}]
+            label_port $net metal1 0.1 $rail_y
+            lappend labelled $net
+            break
+        }
+    }
+    foreach port $ports {
+        if {$port ni $labelled} {
+            error "port $port of $name is in no part"
+        }
+    }
+    # rails of one net in parts that do not touch, joined by Metal1 on the left
+    foreach net {VSS VDD} {
+        set levels {}
+        foreach entry $placed {
+            lassign $entry part offset mirror
+            set index [lsearch [dict get $part rails] $net]
+            if {$index >= 0} {
+                set at_top [expr {$index != $mirror}]
+                lappend levels [expr {$offset + ($at_top ? [dict get $part height] - $rail : 0)}]
+            }
+        }
+        if {[llength $levels] < 2} {
+            continue
+        }
+        set low [tcl::mathfunc::min {*}$levels]
+        set high [expr {[tcl::mathfunc::max {*}$levels] + $rail}]
+        foreach entry $placed {
+            lassign $entry part offset mirror
+            foreach other [dict get $part rails] index {0 1} {
+                if {$other eq "" || $other eq $net} {
+                    continue
+                }
+                set at_top [expr {$index != $mirror}]
+                set level [expr {$offset + ($at_top ? [dict get $part height] - $rail : 0)}]
+                if {$level > $low && $level < $high} {
+                    error "a $net strap would cross the $other rail of [dict get $part name]"
+                }
+            }
+        }
+        foreach level $levels {
+            paint_box metal1 -0.8 $level 0 [expr {$level + $rail}]
+        }
+        paint_box metal1 -0.8 $low -0.2 $high
+    }
+
+    select top cell
+    list [expr {$width - $strap_x}] $y
+}
+
+# TRACKS
+# Risers from the lower row come up from below and those from the upper row come
+# down from above. Where two nets rise within one riser pitch of each other, the
+# lower net's track must lie below the upper net's, or the two Metal2 risers
+# would overlap. Tracks are filled from the bottom, left edge first: a net goes
+# on the lowest track where every net it must clear is already below and its
+# span keeps 0.3 um from the spans there. Nets in 'exclusive' (ports, and nets
+# that a strap reaches from the left) get a track of their own. A cycle in the
+# constraints means the placement must change. Returns net -> track index.
+proc layout::assign_tracks {risers nets exclusive} {
+    variable wire
+    set pitch [expr {$wire + 0.21}]
+    set below [dict create]
+    set span [dict create]
+    foreach net $nets {
+        dict set below $net {}
+        set xs [lmap riser $risers {expr {[lindex $riser 0] eq $net ? [lindex $riser 1] : [continue]}}]
+        set from [expr {[tcl::mathfunc::min {*}$xs] - 0.155}]
+        dict set span $net [list $from [expr {max([tcl::mathfunc::max {*}$xs] + 0.155, $from + 0.8)}]]
+    }
+    foreach low $risers {
+        lassign $low low_net low_x low_row
+        if {$low_row ne "lower"} {
+            continue
+        }
+        foreach high $risers {
+            lassign $high high_net high_x high_row
+            if {$high_row ne "upper" || $high_net eq $low_net || abs($high_x - $low_x) >= $pitch - 1e-6} {
+                continue
+            }
+            dict lappend below $high_net $low_net
+        }
+    }
+
+    # a cycle check first, so that the filling below always ends
+    set done [dict create]
+    set visiting [dict create]
+    set order {}
+    foreach net $nets {
+        visit $net below order done visiting
+    }
+
+    set left [lsort -real -index 1 [lmap net $nets {list $net [lindex [dict get $span $net] 0]}]]
+    set slots [dict create]
+    set slot 0
+    while {[dict size $slots] < [llength $nets]} {
+        set used {}
+        foreach entry $left {
+            set net [lindex $entry 0]
+            if {[dict exists $slots $net]} {
+                continue
+            }
+            set ready 1
+            foreach lower [dict get $below $net] {
+                if {![dict exists $slots $lower] || [dict get $slots $lower] >= $slot} {
+                    set ready 0
+                }
+            }
+            if {!$ready} {
+                continue
+            }
+            lassign [dict get $span $net] from to
+            set alone [expr {$net in $exclusive}]
+            set clear [expr {!($alone && [llength $used])}]
+            foreach other $used {
+                lassign [dict get $span $other] other_from other_to
+                if {$other in $exclusive || ($from < $other_to + 0.3 && $other_from < $to + 0.3)} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                dict set slots $net $slot
+                lappend used $net
+            }
+        }
+        incr slot
+    }
+    return $slots
+}
+
+proc layout::visit {net belowName orderName doneName visitingName} {
+    upvar 1 $belowName below $orderName order $doneName done $visitingName visiting
+    if {[dict exists $done $net]} {
+        return
+    }
+    if {[dict exists $visiting $net]} {
+        error "risers of [join [dict keys $visiting] {, }] cross each other: change the placement"
+    }
+    dict set visiting $net 1
+    foreach lower [lsort -unique [dict get $below $net]] {
+        visit $lower below order done visiting
+    }
+    dict unset visiting $net
+    dict set done $net 1
+    lappend order $net
+}
