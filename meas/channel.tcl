@@ -6,6 +6,8 @@ namespace eval channel {
     variable sign_floor 0.005    ;# smallest |dV| whose sign is judged, in V
     variable sweep_floor 0.0005  ;# sweep errors nearer the trip point than this are not judged, in V
     variable zero_band 0.0001    ;# a latency input smaller than this is a zero input, in V
+    variable sign_cycles 100     ;# cycles of the sign bench
+    variable recovery_errors {-0.05 0.001 0.05 -0.001} ;# last cycles of the sweep, from the nominal trip point, in V
 }
 
 # DECODE EVERY CLOCK CYCLE
@@ -117,7 +119,7 @@ proc channel::sign {cycles} {
 
 # SWEEP FROM THE TRIP POINT
 # Cycles are grouped by polarity of dV - trip, leaving out those within half
-# the smallest error of the trip point (the cycle in which the search ran).
+# the smallest error of the trip point.
 # Within each group, ordered by |error|, a step where MAG falls is a reversal,
 # and so is a cycle with a fault. codes is the smaller count of distinct MAG
 # values of the two polarities.
@@ -167,6 +169,54 @@ proc channel::sweep {cycles trip} {
         lappend counts [dict size $codes]
     }
     return [dict create reversals $reversals codes [tcl::mathfunc::min {*}$counts] report $report]
+}
+
+# SWEEP PARTS
+# The sweep bench runs the search (one cycle for each step and check in the
+# record), then the sweep, then the recovery cycles, all in one transient.
+# Returns the sweep and recovery cycles, and refuses a trace whose last cycles
+# do not hold the recovery errors, which would mean that the parts are shifted.
+proc channel::sweep_parts {cycles record} {
+    variable recovery_errors
+    set search [expr {[llength [dict get $record steps]] + [llength [dict get $record checks]]}]
+    set count [llength $recovery_errors]
+    if {[llength $cycles] < $search + $count + 4} {
+        error "sweep trace holds [llength $cycles] cycles, too few for $search search cycles, a sweep and $count recovery cycles"
+    }
+    set recovery [lrange $cycles end-[expr {$count - 1}] end]
+    foreach cycle $recovery expected $recovery_errors {
+        if {abs([dict get $cycle dv] - $expected) > 1e-6} {
+            error [format "recovery cycle holds %+.4f mV where %+.4f mV belongs" \
+                [expr {1000 * [dict get $cycle dv]}] [expr {1000 * $expected}]]
+        }
+    }
+    return [list [lrange $cycles $search end-$count] $recovery]
+}
+
+# RECOVERY
+# A small error right after a large one of the other sign, from the nominal trip
+# point: every cycle must be valid, decide and read the sign of dV.
+proc channel::recovery {cycles} {
+    set errors 0
+    set report {}
+    foreach cycle $cycles {
+        set found {}
+        if {![dict get $cycle valid]} {
+            lappend found "VALID low"
+        }
+        if {![dict get $cycle decided]} {
+            lappend found "no decision edge"
+        } elseif {[dict get $cycle sign] != ([dict get $cycle dv] > 0)} {
+            lappend found "wrong sign"
+        }
+        if {[llength $found]} {
+            incr errors
+        }
+        lappend report [format "recovery dV %+.2f mV SIGN_O %d MAG %d VALID %d%s" \
+            [expr {1000 * [dict get $cycle dv]}] [dict get $cycle sign] [dict get $cycle mag] \
+            [dict get $cycle valid] [expr {[llength $found] ? ": [join $found {, }]" : ""}]]
+    }
+    return [dict create errors $errors report $report]
 }
 
 # LATENCY
@@ -226,6 +276,7 @@ source [file join [file dirname [info script]] search.tcl]
 
 proc channel::main {arguments} {
     variable columns
+    variable sign_cycles
     lassign $arguments mode path record
     set table [trace::read $path $columns]
     set cycles [cycles $table]
@@ -237,17 +288,25 @@ proc channel::main {arguments} {
         }
         sign {
             set result [sign $cycles]
+            if {[dict get $result judged] != $sign_cycles} {
+                error "sign trace holds [dict get $result judged] cycles, not $sign_cycles"
+            }
             puts [join [dict get $result report] "\n"]
             puts "judged cycles [dict get $result judged]"
             puts "errors = [dict get $result errors]"
         }
         sweep {
-            set trip [search::trip [search::read $record]]
-            set result [sweep $cycles $trip]
-            puts [format "trip point %+.4f mV" [expr {1000 * $trip}]]
+            set search [search::read $record]
+            set trip [search::trip $search]
+            lassign [sweep_parts $cycles $search] swept recovered
+            set result [sweep $swept $trip]
+            set recovery [recovery $recovered]
             puts [join [dict get $result report] "\n"]
+            puts [join [dict get $recovery report] "\n"]
+            puts [format "trip_mv = %.4f" [expr {1000 * $trip}]]
             puts "reversals = [dict get $result reversals]"
             puts "codes = [dict get $result codes]"
+            puts "recovery_errors = [dict get $recovery errors]"
         }
         latency {
             set result [latency $table $cycles]

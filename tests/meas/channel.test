@@ -12,6 +12,10 @@ proc decode {name cycles} {
     channel::cycles [trace::read $path $channel::columns]
 }
 
+proc decode_path {path} {
+    channel::cycles [trace::read $path $channel::columns]
+}
+
 proc staircase {} {
     set cycles {}
     foreach {dv mag} {-0.040 12 -0.020 10 -0.006 6 -0.002 3 0 0 0.002 3 0.006 6 0.020 10 0.040 12} {
@@ -118,6 +122,54 @@ test sweep-5 {the cycle at the trip point, where the search ran, is not judged} 
     set result [channel::sweep [decode sweep_f $cycles] 0.002]
     list [dict get $result reversals] [dict get $result codes]
 } -result {0 4}
+
+# SWEEP BENCH: SEARCH, SWEEP AND RECOVERY IN ONE TRACE
+# A record of 12 steps and 4 checks stands for 16 search cycles.
+proc sweep_bench {name trip recovery {shift 0}} {
+    set record [file join $::scratch $name.record]
+    synth::record $record $trip 12 0.02
+    set cycles {}
+    for {set k 0} {$k < 16 + $shift} {incr k} {
+        lappend cycles [synth::cycle [expr {$trip + 0.0005}] 0]
+    }
+    lappend cycles {*}[sweep_cycles $trip {2 5 8 11} {1 4 8 11}]
+    foreach {dv sign} $recovery {
+        lappend cycles [synth::cycle $dv 6 sign $sign]
+    }
+    set path [file join $::scratch $name.txt]
+    synth::write $path $cycles
+    list $path $record
+}
+
+test sweep-6 {the bench prints its trip point, reversals, codes and recovery errors} -body {
+    lassign [sweep_bench bench 0.0012 {-0.05 0 0.001 1 0.05 1 -0.001 0}] path record
+    channel::main [list sweep $path $record]
+} -match regexp -output {trip_mv = 1\.(19|20)\d*\nreversals = 0\ncodes = 4\nrecovery_errors = 0\n$}
+
+test sweep-7 {a wrong sign after a large error counts, after either polarity} -body {
+    lassign [sweep_bench after_negative 0 {-0.05 0 0.001 0 0.05 1 -0.001 0}] path record
+    set first [channel::recovery [lindex [channel::sweep_parts [decode_path $path] [search::read $record]] 1]]
+    lassign [sweep_bench after_positive 0 {-0.05 0 0.001 1 0.05 1 -0.001 1}] path record
+    set second [channel::recovery [lindex [channel::sweep_parts [decode_path $path] [search::read $record]] 1]]
+    list [dict get $first errors] [dict get $second errors]
+} -result {1 1}
+
+test sweep-8 {search cycles are kept out of the sweep} -body {
+    lassign [sweep_bench parts 0.002 {-0.05 0 0.001 1 0.05 1 -0.001 0}] path record
+    lassign [channel::sweep_parts [decode_path $path] [search::read $record]] swept recovered
+    list [llength $swept] [llength $recovered] [format %.4f [dict get [lindex $swept 0] dv]]
+} -result {8 4 0.0030}
+
+test sweep-9 {a trace whose parts are shifted by one cycle is refused} -body {
+    lassign [sweep_bench shifted 0 {-0.05 0 0.001 1 0.05 1 -0.001 0 0.002 1} 0] path record
+    channel::sweep_parts [decode_path $path] [search::read $record]
+} -returnCodes error -match glob -result {recovery cycle holds*}
+
+test sign-2 {a sign trace that does not hold 100 cycles is refused} -body {
+    set path [file join $scratch sign_short.txt]
+    synth::write $path [list [synth::cycle 0.005 5] [synth::cycle -0.005 5]]
+    channel::main [list sign $path]
+} -returnCodes error -match glob -result {sign trace holds 2 cycles, not 100}
 
 # LATENCY
 test latency-1 {ready time is the TEND of the slowest cycle} -setup {
