@@ -228,3 +228,43 @@ The done detector as drawn (23.6 um x 13.4 um) is slower than its schematic, bec
 | ff_cold | 156 | 242 |
 
 The extraction puts 12.6 fF on SPLIT and 7 to 8 fF on HIP and HIN, against a few fF of device capacitance in the schematic. A first column order gave 630 ps at ss_cold; ordering the columns to shorten HIP, HIN, SPLIT and DONEB brought it to 581 ps. The extra delay matters twice in the channel. It adds to the latency, and it appears in the comparator's path but not in the launch replica's own detector copy while the line is schematic, so it shifts every code by about 2.6 tap delays at tt. The replica's detector copy must therefore carry the same wiring, either drawn alike or with wire estimates taken from this extraction, before the channel benches use the drawn detector.
+
+## Channel operating point needed stepping
+
+Every channel bench started from an operating point that plain Newton did not find. At tt ngspice failed both gmin stepping methods and converged by source stepping (2,743 iterations, 8 s of CPU before the first time step), at ss_cold it needed dynamic gmin stepping, and the sign-off runs noted the transient fallback at several benches, which can leave a latch metastable at time 0.
+
+CLK is low at time 0, so the operating point is the reset state. channel.inc now sets nodesets for it: the outputs of the latch, detector and capture latches low, the line's chain and the replica cleared, and the bench's bias gate near its value. Trials in op-only copies of the latency deck showed which nodes matter. The bias gate (BIASP) together with the cleared chain and replica nodes was the smallest set that converged at all four corners, and the outputs were added because they define the state. The operating point now converges in 42 to 57 Newton iterations at tt, ss_hot, ss_cold and ff_cold, with no stepping note in the log.
+
+A nodeset on a node that no longer exists is only a warning in ngspice. If the line's nets are renamed, the nodesets must follow, or the stepping notes come back.
+
+## Channel CPU time
+
+The channel cost about 7 CPU-seconds a clock cycle at reltol 1e-4. Of that, 90 % is the loading of the PSP devices (about 470 of them), so the time follows the count of Newton iterations. A latency run at tt (6.5 cycles, reltol 1e-4) took 19,258 iterations over 3,992 accepted and 1,679 rejected time points. What we found:
+
+- The XSPICE encoder makes ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). The same deck without the encoder needed 11,155 iterations, and `set xtrtol=7` with the encoder gave 11,315. The breakpoints of the bridges and of the PWL sources cost under 2 %.
+- The largest step of 100 ps is not what limits the run, because the local truncation error keeps the steps near 16 ps. Without it the step falls to the 10 ps print step and the run gets slower. More Newton iterations a step (itl4=30) changed nothing, so the rejections come from the truncation error.
+- reltol 1e-3 halves the iterations. gear with trtol 2, and trap, cut them further.
+
+Accuracy was judged on the 33-cycle ramp at tt against a run at reltol 2e-5 (uncommitted tree of branch wt-search, schematic). Signs were the same in every run. Codes moved by one only in cycles that sit on a tap edge, all but one of them at 44 to 56 mV, where the code saturates:
+
+| Run | Iterations | Cycles with another code than at 2e-5 |
+|---|---|---|
+| reltol 2e-5, trtol 1 | 160,728 | reference |
+| reltol 1e-4, trtol 1 | 106,346 | 1 |
+| reltol 3e-4, trtol 1 | 75,463 | 2 |
+| reltol 1e-3, trtol 1 | 48,913 | 4 |
+| reltol 1e-4, trtol 7 | 60,198 | 6 |
+| reltol 1e-3, trtol 2 | 41,271 | 9 |
+| trap, reltol 1e-3 | 36,589 | 7, and one code out of order |
+
+We therefore keep reltol 1e-4 and trtol 1 for the ramp and the sweep, which judge codes, and use reltol 1e-3 in the sign and latency decks, which judge signs, the zero bin and a ready time. The sign bench at tt gave the same sign in all 100 cycles at 1e-3 and 1e-4 (4 codes differed), in 147,759 against 320,688 iterations. The latency bench at tt gave the same outputs in all 6 cycles.
+
+The ramp now steps by 4 mV (33 cycles in place of 63). The sweep is 56 cycles: 20 for the search, 32 for the sweep and 4 for the recovery case. A PWL source no longer adds corners for a cycle that repeats the error before it.
+
+## Latency read the zero bin by its sign
+
+TEND comes about 23 tap delays after LAUNCH, so a zero-input cycle whose trip point is a few uV off decides before TEND and reads SIGN_O 1 with MAG 0. The latency measurement now judges a zero-input cycle by MAG 0 and VALID high, with either sign, and requires a decision edge in a 1 mV cycle. Its tests keep a zero cycle of each sign.
+
+## Sweep search in the sweep's transient
+
+The sweep now runs the project's one-transient search (benches/search.inc) first, then the sweep from the trip point it found, then four recovery cycles at -50, +1, +50 and -1 mV with VSAR back at zero, all in one transient. The sweep at tt (tree of commit 8e91002 on branch wt-search, schematic) found the trip at +2.07 mV, read 1 to 50 mV from there with no reversal and 9 codes, and read +1 mV right after -50 mV as negative. That is the replica's kick on V_REF, which shifts the trip in continuous operation, and the trip_mean and overdrive_recovery rows stay unmet until the line's replica loads V_FB as it loads V_REF.
