@@ -245,7 +245,7 @@ The channel cost about 7 CPU-seconds a clock cycle at reltol 1e-4. Of that, 90 %
 - The largest step of 100 ps is not what limits the run, because the local truncation error keeps the steps near 16 ps. Without it the step falls to the 10 ps print step and the run gets slower. More Newton iterations a step (itl4=30) changed nothing, so the rejections come from the truncation error.
 - reltol 1e-3 halves the iterations. gear with trtol 2, and trap, cut them further.
 
-Accuracy was judged on the 33-cycle ramp at tt against a run at reltol 2e-5 (uncommitted tree of branch wt-search, schematic). Signs were the same in every run. Codes moved by one only in cycles that sit on a tap edge, all but one of them at 44 to 56 mV, where the code saturates:
+Accuracy was judged on the 33-cycle ramp at tt against a run at reltol 2e-5 (uncommitted tree of branch wt-search, schematic). Signs were the same in every run. Codes moved by one, in cycles that sit on a tap edge. Up to reltol 1e-3 with trtol 1 these were all at 44 to 56 mV, where the code saturates:
 
 | Run | Iterations | Cycles with another code than at 2e-5 |
 |---|---|---|
@@ -254,8 +254,8 @@ Accuracy was judged on the 33-cycle ramp at tt against a run at reltol 2e-5 (unc
 | reltol 3e-4, trtol 1 | 75,463 | 2 |
 | reltol 1e-3, trtol 1 | 48,913 | 4 |
 | reltol 1e-4, trtol 7 | 60,198 | 6 |
-| reltol 1e-3, trtol 2 | 41,271 | 9 |
-| trap, reltol 1e-3 | 36,589 | 7, and one code out of order |
+| reltol 1e-3, trtol 2 | 41,271 | 16 |
+| trap, reltol 1e-3 | 36,589 | 9, and one code out of order |
 
 We therefore keep reltol 1e-4 and trtol 1 for the ramp and the sweep, which judge codes, and use reltol 1e-3 in the sign and latency decks, which judge signs, the zero bin and a ready time. The sign bench at tt gave the same sign in all 100 cycles at 1e-3 and 1e-4 (4 codes differed), in 147,759 against 320,688 iterations. The latency bench at tt gave the same outputs in all 6 cycles.
 
