@@ -40,7 +40,9 @@ VRST RSTN 0 PWL(0 0 6n 0 6.05n {vdd})
 * outputs low, line and replica cleared, capture latches following their low
 * taps. Without these the operating point needed gmin or source stepping, or
 * ngspice's transient fallback, and a latch could start metastable. The bias
-* gate and the line's chain are the nodes Newton cannot find on its own.
+* gate with the cleared line and replica was the smallest set that converged
+* at every corner. A renamed node is only a warning in ngspice, so these names
+* must follow the cells.
 .nodeset v(vdd)={vdd} v(vddb)={vdd} v(biasp)={vdd-0.72} v(iref)={vdd/2+0.05} v(xch.vbl)={vdd/2-0.2}
 .nodeset v(clk)=0 v(done)=0 v(sign)=0 v(tend)=0 v(xch.outp)=0 v(xch.outn)=0
 .nodeset v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0
