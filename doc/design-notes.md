@@ -267,4 +267,4 @@ TEND comes about 23 tap delays after LAUNCH, so a zero-input cycle whose trip po
 
 ## Sweep search in the sweep's transient
 
-The sweep now runs the project's one-transient search (benches/search.inc) first, then the sweep from the trip point it found, then four recovery cycles at -50, +1, +50 and -1 mV with VSAR back at zero, all in one transient. The sweep at tt (tree of commit 8e91002 on branch wt-search, schematic) found the trip at +2.07 mV, read 1 to 50 mV from there with no reversal and 9 codes, and read +1 mV right after -50 mV as negative. At ss_cold (same tree) it found +1.38 mV, with no reversal, 8 codes and the same miss at +1 mV. That is the replica's kick on V_REF, which shifts the trip in continuous operation, and the trip_mean and overdrive_recovery rows stay unmet until the line's replica loads V_FB as it loads V_REF.
+The sweep now runs the project's one-transient search (benches/search.inc) first, then the sweep from the trip point it found, then four recovery cycles at -50, +1, +50 and -1 mV with VSAR back at zero, all in one transient. The sweep at tt (tree of commit 8e91002 on branch wt-search, schematic) found the trip at +2.07 mV, read 1 to 50 mV from there with no reversal and 9 codes, and read +1 mV right after -50 mV as negative. At ss_cold and ff_cold (same tree) it found +1.38 and +2.50 mV, with no reversal, 8 and 9 codes, and the same miss at +1 mV. That is the replica's kick on V_REF, which shifts the trip in continuous operation, and the trip_mean and overdrive_recovery rows stay unmet until the line's replica loads V_FB as it loads V_REF.
