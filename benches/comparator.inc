@@ -47,6 +47,7 @@ set outn = v(outn)
 let first_read = 5.8e-9
 let period = 10e-9
 let range = 0.128
+let steps = 16
 let after = 0
 save outp outn
 .endc

@@ -4,8 +4,8 @@
 * decision is read, VSAR takes its next level and the transient resumes. The
 * new level settles through the pin's RC in the reset phase that follows.
 * The including deck sets record, outp and outn, and the vectors first_read
-* (the first pause), period, range and after (time the transient runs on past
-* the last check). Four checks 0.5 mV either side of the result, each run twice,
+* (the first pause), period, range, steps and after (time the transient runs
+* on past the last check). Four checks 0.5 mV either side of the result, each run twice,
 * show that the decision repeats with the same mismatch. VSAR is left at the
 * trip point and the transient paused, so a deck with after > 0 can resume it.
 .control
@@ -18,7 +18,6 @@ let high = range + 20e-6
 echo "supply $&supply" > $record
 echo "range $&low $&high" >> $record
 
-let steps = 16
 let checks = 4
 let last_read = first_read + (steps + checks - 1) * period
 let read_at = first_read

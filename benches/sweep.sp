@@ -13,6 +13,7 @@ set outn = xch.outn
 let first_read = 9.8e-9
 let period = 10e-9
 let range = 0.02
+let steps = 12
 let after = stop - first_read - (search - 1) * period
 save clk fbsrc refsrc done tend sign_o mag3 mag2 mag1 mag0 valid xch.outp xch.outn
 .endc
