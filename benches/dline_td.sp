@@ -12,13 +12,16 @@ VCLK CLK 0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)
 VREFS VREFS 0 0.6
 RREF VREFS VREF 1k
 CREF VREF 0 0.5p
+RFB VREFS VFB 1k
+CFB VFB 0 0.5p
 
-* DONE stays low in the first cycle. In the second it rises mid-line and falls 1 ns after CLK,
-* as the comparator resets, so the taps clear while the latches still hold.
-VDONE DONE 0 PWL(0 0 13.75n 0 13.8n {vdd} 18.0n {vdd} 18.05n 0)
+* DONE rises mid-line in the first cycle, stays low in the second (no Q may move), and rises
+* early in the third, so that some latches must clear. It falls 1 ns after CLK, as the comparator
+* resets.
+VDONE DONE 0 PWL(0 0 4.3n 0 4.35n {vdd} 13.0n {vdd} 13.05n 0 24.0n 0 24.05n {vdd} 33.0n {vdd} 33.05n 0)
 
 * DEVICE UNDER TEST
-XLINE VDD 0 CLK VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
+XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 XCAP VDDC 0 DONE TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
 + TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 nectime_capture
@@ -71,7 +74,7 @@ CTEND TEND 0 10f
 
 .control
 set num_threads=1
-save VDD CLK DONE TEND VBL IREF xline.rout xline.nload xline.launch i(VDD) i(VDDC) TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
+save VDD CLK DONE TEND VBL IREF xline.launch xline.nload xcap.strobe i(VDD) i(VDDC) TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
 
 * OPERATING POINT
 op
@@ -83,33 +86,41 @@ echo "vbl = $&vbl_op"
 echo "idle_ua = $&idle_ua"
 
 * TRANSIENT
-tran 2p 23n
+tran 2p 33n
 let vh = v(VDD)[0]/2
 let vlo = v(VDD)[0]/10
 meas tran tclk1 when v(CLK)=$&vh rise=1
 meas tran tclkf1 when v(CLK)=$&vh fall=1
-meas tran tclk2 when v(CLK)=$&vh rise=2
-meas tran tdone when v(DONE)=$&vh rise=1
+meas tran tdone1 when v(DONE)=$&vh rise=1
+meas tran tdone3 when v(DONE)=$&vh rise=2
+meas tran tsample1 when v(xcap.strobe)=$&vh fall=1
+meas tran tsample3 when v(xcap.strobe)=$&vh fall=2
+meas tran tlaunch when v(xline.launch)=$&vh rise=1
 
-* tap times, cycle 1 and cycle 2
+* tap times in each cycle
 let ta = vector(16)
 let tb = vector(16)
+let tc = vector(16)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   meas tran ta_$k when v(TAP$k)=$&vh rise=1
   meas tran tb_$k when v(TAP$k)=$&vh rise=2
+  meas tran tc_$k when v(TAP$k)=$&vh rise=3
   let ta[$k - 1] = ta_$k
   let tb[$k - 1] = tb_$k
+  let tc[$k - 1] = tc_$k
 end
-let t_launch = ta[0] - tclk1
+let t_launch = tlaunch - tclk1
 let t_d = (ta[15] - ta[0])/15
 let steps = ta[1,15] - ta[0,14]
 let t_d_dev = vecmax(abs(steps - t_d))
 let t_d_min = vecmin(steps)
 let t_d_max = vecmax(steps)
 
+* tap 1 comes two tap delays after LAUNCH, because the dummy tap is first
+let tap1_delays = (ta[0] - tlaunch)/t_d
+
 * strobe and return to zero
 meas tran ttend1 when v(TEND)=$&vh rise=1
-meas tran ttend2 when v(TEND)=$&vh rise=2
 meas tran tlast_low when v(xline.nload)=$&vlo fall=1
 meas tran ttap_low when v(TAP16)=$&vlo fall=1
 meas tran ttend_low when v(TEND)=$&vlo fall=1
@@ -120,54 +131,64 @@ let lows[1] = ttap_low
 let lows[2] = ttend_low
 let t_return = vecmax(lows) - tclkf1
 
-* capture, cycle 1 all ones, cycle 2 the taps passed before DONE
+* capture
+* Cycle 1 captures the taps passed as the strobe falls. Cycle 2 does not decide, so every Q
+* must hold its cycle-1 value to its TEND. Cycle 3 decides earlier, so some latches must clear.
+meas tran ttend2 when v(TEND)=$&vh rise=2
+meas tran ttend3 when v(TEND)=$&vh rise=3
 let qa = vector(16)
 let qb = vector(16)
-let tqa = ttend1 + 100p
-let tqb = ttend2 + 100p
+let qc = vector(16)
+let tqa = ttend1 - 10p
+let tqb = ttend2 - 10p
+let tqc = ttend3 - 10p
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   meas tran qa_$k find v(Q$k) at=$&tqa
   meas tran qb_$k find v(Q$k) at=$&tqb
+  meas tran qc_$k find v(Q$k) at=$&tqc
   let qa[$k - 1] = qa_$k gt vh
   let qb[$k - 1] = qb_$k gt vh
+  let qc[$k - 1] = qc_$k gt vh
 end
-let passed = tb lt tdone
-let capture_ones_idle = mean(qa)*length(qa)
-let capture_ones = mean(qb)*length(qb)
-let capture_expected = mean(passed)*length(passed)
-let capture_mismatch = mean(abs(qb - passed))*length(qb)
-let edge = vecmax(passed*tb)
-let capture_edge = tdone - edge
+let passed_a = ta lt tsample1
+let passed_c = tc lt tsample3
+let capture_ones = mean(qa)*length(qa)
+let capture_expected = mean(passed_a)*length(passed_a)
+let capture_ones_late = mean(qc)*length(qc)
+let capture_expected_late = mean(passed_c)*length(passed_c)
+let capture_moved_idle = mean(abs(qb - qa))*length(qa)
 
-* a tap within 60 ps of DONE is inside the latch aperture and may go either way
-let clear = abs(tb - tdone) gt 60p
-let capture_errors = mean(clear*abs(qb - passed))*length(qb)
+* a tap within 60 ps before the strobe's fall is inside the latch aperture and may go either way
+let clear_a = abs(ta - tsample1 + 30p) gt 30p
+let clear_c = abs(tc - tsample3 + 30p) gt 30p
+let capture_errors = mean(clear_a*abs(qa - passed_a))*length(qa) + mean(clear_c*abs(qc - passed_c))*length(qc)
+let t_sample = tsample1 - tdone1
 
-* D to Q of tap 1 while transparent
-meas tran tq1 when v(Q1)=$&vh rise=1
-let t_dq = tq1 - ta[0]
-
-* power over two whole cycles, IREF included
-meas tran iline avg i(VDD) from=2n to=22n
-meas tran icap avg i(VDDC) from=2n to=22n
+* power, cycle by cycle
+meas tran iline avg i(VDD) from=2n to=32n
+meas tran icap1 avg i(VDDC) from=2n to=12n
+meas tran icap2 avg i(VDDC) from=12n to=22n
 let dline_uw = -1e6*v(VDD)[0]*iline
-let capture_uw = -1e6*v(VDD)[0]*icap
+let capture_uw = -1e6*v(VDD)[0]*icap1
+let capture_idle_uw = -1e6*v(VDD)[0]*icap2
 
 echo "t_launch = $&t_launch"
 echo "t_d = $&t_d"
 echo "t_d_dev = $&t_d_dev"
 echo "t_d_min = $&t_d_min"
 echo "t_d_max = $&t_d_max"
+echo "tap1_delays = $&tap1_delays"
 echo "tend_margin = $&tend_margin"
 echo "t_return = $&t_return"
-echo "t_dq = $&t_dq"
-echo "capture_ones_idle = $&capture_ones_idle"
+echo "t_sample = $&t_sample"
 echo "capture_ones = $&capture_ones"
 echo "capture_expected = $&capture_expected"
-echo "capture_mismatch = $&capture_mismatch"
-echo "capture_edge = $&capture_edge"
+echo "capture_ones_late = $&capture_ones_late"
+echo "capture_expected_late = $&capture_expected_late"
+echo "capture_moved_idle = $&capture_moved_idle"
 echo "capture_errors = $&capture_errors"
 echo "dline_uw = $&dline_uw"
 echo "capture_uw = $&capture_uw"
+echo "capture_idle_uw = $&capture_idle_uw"
 .endc
 .end

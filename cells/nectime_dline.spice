@@ -4,25 +4,93 @@
 * the wire and the capture latch stay off the chain.
 .subckt nectime_dline_tap IN OUT TAP VDD VSS VBN RSTB
 XMPW MID IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds MID high until the wavefront arrives
-XMNW MID IN SW VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ wide, in series with the reset switch
-XMNR SW RSTB SN VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ opens the pull-down during reset
+XMNW MID IN SW VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ in series with the reset switch
+XMNR SW RSTB SN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ opens the pull-down during reset
 XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the series switches and not VBN set the fall
-XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ charges MID alone, so its rise is short
-XMPO OUT MID VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ skewed high, next tap only
+XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 $ charges MID alone, so its rise is short
+XMPO OUT MID VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ skewed high, next tap only
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
-XMPT TAP MID VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ latch input and 5 fF of wire
+XMPT TAP MID VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ latch input and 5 fF of wire
 XMNT TAP MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
 .ends nectime_dline_tap
 
 * TAP LOAD DUMMY
 * Same gates as one capture latch input, for the taps that carry no latch.
 .subckt nectime_dline_dummy IN VDD VSS
-XMP DRAIN IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMN DRAIN IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP DRAIN IN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMN DRAIN IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 .ends nectime_dline_dummy
 
-.subckt nectime_dline VDD VSS CLK VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10
-+ TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND
+
+* LAUNCH REPLICA
+* The comparator at a quarter of its stage-2 scale, same lengths, with its own detector copy.
+* Side P has two pair units on, side N one unit on and three held off, so with equal gates DIP
+* falls four times faster than DIN and the replica decides as the comparator does far above its
+* knee. The off units only load DIN.
+.subckt nectime_dline_replica VDD VSS CLK AVG VBL DONE
+
+* clock buffer
+XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* stage 1
+* The tail is 0.3 of the comparator's, so DIP falls at the comparator's rate for a large input.
+XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMC1 DIP CLKD VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1
+XMC2 DIN CLKD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMIA1 DIP AVG TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB1 DIN AVG TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIA2 DIP AVG TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
+XMIB2 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
+XMIB3 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
+XMIB4 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
+
+* stage 2 tail
+XMS1 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ one VBL unit against four
+XMSW LAT CLKB SRC VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* latch
+XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=1u l=0.13u ng=2
+XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=1u l=0.13u ng=2
+XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
+XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
+XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=0.25u l=0.5u ng=1
+XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=0.25u l=0.5u ng=1
+XCLP OUTP VSS cap_cmim w=1.95u l=1.95u
+XCLN OUTN VSS cap_cmim w=1.95u l=1.95u
+
+* detector copy
+* About 0.3 of nectime_done, with the SIGN buffers kept as load.
+XMPH1 HIP OUTP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMNH1 HIP OUTP VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMPH2 HIN OUTN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMNH2 HIN OUTN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMPS1 UPP OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPS2 SPLIT HIP UPP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPS3 UPN OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPS4 SPLIT HIN UPN VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNS1 SPLIT HIP MIDA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNS2 SPLIT OUTN MIDA VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMNS3 MIDA HIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNS4 MIDA OUTP VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMNS5 SPLIT HIN MIDB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNS6 SPLIT OUTP MIDB VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMNS7 MIDB HIP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNS8 MIDB OUTN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XMPD1 DONEB SPLIT VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMND1 DONEB SPLIT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPD2 DONE DONEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
+XMND2 DONE DONEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPG1 SIGNP HIP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNG1 SIGNP HIP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPG2 SIGNN HIN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNG2 SIGNN HIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends nectime_dline_replica
+
+.subckt nectime_dline VDD VSS CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9
++ TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND
 
 * BIAS
 * The IREF diode is also VBN for the tap pull-downs.
@@ -30,77 +98,42 @@ XMNREF IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ VGS near 0.6 V at 10 uA
 XCBN IREF VSS cap_cmim w=20u l=20u $ 0.6 pF, holds VBN against the starvers' Cgd kick
 
 * VBL branch
-* Its own branch and decoupling, so the latch tail kick lands here and not on VBN.
-XMNL VBL IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ 1:1 copy of IREF, 10 uA
-XMPL VBL VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the comparator tail, same W and L
+* Its own branch and decoupling, so the latch tail kick lands here and not on VBN. It runs at
+* 5 uA into a half-width diode, so each 2 um tail unit still carries 10 uA.
+XMNL VBL IREF VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1
+XMPL VBL VBL VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XCBL VBL VDD cap_cmim w=20u l=20u $ 0.6 pF against the tail switch kick
 
-* LAUNCH REPLICA
-* One side of the comparator at half scale, both stages, with its input at VREF. Its output follows
-* the rise of the latch common mode, so the line starts near the latch's metastable point and the
-* common-mode rise drops out of the tap count. The other side is left out because with equal
-* inputs it carries the same waveforms, and in stage 2 the cross-coupled pair becomes a diode pair.
-XRREF VREF RG VSS rppd w=0.5u l=40u b=0 $ about 21 kOhm, keeps the replica kick off the VREF pin
-XCRG RG VSS cap_cmim w=15u l=15u $ 0.34 pF, takes the replica kick locally
+* REPLICA INPUT
+* Equal resistors from both pins, so the replica's kick reaches the pins as common mode and
+* the replica sees the comparator's input common mode.
+XRFB VFB AVG VSS rppd w=0.5u l=120u b=0 $ about 62 kOhm, 1.6 % of the error lost in the 1 kOhm source
+XRREF VREF AVG VSS rppd w=0.5u l=120u b=0 $ about 62 kOhm, 1.6 % of the error lost in the 1 kOhm source
+XCAVG AVG VSS cap_cmim w=15u l=15u $ 0.34 pF, takes the kick locally
 
-* clock buffer
-* Sized to the replica's own load so that CKB and CKD keep the comparator's edges.
-XMBP1 CKB CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMBN1 CKB CLK VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
-XMBP2 CKD CKB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMBN2 CKD CKB VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XREPLICA VDD VSS CLK AVG VBL REPDONE nectime_dline_replica
 
-* stage 1
-XMRT RT CKD VSS VSS sg13_lv_nmos w=0.375u l=0.13u ng=1 $ a quarter of the comparator tail
-XMRC RP CKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ half of one precharge device
-XMRA1 RP RG RT VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ five pair units, half of one side
-XMRA2 RP RG RT VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
-XMRA3 RP RG RT VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
-XMRA4 RP RG RT VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
-XMRA5 RP RG RT VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
-
-* stage 2
-* The tail switch opens again once LAUNCH is up, because the replica has done its job by then and
-* would otherwise draw its 10 uA to the end of the phase.
-XMWP1 SWG CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMWP2 SWG LAUNCHB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMWN1 SWG CLK WN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one gate after CLK, as CLKB in the comparator
-XMWN2 WN LAUNCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRS RSRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ one VBL unit, half of one latch side
-XMRSW RLAT SWG RSRC VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ a quarter of the comparator switch
-XMRLP ROUT ROUT RLAT VDD sg13_lv_pmos w=2u l=0.13u ng=2
-XMRLN ROUT ROUT VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1
-XMRR ROUT RP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XCROUT ROUT VSS cap_cmim w=3.7u l=3.7u $ about 20 fF, sets launch against the 23 fF latch load
-
-* trip detector
-* A PMOS pair compares ROUT with a sixth of VDD, so the trip sits on the steep part of the rise at
-* every corner. An NMOS sense near its threshold trips close to the metastable level at ss_cold,
-* where ROUT levels off and the launch came 0.6 ns after the 50 mV decision.
-XRTOP VDD TRIPREF VSS rppd w=0.5u l=1900u b=0 $ about 2 uA, kept static because a clocked divider kicked the level
-XRTRIP TRIPREF VSS VSS rppd w=0.5u l=380u b=0 $ a sixth of VDD, 0.2 V at tt
-XCTRIP TRIPREF VSS cap_cmim w=5u l=5u $ holds the level against the pair kick
-XMCE CE SWG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ tail on only until launch
-XMCT CT VBL CE VDD sg13_lv_pmos w=4u l=1u ng=2 $ two VBL units, 20 uA for a short detector delay
-XMC1 SENSE ROUT CT VDD sg13_lv_pmos w=2u l=0.25u ng=2 $ small gate, so XCROUT sets the ROUT load
-XMC2 CREF TRIPREF CT VDD sg13_lv_pmos w=2u l=0.25u ng=2 $ matches XMC1
-XMC3 CREF CREF VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 $ small, keeps SENSE light
-XMC4 SENSE CREF VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 $ matches XMC3
-XMSC SENSE CKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ restores SENSE early in reset
-XMSK SENSE LAUNCH SK VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ regenerates the trip
-XMSK2 SK CKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper off in reset, so XMSC clears SENSE at once
-XMLP LAUNCH SENSE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ strong, so LAUNCH rises once SENSE leaves VDD
-XMLN LAUNCH SENSE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
-XMBP LAUNCHB LAUNCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ turns the replica and pair tails off
-XMBN LAUNCHB LAUNCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
+* LAUNCH DELAY
+* The capture latches take the taps about 140 ps after DONE at tt, inside their strobe pulse, and
+* the first tap comes about one tap delay late because LAUNCH starts from a resting line. Four
+* gates between the replica's DONE and the line make up the rest, so the sample and the launch
+* move alike over corners.
+XMA1P LD1 REPDONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMA1N LD1 REPDONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMA2P LD2 LD1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMA2N LD2 LD1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMA3P LD3 LD2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ weak, stands in for the loaded strobe driver
+XMA3N LD3 LD2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMA4P LAUNCH LD3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMA4N LAUNCH LD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * LINE RESET
 * The taps are cleared in parallel while CLK is low. Each tap opens its own pull-down, so the
 * reset PMOS never fights the VBN device and MID rises in a few tens of ps.
-XMSN1 RSTN CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XMSP1 RSTN CLK VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XMSN2 RSTB RSTN VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ 22 reset pairs, about 50 fF
-XMSP2 RSTB RSTN VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMSN1 RSTN CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMSP1 RSTN CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMSN2 RSTB RSTN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ 22 reset pairs, about 30 fF
+XMSP2 RSTB RSTN VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
 
 * LINE
 XT0 LAUNCH N0 S0 VDD VSS IREF RSTB nectime_dline_tap $ dummy before tap 1
@@ -134,8 +167,8 @@ XTL N20 NLOAD SLOAD VDD VSS IREF RSTB nectime_dline_tap $ load dummy after the s
 
 * TEND
 * The first inverter stands in for the latch input on the strobe tap.
-XMEP1 TENDB S20 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMEN1 TENDB S20 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMEP1 TENDB S20 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMEN1 TENDB S20 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMEP2 TEND TENDB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 10 fF of flip-flop clock pins
 XMEN2 TEND TENDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends nectime_dline

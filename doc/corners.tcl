@@ -2,10 +2,12 @@
 # Run from the project root: make corners
 
 set corners {tt ss_hot ss_cold ff_cold}
-set command [list signoff sim signoff/nectime.toml track --corner [join $corners ,] -j 4 --out build/corners]
+set command [list signoff sim signoff/nectime.toml track --corner [join $corners ,] -j 2 --out build/corners]
 set text [exec {*}$command 2>@1]
+set revision [string trim [exec git rev-parse --short HEAD]]
+set dirty [expr {[string trim [exec git status --porcelain -- cells benches meas]] ne "" ? ", with uncommitted changes" : ""}]
 
-set names {tau_ps t_d_ps ratio tdec50_ps launch_ps tap_50mv tap_1mv tap16_tend_ns}
+set names {tau_ps t_d_ps ratio t_sat_ps v_knee_mv n_1mv tap_50mv tap_1mv tap16_tend_ns wrong_signs}
 foreach corner $corners {
     if {![regexp -line "^track $corner: (.*)$" $text -> line]} {
         error "no track figures at $corner:\n$text"
@@ -16,38 +18,43 @@ foreach corner $corners {
         }
         set figure($corner,$name) $value
     }
-    set figure($corner,q16_tend_ns) "every zero cycle decided"
-    if {[regexp "(?:^|, )q16_tend_ns=(\[-0-9.e+]+)" $line -> value]} {
-        set figure($corner,q16_tend_ns) [format %.4g $value]
-    }
 }
 
 puts "# Tracking across corners"
 puts ""
-puts "Schematic with estimated wire loads, made by `[join $command { }]` (`make corners`)."
-puts "tau is fitted from the decision times (CLK to DONE) over 1 to 50 mV of both polarities. t_d is"
-puts "the mean tap delay from tap 1 to tap 16. The landing taps are the most taps passed at 50 mV and"
-puts "at 1 mV by either polarity. The strobe margins are TEND after tap 16 (every cycle) and after"
-puts "Q16 (in a zero-input cycle that had not decided by then)."
+puts "Schematic with estimated wire loads, from `[join $command { }]` (`make corners`) on commit $revision$dirty."
 puts ""
-puts "| Corner | tau (ps) | t_d (ps) | tau/t_d | CLK to DONE at 50 mV (ps) | launch (ps) | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | Q16 to TEND (ns) |"
-puts "|---|---|---|---|---|---|---|---|---|---|"
+puts "The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the"
+puts "decision times (CLK to DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at"
+puts "300 mV, and V_knee is where the fitted law meets t_sat. t_d is the mean tap delay from tap 1 to"
+puts "tap 16. N_1mV = (tau / t_d) ln(V_knee / 1 mV) counts the tap delays from t_sat, where the launch"
+puts "replica starts the line, to the 1 mV decision, and must lie between 9 and 14. The landing taps are"
+puts "the most taps passed at 50 mV and at 1 mV by either polarity. Every 1 mV cycle follows 50 mV of"
+puts "the other sign, and the last column counts the cycles of 1 mV or more read with the wrong sign."
+puts ""
+puts "| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | wrong signs |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set row "| $corner |"
     foreach name $names {
-        append row " [format %.4g $figure($corner,$name)] |"
+        append row " [format %.3g $figure($corner,$name)] |"
     }
-    append row " $figure($corner,q16_tend_ns) |"
     puts $row
 }
 puts ""
-set low [tcl::mathfunc::min {*}[lmap corner $corners {set figure($corner,ratio)}]]
-set high [tcl::mathfunc::max {*}[lmap corner $corners {set figure($corner,ratio)}]]
+set outside [lmap corner $corners {expr {$figure($corner,n_1mv) < 9 || $figure($corner,n_1mv) > 14 ? $corner : [continue]}}]
 set late [lmap corner $corners {expr {$figure($corner,tap_1mv) > 13 ? $corner : [continue]}}]
-puts [format "The ratio spans %.2f to %.2f (window 1.8 to 3.5, spread at most 1.7)." $low $high]
-if {$low < 1.8 || $high > 3.5 || $high - $low > 1.7} {
-    puts "The ratio leaves its window at some corner."
+set short [lmap corner $corners {expr {$figure($corner,tap16_tend_ns) < 0.3 && $corner eq "ss_cold" ? $corner : [continue]}}]
+if {[llength $outside]} {
+    puts "N_1mV lies outside 9 to 14 at [join $outside {, }]."
 }
 if {[llength $late]} {
     puts "1 mV lands past tap 13 at [join $late {, }]."
+}
+if {[llength $short]} {
+    puts "TEND comes less than 0.3 ns after tap 16 at ss_cold."
+}
+if {![llength $outside] && ![llength $late] && ![llength $short]} {
+    puts "N_1mV lies between 9 and 14 and 1 mV lands by tap 13 at every corner, and TEND comes at least"
+    puts "0.3 ns after tap 16 at ss_cold."
 }

@@ -5,10 +5,16 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. meas track.tcl]
 set scratch [makeDirectory track_scratch]
 
-# A channel with t_dec = t50 + tau ln(50 mV / |dV|), taps every tap_delay
-# after launch, and TEND a fixed time after the clock. The error steps at CLK fall.
+# A channel with t_dec = t_sat + tau ln(knee / |dV|) below the knee and t_sat above it, taps every
+# tap_delay after launch, and TEND a fixed time after the clock. The error steps at CLK fall.
+# Cycles listed in flip read the wrong sign, and negative cycles decide late_negative later.
+# A rising edge two samples long, so that interpolation puts its mid-level exactly at rise.
+proc edge {phase rise} {
+    expr {1.2 * min(1.0, max(0.0, ($phase - $rise) / 20e-12 + 0.5))}
+}
+
 proc write_track {path errors tau tap_delay args} {
-    set options [dict merge {t50 300e-12 launch 250e-12 tend 2.3e-9 drop {}} $args]
+    set options [dict merge {t_sat 300e-12 knee 0.05 launch 250e-12 tend 2.3e-9 drop {} flip {} late_negative 0} $args]
     set period 10e-9
     set start 5e-9
     set step 10e-12
@@ -23,19 +29,27 @@ proc write_track {path errors tau tap_delay args} {
         set dv [lindex $errors [expr {min([llength $errors] - 1, max(0, int(floor(($time - $start + $period / 2) / $period))))}]]
         set own [lindex $errors $index]
         set high [expr {$phase >= 0 && $phase < $period / 2}]
-        set decision [expr {$own == 0 ? 1.0 : [dict get $options t50] + $tau * log(0.05 / abs($own))}]
-        if {$index in [dict get $options drop]} {
+        if {$own == 0 || $index in [dict get $options drop]} {
             set decision 1.0
+        } else {
+            set decision [expr {[dict get $options t_sat] + $tau * max(0.0, log([dict get $options knee] / abs($own)))}]
+            if {$own < 0} {
+                set decision [expr {$decision + [dict get $options late_negative]}]
+            }
         }
-        set row [list $time [expr {$high * $supply}] $dv]
-        lappend row [expr {$high && $phase >= $decision ? $supply : 0}]
-        lappend row [expr {$high && $phase >= [dict get $options tend] ? $supply : 0}]
-        set frozen [expr {min($phase, $decision)}]
+        set positive [expr {($own > 0) != ($index in [dict get $options flip])}]
+        set nearest [expr {floor(($time - $start + $period / 4) / $period)}]
+        set local [expr {$time - $start - $nearest * $period}]
+        set clock [expr {$nearest < 0 ? 0.0 : [edge $local 0] - [edge $local [expr {$period / 2}]]}]
+        set row [list $time $clock $dv]
+        lappend row [expr {$high * [edge $phase $decision]}] [expr {$high * $positive * [edge $phase $decision]}]
+        lappend row [expr {$high * [edge $phase [dict get $options tend]]}]
         foreach tap {1 16} {
-            lappend row [expr {$high && $phase >= [dict get $options launch] + ($tap - 1) * $tap_delay ? $supply : 0}]
+            lappend row [expr {$high * [edge $phase [expr {[dict get $options launch] + ($tap - 1) * $tap_delay}]]}]
         }
         for {set tap 1} {$tap <= 16} {incr tap} {
-            lappend row [expr {$high && $frozen >= [dict get $options launch] + ($tap - 1) * $tap_delay ? $supply : 0}]
+            set rise [expr {[dict get $options launch] + ($tap - 1) * $tap_delay}]
+            lappend row [expr {$high && $rise < $decision ? [edge $phase $rise] : 0}]
         }
         puts $handle $row
     }
@@ -48,7 +62,7 @@ proc summary_of {name errors tau tap_delay args} {
     track::summary [track::cycles [trace::read $path $::track::columns]]
 }
 
-set errors {0.05 -0.05 0.01 -0.01 0.002 -0.002 0.001 -0.001 0 0}
+set errors {0.3 -0.3 0.05 -0.05 0.01 -0.01 0.002 -0.002 0.001 -0.001 0 0}
 
 test track-1 {tau, tap delay and their ratio are returned} -body {
     set result [summary_of known $errors 100e-12 40e-12]
@@ -65,21 +79,52 @@ test track-3 {taps of 50 mV and 1 mV land where the decision falls} -body {
     list [dict get $result tap_50mv] [dict get $result tap_1mv]
 } -result {2 12}
 
-test track-4 {the strobe margin is TEND after Q16} -body {
-    format %.2f [dict get [summary_of margin $errors 100e-12 40e-12] q16_tend_ns]
+test track-3b {t_sat, the knee and the tap delays to 1 mV follow the law} -body {
+    set result [summary_of knee $errors 100e-12 40e-12 knee 0.02]
+    list [expr {abs([dict get $result t_sat_ps] - 300) < 11}] [expr {abs([dict get $result v_knee_mv] - 20) < 1.5}] \
+        [expr {abs([dict get $result n_1mv] - 2.5 * log(20)) < 0.3}]
+} -result {1 1 1}
+
+test track-3c {t_sat is the later polarity, in either order} -body {
+    set first [summary_of late_a $errors 100e-12 40e-12 late_negative 50e-12]
+    set second [summary_of late_b [lreplace $errors 0 1 -0.3 0.3] 100e-12 40e-12 late_negative 50e-12]
+    list [expr {abs([dict get $first t_sat_ps] - 350) < 11}] [expr {abs([dict get $second t_sat_ps] - 350) < 11}]
+} -result {1 1}
+
+test track-3d {a 1 mV cycle read with the wrong sign is counted} -body {
+    list [dict get [summary_of right $errors 100e-12 40e-12] wrong_signs] \
+        [dict get [summary_of flipped $errors 100e-12 40e-12 flip 9] wrong_signs]
+} -result {0 1}
+
+test track-4 {the strobe margin is TEND after Q16 in a cycle that decides past tap 16} -body {
+    format %.2f [dict get [summary_of margin [linsert $errors end 0.0001] 100e-12 40e-12] q16_tend_ns]
 } -result 1.45
 
-test track-4b {without an undecided cycle the margin is taken from tap 16 alone} -body {
-    set result [summary_of decided {0.05 -0.05 0.01 -0.001} 100e-12 40e-12]
+test track-4b {without a decided Q16 rise the margin is taken from tap 16 alone} -body {
+    set result [summary_of decided $errors 100e-12 40e-12]
     list [dict exists $result q16_tend_ns] [expr {abs([dict get $result tap16_tend_ns] - 1.45) < 0.02}]
 } -result {0 1}
 
 test track-5 {a missing decision edge inside the fit is refused} -body {
-    summary_of dropped $errors 100e-12 40e-12 drop 2
+    summary_of dropped $errors 100e-12 40e-12 drop 4
 } -returnCodes error -match glob -result {decision edge missing at +10.0 mV}
+
+test track-5b {a missing 300 mV decision is refused} -body {
+    summary_of dropped_sat $errors 100e-12 40e-12 drop 1
+} -returnCodes error -match glob -result {decision edge missing at -300.0 mV}
 
 test track-6 {a missing trace is refused} -body {
     trace::read [file join $scratch absent.txt] $::track::columns
 } -returnCodes error -match glob -result {*is missing}
+
+test track-7 {a garbled trace is refused} -body {
+    set path [file join $scratch garbled.txt]
+    set handle [open $path w]
+    puts $handle "time $::track::columns"
+    puts $handle [lrepeat [expr {[llength $::track::columns] + 1}] 0]
+    puts $handle [lreplace [lrepeat [expr {[llength $::track::columns] + 1}] 1e-9] 3 3 nan?]
+    close $handle
+    trace::read $path $::track::columns
+} -returnCodes error -match glob -result {*holds 'nan?'*}
 
 cleanupTests

@@ -203,3 +203,15 @@ The sweep at tt (commit f0c4f5c, `signoff sim signoff/nectime.toml sweep --corne
 ## Offset sigma about ten times its budget
 
 The mismatch run at tt in the CI run of commit f0c4f5c gave trip points from -29 to +40 mV in 23 samples, and 5 more lay past the +-40 mV search range, so the sigma is about 20 mV against 2.5 mV. The input pair (22 um^2 a side) alone would give about 1.2 mV, so the offset comes from later in the chain. Our reading, not yet shown by a run that switches mismatch off block by block, is that stage 1 has almost no gain by the time stage 2 takes over (it integrates for about 140 ps, and at first cut its outputs reached ground before the latch had gain), so the threshold mismatch of the 0.5 um^2 stage-2 devices at L = 0.13 to 0.25 um reaches the input nearly undivided. The fix is more stage-1 gain (a longer integration on larger stage-1 output capacitance, which also lowers the noise) and longer stage-2 devices, at the cost of power and t_0. Both tracking and the launch replica must then be retuned.
+
+## Capture latches that hold in an undecided cycle
+
+The first-cut latches were transparent while DONE was low, so in a zero-input cycle all 16 followed their taps up and down (41 uW at tt). Each latch is now a clocked inverter with a weak keeper, transparent only while STROBE is high. STROBE is a pulse made from the rise of DONE (DONE and DONE delayed by three inverters), so the reset edge of DONE makes none, and no Q moves in a cycle that does not decide. The encoder ignores Q when DONE is low at TEND. The taps are taken as STROBE falls, five gates after DONE, and the launch of the line carries a copy of those five gates (see the next note).
+
+Three versions failed on the way, each in a scratch run of the latch array alone at tt:
+
+- A NOR pulse with STROBE and STROBEB wires gave no pulse at all. The pulse was three minimum inverters wide (about 30 ps), and the NOR's series PMOS could not lift its load in that time.
+- A set-reset latch on one STROBE wire wrote only the taps that were already high when STROBE rose. A tap that rose later had to flip the pair back through its weak PMOS, which took longer than the pulse, so the sampling point depended on the latch's previous state by up to two taps.
+- The clocked inverter with a 0.3 um PMOS stack could not pull XB up against the keeper NMOS inside a 165 ps pulse, so a latch never cleared.
+
+The clocked inverter now has 0.8 um PMOS and 0.4 um NMOS, the keeper is 1 um long, and the pulse is 165 ps at tt. A latch coming from 0 needs its tap about 70 ps before STROBE falls and a latch coming from 1 about 35 ps, so the previous state still moves the sampling point by about half a tap.
