@@ -15,15 +15,14 @@ CREF VREF 0 0.5p
 RFB VREFS VFB 1k
 CFB VFB 0 0.5p
 
-* DONE rises mid-line in the first cycle, stays low in the second (no Q may move), and rises
-* early in the third, so that some latches must clear. It falls 1 ns after CLK, as the comparator
-* resets.
-VDONE DONE 0 PWL(0 0 4.3n 0 4.35n {vdd} 13.0n {vdd} 13.05n 0 24.0n 0 24.05n {vdd} 33.0n {vdd} 33.05n 0)
+* DONE rises mid-line in the first cycle, stays low in the second, and rises early in the third.
+* It falls 1 ns after CLK, as the comparator resets, which clears the latches.
+VDONE DONE 0 PWL(0 0 4.3n 0 4.35n {vdd} 8.0n {vdd} 8.05n 0 24.0n 0 24.05n {vdd} 28.0n {vdd} 28.05n 0)
 
 * DEVICE UNDER TEST
 XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
-XCAP VDDC 0 DONE TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
+XCAP VDDC 0 DONE TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
 + TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 nectime_capture
 
 * LOADS
@@ -132,8 +131,8 @@ let lows[2] = ttend_low
 let t_return = vecmax(lows) - tclkf1
 
 * capture
-* Cycle 1 captures the taps passed as the strobe falls. Cycle 2 does not decide, so every Q
-* must hold its cycle-1 value to its TEND. Cycle 3 decides earlier, so some latches must clear.
+* Cycle 1 captures the taps passed before the strobe closes. Cycle 2 does not decide, so every Q
+* must stay cleared to its TEND. Cycle 3 decides earlier.
 meas tran ttend2 when v(TEND)=$&vh rise=2
 meas tran ttend3 when v(TEND)=$&vh rise=3
 let qa = vector(16)
@@ -150,17 +149,18 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let qb[$k - 1] = qb_$k gt vh
   let qc[$k - 1] = qc_$k gt vh
 end
-let passed_a = ta lt tsample1
-let passed_c = tc lt tsample3
+let passed_a = ta lt (tsample1 - 75p)
+let passed_c = tc lt (tsample3 - 75p)
 let capture_ones = mean(qa)*length(qa)
 let capture_expected = mean(passed_a)*length(passed_a)
 let capture_ones_late = mean(qc)*length(qc)
 let capture_expected_late = mean(passed_c)*length(passed_c)
-let capture_moved_idle = mean(abs(qb - qa))*length(qa)
+let capture_moved_idle = mean(qb)*length(qb)
 
-* a tap within 60 ps before the strobe's fall is inside the latch aperture and may go either way
-let clear_a = abs(ta - tsample1 + 30p) gt 30p
-let clear_c = abs(tc - tsample3 + 30p) gt 30p
+* The taps are taken about 75 ps before the strobe falls. A tap within 45 ps of that point is
+* inside the latch aperture and may go either way.
+let clear_a = abs(ta - tsample1 + 75p) gt 45p
+let clear_c = abs(tc - tsample3 + 75p) gt 45p
 let capture_errors = mean(clear_a*abs(qa - passed_a))*length(qa) + mean(clear_c*abs(qc - passed_c))*length(qc)
 let t_sample = tsample1 - tdone1
 

@@ -206,12 +206,32 @@ The mismatch run at tt in the CI run of commit f0c4f5c gave trip points from -29
 
 ## Capture latches that hold in an undecided cycle
 
-The first-cut latches were transparent while DONE was low, so in a zero-input cycle all 16 followed their taps up and down (41 uW at tt). Each latch is now a clocked inverter with a weak keeper, transparent only while STROBE is high. STROBE is a pulse made from the rise of DONE (DONE and DONE delayed by three inverters), so the reset edge of DONE makes none, and no Q moves in a cycle that does not decide. The encoder ignores Q when DONE is low at TEND. The taps are taken as STROBE falls, five gates after DONE, and the launch of the line carries a copy of those five gates (see the next note).
+The first-cut latches were transparent while DONE was low, so in a zero-input cycle all 16 followed their taps up and down (41 uW at tt). Each latch is now cleared while DONE is low and can only be set, by a tap that is high during STROBE. STROBE is a pulse of about 165 ps at tt made from the rise of DONE (DONE and DONE delayed by three inverters), so a cycle in which DONE stays low moves no Q. The encoder ignores Q when DONE is low at TEND. A latch takes its tap about 75 ps before STROBE falls, five gates after DONE, and the launch of the line carries gates of the same kind (see the launch note).
 
-Three versions failed on the way, each in a scratch run of the latch array alone at tt:
+Four versions failed on the way, each in a scratch run of the latch array alone or of the track deck at tt:
 
 - A NOR pulse with STROBE and STROBEB wires gave no pulse at all. The pulse was three minimum inverters wide (about 30 ps), and the NOR's series PMOS could not lift its load in that time.
 - A set-reset latch on one STROBE wire wrote only the taps that were already high when STROBE rose. A tap that rose later had to flip the pair back through its weak PMOS, which took longer than the pulse, so the sampling point depended on the latch's previous state by up to two taps.
-- The clocked inverter with a 0.3 um PMOS stack could not pull XB up against the keeper NMOS inside a 165 ps pulse, so a latch never cleared.
+- A clocked inverter with a weak keeper (transparent during STROBE, both directions) still depended on the previous state. Setting needed the tap about 120 ps before STROBE fell and clearing about 40 ps, a tap apart at tt.
+- In the same latch the keeper was driven from Q, which carries 5 fF of wire. In the track deck a latch pulled XB down during the pulse, but Q had not risen when STROBE fell, so the keeper pulled XB back to 0.35 V and Q hung near mid-rail.
 
-The clocked inverter now has 0.8 um PMOS and 0.4 um NMOS, the keeper is 1 um long, and the pulse is 165 ps at tt. A latch coming from 0 needs its tap about 70 ps before STROBE falls and a latch coming from 1 about 35 ps, so the previous state still moves the sampling point by about half a tap.
+The latch that stays clears with DONE and only sets during the pulse, so the point where it takes its tap no longer depends on what it held. The keeper has its own small inverter.
+
+## Launch replica rebuilt as a saturated comparator
+
+The first-cut replica was one side of the comparator with its gates on V_REF alone through 21 kOhm and 0.34 pF. Its kick moved V_REF and so the channel's trip point in continuous operation, and its launch moved over corners unlike the comparator (50 mV read MAG 15 at ss_cold, 1 mV landed at tap 14 at ff_cold).
+
+The replica is now the whole comparator at reduced scale with its own detector copy, in nectime_dline:
+
+- Stage 1 keeps the comparator's pair unit (w=4.4u, l=0.5u, ng=2). Side P has two units on, side N one unit on and three held off, so with equal gates DIP falls four times faster than DIN. The tail is 0.3 of the comparator's, so DIP falls at the comparator's rate for a large input.
+- Stage 2 is a quarter of the comparator's (one VBL unit, the same lengths), with a quarter of its load capacitance.
+- The detector copy is about 0.3 of nectime_done and drives the launch gates only.
+- Both pair gates sit on AVG, fed from V_FB and V_REF through equal rppd resistors (about 62 kOhm each) and held by 0.34 pF. The replica's kick therefore reaches both pins alike, as common mode. The resistors take 1.6 % of the error across the 1 kOhm sources, which shifts no code.
+
+In the track deck at tt the replica's DONE comes about 20 ps before the comparator's DONE at 300 mV (t_sat), so the comparator's t_0 drops out of the count. AVG sits about 25 mV above the mean of the two pins at the CLK rise, because of the replica's own kick, inside the 30 mV allowed.
+
+The S1 case is part of the track deck: each 1 mV cycle follows 50 mV of the other sign. At tt (commit f446ace's line with the set-only latch, uncommitted tree of branch wt-line) +1 mV after -50 mV and -1 mV after +50 mV both read the right sign and land at the same tap (9), and every error from 1 to 300 mV decided within 1 ps of its mirror image.
+
+## Launch delay matched to the capture point
+
+The capture latches take the taps some gates after DONE, and the line's launch must wait as long after the replica's DONE, or every input lands early. With a six-gate launch delay 1 mV landed at tap 5 at tt, two taps before n = N_1mV - 1, because LAUNCH also reaches tap 1 about one tap delay late (the dummy tap starts from a resting line) and the earlier latches took the taps sooner than their strobe's fall. With four gates and the set-only latch, 1 mV lands at tap 9 against N_1mV = 9.7 at tt.
