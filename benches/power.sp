@@ -1,5 +1,6 @@
 nectime analog power at 100 MHz
 .include channel.inc
+.include channel_reset.inc
 .include stimulus/power.inc
 
 .control

@@ -3,11 +3,11 @@
 * is already high. In a cycle that does not decide, no Q moves. Setting only, the latch takes its
 * tap at the same point whatever it held before.
 .subckt nectime_capture_bit D DONE STROBE Q VDD VSS
-XMPC XB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clear
+XMPC XB DONE VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ clear
 
 * set stack
-XMDN2 XB STROBE DN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMDN1 DN D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMDN2 XB STROBE DN VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMDN1 DN D VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
 * keeper
 * Driven from its own small inverter, not from Q, so the loop closes inside the pulse whatever

@@ -8,17 +8,16 @@ XMNW MID IN SW VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ in series with the reset s
 XMNR SW RSTB SN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ opens the pull-down during reset
 XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the series switches and not VBN set the fall
 XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 $ charges MID alone, so its rise is short
-XMPO OUT MID VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ skewed high, next tap only
+XMPO OUT MID VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ skewed high, next tap only
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
 XMPT TAP MID VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ latch input and 5 fF of wire
 XMNT TAP MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
 .ends nectime_dline_tap
 
 * TAP LOAD DUMMY
-* Same gates as one capture latch input, for the taps that carry no latch.
+* The gate of one capture latch input, for the taps that carry no latch.
 .subckt nectime_dline_dummy IN VDD VSS
-XMP DRAIN IN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XMN DRAIN IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMN VSS IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 .ends nectime_dline_dummy
 
 
