@@ -37,7 +37,7 @@ puts "|---|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set row "| $corner |"
     foreach name $names {
-        append row " [format %.3g $figure($corner,$name)] |"
+        append row " [format %.4g $figure($corner,$name)] |"
     }
     puts $row
 }

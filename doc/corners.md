@@ -1,36 +1,22 @@
 # Tracking across corners
 
-These figures come from the schematic with estimated wire loads, one run of the track bench at each
-corner on commit f0c4f5c's circuits:
-`signoff sim signoff/nectime.toml track --corner CORNER --out build/h6_CORNER`.
-`make corners` runs the same bench at the four corners at once and rewrites this file with
-doc/corners.tcl.
+Schematic with estimated wire loads, from `signoff sim signoff/nectime.toml track --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/corners` (`make corners`) on commit 2f4256c.
 
-tau is fitted from the decision times (CLK to DONE) over 1 to 50 mV of both polarities. t_d is the
-mean tap delay from tap 1 to tap 16. The landing taps are the most taps passed at 50 mV and at 1 mV
-by either polarity. The strobe margins are TEND after tap 16 (every cycle) and after Q16 (in a
-zero-input cycle that had not decided by then).
+The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the
+decision times (CLK to DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at
+300 mV, and V_knee is where the fitted law meets t_sat. t_d is the mean tap delay from tap 1 to
+tap 16. N_1mV = (tau / t_d) ln(V_knee / 1 mV) counts the tap delays from t_sat, where the launch
+replica starts the line, to the 1 mV decision, and must lie between 9 and 14. The landing taps are
+the most taps passed at 50 mV and at 1 mV by either polarity. Every 1 mV cycle follows 50 mV of
+the other sign, and the last column counts the cycles of 1 mV or more read with the wrong sign.
 
-| Corner | tau (ps) | t_d (ps) | tau/t_d | CLK to DONE at 50 mV (ps) | launch (ps) | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | Q16 to TEND (ns) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 121 | 59.5 | 2.03 | 1627 | 1414 | 3 | 11 | 0.259 | 0.154 |
-| ss_hot | 197 | 94.4 | 2.09 | 2045 | 1830 | 2 | 11 | 0.407 | every zero cycle decided |
-| ss_cold | 188 | 96.6 | 1.95 | 1963 | 1891 | 0 | 10 | 0.422 | every zero cycle decided |
-| ff_cold | 73.2 | 39.5 | 1.85 | 1437 | 1170 | 7 | 14 | 0.173 | 0.107 |
+| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | wrong signs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 121.6 | 52.24 | 2.327 | 1535 | 79.42 | 10.18 | 1 | 9 | 0.2305 | 0 |
+| ss_hot | 207.3 | 83.63 | 2.479 | 1948 | 75.71 | 10.72 | 1 | 10 | 0.3647 | 0 |
+| ss_cold | 211.2 | 85.06 | 2.483 | 2037 | 33.87 | 8.745 | 0 | 7 | 0.375 | 0 |
+| ff_cold | 84.19 | 35.1 | 2.398 | 1315 | 87.83 | 10.73 | 2 | 11 | 0.1575 | 0 |
 
-The ratio spans 1.85 to 2.09, inside its window of 1.8 to 3.5, with a spread of 0.24. The ratio
-holds because tau and t_d move together with process and supply, not because t_d follows IREF (it
-barely does; see doc/design-notes.md).
+N_1mV lies outside 9 to 14 at ss_cold.
 
-The landing taps do not hold at two corners:
-- At ss_cold the line launches about 70 ps before the 50 mV decision, so 50 mV passes no tap and
-  reads the top code (MAG 15) with every error of 5 mV and more.
-- At ff_cold 50 mV lands at tap 7 and 1 mV at tap 14, past tap 13.
-
-The launch replica starts the line later relative to tt at ss_cold (by about 1.33 to 1.45 times)
-and earlier at ff_cold (0.78 to 0.83 times) than the comparator's decisions move (about 1.26 and
-0.90 times). Resizing the replica moves all corners together, so a different timing reference is
-needed. In zero-input cycles the comparator decides from the residue of the previous cycle, 2.0 to
-2.7 ns after CLK, so the Q16 margin is seen only at tt and ff_cold. The TEND margin after tap 16 is
-0.42 ns at ss_cold, above its 0.3 ns floor, but only 0.17 ns at ff_cold, where a flip-flop's setup
-time is shorter.
+The comparator here is the first cut's, with its MIM load capacitors. Its knee at ss_cold (34 mV) lies far below the other corners (76 to 88 mV), so ss_cold would need tau/t_d of 2.56 where the line gives 2.48 (the other corners would then stay between 10.5 and 11.2). The launch follows the comparator: tap 1 rises 4.0 (ff_cold) to 4.8 (ss_hot) tap delays after t_sat. At every corner +1 mV after -50 mV and -1 mV after +50 mV read the right sign and land at the same tap.

@@ -235,3 +235,29 @@ The S1 case is part of the track deck: each 1 mV cycle follows 50 mV of the othe
 ## Launch delay matched to the capture point
 
 The capture latches take the taps some gates after DONE, and the line's launch must wait as long after the replica's DONE, or every input lands early. With a six-gate launch delay 1 mV landed at tap 5 at tt, two taps before n = N_1mV - 1, because LAUNCH also reaches tap 1 about one tap delay late (the dummy tap starts from a resting line) and the earlier latches took the taps sooner than their strobe's fall. With four gates and the set-only latch, 1 mV lands at tap 9 against N_1mV = 9.7 at tt.
+
+## Smaller taps made the line too slow for the ratio
+
+To cut the line's charge the tap switches went from 0.8 um to 0.5 um, the VBN device from 12 um to 6 um and the inverters on MID were narrowed. t_d rose from 59.5 ps to 67 ps at tt, and the track deck gave tau/t_d of 1.80 and N_1mV of 7.9, below 9. Wider switches alone did not help (0.6 um and 0.8 um both gave about 62 ps), because the chain inverter on MID, which charges the next tap's input, sets the tap. That inverter's PMOS is now 0.9 um, the switches 0.6 um and the VBN device 12 um again, which gives t_d of about 52 ps at tt.
+
+## Operating point of the channel benches
+
+The power bench's operating point failed gmin and source stepping and was taken from ngspice's transient fallback. benches/channel_reset.inc now sets the channel's reset state (CLK low) as nodesets: the comparator's and the replica's DI nodes high and outputs low, every tap's MID high, every capture latch cleared. power and track include it, and both converge by gmin stepping. dline_td converges by source stepping without it.
+
+## Power split by block
+
+`signoff sim signoff/nectime.toml power --corner tt` on commit 2f4256c (schematic) gives 149.9 uW with the mixed input and 139.1 uW with the all-zero input, so the row is met by 0.1 uW. Before the capture and line changes it was 196 uW. A scratch copy of the power deck with one supply a block (the line's copy split further into taps, replica and bias) gave this split at tt on the same tree. The scratch copy has plain capacitors for the wire estimates, which is why its sums are 2 uW lower.
+
+| Block | Mixed (uW) | All zero (uW) | Budget (uW) |
+|---|---|---|---|
+| Comparator | 44.4 | 49.3 | 45 |
+| Done detector (with the DONE wire and 16 clear gates) | 9.7 | 10.2 | 10 |
+| Line bias (IREF diode, VBL branch, IREF mirror) | 18.0 | 18.0 | 18 |
+| Launch replica, detector copy and launch gates | 12.8 | 12.8 | 15 |
+| 22 taps, reset driver and TEND | 45.4 | 45.3 | 40 |
+| Capture latches and strobe | 17.0 | 1.7 | 12 |
+| Sum | 147.3 | 137.4 | 140 |
+
+- All-zero cycles decide from their residue after TEND, so the strobe is blocked by TEND and the latches draw almost nothing.
+- In mixed cycles every set latch is cleared again when DONE falls, so the capture block costs about 12 fF for each Q that was set, about 9 uW over the mixed cycles, plus the strobe.
+- The taps stay 5 uW over their budget, because the chain inverter had to grow to hold tau/t_d (see the note on the tap speed).
