@@ -8,7 +8,7 @@ XMNW MID IN SW VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ in series with the reset s
 XMNR SW RSTB SN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ opens the pull-down during reset
 XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the series switches and not VBN set the fall
 XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 $ charges MID alone, so its rise is short
-XMPO OUT MID VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ skewed high, next tap only
+XMPO OUT MID VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ skewed high, next tap only, sets t_d
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
 XMPT TAP MID VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ latch input and 5 fF of wire
 XMNT TAP MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
@@ -19,7 +19,6 @@ XMNT TAP MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the rese
 .subckt nectime_dline_dummy IN VDD VSS
 XMN VSS IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 .ends nectime_dline_dummy
-
 
 * LAUNCH REPLICA
 * The comparator at a quarter of its stage-2 scale, same lengths, with its own detector copy.
@@ -113,10 +112,9 @@ XCAVG AVG VSS cap_cmim w=15u l=15u $ 0.34 pF, takes the kick locally
 XREPLICA VDD VSS CLK AVG VBL REPDONE nectime_dline_replica
 
 * LAUNCH DELAY
-* The capture latches take the taps about 140 ps after DONE at tt, inside their strobe pulse, and
-* the first tap comes about one tap delay late because LAUNCH starts from a resting line. Four
-* gates between the replica's DONE and the line make up the rest, so the sample and the launch
-* move alike over corners.
+* The capture latches take the taps about 190 ps after DONE at tt. Four gates between the
+* replica's DONE and the line, with the slow start of the dummy tap, stand in for that delay, so
+* the sample and the launch move alike over corners.
 XMA1P LD1 REPDONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMA1N LD1 REPDONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMA2P LD2 LD1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
