@@ -230,11 +230,11 @@ The replica is now the whole comparator at reduced scale with its own detector c
 
 In the track deck at tt the replica's DONE comes about 20 ps before the comparator's DONE at 300 mV (t_sat), so the comparator's t_0 drops out of the count. AVG sits about 25 mV above the mean of the two pins at the CLK rise, because of the replica's own kick, inside the 30 mV allowed.
 
-The S1 case is part of the track deck: each 1 mV cycle follows 50 mV of the other sign. At tt (commit f446ace's line with the set-only latch, uncommitted tree of branch wt-line) +1 mV after -50 mV and -1 mV after +50 mV both read the right sign and land at the same tap (9), and every error from 1 to 300 mV decided within 1 ps of its mirror image.
+The S1 case is part of the track deck: each 1 mV cycle follows 50 mV of the other sign. In the corner run of doc/corners.md (track bench, commit 2f4256c, schematic), +1 mV after -50 mV and -1 mV after +50 mV read the right sign at all four corners and land at the same tap (9 at tt), and at tt every error from 1 to 300 mV decided within 15 ps of its mirror image (within 1 ps from 1 to 20 mV).
 
 ## Launch delay matched to the capture point
 
-The capture latches take the taps some gates after DONE, and the line's launch must wait as long after the replica's DONE, or every input lands early. With a six-gate launch delay 1 mV landed at tap 5 at tt, two taps before n = N_1mV - 1, because LAUNCH also reaches tap 1 about one tap delay late (the dummy tap starts from a resting line) and the earlier latches took the taps sooner than their strobe's fall. With four gates and the set-only latch, 1 mV lands at tap 9 against N_1mV = 9.7 at tt.
+The capture latches take the taps some gates after DONE, and the line's launch must wait as long after the replica's DONE, or every input lands early. With a six-gate launch delay 1 mV landed at tap 5 at tt, two taps before n = N_1mV - 1, because LAUNCH also reaches tap 1 about one tap delay late (the dummy tap starts from a resting line) and the earlier latches took the taps sooner than their strobe's fall. With four gates and the set-only latch, 1 mV lands at tap 9 against N_1mV = 10.2 at tt (track, commit 2f4256c), as n = N_1mV - 1 predicts.
 
 ## Smaller taps made the line too slow for the ratio
 
