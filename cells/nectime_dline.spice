@@ -21,7 +21,8 @@ XMN VSS IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 .ends nectime_dline_dummy
 
 * LAUNCH REPLICA
-* The comparator at a quarter of its stage-2 scale, same lengths, with its own detector copy.
+* The comparator at a quarter of its stage-2 scale, same lengths, with its own detector copy. As
+* in the comparator, the latch devices' own capacitance is the load.
 * Side P has two pair units on, side N one unit on and three held off, so with equal gates DIP
 * falls four times faster than DIN and the replica decides as the comparator does far above its
 * knee. The off units only load DIN.
@@ -29,13 +30,13 @@ XMN VSS IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
 * clock buffer
 XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
 XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * stage 1
 * The tail is 0.3 of the comparator's, so DIP falls at the comparator's rate for a large input.
-XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
 XMC1 DIP CLKD VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1
 XMC2 DIN CLKD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 XMIA1 DIP AVG TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
@@ -47,17 +48,15 @@ XMIB4 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
 
 * stage 2 tail
 XMS1 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ one VBL unit against four
-XMSW LAT CLKB SRC VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMSW LAT CLKB SRC VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 * latch
-XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=1u l=0.13u ng=2
-XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=1u l=0.13u ng=2
-XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
-XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
-XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=0.25u l=0.5u ng=1
-XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=0.25u l=0.5u ng=1
-XCLP OUTP VSS cap_cmim w=1.95u l=1.95u
-XCLN OUTN VSS cap_cmim w=1.95u l=1.95u
+XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=1.5u l=0.35u ng=2
+XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=1.5u l=0.35u ng=2
+XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=1u l=0.35u ng=1
+XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=1u l=0.35u ng=1
+XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
+XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
 
 * detector copy
 * About 0.3 of nectime_done, with the SIGN buffers kept as load.
