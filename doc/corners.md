@@ -20,3 +20,14 @@ the other sign, and the last column counts the cycles of 1 mV or more read with 
 N_1mV lies outside 9 to 14 at ss_cold.
 
 The comparator here is the first cut's, with its MIM load capacitors. Its knee at ss_cold (34 mV) lies far below the other corners (76 to 88 mV), so ss_cold would need tau/t_d of 2.56 where the line gives 2.48 (the other corners would then stay between 10.5 and 11.2). The launch follows the comparator: tap 1 rises 4.0 (ff_cold) to 4.8 (ss_hot) tap delays after t_sat. At every corner +1 mV after -50 mV and -1 mV after +50 mV read the right sign and land at the same tap.
+
+## After the comparator was resized
+
+Two single runs of the track bench on the merge of the resized comparator (commit after 082e96d with the replica rescaled, schematic), `signoff sim signoff/nectime.toml track --corner CORNER`:
+
+| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | wrong signs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 143.1 | 52.25 | 2.74 | 1789 | 75.56 | 11.85 | 2 | 11 | 0.23 | 0 |
+| ss_cold | 188.2 | 85.06 | 2.212 | 2136 | 43.52 | 8.346 | 0 | 7 | 0.3753 | 0 |
+
+ss_hot and ff_cold were not run on this tree. N_1mV misses its floor of 9 at ss_cold (see doc/design-notes.md).
