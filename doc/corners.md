@@ -23,7 +23,7 @@ The comparator here is the first cut's, with its MIM load capacitors. Its knee a
 
 ## After the comparator was resized
 
-Two single runs of the track bench on the merge of the resized comparator (commit after 082e96d with the replica rescaled, schematic), `signoff sim signoff/nectime.toml track --corner CORNER`:
+Two single runs of the track bench on the merge of the resized comparator (commit bc3ae28, schematic), `signoff sim signoff/nectime.toml track --corner CORNER`:
 
 | Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | wrong signs |
 |---|---|---|---|---|---|---|---|---|---|---|
