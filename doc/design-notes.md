@@ -357,3 +357,5 @@ The comparator of commit 6fe45eb (weak stage-1 tail at L = 0.35 um, latch device
 The track bench at tt on that tree gives tau of 143 ps, t_d of 52.3 ps (tau/t_d 2.74), t_sat of 1789 ps and V_knee of 75.6 mV, so N_1mV is 11.9. 1 mV lands at tap 11 and 50 mV at tap 1 or 2, and tap 1 rises 4.2 tap delays after t_sat. The +-1 mV cycles after 50 mV of the other sign read the right sign and decide within 0.3 ps of each other. Above 10 mV the negative side now decides later than the positive side (49 ps at 100 mV, 14 ps at 20 mV), which the first cut did not show. It has not been traced. The replica loads both pins alike, so the comparator's own kickback is the first suspect.
 
 At ss_cold on the same tree the track bench gives tau of 188 ps, t_d of 85.1 ps (tau/t_d 2.21), V_knee of 43.5 mV and N_1mV of 8.3, so 1 mV lands at tap 7 and the invariant is missed there again. From tt to ss_cold tau now grows by 1.32 while t_d grows by 1.63, because the resized latch follows its VBL current and the tap, whose pull-down is set by its switches and not by VBN, slows like a logic gate at 1.08 V and -40 C. Shortening t_d by 8 % would bring ss_cold to 9 and tt to about 12.8. The lasting fix is a tap whose delay is set by VBN, so that t_d follows IREF as the latch tail does. ff_cold and ss_hot were not run on this tree.
+
+The power bench on the same tree (commit 113e4ac, `signoff sim signoff/nectime.toml power --corner tt`, schematic) gives 160.7 uW mixed and 147.7 uW at all-zero input, so the row is missed by 10.7 uW after the merge, against 149.9 uW before it. The split by block has not been rerun on this tree.
