@@ -1,6 +1,5 @@
 nectime analog power at 100 MHz
 .include channel.inc
-.include channel_reset.inc
 .include stimulus/power.inc
 
 .control

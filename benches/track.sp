@@ -1,6 +1,5 @@
 nectime tracking of the latch time constant against the tap delay
 .include channel.inc
-.include channel_reset.inc
 
 * ERRORS
 * 300 and 100 mV give t_sat and the knee, 1 to 20 mV the law. Each 1 mV cycle follows 50 mV of
