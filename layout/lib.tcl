@@ -14,6 +14,8 @@ namespace eval layout {
     variable channel_margin 0.6 ;# gate via to the first track, either side
     variable well_margin 0.6    ;# NWell beyond a PMOS row
     variable strap_pitch 0.6    ;# Metal4 straps between stacked parts
+    variable passive_gap 2.0    ;# between passives, for Metal5 and TopMetal1 spacing of wide plates
+    variable landing_drop 1.5   ;# a plate's via stack below its plate
     variable grid 0.005
 }
 
@@ -92,6 +94,17 @@ proc layout::expand {all subckt prefix nets devicesName} {
             lassign $nodes drain gate source bulk
             dict set devices $prefix$name [list $model $drain $gate $source $bulk \
                 [number [dict get $values w]] [number [dict get $values l]] [expr {int([dict get $values ng])}]]
+        } elseif {$model eq "cap_cmim"} {
+            lassign $nodes top bottom
+            dict set devices $prefix$name [list $model $top $bottom {} \
+                [number [dict get $values w]] [number [dict get $values l]]]
+        } elseif {$model eq "rppd"} {
+            lassign $nodes first second bulk
+            if {[dict exists $values b] && [dict get $values b] != 0} {
+                error "$prefix$name has bends, which the row builder does not draw"
+            }
+            dict set devices $prefix$name [list $model $first $second $bulk \
+                [number [dict get $values w]] [number [dict get $values l]]]
         } elseif {[dict exists $all $model]} {
             expand $all $model $prefix$name/ $nodes devices
         } else {
@@ -170,6 +183,9 @@ proc layout::build {name top spice columns {options {}}} {
     set netlist [netlist $spice $top]
     set devices [dict create]
     dict for {device value} [dict get $netlist devices] {
+        if {[lindex $value 0] ni {sg13_lv_nmos sg13_lv_pmos}} {
+            continue
+        }
         foreach pattern [dict get $options devices] {
             if {[string match $pattern $device]} {
                 dict set devices $device $value
@@ -417,6 +433,217 @@ proc layout::build {name top spice columns {options {}}} {
     dict create name $name width $width height $height rails $rails tracks $tracks
 }
 
+# PASSIVES
+# Draws cell 'name' with the MIM capacitors and rppd resistors of subcircuit 'top'
+# of 'spice' in one row, left to right as in 'items', above a channel of Metal3
+# tracks. Resistors lie along x. Every terminal comes down to a Metal2 riser, a
+# plate's through a via stack below its plate, so the part joins the others by
+# layout::stack like a device part. With 'rail VSS' the part has a VSS rail with
+# its tie below the channel, which its VSS terminals reach and which must meet a
+# VSS rail in the stack, and otherwise none. Every passive whose name matches one
+# of the patterns in 'devices' must be placed.
+proc layout::passives {name top spice items {options {}}} {
+    variable rail
+    variable track_pitch
+    variable channel_margin
+    variable passive_gap
+    variable landing_drop
+
+    set options [dict merge {devices * ports {} alone {} rail {}} $options]
+    set rail_net [dict get $options rail]
+    if {$rail_net ni {{} VSS}} {
+        error "a passive part has a VSS rail or none"
+    }
+    set devices [dict get [netlist $spice $top] devices]
+    foreach item $items {
+        if {![dict exists $devices $item] || [lindex [dict get $devices $item] 0] ni {cap_cmim rppd}} {
+            error "$item is no passive of $top"
+        }
+    }
+    dict for {device value} $devices {
+        if {[lindex $value 0] ni {cap_cmim rppd} || $device in $items} {
+            continue
+        }
+        foreach pattern [dict get $options devices] {
+            if {[string match $pattern $device]} {
+                error "$device is not placed"
+            }
+        }
+    }
+
+    file delete $name.mag
+    load $name
+    box values 0 0 0 0
+
+    # x of every item, and its terminals as {net x kind}
+    set x 0.0
+    set cells {}
+    set risers {}
+    foreach item $items {
+        lassign [dict get $devices $item] model first second bulk w l
+        set pins [passive $model $w $l $name]
+        lassign [dict get $pins size] size_x size_y
+        if {$model eq "rppd"} {
+            if {$bulk ne "VSS"} {
+                error "$item has its substrate on $bulk"
+            }
+            # turned to lie along x
+            lassign [list $size_y $size_x] size_x size_y
+        }
+        set center [expr {$x + $size_x / 2}]
+        if {$model eq "rppd"} {
+            set reach [dict get $pins reach]
+            set terminals [list [list $first [expr {$center - $reach}] end] [list $second [expr {$center + $reach}] end]]
+        } else {
+            set terminals [list [list $first [expr {$center - $landing_drop}] top] \
+                [list $second [expr {$center + $landing_drop}] bottom]]
+        }
+        foreach terminal $terminals {
+            if {[lindex $terminal 0] ne $rail_net} {
+                lappend risers [list [lindex $terminal 0] [lindex $terminal 1] upper]
+            }
+        }
+        lappend cells [dict create item $item model $model pins $pins x [snap $center] \
+            size [list $size_x $size_y] terminals $terminals]
+        set x [expr {$x + $size_x + $passive_gap}]
+    }
+    set width [expr {$x - $passive_gap}]
+
+    # tracks: every riser comes from above, so the left edge fill alone orders them
+    set nets [lsort -unique [lmap riser $risers {lindex $riser 0}]]
+    foreach port [dict get $options ports] {
+        if {$port ni $nets && $port ne $rail_net} {
+            error "port $port reaches no passive of $name"
+        }
+    }
+    set slots [assign_tracks $risers $nets [dict get $options alone]]
+    set channel_bottom [expr {$rail_net eq "" ? 1.0 : $rail + 1.0}]
+    set track [dict create]
+    set count 0
+    dict for {net slot} $slots {
+        dict set track $net [expr {$channel_bottom + $slot * $track_pitch}]
+        set count [expr {max($count, $slot + 1)}]
+    }
+    set channel_top [expr {$channel_bottom + ($count - 1) * $track_pitch}]
+    set landing [snap [expr {$channel_top + $channel_margin + 0.5}]]
+
+    # ITEMS AND THEIR VIA STACKS
+    set height 0.0
+    foreach cell $cells {
+        lassign [dict get $cell size] size_x size_y
+        set center_x [dict get $cell x]
+        set pins [dict get $cell pins]
+        box values 0 0 0 0
+        if {[dict get $cell model] eq "rppd"} {
+            set center_y $landing
+            getcell [dict get $pins name] 90 child 0 0 parent ${center_x}um ${center_y}um
+        } else {
+            set plate_bottom [expr {$landing + $landing_drop}]
+            set center_y [snap [expr {$plate_bottom + $size_y / 2}]]
+            getcell [dict get $pins name] child 0 0 parent ${center_x}um ${center_y}um
+        }
+        identify [dict get $cell item]
+        set height [expr {max($height, $center_y + $size_y / 2 + 1.0)}]
+
+        foreach terminal [dict get $cell terminals] {
+            lassign $terminal net terminal_x kind
+            switch $kind {
+                top {
+                    # TopMetal1 from the top plate to a Metal5 island
+                    # up to the top of the least plate, so the strip leaves TopMetal1 no neck
+                    paint_box metal6 [expr {$terminal_x - 0.82}] [expr {$landing - 0.82}] \
+                        [expr {$terminal_x + 0.82}] [expr {$center_y + 0.82}]
+                    paint_box metal5 [expr {$terminal_x - 0.5}] [expr {$landing - 0.5}] \
+                        [expr {$terminal_x + 0.5}] [expr {$landing + 0.5}]
+                    paint_box via5 [expr {$terminal_x - 0.31}] [expr {$landing - 0.31}] \
+                        [expr {$terminal_x + 0.31}] [expr {$landing + 0.31}]
+                    plate_stack $terminal_x $landing
+                }
+                bottom {
+                    # a Metal5 tab from the bottom plate
+                    paint_box metal5 [expr {$terminal_x - 0.5}] [expr {$landing - 0.5}] \
+                        [expr {$terminal_x + 0.5}] [expr {$plate_bottom + 0.6}]
+                    plate_stack $terminal_x $landing
+                }
+                end {
+                    # the resistor's own Metal2 head
+                }
+            }
+            if {$net eq $rail_net} {
+                riser $terminal_x $landing [expr {$rail / 2}]
+                via1 $terminal_x [expr {$rail / 2}]
+            } else {
+                riser $terminal_x $landing [dict get $track $net]
+                via2 $terminal_x [dict get $track $net]
+            }
+        }
+    }
+
+    if {$rail_net ne ""} {
+        paint_box metal1 0 0 $width $rail
+        paint_box psubdiff 0.2 0 [expr {$width - 0.2}] $rail
+        paint_box psc 0.3 0.2 [expr {$width - 0.3}] [expr {$rail - 0.2}]
+        if {$rail_net in [dict get $options ports]} {
+            label_port $rail_net metal1 0.1 [expr {$rail / 2}]
+        }
+    }
+
+    set tracks [dict create]
+    dict for {net y} $track {
+        set xs [lmap riser $risers {expr {[lindex $riser 0] eq $net ? [lindex $riser 1] : [continue]}}]
+        set from [expr {[tcl::mathfunc::min {*}$xs] - 0.155}]
+        set to [expr {max([tcl::mathfunc::max {*}$xs] + 0.155, $from + 0.8)}]
+        paint_box metal3 $from [expr {$y - 0.105}] $to [expr {$y + 0.105}]
+        dict set tracks $net [list $y $from $to]
+        if {$net in [dict get $options ports]} {
+            label_port $net metal3 $from $y
+        }
+    }
+
+    select top cell
+    save $name
+    dict create name $name width $width height $height rails [list $rail_net {}] tracks $tracks passive 1
+}
+
+# One generated passive a size, with its size and, for a resistor, the distance
+# from its middle to the centre of each Metal2 head.
+proc layout::passive {model w l top} {
+    variable passives_made
+    set key [list $model $w $l]
+    if {[info exists passives_made($key)]} {
+        return $passives_made($key)
+    }
+    if {$model eq "cap_cmim"} {
+        # The generator's least side of 2 um is its own: the kit's is 1.14 um (Cmim.a).
+        set name [magic::gencell_makecell sg13g2::cap_cmim w $w l $l wmin 1.14 lmin 1.14]
+    } else {
+        set name [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]
+    }
+    load $name
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set pins [dict create name $name size [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]]
+    if {$model eq "rppd"} {
+        findlabel R1
+        dict set pins reach [expr {abs([lindex [box values] 1])}]
+    }
+    load $top
+    set passives_made($key) $pins
+    return $pins
+}
+
+# Metal5 down to Metal2 at a plate's landing, with Metal3 and Metal4 pads of
+# their least area.
+proc layout::plate_stack {x y} {
+    variable via
+    set half [expr {$via / 2}]
+    paint_box metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    paint_box via4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_box metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    via3 $x $y
+    via2 $x $y
+}
+
 # A Metal2 riser from a via at 'from' to a track at 'to', at least 0.7 um long
 # for the Metal2 least area (M2.d); a short one grows away from the track.
 proc layout::riser {x from to} {
@@ -486,6 +713,7 @@ proc layout::stack {name parts ports {straps {}}} {
     set y 0.0
     set placed {}
     set below_rail VSS
+    set below_passive 0
     foreach entry $parts {
         lassign $entry part mirror
         set mirror [expr {$mirror eq "mirror"}]
@@ -494,7 +722,9 @@ proc layout::stack {name parts ports {straps {}}} {
         if {$mirror} {
             lassign [list $top_rail $bottom_rail] bottom_rail top_rail
         }
-        if {$y > 0 && $bottom_rail ne $below_rail} {
+        # passives have no rails and meet any part
+        set passive [dict exists $part passive]
+        if {$y > 0 && ($bottom_rail ne "" || !$passive) && !$below_passive && $bottom_rail ne $below_rail} {
             error "[dict get $part name] would meet the rail below it with '$bottom_rail'"
         }
         set shift [snap [expr {($width - [dict get $part width]) / 2}]]
@@ -509,6 +739,7 @@ proc layout::stack {name parts ports {straps {}}} {
         # rails abut, because contact arrays of two cells laid over each other merge into bars
         set y [expr {$y + $height}]
         set below_rail $top_rail
+        set below_passive $passive
     }
 
     # straps
