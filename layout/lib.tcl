@@ -16,6 +16,7 @@ namespace eval layout {
     variable strap_pitch 0.6    ;# Metal4 straps between stacked parts
     variable passive_gap 2.0    ;# between passives, for Metal5 and TopMetal1 spacing of wide plates
     variable landing_drop 1.5   ;# a plate's via stack below its plate
+    variable landing_offset 1.0 ;# and beside its middle, top plate left and bottom plate right
     variable grid 0.005
 }
 
@@ -178,8 +179,9 @@ proc layout::build {name top spice columns {options {}}} {
     variable channel_margin
     variable well_margin
 
-    set options [dict merge {upper pmos devices * ports {} alone {}} $options]
+    set options [dict merge {upper pmos devices * ports {} alone {} ties {}} $options]
     set upper [dict get $options upper]
+    set ties [dict get $options ties]
     set netlist [netlist $spice $top]
     set devices [dict create]
     dict for {device value} [dict get $netlist devices] {
@@ -203,7 +205,7 @@ proc layout::build {name top spice columns {options {}}} {
                 continue
             }
             set unit_name [lindex $unit 0]
-            set base [lindex [split $unit_name /] 0]
+            set base $unit_name
             regexp {^(.*)/[0-9]+$} $unit_name -> base
             if {![dict exists $devices $base]} {
                 error "column unit $unit_name is not a device of $name"
@@ -243,8 +245,8 @@ proc layout::build {name top spice columns {options {}}} {
     load $name
     box values 0 0 0 0
 
-    # column positions and device cells
-    set x 0.0
+    # column positions and device cells, after a riser for each tie
+    set x [expr {[llength $ties] * 0.8}]
     set units {}
     foreach column $columns {
         set half 0.0
@@ -310,12 +312,18 @@ proc layout::build {name top spice columns {options {}}} {
             if {[dict get $cell rail_$side]} {
                 continue
             }
-            if {$net in {VDD VSS}} {
+            if {$net in {VDD VSS} && $net ni $ties} {
                 error "[dict get $cell unit] reaches $net across the channel"
             }
             lappend risers [list $net [expr {$x + $offset}] $row]
         }
         lappend placed_cells $cell
+    }
+    foreach net $ties index [lsearch -all $ties *] {
+        if {$net ni $rails} {
+            error "$name has no $net rail to tie to"
+        }
+        lappend risers [list $net [expr {0.4 + $index * 0.8}] [expr {$net eq "VSS" ? "lower" : "upper"}]]
     }
 
     # tracks: one a net, ordered so that no riser from below crosses one from above
@@ -411,6 +419,14 @@ proc layout::build {name top spice columns {options {}}} {
     }
 
     # RAILS, TIES AND WELL
+    # A net tied to its rail rises from it on the left, for gates held off and plates.
+    foreach net $ties index [lsearch -all $ties *] {
+        set tie_x [expr {0.4 + $index * 0.8}]
+        set rail_y [expr {$net eq "VSS" ? $rail / 2 : $top_rail + $rail / 2}]
+        via1 $tie_x $rail_y
+        riser $tie_x $rail_y [dict get $track $net]
+        via2 $tie_x [dict get $track $net]
+    }
     foreach net $rails bottom [list 0.0 $top_rail] {
         if {$net eq ""} {
             continue
@@ -448,6 +464,7 @@ proc layout::passives {name top spice items {options {}}} {
     variable channel_margin
     variable passive_gap
     variable landing_drop
+    variable landing_offset
 
     set options [dict merge {devices * ports {} alone {} rail {}} $options]
     set rail_net [dict get $options rail]
@@ -456,12 +473,14 @@ proc layout::passives {name top spice items {options {}}} {
     }
     set devices [dict get [netlist $spice $top] devices]
     foreach item $items {
+        set item [lindex $item 0]
         if {![dict exists $devices $item] || [lindex [dict get $devices $item] 0] ni {cap_cmim rppd}} {
             error "$item is no passive of $top"
         }
     }
+    set names [lmap item $items {lindex $item 0}]
     dict for {device value} $devices {
-        if {[lindex $value 0] ni {cap_cmim rppd} || $device in $items} {
+        if {[lindex $value 0] ni {cap_cmim rppd} || $device in $names} {
             continue
         }
         foreach pattern [dict get $options devices] {
@@ -479,7 +498,10 @@ proc layout::passives {name top spice items {options {}}} {
     set x 0.0
     set cells {}
     set risers {}
-    foreach item $items {
+    foreach entry $items {
+        lassign $entry item flip
+        # flipped, the first terminal is on the right
+        set sign [expr {$flip eq "flip" ? -1 : 1}]
         lassign [dict get $devices $item] model first second bulk w l
         set pins [passive $model $w $l $name]
         lassign [dict get $pins size] size_x size_y
@@ -493,10 +515,11 @@ proc layout::passives {name top spice items {options {}}} {
         set center [expr {$x + $size_x / 2}]
         if {$model eq "rppd"} {
             set reach [dict get $pins reach]
-            set terminals [list [list $first [expr {$center - $reach}] end] [list $second [expr {$center + $reach}] end]]
+            set terminals [list [list $first [expr {$center - $sign * $reach}] end] \
+                [list $second [expr {$center + $sign * $reach}] end]]
         } else {
-            set terminals [list [list $first [expr {$center - $landing_drop}] top] \
-                [list $second [expr {$center + $landing_drop}] bottom]]
+            set terminals [list [list $first [expr {$center - $sign * $landing_offset}] top] \
+                [list $second [expr {$center + $sign * $landing_offset}] bottom]]
         }
         foreach terminal $terminals {
             if {[lindex $terminal 0] ne $rail_net} {
@@ -542,7 +565,7 @@ proc layout::passives {name top spice items {options {}}} {
             set center_y [snap [expr {$plate_bottom + $size_y / 2}]]
             getcell [dict get $pins name] child 0 0 parent ${center_x}um ${center_y}um
         }
-        identify [dict get $cell item]
+        identify [string map {/ _} [dict get $cell item]]
         set height [expr {max($height, $center_y + $size_y / 2 + 1.0)}]
 
         foreach terminal [dict get $cell terminals] {
@@ -696,11 +719,12 @@ proc layout::label_port {net layer x y} {
 }
 
 # STACK
-# Places parts (each a list of a part from layout::build and, to turn it upside
-# down, the word mirror; bottom first) one above the other with their rails
+# Places parts (each a list of a part from layout::build or layout::passives and
+# the words mirror, to turn it upside down, and left or 'at X', to place it
+# other than centred; bottom first) one above the other with their rails
 # abutting, and joins every net that two parts share with a vertical Metal4
-# strap where all its tracks reach, at the x given in 'straps' (net -> um) or
-# else in the middle of the common span. Labels the ports of the top cell.
+# strap, at the x given in 'straps' (net -> um) or else in the middle of the
+# common span of its tracks. Labels the ports of the top cell.
 proc layout::stack {name parts ports {straps {}}} {
     variable wire
     variable rail
@@ -715,8 +739,8 @@ proc layout::stack {name parts ports {straps {}}} {
     set below_rail VSS
     set below_passive 0
     foreach entry $parts {
-        lassign $entry part mirror
-        set mirror [expr {$mirror eq "mirror"}]
+        set part [lindex $entry 0]
+        set mirror [expr {"mirror" in [lrange $entry 1 end]}]
         set height [dict get $part height]
         lassign [dict get $part rails] bottom_rail top_rail
         if {$mirror} {
@@ -727,7 +751,14 @@ proc layout::stack {name parts ports {straps {}}} {
         if {$y > 0 && ($bottom_rail ne "" || !$passive) && !$below_passive && $bottom_rail ne $below_rail} {
             error "[dict get $part name] would meet the rail below it with '$bottom_rail'"
         }
-        set shift [snap [expr {($width - [dict get $part width]) / 2}]]
+        set words [lrange $entry 1 end]
+        if {[set at [lsearch $words at]] >= 0} {
+            set shift [snap [lindex $words $at+1]]
+        } elseif {"left" in $words} {
+            set shift 0.0
+        } else {
+            set shift [snap [expr {($width - [dict get $part width]) / 2}]]
+        }
         box values 0 0 0 0
         if {$mirror} {
             getcell [dict get $part name] v child 0 0 parent ${shift}um [snap [expr {$y + $height}]]um
@@ -743,13 +774,18 @@ proc layout::stack {name parts ports {straps {}}} {
     }
 
     # straps
+    # A track that ends short of its net's strap is stretched to it where its own
+    # line in the part is free.
     set shared [dict create]
-    foreach entry $placed {
+    set lines [dict create]
+    foreach entry $placed index [lsearch -all $placed *] {
         lassign $entry part offset mirror shift
         dict for {net track} [dict get $part tracks] {
             lassign $track track_y from to
             set track_y [expr {$mirror ? $offset + [dict get $part height] - $track_y : $offset + $track_y}]
-            dict lappend shared $net [list $track_y [expr {$from + $shift}] [expr {$to + $shift}]]
+            set track [list $track_y [expr {$from + $shift}] [expr {$to + $shift}] $index]
+            dict lappend shared $net $track
+            dict lappend lines $index [linsert $track 0 $net]
         }
     }
     set labelled {}
@@ -758,27 +794,48 @@ proc layout::stack {name parts ports {straps {}}} {
         if {[llength $tracks] > 1} {
             set from [tcl::mathfunc::max {*}[lmap track $tracks {expr {[lindex $track 1] + 0.155}}]]
             set to [tcl::mathfunc::min {*}[lmap track $tracks {expr {[lindex $track 2] - 0.155}}]]
+            set low [tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 0}]]
+            set high [tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 0}]]
+            # straps apart in y may share an x
+            set near [lmap other $strapped {
+                expr {[lindex $other 2] < $high + 0.6 && $low < [lindex $other 3] + 0.6 ? $other : [continue]}
+            }]
             if {[dict exists $straps $net]} {
                 set strap_x [dict get $straps $net]
             } else {
                 set strap_x [snap [expr {($from + $to) / 2}]]
+                # clear of the straps already drawn, inside the common span
+                foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
+                    set trial [snap [expr {($from + $to) / 2 + $step * $strap_pitch}]]
+                    if {($from > $to || ($trial >= $from && $trial <= $to)) && ![llength [lmap other $near {
+                            expr {abs([lindex $other 1] - $trial) < $strap_pitch - 1e-6 ? 1 : [continue]}}]]} {
+                        set strap_x $trial
+                        break
+                    }
+                }
             }
-            if {$strap_x < $from || $strap_x > $to} {
-                error "no strap for $net at [format %.3f $strap_x] um: its tracks meet only from [format %.3f $from] to [format %.3f $to] um"
-            }
-            foreach other $strapped {
+            foreach other $near {
                 if {abs([lindex $other 1] - $strap_x) < $strap_pitch - 1e-6} {
                     error "the straps of $net and [lindex $other 0] are closer than $strap_pitch um"
                 }
             }
-            lappend strapped [list $net $strap_x]
-            set low Inf
-            set high -Inf
+            lappend strapped [list $net $strap_x $low $high]
             foreach track $tracks {
-                set track_y [lindex $track 0]
+                lassign $track track_y track_from track_to index
+                if {$strap_x - 0.155 < $track_from || $strap_x + 0.155 > $track_to} {
+                    set new_from [expr {min($track_from, $strap_x - 0.155)}]
+                    set new_to [expr {max($track_to, $strap_x + 0.155)}]
+                    foreach line [dict get $lines $index] {
+                        lassign $line other other_y other_from other_to
+                        if {$other ne $net && abs($other_y - $track_y) < 0.42 - 1e-6 \
+                                && $other_from < $new_to + 0.3 && $new_from < $other_to + 0.3} {
+                            error "no strap for $net at [format %.3f $strap_x] um: its track at [format %.3f $track_y] um would meet $other"
+                        }
+                    }
+                    paint_box metal3 $new_from [expr {$track_y - $wire / 2}] $new_to [expr {$track_y + $wire / 2}]
+                    dict lappend lines $index [list $net $track_y $new_from $new_to $index]
+                }
                 via3 $strap_x $track_y
-                set low [expr {min($low, $track_y)}]
-                set high [expr {max($high, $track_y)}]
             }
             paint_box metal4 [expr {$strap_x - $wire / 2}] [expr {$low - 0.155}] [expr {$strap_x + $wire / 2}] [expr {$high + 0.155}]
         }
@@ -812,7 +869,9 @@ proc layout::stack {name parts ports {straps {}}} {
             error "port $port of $name is in no part"
         }
     }
-    # rails of one net in parts that do not touch, joined by Metal1 on the left
+    # rails of one net in parts that do not touch, joined by Metal1 on the left, or
+    # by Metal2 where that would cross a rail of the other net (VSS nearer the parts)
+    set reach 0.8
     foreach net {VSS VDD} {
         set levels {}
         foreach entry $placed {
@@ -828,6 +887,7 @@ proc layout::stack {name parts ports {straps {}}} {
         }
         set low [tcl::mathfunc::min {*}[lmap level $levels {lindex $level 0}]]
         set high [expr {[tcl::mathfunc::max {*}[lmap level $levels {lindex $level 0}]] + $rail}]
+        set crossing 0
         foreach entry $placed {
             lassign $entry part offset mirror
             foreach other [dict get $part rails] index {0 1} {
@@ -837,19 +897,30 @@ proc layout::stack {name parts ports {straps {}}} {
                 set at_top [expr {$index != $mirror}]
                 set level [expr {$offset + ($at_top ? [dict get $part height] - $rail : 0)}]
                 if {$level > $low && $level < $high} {
-                    error "a $net strap would cross the $other rail of [dict get $part name]"
+                    set crossing 1
                 }
             }
         }
+        if {!$crossing} {
+            foreach level $levels {
+                lassign $level level shift
+                paint_box metal1 -0.8 $level $shift [expr {$level + $rail}]
+            }
+            paint_box metal1 -0.8 $low -0.2 $high
+            continue
+        }
+        set strip [expr {$net eq "VSS" ? -0.8 : -1.7}]
+        set reach [expr {max($reach, -$strip)}]
         foreach level $levels {
             lassign $level level shift
-            paint_box metal1 -0.8 $level $shift [expr {$level + $rail}]
+            paint_box metal1 $strip $level $shift [expr {$level + $rail}]
+            via1 [expr {$strip + 0.3}] [expr {$level + $rail / 2}]
         }
-        paint_box metal1 -0.8 $low -0.2 $high
+        paint_box metal2 $strip $low [expr {$strip + 0.6}] $high
     }
 
     select top cell
-    list [expr {$width + 0.8}] $y
+    list [expr {$width + $reach}] $y
 }
 
 # TRACKS

@@ -1,6 +1,6 @@
 # DRAWN BLOCKS
 LAYOUT_DIR    := build/layout
-LAYOUT_BLOCKS := nectime_done nectime_comp
+LAYOUT_BLOCKS := nectime_done nectime_comp nectime_dline
 MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout rules layout-png
