@@ -552,6 +552,7 @@ proc layout::passives {name top spice items {options {}}} {
 
     # ITEMS AND THEIR VIA STACKS
     set height 0.0
+    set pads {}
     foreach cell $cells {
         lassign [dict get $cell size] size_x size_y
         set center_x [dict get $cell x]
@@ -581,12 +582,14 @@ proc layout::passives {name top spice items {options {}}} {
                     paint_box via5 [expr {$terminal_x - 0.31}] [expr {$landing - 0.31}] \
                         [expr {$terminal_x + 0.31}] [expr {$landing + 0.31}]
                     plate_stack $terminal_x $landing
+                    lappend pads [list $terminal_x $landing]
                 }
                 bottom {
                     # a Metal5 tab from the bottom plate
                     paint_box metal5 [expr {$terminal_x - 0.5}] [expr {$landing - 0.5}] \
                         [expr {$terminal_x + 0.5}] [expr {$plate_bottom + 0.6}]
                     plate_stack $terminal_x $landing
+                    lappend pads [list $terminal_x $landing]
                 }
                 end {
                     # the resistor's own Metal2 head
@@ -625,7 +628,7 @@ proc layout::passives {name top spice items {options {}}} {
 
     select top cell
     save $name
-    dict create name $name width $width height $height rails [list $rail_net {}] tracks $tracks passive 1
+    dict create name $name width $width height $height rails [list $rail_net {}] tracks $tracks passive 1 pads $pads
 }
 
 # One generated passive a size, with its size and, for a resistor, the distance
@@ -800,6 +803,20 @@ proc layout::stack {name parts ports {straps {}}} {
             set near [lmap other $strapped {
                 expr {[lindex $other 2] < $high + 0.6 && $low < [lindex $other 3] + 0.6 ? $other : [continue]}
             }]
+            # and none may cross the Metal4 pad of a plate's via stack in a part between
+            foreach entry $placed {
+                lassign $entry part offset mirror shift
+                if {![dict exists $part pads]} {
+                    continue
+                }
+                foreach pad [dict get $part pads] {
+                    lassign $pad pad_x pad_y
+                    set pad_y [expr {$mirror ? $offset + [dict get $part height] - $pad_y : $offset + $pad_y}]
+                    if {$pad_y > $low - 0.6 && $pad_y < $high + 0.6} {
+                        lappend near [list "a plate of [dict get $part name]" [expr {$shift + $pad_x}] $low $high]
+                    }
+                }
+            }
             if {[dict exists $straps $net]} {
                 set strap_x [dict get $straps $net]
             } else {
