@@ -316,3 +316,23 @@ Stage 1 is the largest part, and most of it is the charge of the 22 um^2 pair an
 ## Noise contributions
 
 The noise bench (commit 6fe45eb, `signoff sim signoff/nectime.toml noise --corner tt`, schematic, an estimate from .noise) gives T_int = 371 ps and 0.485 mV rms input-referred, integrated to 1/(2 T_int). The first cut had 140 ps and 1.69 mV. A scratch copy of the deck with the contributions printed put 99.9 % of the output noise power in the input pair, 0.1 % in the reset devices, and less than 0.01 % in the stage-1 tail, precharge devices, latch, clock buffer, detector and line.
+
+## Delay line drawn: builder faults
+
+The delay line is the first block with kit passives. layout/lib.tcl now has a passive part (`layout::passives`): the MIM capacitors and rppd resistors of a subcircuit in one row, resistors turned to lie along x, every terminal brought down to a Metal2 riser and a Metal3 track of the part's own channel. A plate reaches its riser through a via stack beside and below the plate (TopMetal1 strip, Metal5 island, via4, via3 and via2 for the top plate, a Metal5 tab for the bottom plate). The line is seven parts stacked (doc/nectime_dline_layout.png). These faults were found on the way, each by `signoff run signoff/nectime_dline.toml --only drc,lvs` or by the builder's own checks:
+
+- TopMetal1 neck (TM1.a). On a small capacitor the strip from the top plate ended at the plate's middle, and its corner and the 1.64 um plate left 0.83 um of metal on the diagonal. The strip now runs to the top of the plate.
+- Rails crossing rails. With the replica, bias and line stacked, VSS and VDD rails alternate, and the Metal1 join on the left would have crossed rails of the other net. Where it would, each net is joined by its own Metal2 strip with a via1 at every rail. The VDD strip first lay 0.2 um from the VSS strip (M2.b) and now lies 0.3 um out.
+- A strap through a plate's via stack. The IREF strap from the decoupling capacitors to the line crossed the Metal4 pads of the latch-load via stacks and shorted OUTP and OUTN to IREF. DRC saw nothing and LVS caught it. A passive part now reports its pads, and the stack refuses a strap within 0.6 um of a pad it passes.
+- Gates held at VSS. The replica's three off pair units have their gates on VSS and their sources on TAIL, so no rail link reaches them. A part can now tie a rail net to a track of its own (`ties`), through a riser from the rail at its left edge.
+- Tracks that do not meet. Parts of very different width (the 246 um line, the 8 um bias) share nets whose tracks have no common span. A strap now stretches a track to it where the track's own line in the part is free, and the block script places the replica's parts on the axis of their capacitors and sets the straps that must sit at a given part.
+
+Magic's cap_cmim generator raises any side under 2 um to 2 um, which would have drawn the 1.95 um latch loads 5 % too large. The builder lowers the generator's limit to the kit's 1.14 um (Cmim.a), so the loads are drawn to size and LVS matches them. Magic writes rppd without EXTBlock, so layout/extblock.py adds it over the resistor's pSD after the GDS is written.
+
+## Open: the drawn replica does not decide within the clock phase
+
+With the layout of commit c732245 and the netlist of branch wt-line at 2f4256c (an uncommitted copy in the tree), `signoff run signoff/nectime_dline.toml` passes DRC, LVS and extraction, but the row dline_order gets no value at any of the four corners: no tap rises in the extracted line. On the schematic the same bench meets the row at all four corners, with t_d of 52, 83, 85 and 35 ps and TEND 378 to 387 ps after tap 16 at ss (`signoff sim signoff/nectime_dline.toml dline_line --schematic`).
+
+The replica's latch is the cause. The extraction puts 15.5 fF of wiring on OUTP and 17.6 fF on OUTN, 4.7 fF of it between the two, against the 7 fF MIM loads that the schematic was sized with. In hand runs of the extracted deck at tt (scratch copies, first 4 ns), DIP and DIN fall 0.29 ns apart as in the schematic, but OUTP does not reach 0.3 V until 3.3 ns against 1.9 ns on the schematic, and REPDONE has not risen by 4 ns. With every wiring capacitor removed, the extracted devices give REPDONE at 2.7 ns, faster than the schematic's 3.0 ns. Removing the wiring on OUTP and OUTN alone gives REPDONE at 3.3 ns, while removing that on the clock buffer, on DIP, DIN and TAIL, on the stage-2 tail or on the detector leaves the replica undecided. Removing the two MIM loads alone is not enough: the first tap then rises 4.8 ns after CLK, and the line is cleared before it ends.
+
+The comparator's own latch outputs carry 11 to 12 fF of wiring in the same layout style, on devices four times larger. The replica's latch loads must therefore be sized against its extracted wiring, and the long straps of IREF and AVG, which pass 0.9 and 1.4 um from the OUTN strap, should leave the replica's stack.
