@@ -81,13 +81,10 @@ set parts {}
 
 # PASSIVES
 # The decoupling and the AVG capacitor lie under the replica, AVG in the middle.
-# The latch loads lie between the input pair and stage 2, next to the latch's
-# own channel, each under its own strap, so OUTP and OUTN carry no long wire. The input resistors lie side
-# by side above the line, their AVG ends meeting in the middle.
+# The input resistors lie side by side above the line, their AVG ends meeting in
+# the middle.
 set caps [layout::passives nectime_dline_caps nectime_dline $spice {XCBN XCAVG {XCBL flip}} \
     {rail VSS devices XC* alone {IREF AVG VDD VBL}}]
-set loads [layout::passives nectime_dline_loads nectime_dline $spice {XREPLICA/XCLN {XREPLICA/XCLP flip}} \
-    {rail VSS devices XREPLICA/XC*}]
 set resistors [layout::passives nectime_dline_resistors nectime_dline $spice \
     {XRFB {XRREF flip}} {rail VSS devices {XRFB XRREF} ports {VFB VREF}}]
 
@@ -121,7 +118,7 @@ proc common {net args} {
     layout::snap [expr {($from + $to) / 2}]
 }
 set axis [expr {[dict get $caps width] / 2}]
-foreach part {pair_part loads core_part detector_part} {
+foreach part {pair_part core_part detector_part} {
     set shift($part) [layout::snap [expr {$axis - [dict get [set $part] width] / 2}]]
 }
 set shift(bias_part) [expr {$shift(core_part) + 1.0}]
@@ -139,8 +136,7 @@ foreach net {XREPLICA/OUTP XREPLICA/OUTN} {
     dict set straps $net [common $net $core_part $shift(core_part) $detector_part $shift(detector_part)]
 }
 lassign [layout::stack nectime_dline [list \
-    [list $caps mirror left] [list $pair_part at $shift(pair_part)] [list $loads mirror at $shift(loads)] \
-    [list $core_part at $shift(core_part)] \
+    [list $caps mirror left] [list $pair_part at $shift(pair_part)] [list $core_part at $shift(core_part)] \
     [list $detector_part mirror at $shift(detector_part)] [list $bias_part at $shift(bias_part)] \
     [list $line_part mirror left] [list $resistors left]] \
     {VDD VSS CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12

@@ -329,10 +329,19 @@ The delay line is the first block with kit passives. layout/lib.tcl now has a pa
 
 Magic's cap_cmim generator raises any side under 2 um to 2 um, which would have drawn the 1.95 um latch loads 5 % too large. The builder lowers the generator's limit to the kit's 1.14 um (Cmim.a), so the loads are drawn to size and LVS matches them. Magic writes rppd without EXTBlock, so layout/extblock.py adds it over the resistor's pSD after the GDS is written.
 
-## Open: the drawn replica does not decide within the clock phase
+## Open: the drawn line is far slower than its schematic
 
-With the layout of commit c732245 and the netlist of branch wt-line at 2f4256c (an uncommitted copy in the tree), `signoff run signoff/nectime_dline.toml` passes DRC, LVS and extraction, but the row dline_order gets no value at any of the four corners: no tap rises in the extracted line. On the schematic the same bench meets the row at all four corners, with t_d of 52, 83, 85 and 35 ps and TEND 378 to 387 ps after tap 16 at ss (`signoff sim signoff/nectime_dline.toml dline_line --schematic`).
+`signoff run signoff/nectime_dline.toml` passes DRC, LVS and extraction, but the row dline_order gets no value at any of the four corners, because in the extracted line the last taps and TEND do not rise before the line is cleared at the CLK fall. On the schematic the same bench meets the row at all four corners. The figures below are from the layout of this branch and the netlist of branch wt-line, first at 2f4256c (replica with 1.95 um MIM latch loads) and then at e1042b7 (replica without them), in both cases as an uncommitted copy in the tree.
 
-The replica's latch is the cause. The extraction puts 15.5 fF of wiring on OUTP and 17.6 fF on OUTN, 4.7 fF of it between the two, against the 7 fF MIM loads that the schematic was sized with. In hand runs of the extracted deck at tt (scratch copies, first 4 ns), DIP and DIN fall 0.29 ns apart as in the schematic, but OUTP does not reach 0.3 V until 3.3 ns against 1.9 ns on the schematic, and REPDONE has not risen by 4 ns. With every wiring capacitor removed, the extracted devices give REPDONE at 2.7 ns, faster than the schematic's 3.0 ns. Removing the wiring on OUTP and OUTN alone gives REPDONE at 3.3 ns, while removing that on the clock buffer, on DIP, DIN and TAIL, on the stage-2 tail or on the detector leaves the replica undecided. Removing the two MIM loads alone is not enough: the first tap then rises 4.8 ns after CLK, and the line is cleared before it ends.
+| Run (tt, dline_line, netlist e1042b7) | First tap after CLK | t_d |
+|---|---|---|
+| Schematic | 2.2 ns | 52 ps |
+| Extracted | 4.6 ns | not reached |
+| Extracted, wiring of the replica removed by hand | 2.6 ns | 193 ps |
 
-The comparator's own latch outputs carry 11 to 12 fF of wiring in the same layout style, on devices four times larger. The replica's latch loads must therefore be sized against its extracted wiring, and the long straps of IREF and AVG, which pass 0.9 and 1.4 um from the OUTN strap, should leave the replica's stack.
+Two separate causes show in hand runs of the extracted deck (scratch copies):
+
+- The replica's latch. With the MIM loads, OUTP and OUTN carried 15.5 and 17.6 fF of wiring, 4.7 fF of it between the two, against 7 fF of MIM, and the replica had not decided 3 ns after CLK. Removing the wiring on OUTP and OUTN alone brought REPDONE back to 3.3 ns, and removing all wiring gave 2.7 ns against 3.0 ns on the schematic. Without the MIM loads (e1042b7) the two outputs still carry 13.6 and 14.9 fF, 3.9 fF between them, and with their wiring removed the first tap still came 3.4 ns after CLK, so the replica's other nets add to it.
+- The tap. Each MID node carries 9.3 fF of wiring, 6.4 fF of it coupling to the tap's own pin, RSTB, input and output on the neighbouring tracks and risers, against an estimated 3.5 fF of gates and junctions on the schematic. The starved discharge of MID sets t_d, so t_d rises about as much as the MID capacitance. Putting the two VBN fingers ahead of the switches did not shorten MID and lengthened SN and SW, so it was not kept.
+
+The channel routing of the row builder costs each net a track and a riser per terminal, which suits the comparator (11 to 12 fF on its latch outputs, on devices four times larger) but not a tap whose nodes are meant to be a few fF. The tap needs a layout of its own, with MID, SW and SN in Metal1 inside the cell and only IN, OUT, TAP, RSTB and VBN on tracks, and the replica's latch outputs need the same. The long straps of IREF and AVG, which pass within 1.4 um of the OUTN strap, should also leave the replica's stack.
