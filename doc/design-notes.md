@@ -218,16 +218,74 @@ The comparator and the done detector are drawn by layout/lib.tcl, which places t
 
 ## Done detector slower when drawn
 
-The done detector as drawn (23.6 um x 13.4 um) is slower than its schematic, because its internal nets carry the channel's wiring. The done bench (benches/done.sp, DONE at VDD/2 after the winning output crosses VDD/2, 45 fF load) gave these figures, schematic from `signoff sim signoff/nectime_done.toml done --schematic` and extracted from `signoff run signoff/nectime_done.toml`, on the tree of commit 345956c:
+The done detector as drawn (23.6 um x 10.1 um) is slower than its schematic, because its internal nets carry the channel's wiring. The done bench (benches/done.sp, DONE at VDD/2 after the winning output crosses VDD/2, 45 fF load) gave these figures, schematic from `signoff sim signoff/nectime_done.toml done --schematic` and extracted from `signoff run signoff/nectime_done.toml`, on the tree of commit a635423:
 
 | Corner | Schematic (ps) | Extracted (ps) |
 |---|---|---|
-| tt | 229 | 364 |
-| ss_hot | 350 | 568 |
-| ss_cold | 356 | 581 |
-| ff_cold | 156 | 242 |
+| tt | 229 | 320 |
+| ss_hot | 350 | 496 |
+| ss_cold | 356 | 507 |
+| ff_cold | 156 | 214 |
 
-The extraction puts 12.6 fF on SPLIT and 7 to 8 fF on HIP and HIN, against a few fF of device capacitance in the schematic. A first column order gave 630 ps at ss_cold; ordering the columns to shorten HIP, HIN, SPLIT and DONEB brought it to 581 ps. The extra delay matters twice in the channel. It adds to the latency, and it appears in the comparator's path but not in the launch replica's own detector copy while the line is schematic, so it shifts every code by about 2.6 tap delays at tt. The replica's detector copy must therefore carry the same wiring, either drawn alike or with wire estimates taken from this extraction, before the channel benches use the drawn detector.
+The extraction puts about 11 fF on SPLIT and 7 to 8 fF on HIP and HIN, against a few fF of device capacitance in the schematic. A first column order with one track a net gave 630 ps at ss_cold; ordering the columns to shorten HIP, HIN, SPLIT and DONEB gave 581 ps, and sharing tracks between nets whose spans do not meet gave 507 ps. The extra delay matters twice in the channel. It adds to the latency, and it appears in the comparator's path but not in the launch replica's own detector copy while the line is schematic, so it shifts every code by about 1.7 tap delays at tt. The replica's detector copy must therefore carry the same wiring, either drawn alike or with wire estimates taken from this extraction, before the channel benches use the drawn detector.
+
+## Capture latches that hold in an undecided cycle
+
+The first-cut latches were transparent while DONE was low, so in a zero-input cycle all 16 followed their taps up and down (41 uW at tt). Each latch is now cleared while DONE is low and can only be set, by a tap that is high during STROBE. STROBE is a pulse of about 165 ps at tt made from the rise of DONE (DONE and DONE delayed by three inverters), so a cycle in which DONE stays low moves no Q. The encoder ignores Q when DONE is low at TEND. A latch takes its tap about 75 ps before STROBE falls, five gates after DONE, and the launch of the line carries gates of the same kind (see the launch note).
+
+Four versions failed on the way, each in a scratch run of the latch array alone or of the track deck at tt:
+
+- A NOR pulse with STROBE and STROBEB wires gave no pulse at all. The pulse was three minimum inverters wide (about 30 ps), and the NOR's series PMOS could not lift its load in that time.
+- A set-reset latch on one STROBE wire wrote only the taps that were already high when STROBE rose. A tap that rose later had to flip the pair back through its weak PMOS, which took longer than the pulse, so the sampling point depended on the latch's previous state by up to two taps.
+- A clocked inverter with a weak keeper (transparent during STROBE, both directions) still depended on the previous state. Setting needed the tap about 120 ps before STROBE fell and clearing about 40 ps, a tap apart at tt.
+- In the same latch the keeper was driven from Q, which carries 5 fF of wire. In the track deck a latch pulled XB down during the pulse, but Q had not risen when STROBE fell, so the keeper pulled XB back to 0.35 V and Q hung near mid-rail.
+
+The latch that stays clears with DONE and only sets during the pulse, so the point where it takes its tap no longer depends on what it held. The keeper has its own small inverter.
+
+## Launch replica rebuilt as a saturated comparator
+
+The first-cut replica was one side of the comparator with its gates on V_REF alone through 21 kOhm and 0.34 pF. Its kick moved V_REF and so the channel's trip point in continuous operation, and its launch moved over corners unlike the comparator (50 mV read MAG 15 at ss_cold, 1 mV landed at tap 14 at ff_cold).
+
+The replica is now the whole comparator at reduced scale with its own detector copy, in nectime_dline:
+
+- Stage 1 keeps the comparator's pair unit (w=4.4u, l=0.5u, ng=2). Side P has two units on, side N one unit on and three held off, so with equal gates DIP falls four times faster than DIN. The tail is 0.3 of the comparator's, so DIP falls at the comparator's rate for a large input.
+- Stage 2 is a quarter of the comparator's (one VBL unit, the same lengths), with a quarter of its load capacitance.
+- The detector copy is about 0.3 of nectime_done and drives the launch gates only.
+- Both pair gates sit on AVG, fed from V_FB and V_REF through equal rppd resistors (about 62 kOhm each) and held by 0.34 pF. The replica's kick therefore reaches both pins alike, as common mode. The resistors take 1.6 % of the error across the 1 kOhm sources, which shifts no code.
+
+In the track deck at tt the replica's DONE comes about 20 ps before the comparator's DONE at 300 mV (t_sat), so the comparator's t_0 drops out of the count. AVG sits about 25 mV above the mean of the two pins at the CLK rise, because of the replica's own kick, inside the 30 mV allowed.
+
+The S1 case is part of the track deck: each 1 mV cycle follows 50 mV of the other sign. In the corner run of doc/corners.md (track bench, commit 2f4256c, schematic), +1 mV after -50 mV and -1 mV after +50 mV read the right sign at all four corners and land at the same tap (9 at tt), and at tt every error from 1 to 300 mV decided within 15 ps of its mirror image (within 1 ps from 1 to 20 mV).
+
+## Launch delay matched to the capture point
+
+The capture latches take the taps some gates after DONE, and the line's launch must wait as long after the replica's DONE, or every input lands early. With a six-gate launch delay 1 mV landed at tap 5 at tt, two taps before n = N_1mV - 1, because LAUNCH also reaches tap 1 about one tap delay late (the dummy tap starts from a resting line) and the earlier latches took the taps sooner than their strobe's fall. With four gates and the set-only latch, 1 mV lands at tap 9 against N_1mV = 10.2 at tt (track, commit 2f4256c), as n = N_1mV - 1 predicts.
+
+## Smaller taps made the line too slow for the ratio
+
+To cut the line's charge the tap switches went from 0.8 um to 0.5 um, the VBN device from 12 um to 6 um and the inverters on MID were narrowed. t_d rose from 59.5 ps to 67 ps at tt, and the track deck gave tau/t_d of 1.80 and N_1mV of 7.9, below 9. Wider switches alone did not help (0.6 um and 0.8 um both gave about 62 ps), because the chain inverter on MID, which charges the next tap's input, sets the tap. That inverter's PMOS is now 0.9 um, the switches 0.6 um and the VBN device 12 um again, which gives t_d of about 52 ps at tt.
+
+## Operating point of the channel benches
+
+The power bench's operating point failed gmin and source stepping and was taken from ngspice's transient fallback. benches/channel_reset.inc now sets the channel's reset state (CLK low) as nodesets: the comparator's and the replica's DI nodes high and outputs low, every tap's MID high, every capture latch cleared. power and track include it, and both converge by gmin stepping. dline_td converges by source stepping without it.
+
+## Power split by block
+
+`signoff sim signoff/nectime.toml power --corner tt` on commit 2f4256c (schematic) gives 149.9 uW with the mixed input and 139.1 uW with the all-zero input, so the row is met by 0.1 uW. Before the capture and line changes it was 196 uW. A scratch copy of the power deck with one supply a block (the line's copy split further into taps, replica and bias) gave this split at tt on the same tree. The scratch copy has plain capacitors for the wire estimates, which is why its sums are 2 uW lower.
+
+| Block | Mixed (uW) | All zero (uW) | Budget (uW) |
+|---|---|---|---|
+| Comparator | 44.4 | 49.3 | 45 |
+| Done detector (with the DONE wire and 16 clear gates) | 9.7 | 10.2 | 10 |
+| Line bias (IREF diode, VBL branch, IREF mirror) | 18.0 | 18.0 | 18 |
+| Launch replica, detector copy and launch gates | 12.8 | 12.8 | 15 |
+| 22 taps, reset driver and TEND | 45.4 | 45.3 | 40 |
+| Capture latches and strobe | 17.0 | 1.7 | 12 |
+| Sum | 147.3 | 137.4 | 140 |
+
+- All-zero cycles decide from their residue after TEND, so the strobe is blocked by TEND and the latches draw almost nothing.
+- In mixed cycles every set latch is cleared again when DONE falls, so the capture block costs about 12 fF for each Q that was set, about 9 uW over the mixed cycles, plus the strobe.
+- The taps stay 5 uW over their budget, because the chain inverter had to grow to hold tau/t_d (see the note on the tap speed).
 
 ## Offset breakdown by device group
 
@@ -316,6 +374,75 @@ Stage 1 is the largest part, and most of it is the charge of the 22 um^2 pair an
 ## Noise contributions
 
 The noise bench (commit 6fe45eb, `signoff sim signoff/nectime.toml noise --corner tt`, schematic, an estimate from .noise) gives T_int = 371 ps and 0.485 mV rms input-referred, integrated to 1/(2 T_int). The first cut had 140 ps and 1.69 mV. A scratch copy of the deck with the contributions printed put 99.9 % of the output noise power in the input pair, 0.1 % in the reset devices, and less than 0.01 % in the stage-1 tail, precharge devices, latch, clock buffer, detector and line.
+
+## Comparator drawn: a first core placement gave a systematic offset
+
+The comparator is drawn as three parts (layout/nectime_comp.tcl): the input pair's lower row (ABBAABBAAB, gates up), its upper row (BAABBAABBA) drawn as the mirror image of a row like the lower one, and the stage-2 core with the clock buffer, tail and precharge. In the first core placement the OUTP and DIP devices and the OUTN and DIN devices stood in different columns with different neighbours. The extracted comparator then read -2 mV and -1 mV as positive at every corner (comp_tau, 2 to 3 wrong signs a corner), and a negative input decided about 0.2 ns later than a positive one at 300 mV. DIN carried 1.4 fF more wiring than DIP (42.8 against 41.4 fF).
+
+The core is now mirrored about its middle column (the OUTP and DIP side on the left, flipped devices on the right), and the straps between the parts stand inside the block, DIP's on the left half and DIN's at the mirrored place. DIP and DIN now carry 37.7 and 38.0 fF and OUTP and OUTN 11.7 and 10.3 fF, and comp_tau decides all 20 cycles right at every corner on the extracted comparator (`signoff run signoff/nectime_comp.toml`, commit 54f849a). The OUTP and OUTN wiring still differs by 1.3 fF, which the mirrored core does not remove because the two nets' tracks lie at different heights of the channel.
+
+The wiring also slows the comparator. From comp_tau on the same commit, schematic (`signoff sim signoff/nectime_comp.toml comp_tau --schematic`) against extracted:
+
+| Corner | tau (ps) | t_sat (ns) | V_knee (mV) |
+|---|---|---|---|
+| tt | 134 / 154 | 1.58 / 1.87 | 107 / 195 |
+| ss_hot | 197 / 228 | 2.07 / 2.49 | 97 / 156 |
+| ss_cold | 175 / 203 | 1.82 / 2.16 | 75 / 122 |
+| ff_cold | 104 / 118 | 1.38 / 1.59 | 112 / 229 |
+
+With the extracted figures N_1mV rises by about 3 at every corner against the present line, so the line's tap delay and the launch replica, which is still a schematic inside the line, must be tuned against the drawn comparator before the channel benches use it. Until then the channel benches simulate the schematic.
+
+The extraction puts 12.6 fF on SPLIT and 7 to 8 fF on HIP and HIN, against a few fF of device capacitance in the schematic. A first column order gave 630 ps at ss_cold; ordering the columns to shorten HIP, HIN, SPLIT and DONEB brought it to 581 ps. The extra delay matters twice in the channel. It adds to the latency, and it appears in the comparator's path but not in the launch replica's own detector copy while the line is schematic, so it shifts every code by about 2.6 tap delays at tt. The replica's detector copy must therefore carry the same wiring, either drawn alike or with wire estimates taken from this extraction, before the channel benches use the drawn detector.
+
+## Channel operating point needed stepping
+
+Every channel bench started from an operating point that plain Newton did not find. At tt ngspice failed both gmin stepping methods and converged by source stepping (2,743 iterations, 8 s of CPU before the first time step), at ss_cold it needed dynamic gmin stepping, and the sign-off runs noted the transient fallback at several benches, which can leave a latch metastable at time 0.
+
+CLK is low at time 0, so the operating point is the reset state. channel.inc now sets nodesets for it: the outputs of the latch, detector and capture latches low, the line's chain and the replica cleared, and the bench's bias gate near its value. Trials in op-only copies of the latency deck showed which nodes matter. The bias gate (BIASP) together with the cleared chain and replica nodes was the smallest set that converged at all four corners, and the outputs were added because they define the state. The operating point now converges in 42 to 57 Newton iterations at tt, ss_hot, ss_cold and ff_cold, with no stepping note in the log.
+
+A nodeset on a node that no longer exists is only a warning in ngspice. If the line's nets are renamed, the nodesets must follow, or the stepping notes come back.
+
+## Channel CPU time
+
+The channel cost about 7 CPU-seconds a clock cycle at reltol 1e-4. Of that, 90 % is the loading of the PSP devices (about 470 of them), so the time follows the count of Newton iterations. A latency run at tt (6.5 cycles, reltol 1e-4) took 19,258 iterations over 3,992 accepted and 1,679 rejected time points. What we found:
+
+- The XSPICE encoder makes ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). The same deck without the encoder needed 11,155 iterations, and `set xtrtol=7` with the encoder gave 11,315. The breakpoints of the bridges and of the PWL sources cost under 2 %.
+- The largest step of 100 ps is not what limits the run, because the local truncation error keeps the steps near 16 ps. Without it the step falls to the 10 ps print step and the run gets slower. More Newton iterations a step (itl4=30) changed nothing, so the rejections come from the truncation error.
+- reltol 1e-3 halves the iterations. gear with trtol 2, and trap, cut them further.
+
+Accuracy was judged on the 33-cycle ramp at tt against a run at reltol 2e-5 (uncommitted tree of branch wt-search, schematic). Signs were the same in every run. Codes moved by one, in cycles that sit on a tap edge. Up to reltol 1e-3 with trtol 1 these were all at 44 to 56 mV, where the code saturates:
+
+| Run | Iterations | Cycles with another code than at 2e-5 |
+|---|---|---|
+| reltol 2e-5, trtol 1 | 160,728 | reference |
+| reltol 1e-4, trtol 1 | 106,346 | 1 |
+| reltol 3e-4, trtol 1 | 75,463 | 2 |
+| reltol 1e-3, trtol 1 | 48,913 | 4 |
+| reltol 1e-4, trtol 7 | 60,198 | 6 |
+| reltol 1e-3, trtol 2 | 41,271 | 16 |
+| trap, reltol 1e-3 | 36,589 | 9, and one code out of order |
+
+We therefore keep reltol 1e-4 and trtol 1 for the ramp and the sweep, which judge codes, and use reltol 1e-3 in the sign and latency decks, which judge signs, the zero bin and a ready time. The sign bench at tt gave the same sign in all 100 cycles at 1e-3 and 1e-4 (4 codes differed), in 147,759 against 320,688 iterations. The latency bench at tt gave the same outputs in all 6 cycles.
+
+The ramp now steps by 4 mV (33 cycles in place of 63). The sweep is 56 cycles: 20 for the search, 32 for the sweep and 4 for the recovery case. A PWL source no longer adds corners for a cycle that repeats the error before it.
+
+## Latency read the zero bin by its sign
+
+TEND comes about 23 tap delays after LAUNCH, so a zero-input cycle whose trip point is a few uV off decides before TEND and reads SIGN_O 1 with MAG 0. The latency measurement now judges a zero-input cycle by MAG 0 and VALID high, with either sign, and requires a decision edge in a 1 mV cycle. Its tests keep a zero cycle of each sign.
+
+## Sweep search in the sweep's transient
+
+The sweep now runs the project's one-transient search (benches/search.inc) first, then the sweep from the trip point it found, then four recovery cycles at -50, +1, +50 and -1 mV with VSAR back at zero, all in one transient. The sweep at tt (tree of commit 8e91002 on branch wt-search, schematic) found the trip at +2.07 mV, read 1 to 50 mV from there with no reversal and 9 codes, and read +1 mV right after -50 mV as negative. At ss_cold and ff_cold (same tree) it found +1.38 and +2.50 mV, with no reversal, 8 and 9 codes, and the same miss at +1 mV. That is the replica's kick on V_REF, which shifts the trip in continuous operation, and the trip_mean and overdrive_recovery rows stay unmet until the line's replica loads V_FB as it loads V_REF.
+
+## Replica retuned to the resized comparator
+
+The comparator of commit 6fe45eb (weak stage-1 tail at L = 0.35 um, latch devices at L = 0.35 um, 3 um reset devices, no MIM load) was merged, and the replica follows it at the same scale as before: tail w=0.3u l=0.35u, latch PMOS 1.5 um and NMOS 1 um at L = 0.35 um, reset devices 0.75 um, clock buffer at 0.3 of the comparator's, no MIM load. The line was left as it was.
+
+The track bench at tt on that tree gives tau of 143 ps, t_d of 52.3 ps (tau/t_d 2.74), t_sat of 1789 ps and V_knee of 75.6 mV, so N_1mV is 11.9. 1 mV lands at tap 11 and 50 mV at tap 1 or 2, and tap 1 rises 4.2 tap delays after t_sat. The +-1 mV cycles after 50 mV of the other sign read the right sign and decide within 0.3 ps of each other. Above 10 mV the negative side now decides later than the positive side (49 ps at 100 mV, 14 ps at 20 mV), which the first cut did not show. It has not been traced. The replica loads both pins alike, so the comparator's own kickback is the first suspect.
+
+At ss_cold on the same tree the track bench gives tau of 188 ps, t_d of 85.1 ps (tau/t_d 2.21), V_knee of 43.5 mV and N_1mV of 8.3, so 1 mV lands at tap 7 and the invariant is missed there again. From tt to ss_cold tau now grows by 1.32 while t_d grows by 1.63, because the resized latch follows its VBL current and the tap, whose pull-down is set by its switches and not by VBN, slows like a logic gate at 1.08 V and -40 C. Shortening t_d by 8 % would bring ss_cold to 9 and tt to about 12.8. The lasting fix is a tap whose delay is set by VBN, so that t_d follows IREF as the latch tail does. ff_cold and ss_hot were not run on this tree.
+
+The power bench on the same tree (commit 113e4ac, `signoff sim signoff/nectime.toml power --corner tt`, schematic) gives 160.7 uW mixed and 147.7 uW at all-zero input, so the row is missed by 10.7 uW after the merge, against 149.9 uW before it. The split by block has not been rerun on this tree.
 
 ## Delay line drawn: builder faults
 
