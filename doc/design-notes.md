@@ -458,7 +458,7 @@ Magic's cap_cmim generator raises any side under 2 um to 2 um, which would have 
 
 ## Open: the drawn line is far slower than its schematic
 
-`signoff run signoff/nectime_dline.toml` passes DRC, LVS and extraction, but the row dline_order gets no value at any of the four corners, because in the extracted line the last taps and TEND do not rise before the line is cleared at the CLK fall. On the schematic the same bench meets the row at all four corners. The figures below are from the layout of this branch and the netlist of branch wt-line, first at 2f4256c (replica with 1.95 um MIM latch loads) and then at e1042b7 (replica without them), in both cases as an uncommitted copy in the tree.
+`signoff run signoff/nectime_dline.toml` passes DRC, LVS and extraction, but the row dline_order gets no value at any of the four corners, because in the extracted line the last taps and TEND do not rise before the line is cleared at the CLK fall. At tt taps 6 to 16 and at ff_cold taps 14 to 16 never rise, and at ss_hot and ss_cold no tap rises. On the schematic the same bench meets the row at all four corners. The figures below are from the layout of this branch, first against the netlist of commit 2f4256c (replica with 1.95 um MIM latch loads) and then against that of e1042b7 (replica without them), which main merged at 6fa6328.
 
 | Run (tt, dline_line, netlist e1042b7) | First tap after CLK | t_d |
 |---|---|---|
