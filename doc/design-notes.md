@@ -471,4 +471,4 @@ Two separate causes show in hand runs of the extracted deck (scratch copies):
 - The replica's latch. With the MIM loads, OUTP and OUTN carried 15.5 and 17.6 fF of wiring, 4.7 fF of it between the two, against 7 fF of MIM, and the replica had not decided 3 ns after CLK. Removing the wiring on OUTP and OUTN alone brought REPDONE back to 3.3 ns, and removing all wiring gave 2.7 ns against 3.0 ns on the schematic. Without the MIM loads (e1042b7) the two outputs still carry 13.6 and 14.9 fF, 3.9 fF between them, and with their wiring removed the first tap still came 3.4 ns after CLK, so the replica's other nets add to it.
 - The tap. Each MID node carries 9.3 fF of wiring, 6.4 fF of it coupling to the tap's own pin, RSTB, input and output on the neighbouring tracks and risers, against an estimated 3.5 fF of gates and junctions on the schematic. The starved discharge of MID sets t_d, so t_d rises about as much as the MID capacitance. Putting the two VBN fingers ahead of the switches did not shorten MID and lengthened SN and SW, so it was not kept.
 
-The channel routing of the row builder costs each net a track and a riser per terminal, which suits the comparator (11 to 12 fF on its latch outputs, on devices four times larger) but not a tap whose nodes are meant to be a few fF. The tap needs a layout of its own, with MID, SW and SN in Metal1 inside the cell and only IN, OUT, TAP, RSTB and VBN on tracks, and the replica's latch outputs need the same. The long straps of IREF and AVG, which pass within 1.4 um of the OUTN strap, should also leave the replica's stack.
+With the replica's wiring and that of every MID node removed from the extracted deck by hand, the row is met at tt with t_d of 59 ps, and with SW and SN cleared as well t_d is 50 ps against 52 ps on the schematic. The channel routing of the row builder costs each net a track and a riser per terminal, which suits the comparator (11 to 12 fF on its latch outputs, on devices four times larger) but not a tap whose nodes are meant to be a few fF. The tap needs a layout of its own, with MID, SW and SN in Metal1 inside the cell and only IN, OUT, TAP, RSTB and VBN on tracks, and the replica's latch outputs need the same. The long straps of IREF and AVG, which pass within 1.4 um of the OUTN strap, should also leave the replica's stack.
