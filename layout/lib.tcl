@@ -14,6 +14,9 @@ namespace eval layout {
     variable channel_margin 0.6 ;# gate via to the first track, either side
     variable well_margin 0.6    ;# NWell beyond a PMOS row
     variable strap_pitch 0.6    ;# Metal4 straps between stacked parts
+    variable passive_gap 2.0    ;# between passives, for Metal5 and TopMetal1 spacing of wide plates
+    variable landing_drop 1.5   ;# a plate's via stack below its plate
+    variable landing_offset 1.0 ;# and beside its middle, top plate left and bottom plate right
     variable grid 0.005
 }
 
@@ -92,6 +95,17 @@ proc layout::expand {all subckt prefix nets devicesName} {
             lassign $nodes drain gate source bulk
             dict set devices $prefix$name [list $model $drain $gate $source $bulk \
                 [number [dict get $values w]] [number [dict get $values l]] [expr {int([dict get $values ng])}]]
+        } elseif {$model eq "cap_cmim"} {
+            lassign $nodes top bottom
+            dict set devices $prefix$name [list $model $top $bottom {} \
+                [number [dict get $values w]] [number [dict get $values l]]]
+        } elseif {$model eq "rppd"} {
+            lassign $nodes first second bulk
+            if {[dict exists $values b] && [dict get $values b] != 0} {
+                error "$prefix$name has bends, which the row builder does not draw"
+            }
+            dict set devices $prefix$name [list $model $first $second $bulk \
+                [number [dict get $values w]] [number [dict get $values l]]]
         } elseif {[dict exists $all $model]} {
             expand $all $model $prefix$name/ $nodes devices
         } else {
@@ -165,11 +179,15 @@ proc layout::build {name top spice columns {options {}}} {
     variable channel_margin
     variable well_margin
 
-    set options [dict merge {upper pmos devices * ports {} alone {}} $options]
+    set options [dict merge {upper pmos devices * ports {} alone {} ties {}} $options]
     set upper [dict get $options upper]
+    set ties [dict get $options ties]
     set netlist [netlist $spice $top]
     set devices [dict create]
     dict for {device value} [dict get $netlist devices] {
+        if {[lindex $value 0] ni {sg13_lv_nmos sg13_lv_pmos}} {
+            continue
+        }
         foreach pattern [dict get $options devices] {
             if {[string match $pattern $device]} {
                 dict set devices $device $value
@@ -187,7 +205,7 @@ proc layout::build {name top spice columns {options {}}} {
                 continue
             }
             set unit_name [lindex $unit 0]
-            set base [lindex [split $unit_name /] 0]
+            set base $unit_name
             regexp {^(.*)/[0-9]+$} $unit_name -> base
             if {![dict exists $devices $base]} {
                 error "column unit $unit_name is not a device of $name"
@@ -227,8 +245,8 @@ proc layout::build {name top spice columns {options {}}} {
     load $name
     box values 0 0 0 0
 
-    # column positions and device cells
-    set x 0.0
+    # column positions and device cells, after a riser for each tie
+    set x [expr {[llength $ties] * 0.8}]
     set units {}
     foreach column $columns {
         set half 0.0
@@ -294,12 +312,18 @@ proc layout::build {name top spice columns {options {}}} {
             if {[dict get $cell rail_$side]} {
                 continue
             }
-            if {$net in {VDD VSS}} {
+            if {$net in {VDD VSS} && $net ni $ties} {
                 error "[dict get $cell unit] reaches $net across the channel"
             }
             lappend risers [list $net [expr {$x + $offset}] $row]
         }
         lappend placed_cells $cell
+    }
+    foreach net $ties index [lsearch -all $ties *] {
+        if {$net ni $rails} {
+            error "$name has no $net rail to tie to"
+        }
+        lappend risers [list $net [expr {0.4 + $index * 0.8}] [expr {$net eq "VSS" ? "lower" : "upper"}]]
     }
 
     # tracks: one a net, ordered so that no riser from below crosses one from above
@@ -395,6 +419,14 @@ proc layout::build {name top spice columns {options {}}} {
     }
 
     # RAILS, TIES AND WELL
+    # A net tied to its rail rises from it on the left, for gates held off and plates.
+    foreach net $ties index [lsearch -all $ties *] {
+        set tie_x [expr {0.4 + $index * 0.8}]
+        set rail_y [expr {$net eq "VSS" ? $rail / 2 : $top_rail + $rail / 2}]
+        via1 $tie_x $rail_y
+        riser $tie_x $rail_y [dict get $track $net]
+        via2 $tie_x [dict get $track $net]
+    }
     foreach net $rails bottom [list 0.0 $top_rail] {
         if {$net eq ""} {
             continue
@@ -415,6 +447,227 @@ proc layout::build {name top spice columns {options {}}} {
     select top cell
     save $name
     dict create name $name width $width height $height rails $rails tracks $tracks
+}
+
+# PASSIVES
+# Draws cell 'name' with the MIM capacitors and rppd resistors of subcircuit 'top'
+# of 'spice' in one row, left to right as in 'items', above a channel of Metal3
+# tracks. Resistors lie along x. Every terminal comes down to a Metal2 riser, a
+# plate's through a via stack below its plate, so the part joins the others by
+# layout::stack like a device part. With 'rail VSS' the part has a VSS rail with
+# its tie below the channel, which its VSS terminals reach and which must meet a
+# VSS rail in the stack, and otherwise none. Every passive whose name matches one
+# of the patterns in 'devices' must be placed.
+proc layout::passives {name top spice items {options {}}} {
+    variable rail
+    variable track_pitch
+    variable channel_margin
+    variable passive_gap
+    variable landing_drop
+    variable landing_offset
+
+    set options [dict merge {devices * ports {} alone {} rail {}} $options]
+    set rail_net [dict get $options rail]
+    if {$rail_net ni {{} VSS}} {
+        error "a passive part has a VSS rail or none"
+    }
+    set devices [dict get [netlist $spice $top] devices]
+    foreach item $items {
+        set item [lindex $item 0]
+        if {![dict exists $devices $item] || [lindex [dict get $devices $item] 0] ni {cap_cmim rppd}} {
+            error "$item is no passive of $top"
+        }
+    }
+    set names [lmap item $items {lindex $item 0}]
+    dict for {device value} $devices {
+        if {[lindex $value 0] ni {cap_cmim rppd} || $device in $names} {
+            continue
+        }
+        foreach pattern [dict get $options devices] {
+            if {[string match $pattern $device]} {
+                error "$device is not placed"
+            }
+        }
+    }
+
+    file delete $name.mag
+    load $name
+    box values 0 0 0 0
+
+    # x of every item, and its terminals as {net x kind}
+    set x 0.0
+    set cells {}
+    set risers {}
+    foreach entry $items {
+        lassign $entry item flip
+        # flipped, the first terminal is on the right
+        set sign [expr {$flip eq "flip" ? -1 : 1}]
+        lassign [dict get $devices $item] model first second bulk w l
+        set pins [passive $model $w $l $name]
+        lassign [dict get $pins size] size_x size_y
+        if {$model eq "rppd"} {
+            if {$bulk ne "VSS"} {
+                error "$item has its substrate on $bulk"
+            }
+            # turned to lie along x
+            lassign [list $size_y $size_x] size_x size_y
+        }
+        set center [expr {$x + $size_x / 2}]
+        if {$model eq "rppd"} {
+            set reach [dict get $pins reach]
+            set terminals [list [list $first [expr {$center - $sign * $reach}] end] \
+                [list $second [expr {$center + $sign * $reach}] end]]
+        } else {
+            set terminals [list [list $first [expr {$center - $sign * $landing_offset}] top] \
+                [list $second [expr {$center + $sign * $landing_offset}] bottom]]
+        }
+        foreach terminal $terminals {
+            if {[lindex $terminal 0] ne $rail_net} {
+                lappend risers [list [lindex $terminal 0] [lindex $terminal 1] upper]
+            }
+        }
+        lappend cells [dict create item $item model $model pins $pins x [snap $center] \
+            size [list $size_x $size_y] terminals $terminals]
+        set x [expr {$x + $size_x + $passive_gap}]
+    }
+    set width [expr {$x - $passive_gap}]
+
+    # tracks: every riser comes from above, so the left edge fill alone orders them
+    set nets [lsort -unique [lmap riser $risers {lindex $riser 0}]]
+    foreach port [dict get $options ports] {
+        if {$port ni $nets && $port ne $rail_net} {
+            error "port $port reaches no passive of $name"
+        }
+    }
+    set slots [assign_tracks $risers $nets [dict get $options alone]]
+    set channel_bottom [expr {$rail_net eq "" ? 1.0 : $rail + 1.0}]
+    set track [dict create]
+    set count 0
+    dict for {net slot} $slots {
+        dict set track $net [expr {$channel_bottom + $slot * $track_pitch}]
+        set count [expr {max($count, $slot + 1)}]
+    }
+    set channel_top [expr {$channel_bottom + ($count - 1) * $track_pitch}]
+    set landing [snap [expr {$channel_top + $channel_margin + 0.5}]]
+
+    # ITEMS AND THEIR VIA STACKS
+    set height 0.0
+    set pads {}
+    foreach cell $cells {
+        lassign [dict get $cell size] size_x size_y
+        set center_x [dict get $cell x]
+        set pins [dict get $cell pins]
+        box values 0 0 0 0
+        if {[dict get $cell model] eq "rppd"} {
+            set center_y $landing
+            getcell [dict get $pins name] 90 child 0 0 parent ${center_x}um ${center_y}um
+        } else {
+            set plate_bottom [expr {$landing + $landing_drop}]
+            set center_y [snap [expr {$plate_bottom + $size_y / 2}]]
+            getcell [dict get $pins name] child 0 0 parent ${center_x}um ${center_y}um
+        }
+        identify [string map {/ _} [dict get $cell item]]
+        set height [expr {max($height, $center_y + $size_y / 2 + 1.0)}]
+
+        foreach terminal [dict get $cell terminals] {
+            lassign $terminal net terminal_x kind
+            switch $kind {
+                top {
+                    # TopMetal1 from the top plate to a Metal5 island
+                    # up to the top of the least plate, so the strip leaves TopMetal1 no neck
+                    paint_box metal6 [expr {$terminal_x - 0.82}] [expr {$landing - 0.82}] \
+                        [expr {$terminal_x + 0.82}] [expr {$center_y + 0.82}]
+                    paint_box metal5 [expr {$terminal_x - 0.5}] [expr {$landing - 0.5}] \
+                        [expr {$terminal_x + 0.5}] [expr {$landing + 0.5}]
+                    paint_box via5 [expr {$terminal_x - 0.31}] [expr {$landing - 0.31}] \
+                        [expr {$terminal_x + 0.31}] [expr {$landing + 0.31}]
+                    plate_stack $terminal_x $landing
+                    lappend pads [list $terminal_x $landing]
+                }
+                bottom {
+                    # a Metal5 tab from the bottom plate
+                    paint_box metal5 [expr {$terminal_x - 0.5}] [expr {$landing - 0.5}] \
+                        [expr {$terminal_x + 0.5}] [expr {$plate_bottom + 0.6}]
+                    plate_stack $terminal_x $landing
+                    lappend pads [list $terminal_x $landing]
+                }
+                end {
+                    # the resistor's own Metal2 head
+                }
+            }
+            if {$net eq $rail_net} {
+                riser $terminal_x $landing [expr {$rail / 2}]
+                via1 $terminal_x [expr {$rail / 2}]
+            } else {
+                riser $terminal_x $landing [dict get $track $net]
+                via2 $terminal_x [dict get $track $net]
+            }
+        }
+    }
+
+    if {$rail_net ne ""} {
+        paint_box metal1 0 0 $width $rail
+        paint_box psubdiff 0.2 0 [expr {$width - 0.2}] $rail
+        paint_box psc 0.3 0.2 [expr {$width - 0.3}] [expr {$rail - 0.2}]
+        if {$rail_net in [dict get $options ports]} {
+            label_port $rail_net metal1 0.1 [expr {$rail / 2}]
+        }
+    }
+
+    set tracks [dict create]
+    dict for {net y} $track {
+        set xs [lmap riser $risers {expr {[lindex $riser 0] eq $net ? [lindex $riser 1] : [continue]}}]
+        set from [expr {[tcl::mathfunc::min {*}$xs] - 0.155}]
+        set to [expr {max([tcl::mathfunc::max {*}$xs] + 0.155, $from + 0.8)}]
+        paint_box metal3 $from [expr {$y - 0.105}] $to [expr {$y + 0.105}]
+        dict set tracks $net [list $y $from $to]
+        if {$net in [dict get $options ports]} {
+            label_port $net metal3 $from $y
+        }
+    }
+
+    select top cell
+    save $name
+    dict create name $name width $width height $height rails [list $rail_net {}] tracks $tracks passive 1 pads $pads
+}
+
+# One generated passive a size, with its size and, for a resistor, the distance
+# from its middle to the centre of each Metal2 head.
+proc layout::passive {model w l top} {
+    variable passives_made
+    set key [list $model $w $l]
+    if {[info exists passives_made($key)]} {
+        return $passives_made($key)
+    }
+    if {$model eq "cap_cmim"} {
+        # The generator's least side of 2 um is its own: the kit's is 1.14 um (Cmim.a).
+        set name [magic::gencell_makecell sg13g2::cap_cmim w $w l $l wmin 1.14 lmin 1.14]
+    } else {
+        set name [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]
+    }
+    load $name
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set pins [dict create name $name size [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]]
+    if {$model eq "rppd"} {
+        findlabel R1
+        dict set pins reach [expr {abs([lindex [box values] 1])}]
+    }
+    load $top
+    set passives_made($key) $pins
+    return $pins
+}
+
+# Metal5 down to Metal2 at a plate's landing, with Metal3 and Metal4 pads of
+# their least area.
+proc layout::plate_stack {x y} {
+    variable via
+    set half [expr {$via / 2}]
+    paint_box metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    paint_box via4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_box metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    via3 $x $y
+    via2 $x $y
 }
 
 # A Metal2 riser from a via at 'from' to a track at 'to', at least 0.7 um long
@@ -469,11 +722,12 @@ proc layout::label_port {net layer x y} {
 }
 
 # STACK
-# Places parts (each a list of a part from layout::build and, to turn it upside
-# down, the word mirror; bottom first) one above the other with their rails
+# Places parts (each a list of a part from layout::build or layout::passives and
+# the words mirror, to turn it upside down, and left or 'at X', to place it
+# other than centred; bottom first) one above the other with their rails
 # abutting, and joins every net that two parts share with a vertical Metal4
-# strap where all its tracks reach, at the x given in 'straps' (net -> um) or
-# else in the middle of the common span. Labels the ports of the top cell.
+# strap, at the x given in 'straps' (net -> um) or else in the middle of the
+# common span of its tracks. Labels the ports of the top cell.
 proc layout::stack {name parts ports {straps {}}} {
     variable wire
     variable rail
@@ -486,18 +740,28 @@ proc layout::stack {name parts ports {straps {}}} {
     set y 0.0
     set placed {}
     set below_rail VSS
+    set below_passive 0
     foreach entry $parts {
-        lassign $entry part mirror
-        set mirror [expr {$mirror eq "mirror"}]
+        set part [lindex $entry 0]
+        set mirror [expr {"mirror" in [lrange $entry 1 end]}]
         set height [dict get $part height]
         lassign [dict get $part rails] bottom_rail top_rail
         if {$mirror} {
             lassign [list $top_rail $bottom_rail] bottom_rail top_rail
         }
-        if {$y > 0 && $bottom_rail ne $below_rail} {
+        # passives have no rails and meet any part
+        set passive [dict exists $part passive]
+        if {$y > 0 && ($bottom_rail ne "" || !$passive) && !$below_passive && $bottom_rail ne $below_rail} {
             error "[dict get $part name] would meet the rail below it with '$bottom_rail'"
         }
-        set shift [snap [expr {($width - [dict get $part width]) / 2}]]
+        set words [lrange $entry 1 end]
+        if {[set at [lsearch $words at]] >= 0} {
+            set shift [snap [lindex $words $at+1]]
+        } elseif {"left" in $words} {
+            set shift 0.0
+        } else {
+            set shift [snap [expr {($width - [dict get $part width]) / 2}]]
+        }
         box values 0 0 0 0
         if {$mirror} {
             getcell [dict get $part name] v child 0 0 parent ${shift}um [snap [expr {$y + $height}]]um
@@ -509,16 +773,22 @@ proc layout::stack {name parts ports {straps {}}} {
         # rails abut, because contact arrays of two cells laid over each other merge into bars
         set y [expr {$y + $height}]
         set below_rail $top_rail
+        set below_passive $passive
     }
 
     # straps
+    # A track that ends short of its net's strap is stretched to it where its own
+    # line in the part is free.
     set shared [dict create]
-    foreach entry $placed {
+    set lines [dict create]
+    foreach entry $placed index [lsearch -all $placed *] {
         lassign $entry part offset mirror shift
         dict for {net track} [dict get $part tracks] {
             lassign $track track_y from to
             set track_y [expr {$mirror ? $offset + [dict get $part height] - $track_y : $offset + $track_y}]
-            dict lappend shared $net [list $track_y [expr {$from + $shift}] [expr {$to + $shift}]]
+            set track [list $track_y [expr {$from + $shift}] [expr {$to + $shift}] $index]
+            dict lappend shared $net $track
+            dict lappend lines $index [linsert $track 0 $net]
         }
     }
     set labelled {}
@@ -527,27 +797,62 @@ proc layout::stack {name parts ports {straps {}}} {
         if {[llength $tracks] > 1} {
             set from [tcl::mathfunc::max {*}[lmap track $tracks {expr {[lindex $track 1] + 0.155}}]]
             set to [tcl::mathfunc::min {*}[lmap track $tracks {expr {[lindex $track 2] - 0.155}}]]
+            set low [tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 0}]]
+            set high [tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 0}]]
+            # straps apart in y may share an x
+            set near [lmap other $strapped {
+                expr {[lindex $other 2] < $high + 0.6 && $low < [lindex $other 3] + 0.6 ? $other : [continue]}
+            }]
+            # and none may cross the Metal4 pad of a plate's via stack in a part between
+            foreach entry $placed {
+                lassign $entry part offset mirror shift
+                if {![dict exists $part pads]} {
+                    continue
+                }
+                foreach pad [dict get $part pads] {
+                    lassign $pad pad_x pad_y
+                    set pad_y [expr {$mirror ? $offset + [dict get $part height] - $pad_y : $offset + $pad_y}]
+                    if {$pad_y > $low - 0.6 && $pad_y < $high + 0.6} {
+                        lappend near [list "a plate of [dict get $part name]" [expr {$shift + $pad_x}] $low $high]
+                    }
+                }
+            }
             if {[dict exists $straps $net]} {
                 set strap_x [dict get $straps $net]
             } else {
                 set strap_x [snap [expr {($from + $to) / 2}]]
+                # clear of the straps already drawn, inside the common span
+                foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
+                    set trial [snap [expr {($from + $to) / 2 + $step * $strap_pitch}]]
+                    if {($from > $to || ($trial >= $from && $trial <= $to)) && ![llength [lmap other $near {
+                            expr {abs([lindex $other 1] - $trial) < $strap_pitch - 1e-6 ? 1 : [continue]}}]]} {
+                        set strap_x $trial
+                        break
+                    }
+                }
             }
-            if {$strap_x < $from || $strap_x > $to} {
-                error "no strap for $net at [format %.3f $strap_x] um: its tracks meet only from [format %.3f $from] to [format %.3f $to] um"
-            }
-            foreach other $strapped {
+            foreach other $near {
                 if {abs([lindex $other 1] - $strap_x) < $strap_pitch - 1e-6} {
                     error "the straps of $net and [lindex $other 0] are closer than $strap_pitch um"
                 }
             }
-            lappend strapped [list $net $strap_x]
-            set low Inf
-            set high -Inf
+            lappend strapped [list $net $strap_x $low $high]
             foreach track $tracks {
-                set track_y [lindex $track 0]
+                lassign $track track_y track_from track_to index
+                if {$strap_x - 0.155 < $track_from || $strap_x + 0.155 > $track_to} {
+                    set new_from [expr {min($track_from, $strap_x - 0.155)}]
+                    set new_to [expr {max($track_to, $strap_x + 0.155)}]
+                    foreach line [dict get $lines $index] {
+                        lassign $line other other_y other_from other_to
+                        if {$other ne $net && abs($other_y - $track_y) < 0.42 - 1e-6 \
+                                && $other_from < $new_to + 0.3 && $new_from < $other_to + 0.3} {
+                            error "no strap for $net at [format %.3f $strap_x] um: its track at [format %.3f $track_y] um would meet $other"
+                        }
+                    }
+                    paint_box metal3 $new_from [expr {$track_y - $wire / 2}] $new_to [expr {$track_y + $wire / 2}]
+                    dict lappend lines $index [list $net $track_y $new_from $new_to $index]
+                }
                 via3 $strap_x $track_y
-                set low [expr {min($low, $track_y)}]
-                set high [expr {max($high, $track_y)}]
             }
             paint_box metal4 [expr {$strap_x - $wire / 2}] [expr {$low - 0.155}] [expr {$strap_x + $wire / 2}] [expr {$high + 0.155}]
         }
@@ -581,7 +886,9 @@ proc layout::stack {name parts ports {straps {}}} {
             error "port $port of $name is in no part"
         }
     }
-    # rails of one net in parts that do not touch, joined by Metal1 on the left
+    # rails of one net in parts that do not touch, joined by Metal1 on the left, or
+    # by Metal2 where that would cross a rail of the other net (VSS nearer the parts)
+    set reach 0.8
     foreach net {VSS VDD} {
         set levels {}
         foreach entry $placed {
@@ -597,6 +904,7 @@ proc layout::stack {name parts ports {straps {}}} {
         }
         set low [tcl::mathfunc::min {*}[lmap level $levels {lindex $level 0}]]
         set high [expr {[tcl::mathfunc::max {*}[lmap level $levels {lindex $level 0}]] + $rail}]
+        set crossing 0
         foreach entry $placed {
             lassign $entry part offset mirror
             foreach other [dict get $part rails] index {0 1} {
@@ -606,19 +914,30 @@ proc layout::stack {name parts ports {straps {}}} {
                 set at_top [expr {$index != $mirror}]
                 set level [expr {$offset + ($at_top ? [dict get $part height] - $rail : 0)}]
                 if {$level > $low && $level < $high} {
-                    error "a $net strap would cross the $other rail of [dict get $part name]"
+                    set crossing 1
                 }
             }
         }
+        if {!$crossing} {
+            foreach level $levels {
+                lassign $level level shift
+                paint_box metal1 -0.8 $level $shift [expr {$level + $rail}]
+            }
+            paint_box metal1 -0.8 $low -0.2 $high
+            continue
+        }
+        set strip [expr {$net eq "VSS" ? -0.8 : -1.7}]
+        set reach [expr {max($reach, -$strip)}]
         foreach level $levels {
             lassign $level level shift
-            paint_box metal1 -0.8 $level $shift [expr {$level + $rail}]
+            paint_box metal1 $strip $level $shift [expr {$level + $rail}]
+            via1 [expr {$strip + 0.3}] [expr {$level + $rail / 2}]
         }
-        paint_box metal1 -0.8 $low -0.2 $high
+        paint_box metal2 $strip $low [expr {$strip + 0.6}] $high
     }
 
     select top cell
-    list [expr {$width + 0.8}] $y
+    list [expr {$width + $reach}] $y
 }
 
 # TRACKS

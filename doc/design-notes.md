@@ -443,3 +443,32 @@ The track bench at tt on that tree gives tau of 143 ps, t_d of 52.3 ps (tau/t_d 
 At ss_cold on the same tree the track bench gives tau of 188 ps, t_d of 85.1 ps (tau/t_d 2.21), V_knee of 43.5 mV and N_1mV of 8.3, so 1 mV lands at tap 7 and the invariant is missed there again. From tt to ss_cold tau now grows by 1.32 while t_d grows by 1.63, because the resized latch follows its VBL current and the tap, whose pull-down is set by its switches and not by VBN, slows like a logic gate at 1.08 V and -40 C. Shortening t_d by 8 % would bring ss_cold to 9 and tt to about 12.8. The lasting fix is a tap whose delay is set by VBN, so that t_d follows IREF as the latch tail does. ff_cold and ss_hot were not run on this tree.
 
 The power bench on the same tree (commit 113e4ac, `signoff sim signoff/nectime.toml power --corner tt`, schematic) gives 160.7 uW mixed and 147.7 uW at all-zero input, so the row is missed by 10.7 uW after the merge, against 149.9 uW before it. The split by block has not been rerun on this tree.
+
+## Delay line drawn: builder faults
+
+The delay line is the first block with kit passives. layout/lib.tcl now has a passive part (`layout::passives`): the MIM capacitors and rppd resistors of a subcircuit in one row, resistors turned to lie along x, every terminal brought down to a Metal2 riser and a Metal3 track of the part's own channel. A plate reaches its riser through a via stack beside and below the plate (TopMetal1 strip, Metal5 island, via4, via3 and via2 for the top plate, a Metal5 tab for the bottom plate). The line is seven parts stacked (doc/nectime_dline_layout.png). These faults were found on the way, each by `signoff run signoff/nectime_dline.toml --only drc,lvs` or by the builder's own checks:
+
+- TopMetal1 neck (TM1.a). On a small capacitor the strip from the top plate ended at the plate's middle, and its corner and the 1.64 um plate left 0.83 um of metal on the diagonal. The strip now runs to the top of the plate.
+- Rails crossing rails. With the replica, bias and line stacked, VSS and VDD rails alternate, and the Metal1 join on the left would have crossed rails of the other net. Where it would, each net is joined by its own Metal2 strip with a via1 at every rail. The VDD strip first lay 0.2 um from the VSS strip (M2.b) and now lies 0.3 um out.
+- A strap through a plate's via stack. The IREF strap from the decoupling capacitors to the line crossed the Metal4 pads of the latch-load via stacks and shorted OUTP and OUTN to IREF. DRC saw nothing and LVS caught it. A passive part now reports its pads, and the stack refuses a strap within 0.6 um of a pad it passes.
+- Gates held at VSS. The replica's three off pair units have their gates on VSS and their sources on TAIL, so no rail link reaches them. A part can now tie a rail net to a track of its own (`ties`), through a riser from the rail at its left edge.
+- Tracks that do not meet. Parts of very different width (the 246 um line, the 8 um bias) share nets whose tracks have no common span. A strap now stretches a track to it where the track's own line in the part is free, and the block script places the replica's parts on the axis of their capacitors and sets the straps that must sit at a given part.
+
+Magic's cap_cmim generator raises any side under 2 um to 2 um, which would have drawn the 1.95 um latch loads 5 % too large. The builder lowers the generator's limit to the kit's 1.14 um (Cmim.a), so the loads are drawn to size and LVS matches them. Magic writes rppd without EXTBlock, so layout/extblock.py adds it over the resistor's pSD after the GDS is written.
+
+## Open: the drawn line is far slower than its schematic
+
+`signoff run signoff/nectime_dline.toml` passes DRC, LVS and extraction, but the row dline_order gets no value at any of the four corners, because in the extracted line the last taps and TEND do not rise before the line is cleared at the CLK fall. At tt taps 6 to 16 and at ff_cold taps 14 to 16 never rise, and at ss_hot and ss_cold no tap rises. On the schematic the same bench meets the row at all four corners. The figures below are from the layout of this branch, first against the netlist of commit 2f4256c (replica with 1.95 um MIM latch loads) and then against that of e1042b7 (replica without them), which main merged at 6fa6328.
+
+| Run (tt, dline_line, netlist e1042b7) | First tap after CLK | t_d |
+|---|---|---|
+| Schematic | 2.2 ns | 52 ps |
+| Extracted | 4.6 ns | not reached |
+| Extracted, wiring of the replica removed by hand | 2.6 ns | 193 ps |
+
+Two separate causes show in hand runs of the extracted deck (scratch copies):
+
+- The replica's latch. With the MIM loads, OUTP and OUTN carried 15.5 and 17.6 fF of wiring, 4.7 fF of it between the two, against 7 fF of MIM, and the replica had not decided 3 ns after CLK. Removing the wiring on OUTP and OUTN alone brought REPDONE back to 3.3 ns, and removing all wiring gave 2.7 ns against 3.0 ns on the schematic. Without the MIM loads (e1042b7) the two outputs still carry 13.6 and 14.9 fF, 3.9 fF between them, and with their wiring removed the first tap still came 3.4 ns after CLK, so the replica's other nets add to it.
+- The tap. Each MID node carries 9.3 fF of wiring, 6.4 fF of it coupling to the tap's own pin, RSTB, input and output on the neighbouring tracks and risers, against an estimated 3.5 fF of gates and junctions on the schematic. The starved discharge of MID sets t_d, so t_d rises about as much as the MID capacitance. Putting the two VBN fingers ahead of the switches did not shorten MID and lengthened SN and SW, so it was not kept.
+
+With the replica's wiring and that of every MID node removed from the extracted deck by hand, the row is met at tt with t_d of 59 ps, and with SW and SN cleared as well t_d is 50 ps against 52 ps on the schematic. The channel routing of the row builder costs each net a track and a riser per terminal, which suits the comparator (11 to 12 fF on its latch outputs, on devices four times larger) but not a tap whose nodes are meant to be a few fF. The tap needs a layout of its own, with MID, SW and SN in Metal1 inside the cell and only IN, OUT, TAP, RSTB and VBN on tracks, and the replica's latch outputs need the same. The long straps of IREF and AVG, which pass within 1.4 um of the OUTN strap, should also leave the replica's stack.
