@@ -10,11 +10,13 @@
 * trip point and the transient paused, so a deck with after > 0 can resume it.
 .control
 let supply = @vdd[dc]
-* The range reaches 20 uV further above zero, so the first step is not at
-* exactly 0 V, where a comparator without mismatch would stay metastable. The
-* ends must print exactly, because the record is replayed from them.
+* The range reaches about one final step further above zero, rounded to 1 uV so
+* that its ends print exactly (the record is replayed from them). Zero then lies
+* about half a final step from every level the search applies, because a channel
+* without mismatch trips within microvolts of zero and a level on its trip point
+* would leave the latch undecided at the read.
 let low = -range
-let high = range + 20e-6
+let high = range + floor(2e6 * range / 2^steps + 0.5) * 1e-6
 echo "supply $&supply" > $record
 echo "range $&low $&high" >> $record
 
