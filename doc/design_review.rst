@@ -132,3 +132,126 @@ row says what it waits for.
        cycles are exactly +5 or -5 mV, each after a larger error of the
        opposite sign.
      - sign row at every corner (benches/stimulus/sign.inc).
+
+Second review
+-------------
+
+The first transistor channel was read again with its results, and the revised
+plan with it. These rows carry the findings of that reading (S1 to S8) and of
+the revised plan (P1 to P5). Figures below come from the whole
+``signoff run signoff/nectime.toml`` of commit a1a8422 on the schematic unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The launch replica's gates sat on V_REF alone, so its kick shifted
+       the channel's trip by about 2 mV in continuous operation: +1.5 mV
+       read negative and the negative side read up to two codes more.
+     - high
+     - The replica's gates sit on a node fed from both pins through two
+       equal 62 kOhm rppd resistors, so its kick reaches the pins as common
+       mode.
+     - Own rows trip_mean (trip found in the sweep's own transient within
+       0.3 mV of zero, at every corner) and overdrive_recovery (+1 mV right
+       after -50 mV and -1 mV right after +50 mV, at every corner). The trip
+       now lies within 10 uV of zero at tt, ss_cold and ff_cold.
+   * - S2
+     - Offset sigma of 11 to 25 mV: stage 2's mismatch reached the input
+       through a handover gain below 1.
+     - high
+     - A weak stage-1 tail at L = 0.35 um, latch and reset devices off
+       minimum length and larger, no MIM load. The breakdown by device group
+       before and after is in doc/design-notes.md.
+     - offset_sigma, 30 samples: 2.09, 2.28 and 1.89 mV at tt, ss_hot and
+       ss_cold (limit 2.5 mV; the 1.5 mV stretch aim is missed).
+   * - S3
+     - The launch missed at ss_cold (every error of 5 mV and more read MAG
+       15) and at ff_cold (1 mV at tap 14).
+     - high
+     - A saturated replica of the whole comparator with its own detector
+       copy, imbalanced by sizes, starts the line.
+     - Track bench and doc/corners.md. N_1mV is inside 9 to 14 at tt,
+       ss_hot and ff_cold, and at 8.3 at ss_cold it is still listed in
+       signoff/pending (launch_tracking).
+   * - S4
+     - CI took about 400 CPU-minutes, past what a 2-core CI machine can do
+       in 120 minutes.
+     - high
+     - The offset search runs inside one transient on a comparator fixture
+       (about 8 CPU-s a sample), the sweep's search inside the sweep's own
+       transient, the ramp is 33 cycles, sign and latency run at reltol
+       1e-3 where signs and codes matched, and the block benches that no row
+       uses are not run.
+     - doc/cpu-time.md from the clean-clone CI run.
+   * - S5
+     - Power of 196 uW against 150 uW; the capture latches followed their
+       taps at all-zero input.
+     - medium
+     - Capture latches cleared by DONE and set only in a short pulse from the
+       rise of DONE that TEND blocks; smaller taps.
+     - power row: 160.7 uW at tt with the resized comparator, still listed in
+       signoff/pending with the split by block in doc/design-notes.md.
+   * - S6
+     - Noise estimate of 1.69 mV against 1 mV from a 140 ps integration.
+     - medium
+     - The slower handover of S2 (T_int now about 370 ps).
+     - noise row: 0.49 mV rms at tt; contributions by device in
+       doc/design-notes.md.
+   * - S7
+     - A review row named a fault patch that did not exist, and README
+       figures came from an earlier commit.
+     - low
+     - R4 names tests/faults/iref_open.patch; every figure in README.md and
+       doc/ names its run.
+     - Reading of README.md and doc/.
+   * - S8
+     - Runs that died with 'timestep too small' and operating points that
+       converged only through ngspice's transient fallback.
+     - high
+     - Reset-state nodesets in benches/channel.inc and the line's nets in
+       benches/channel_reset.inc; the comparator fixture starts with CLK low.
+     - The channel operating point converges directly in 42 to 57
+       iterations; no note of a transient fallback and no dead run among the
+       90 offset samples.
+   * - P1
+     - A regenerating replica with a 90 mV imbalance decides at handover, so
+       50 mV reads MAG 15.
+     - high
+     - The replica is a saturated reference and the invariant is N_1mV
+       between 9 and 14.
+     - Track bench and doc/corners.md (see S3).
+   * - P2
+     - Power cannot close with latches that follow their taps (23 uW floor).
+     - high
+     - Strobed capture latches (S5).
+     - power row; the capture latches draw 1.7 uW at all-zero input.
+   * - P3
+     - The landing taps left out the dummy tap.
+     - medium
+     - n = (tau / t_d) ln(V_knee / dV) - 1, so the rule is N_1mV between 9
+       and 14.
+     - meas/track.tcl and its tests.
+   * - P4
+     - A zero-input cycle whose trip is 20 uV off decides and reads SIGN_O 1,
+       MAG 0, which a bench that expects the zero bin fails.
+     - medium
+     - The latency measurement judges a zero-input cycle by MAG 0 and VALID
+       high within 5 ns, with either sign.
+     - tests/meas/channel.test (a zero-input case of each sign, and a
+       nonzero MAG at zero input that must fail); latency row 4.43 and
+       4.51 ns at ss_cold and ss_hot.
+   * - P5
+     - A one-row ABBA pair cannot give mirrored DIP and DIN wiring.
+     - low
+     - Two rows, ABBAABBAAB over BAABBAABBA, the upper row drawn as the
+       mirror image of the lower (layout/nectime_comp.tcl).
+     - LVS of the drawn comparator (signoff/nectime_comp.toml); DIP and DIN
+       carry 37.7 and 38.0 fF of extracted wiring.
