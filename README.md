@@ -23,33 +23,46 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-All figures come from one run of `bash .ci/run` (whole `signoff run signoff/nectime.toml`) in a
-fresh clone of commit f0c4f5c with an empty HOME, on the schematic with estimated wire loads. That
-run ended with the offset search range at +-40 mV, which 16 of the 90 offset samples exceeded; the
-search now covers +-150 mV.
+The figures come from the whole `signoff run signoff/nectime.toml` of commit a1a8422 on this
+machine, on the schematic with estimated wire loads, except where the row names another run. The
+sweep rows at ss_hot come from `signoff sim signoff/nectime.toml sweep --corner ss_hot` after the
+search fix of commit 68d0a23, because that run's search stopped on an undecided step there (see
+doc/design-notes.md). The drawn blocks' figures come from `signoff run` of their own
+configurations on the same tree.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, ramp through zero | 0 cycles | 0 cycles | tt | schematic | met |
 | function_corners, the same ramp | 0 cycles | 0 cycles | all four | schematic | met |
-| sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | schematic | met |
-| code_count, 1 to 50 mV | at least 6 codes | 6 codes | ss_cold, ff_cold | schematic | met |
-| code_count_stretch | at least 8 codes | 6 codes | ss_cold, ff_cold | schematic | missed (stretch) |
-| code_monotonic | 0 reversals | 4 reversals | ff_cold | schematic | open |
-| latency at 1 mV and zero | 5 ns | not printed (+1 mV after -1 mV reads negative) | ss_hot, ss_cold | schematic | open |
-| offset_sigma | 2.5 mV | about 18 mV (25 of 30 samples) | tt | schematic, 30 samples | open |
-| noise (estimate from .noise) | 1 mV rms | 1.69 mV rms | tt | schematic | open |
-| power | 150 uW | 196 uW | tt | schematic | open |
+| sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | schematic | met on the schematic, not yet on the extracted core |
+| code_monotonic | 0 reversals | 0 reversals | all four | schematic | met |
+| code_count, 1 to 50 mV | at least 6 codes | 6 codes (10 at tt) | ss_cold | schematic | met |
+| code_count_stretch | at least 8 codes | 6 codes | ss_cold | schematic | missed (stretch) |
+| latency at 1 mV and zero | 5 ns | 4.51 ns | ss_hot | schematic | met on the schematic, not yet on the extracted core |
+| offset_sigma, 30 samples | 2.5 mV | 2.28 mV | ss_hot | schematic with mismatch | met |
+| offset_sigma_stretch | 1.5 mV | 2.28 mV | ss_hot | schematic with mismatch | missed (stretch) |
+| noise (estimate from .noise) | 1 mV rms | 0.49 mV rms | tt | schematic | met |
+| power | 150 uW | 160.7 uW | tt | schematic | open |
+| trip_mean (own row) | within 0.3 mV | within 0.01 mV | all four | schematic | met |
+| overdrive_recovery (own row) | 0 cycles | 0 cycles | all four | schematic | met |
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
 | model_agreement, logic, flow rows | | not built | | | open |
 
-The planted fault (tests/faults/iref_open.patch) opens the delay line's IREF pin, and function_tt
-catches it with 63 error cycles of 63 (`signoff sim` of the ramp at tt on a patched copy of commit
-fddf3df).
+The drawn blocks each have a configuration of kind analog with their own rows, at the four corners:
 
-Every figure above comes from the schematic with estimated wire loads, since no block is drawn yet.
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
-The corner table of the latch time constant against the tap delay is in `doc/corners.md`.
+| Block | Configuration | DRC, LVS | Own row on the extracted block | Area |
+|---|---|---|---|---|
+| Comparator | signoff/nectime_comp.toml | clean, match | comp_sign: 0 wrong signs from 300 mV to 1 mV | 39.6 um x 32.1 um |
+| Done detector | signoff/nectime_done.toml | clean, match | done_delay 507 ps at ss_cold (at most 700 ps), no false firing | 23.6 um x 10.1 um |
+| Delay line | signoff/nectime_dline.toml | clean, match | dline_order: open, the drawn taps are too slow | 246 um x 83 um |
+
+The planted faults are tests/faults/iref_open.patch (the line's IREF pin open, caught by
+function_tt) and tests/faults/short_ties.patch (rail ties drawn only at one end of a block, caught
+by the kit's DRC and by the project's own rule script). The channel benches still simulate the
+schematic of every block, for the reasons in `signoff/pending` (extracted_core). Rows that are
+not met, and parts not built yet, are listed there with their reasons. The corner table of the
+latch time constant against the tap delay is in `doc/corners.md`, and the crossing runs are in
+`doc/crossings.md`.
 
 ## Blocks
 
@@ -57,8 +70,8 @@ The corner table of the latch time constant against the tap delay is in `doc/cor
 |---|---|---|
 | Comparator | cells/nectime_comp.spice | VDD VSS CLK INP INN VBL OUTP OUTN |
 | Done detector | cells/nectime_done.spice | VDD VSS OUTP OUTN DONE SIGN |
-| Delay line | cells/nectime_dline.spice | VDD VSS CLK VREF IREF VBL TAP1..TAP16 TEND |
-| Capture latches | cells/nectime_capture.spice | VDD VSS DONE TAP1..TAP16 Q1..Q16 |
+| Delay line | cells/nectime_dline.spice | VDD VSS CLK VFB VREF IREF VBL TAP1..TAP16 TEND |
+| Capture latches | cells/nectime_capture.spice | VDD VSS DONE TEND TAP1..TAP16 Q1..Q16 |
 | Channel | cells/nectime_channel.spice | VDD VSS CLK VFB VREF IREF DONE SIGN Q1..Q16 TEND |
 | Encoder | rtl/nectime_enc.sv | clk tend rst_n done sign q[15:0], sign_o mag[3:0] valid |
 
@@ -78,16 +91,22 @@ means that everything that failed is on the list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the ramp through zero at tt and prints each step's dV, SIGN_O, MAG and VALID |
-| `make test` | what CI runs: the Tcl tests, the stimulus check, the offset search against a known source, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs: the Tcl tests, the stimulus check, the offset search against a known source, the own rule script on the drawn blocks, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the comparator, the done detector and the delay line in Magic (build/layout/*.gds) |
+| `make rules` | the project's own check of LU.b and the wide-metal spacing on every drawn block |
+| `make layout-png` | the layout pictures in doc/ |
 | `make corners` | the tracking table in doc/corners.md, from the track bench at the four corners |
+| `make crossings` | each block's shortest bench and the track bench at the crossings, into doc/crossings.md (outside CI) |
 | `make cosim` | builds the encoder's d_cosim library with Verilator |
 
-The tools used are ngspice, Verilator, Tcl with tcltest, GNU make, patch and the IHP SG13G2 PDK
-under `$PDK_ROOT`. `.ci/run` installs the Debian packages and runs `make test`.
+The tools used are ngspice, Verilator, Magic, Tcl with tcltest, GNU make, patch and the IHP SG13G2
+PDK under `$PDK_ROOT`; the layout pictures use KLayout's Python module ($PYTHON_EXE). `.ci/run` installs the Debian packages and runs `make test`.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, case by case, with what covers each.
 - `doc/design-notes.md`: each design failure with its cause and fix.
 - `doc/corners.md`: tau, t_d and the landing taps at each corner.
+- `doc/crossings.md`: the block benches at the crossings of the supply, temperature and process ranges.
+- `doc/*_layout.png`: the drawn blocks.
 - `doc/cpu-time.md`: CPU time of each bench and of CI.
