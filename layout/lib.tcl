@@ -388,9 +388,9 @@ proc layout::build {name top spice columns {options {}}} {
                 set rail_y [expr {$lower ? $rail / 2 : $top_rail + $rail / 2}]
                 paint_box metal1 [expr {$x + $sign * abs($pad_x)}] $diffusion_y [expr {$end + $sign * $wire / 2}] $rail_y
             } else {
-                via1 $end $diffusion_y
+                via 1 $end $diffusion_y
                 riser $end $diffusion_y [dict get $track $net]
-                via2 $end [dict get $track $net]
+                via 2 $end [dict get $track $net]
             }
         }
 
@@ -398,10 +398,10 @@ proc layout::build {name top spice columns {options {}}} {
         set toward [expr {$lower ? 1 : -1}]
         set stub [expr {$gate_at + $toward * 0.3}]
         paint_box metal1 [expr {$x - 0.155}] [expr {$gate_at - $toward * 0.08}] [expr {$x + 0.155}] [expr {$stub + $toward * 0.105}]
-        via1 $x $stub
+        via 1 $x $stub
         set net [dict get $cell net_gate]
         riser $x $stub [dict get $track $net]
-        via2 $x [dict get $track $net]
+        via 2 $x [dict get $track $net]
     }
 
     # TRACKS AND PORT LABELS
@@ -423,9 +423,9 @@ proc layout::build {name top spice columns {options {}}} {
     foreach net $ties index [lsearch -all $ties *] {
         set tie_x [expr {0.4 + $index * 0.8}]
         set rail_y [expr {$net eq "VSS" ? $rail / 2 : $top_rail + $rail / 2}]
-        via1 $tie_x $rail_y
+        via 1 $tie_x $rail_y
         riser $tie_x $rail_y [dict get $track $net]
-        via2 $tie_x [dict get $track $net]
+        via 2 $tie_x [dict get $track $net]
     }
     foreach net $rails bottom [list 0.0 $top_rail] {
         if {$net eq ""} {
@@ -597,10 +597,10 @@ proc layout::passives {name top spice items {options {}}} {
             }
             if {$net eq $rail_net} {
                 riser $terminal_x $landing [expr {$rail / 2}]
-                via1 $terminal_x [expr {$rail / 2}]
+                via 1 $terminal_x [expr {$rail / 2}]
             } else {
                 riser $terminal_x $landing [dict get $track $net]
-                via2 $terminal_x [dict get $track $net]
+                via 2 $terminal_x [dict get $track $net]
             }
         }
     }
@@ -666,8 +666,8 @@ proc layout::plate_stack {x y} {
     paint_box metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     paint_box via4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     paint_box metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-    via3 $x $y
-    via2 $x $y
+    via 3 $x $y
+    via 2 $x $y
 }
 
 # A Metal2 riser from a via at 'from' to a track at 'to', at least 0.7 um long
@@ -679,28 +679,15 @@ proc layout::riser {x from to} {
     paint_box metal2 [expr {$x - $wire / 2}] $start [expr {$x + $wire / 2}] $to
 }
 
-proc layout::via1 {x y} {
+# A via of the given level (1 for Metal1 to Metal2, up to 3) with its metal patches,
+# the lower one long along x and the upper one along y.
+proc layout::via {level x y} {
     variable via
     set half [expr {$via / 2}]
-    patch metal1 $x $y x
-    patch metal2 $x $y y
-    paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc layout::via2 {x y} {
-    variable via
-    set half [expr {$via / 2}]
-    patch metal2 $x $y y
-    patch metal3 $x $y x
-    paint_box via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc layout::via3 {x y} {
-    variable via
-    set half [expr {$via / 2}]
-    patch metal3 $x $y x
-    patch metal4 $x $y y
-    paint_box via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    lassign [lrange {metal1 metal2 metal3 metal4} [expr {$level - 1}] $level] lower upper
+    patch $lower $x $y [expr {$level % 2 ? "x" : "y"}]
+    patch $upper $x $y [expr {$level % 2 ? "y" : "x"}]
+    paint_box via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Metal around a 0.19 um cut: 0.01 um on every side and 0.06 um at the two ends
@@ -852,7 +839,7 @@ proc layout::stack {name parts ports {straps {}}} {
                     paint_box metal3 $new_from [expr {$track_y - $wire / 2}] $new_to [expr {$track_y + $wire / 2}]
                     dict lappend lines $index [list $net $track_y $new_from $new_to $index]
                 }
-                via3 $strap_x $track_y
+                via 3 $strap_x $track_y
             }
             paint_box metal4 [expr {$strap_x - $wire / 2}] [expr {$low - 0.155}] [expr {$strap_x + $wire / 2}] [expr {$high + 0.155}]
         }
@@ -931,7 +918,7 @@ proc layout::stack {name parts ports {straps {}}} {
         foreach level $levels {
             lassign $level level shift
             paint_box metal1 $strip $level $shift [expr {$level + $rail}]
-            via1 [expr {$strip + 0.3}] [expr {$level + $rail / 2}]
+            via 1 [expr {$strip + 0.3}] [expr {$level + $rail / 2}]
         }
         paint_box metal2 $strip $low [expr {$strip + 0.6}] $high
     }
