@@ -178,9 +178,10 @@ the row says otherwise.
      - high
      - A saturated replica of the whole comparator with its own detector
        copy, imbalanced by sizes, starts the line.
-     - Track bench and doc/corners.md. N_1mV is inside 9 to 14 at tt,
-       ss_hot and ff_cold, and at 8.3 at ss_cold it is still listed in
-       signoff/pending (launch_tracking).
+     - Track bench and doc/corners.md (commit 00570d5). N_1mV is 11.9,
+       9.9 and 13.5 at tt, ss_hot and ff_cold, but 8.3 at ss_cold, and 1 mV
+       lands at tap 14 at ff_cold, so the case stays in signoff/pending
+       (launch_tracking).
    * - S4
      - CI took about 400 CPU-minutes, past what a 2-core CI machine can do
        in 120 minutes.

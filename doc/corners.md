@@ -1,6 +1,6 @@
 # Tracking across corners
 
-Schematic with estimated wire loads, from `signoff sim signoff/nectime.toml track --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/corners` (`make corners`) on commit 2f4256c.
+Schematic with estimated wire loads, from `signoff sim signoff/nectime.toml track --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/corners` (`make corners`) on commit 00570d5.
 
 The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the
 decision times (CLK to DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at
@@ -12,22 +12,10 @@ the other sign, and the last column counts the cycles of 1 mV or more read with 
 
 | Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | wrong signs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 121.6 | 52.24 | 2.327 | 1535 | 79.42 | 10.18 | 1 | 9 | 0.2305 | 0 |
-| ss_hot | 207.3 | 83.63 | 2.479 | 1948 | 75.71 | 10.72 | 1 | 10 | 0.3647 | 0 |
-| ss_cold | 211.2 | 85.06 | 2.483 | 2037 | 33.87 | 8.745 | 0 | 7 | 0.375 | 0 |
-| ff_cold | 84.19 | 35.1 | 2.398 | 1315 | 87.83 | 10.73 | 2 | 11 | 0.1575 | 0 |
+| tt | 143.1 | 52.25 | 2.739 | 1789 | 75.56 | 11.85 | 2 | 11 | 0.23 | 0 |
+| ss_hot | 213.5 | 83.65 | 2.552 | 2383 | 47.53 | 9.853 | 1 | 10 | 0.3646 | 0 |
+| ss_cold | 188.1 | 85.06 | 2.211 | 2136 | 43.56 | 8.345 | 0 | 7 | 0.3753 | 0 |
+| ff_cold | 110.3 | 35.1 | 3.143 | 1580 | 72.85 | 13.48 | 3 | 14 | 0.157 | 0 |
 
 N_1mV lies outside 9 to 14 at ss_cold.
-
-The comparator here is the first cut's, with its MIM load capacitors. Its knee at ss_cold (34 mV) lies far below the other corners (76 to 88 mV), so ss_cold would need tau/t_d of 2.56 where the line gives 2.48 (the other corners would then stay between 10.5 and 11.2). The launch follows the comparator: tap 1 rises 4.0 (ff_cold) to 4.8 (ss_hot) tap delays after t_sat. At every corner +1 mV after -50 mV and -1 mV after +50 mV read the right sign and land at the same tap.
-
-## After the comparator was resized
-
-Two single runs of the track bench on the merge of the resized comparator (commit bc3ae28, schematic), `signoff sim signoff/nectime.toml track --corner CORNER`:
-
-| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | wrong signs |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 143.1 | 52.25 | 2.74 | 1789 | 75.56 | 11.85 | 2 | 11 | 0.23 | 0 |
-| ss_cold | 188.2 | 85.06 | 2.212 | 2136 | 43.52 | 8.346 | 0 | 7 | 0.3753 | 0 |
-
-ss_hot and ff_cold were not run on this tree. N_1mV misses its floor of 9 at ss_cold (see doc/design-notes.md).
+1 mV lands past tap 13 at ff_cold.
