@@ -1,5 +1,6 @@
 namespace eval search {
     variable split_share 0.6   ;# |OUTP - OUTN| / VDD that counts as a decision
+    variable step_share 0.05   ;# the same for a search step, which may still be regenerating
     variable check_step 0.5e-3 ;# the checks sit this far either side of the trip point, in V
 }
 
@@ -50,9 +51,12 @@ proc search::read {path} {
 
 # DECISION OF ONE STEP
 # 1 for OUTP high, 0 for OUTN high; an error where the outputs never split.
-proc search::decision {supply outp outn where} {
+proc search::decision {supply outp outn where {share {}}} {
     variable split_share
-    if {abs($outp - $outn) < $split_share * $supply} {
+    if {$share eq ""} {
+        set share $split_share
+    }
+    if {abs($outp - $outn) < $share * $supply} {
         error [format "decision edge missing at %s (OUTP %.3f V, OUTN %.3f V)" $where $outp $outn]
     }
     return [expr {$outp > $outn}]
@@ -64,6 +68,7 @@ proc search::decision {supply outp outn where} {
 # little above and below the result decide each way and repeat.
 proc search::trip {record} {
     variable check_step
+    variable step_share
     set supply [dict get $record supply]
     lassign [dict get $record range] low high
     set bottom $low
@@ -76,7 +81,12 @@ proc search::trip {record} {
         if {abs($input - $middle) > 1e-7 + 1e-6 * abs($middle)} {
             error [format "step %d applied %.6g V where the search needs %.6g V" $number $input $middle]
         }
-        if {[decision $supply $outp $outn "step $number"]} {
+        # A step that lands within a fraction of a microvolt of the trip point is
+        # still regenerating at the read. It counts by the side it is moving to,
+        # because regeneration does not reverse, and the search then ends within
+        # one final step of that level anyway. Outputs that have not moved apart
+        # at all are still refused.
+        if {[decision $supply $outp $outn "step $number" $step_share]} {
             set high $middle
         } else {
             set low $middle

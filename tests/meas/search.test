@@ -36,6 +36,25 @@ test search-9 {a trip point beyond the search range is refused, either side} -bo
     list [catch {trip_of above 0.025} above] [catch {trip_of below -0.025} below] $above $below
 } -match glob -result {1 1 {*end of the search range} {*end of the search range}}
 
+test search-10 {a step still regenerating at the read counts by its side, either way} -body {
+    set results {}
+    foreach {name outp outn} {falling 0.066 0.578 rising 0.578 0.066} {
+        set path [file join $scratch $name.txt]
+        synth::record $path 0.003 12 0.02
+        set handle [open $path r]
+        set lines [split [string trim [read $handle]] "\n"]
+        close $handle
+        set step [lindex $lines 2]
+        lset lines 2 [lreplace $step 3 4 $outp $outn]
+        set handle [open $path w]
+        puts $handle [join $lines "\n"]
+        close $handle
+        lappend results [catch {search::trip [search::read $path]} message] $message
+    }
+    list [lindex $results 0] [expr {abs([lindex $results 1] - 0.003) < 1e-4}] \
+        [lindex $results 2] [string match {*step 2 applied*} [lindex $results 3]]
+} -result {0 1 1 1}
+
 test search-6 {a missing record is refused} -body {
     search::read [file join $scratch absent.txt]
 } -returnCodes error -match glob -result {*is missing}
