@@ -21,10 +21,10 @@ stimulus:
 # SIGN-OFF
 # Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.
 signoff: cosim layout
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # OFFSET SEARCH AGAINST A KNOWN SOURCE
 offset-case: cosim
