@@ -472,3 +472,13 @@ Two separate causes show in hand runs of the extracted deck (scratch copies):
 - The tap. Each MID node carries 9.3 fF of wiring, 6.4 fF of it coupling to the tap's own pin, RSTB, input and output on the neighbouring tracks and risers, against an estimated 3.5 fF of gates and junctions on the schematic. The starved discharge of MID sets t_d, so t_d rises about as much as the MID capacitance. Putting the two VBN fingers ahead of the switches did not shorten MID and lengthened SN and SW, so it was not kept.
 
 With the replica's wiring and that of every MID node removed from the extracted deck by hand, the row is met at tt with t_d of 59 ps, and with SW and SN cleared as well t_d is 50 ps against 52 ps on the schematic. The channel routing of the row builder costs each net a track and a riser per terminal, which suits the comparator (11 to 12 fF on its latch outputs, on devices four times larger) but not a tap whose nodes are meant to be a few fF. The tap needs a layout of its own, with MID, SW and SN in Metal1 inside the cell and only IN, OUT, TAP, RSTB and VBN on tracks, and the replica's latch outputs need the same. The long straps of IREF and AVG, which pass within 1.4 um of the OUTN strap, should also leave the replica's stack.
+
+## Search steps left undecided at the read
+
+Two runs stopped the whole offset row in the clean-clone CI run of commit 2184028: ss_hot samples 8 and one other ended with "decision edge missing at step 16" (OUTP 0.578 V, OUTN 0.066 V at 1.08 V). The sweep's search at ss_hot had stopped the same way in the whole run of commit a1a8422, at step 12, 0.23 uV from the trip point. A transient has no noise, so a search level that falls within a fraction of a microvolt of the trip point leaves the latch still regenerating 4.8 ns after the clock edge, when the step is read, and the measurement took that as a missing decision.
+
+Two changes mend it. The search range now reaches about one final step further above zero (rounded to 1 uV, so the record's range prints exactly), which puts zero halfway between the levels that the last steps can apply, because a channel without mismatch trips within microvolts of zero. For a random trip point that is not enough, so meas/search.tcl now counts a step by the side that its outputs are moving to once they are 0.05 VDD apart; regeneration does not reverse, and the search then ends within one final step of that level. Outputs that have not moved apart are still refused, and the four checks at 0.5 mV either side still need the full 0.6 VDD split. The two stopped records now give -1.65 and +0.56 mV.
+
+## Crossings
+
+`make crossings` (benches/crossings/run.tcl, commit 2184028 with the crossing corners of benches/crossings/crossings.toml) ran each block's shortest bench and the track bench once, on the schematic. Every comparator and detector decision had the right sign, the line kept its tap order and its capture latches made no error. The launch did not hold at two crossings. At ff 1.08 V 125 C the comparator's knee falls to 23 mV and 1 mV lands at tap 16 (N_1mV 10.3, taps of the low-supply corner are slower than tau suggests), and at ff with res/cap wcs 1 mV lands at tap 14 (N_1mV 13.2). Both are listed with the corner misses under launch_tracking in signoff/pending.
