@@ -138,9 +138,9 @@ Second review
 
 The first transistor channel was read again with its results, and the revised
 plan with it. These rows carry the findings of that reading (S1 to S8) and of
-the revised plan (P1 to P5). Figures below come from the whole
-``signoff run signoff/nectime.toml`` of commit a1a8422 on the schematic unless
-the row says otherwise.
+the revised plan (P1 to P5). Figures below come from the clean-clone run of
+``bash .ci/run`` on commit 28a6eaf, on the schematic unless the row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,8 @@ the row says otherwise.
      - Own rows trip_mean (trip found in the sweep's own transient within
        0.3 mV of zero, at every corner) and overdrive_recovery (+1 mV right
        after -50 mV and -1 mV right after +50 mV, at every corner). The trip
-       now lies within 10 uV of zero at tt, ss_cold and ff_cold.
+       now lies 0.1 uV from zero at every corner, and the recovery case reads
+       right at every corner.
    * - S2
      - Offset sigma of 11 to 25 mV: stage 2's mismatch reached the input
        through a handover gain below 1.
@@ -170,8 +171,9 @@ the row says otherwise.
      - A weak stage-1 tail at L = 0.35 um, latch and reset devices off
        minimum length and larger, no MIM load. The breakdown by device group
        before and after is in doc/design-notes.md.
-     - offset_sigma, 30 samples: 2.09, 2.28 and 1.89 mV at tt, ss_hot and
-       ss_cold (limit 2.5 mV; the 1.5 mV stretch aim is missed).
+     - offset_sigma, 30 samples at each of tt, ss_hot and ss_cold: 1.89 to
+       2.28 mV, worst at ss_hot (limit 2.5 mV; the 1.5 mV stretch aim is
+       missed).
    * - S3
      - The launch missed at ss_cold (every error of 5 mV and more read MAG
        15) and at ff_cold (1 mV at tap 14).
@@ -220,8 +222,9 @@ the row says otherwise.
      - Reset-state nodesets in benches/channel.inc and the line's nets in
        benches/channel_reset.inc; the comparator fixture starts with CLK low.
      - The channel operating point converges directly in 42 to 57
-       iterations; no note of a transient fallback and no dead run among the
-       90 offset samples.
+       iterations; the CI run had no note of a transient fallback and all 90
+       offset samples gave a value (a search step left regenerating at the
+       read now counts by its side, see doc/design-notes.md).
    * - P1
      - A regenerating replica with a 90 mV imbalance decides at handover, so
        50 mV reads MAG 15.

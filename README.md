@@ -23,12 +23,10 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-The figures come from the whole `signoff run signoff/nectime.toml` of commit a1a8422 on this
-machine, on the schematic with estimated wire loads, except where the row names another run. The
-sweep rows at ss_hot come from `signoff sim signoff/nectime.toml sweep --corner ss_hot` after the
-search fix of commit 68d0a23, because that run's search stopped on an undecided step there (see
-doc/design-notes.md). The drawn blocks' figures come from `signoff run` of their own
-configurations on the same tree.
+The figures come from one run of `bash .ci/run` in a fresh clone of commit 28a6eaf with an empty
+HOME (every configuration in `signoff/`, whole), on the schematic with estimated wire loads for the
+channel's rows and on the extracted layout for the drawn blocks' own rows. That run ended SIGNOFF
+OPEN for the channel and the delay line and SIGNOFF PASS for the comparator and the done detector.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -48,7 +46,7 @@ configurations on the same tree.
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
 | model_agreement, logic, flow rows | | not built | | | open |
 
-The drawn blocks each have a configuration of kind analog with their own rows, at the four corners:
+The drawn blocks each have a configuration of kind analog with their own rows, at the four corners (extracted, same run):
 
 | Block | Configuration | DRC, LVS | Own row on the extracted block | Area |
 |---|---|---|---|---|
