@@ -333,14 +333,7 @@ proc layout::build {name top spice columns {options {}}} {
             error "port $port reaches no device terminal of $name"
         }
     }
-    set slots [assign_tracks $risers $nets [dict get $options alone]]
-    set track [dict create]
-    set index 0
-    dict for {net slot} $slots {
-        dict set track $net [expr {$channel_bottom + $slot * $track_pitch}]
-        set index [expr {max($index, $slot + 1)}]
-    }
-    set channel_top [expr {$channel_bottom + ($index - 1) * $track_pitch}]
+    lassign [track_levels [assign_tracks $risers $nets [dict get $options alone]] $channel_bottom] track channel_top
 
     set upper_bottom [expr {$channel_top + $channel_margin + $upper_gate_drop}]
     set upper_top 0.0
@@ -539,15 +532,8 @@ proc layout::passives {name top spice items {options {}}} {
             error "port $port reaches no passive of $name"
         }
     }
-    set slots [assign_tracks $risers $nets [dict get $options alone]]
     set channel_bottom [expr {$rail_net eq "" ? 1.0 : $rail + 1.0}]
-    set track [dict create]
-    set count 0
-    dict for {net slot} $slots {
-        dict set track $net [expr {$channel_bottom + $slot * $track_pitch}]
-        set count [expr {max($count, $slot + 1)}]
-    }
-    set channel_top [expr {$channel_bottom + ($count - 1) * $track_pitch}]
+    lassign [track_levels [assign_tracks $risers $nets [dict get $options alone]] $channel_bottom] track channel_top
     set landing [snap [expr {$channel_top + $channel_margin + 0.5}]]
 
     # ITEMS AND THEIR VIA STACKS
@@ -925,6 +911,18 @@ proc layout::stack {name parts ports {straps {}}} {
 
     select top cell
     list [expr {$width + $reach}] $y
+}
+
+# Track heights from track indices: net -> y, and the height of the top track.
+proc layout::track_levels {slots bottom} {
+    variable track_pitch
+    set track [dict create]
+    set count 0
+    dict for {net slot} $slots {
+        dict set track $net [expr {$bottom + $slot * $track_pitch}]
+        set count [expr {max($count, $slot + 1)}]
+    }
+    list $track [expr {$bottom + ($count - 1) * $track_pitch}]
 }
 
 # TRACKS
