@@ -356,10 +356,11 @@ A first resized cell with the latch PMOS at 4 um (ng=2, L = 0.5 um) met the offs
 
 ## Comparator power over its budget
 
-At tt the resized comparator draws 50.6 uW over mixed cycles and 57.2 uW at zero input against 45 uW. The first cut drew 43.5 and 49.1 uW. The extra comes from the larger latch and reset devices, which are charged every cycle. Two recorded attempts did not pay off:
+At tt the resized comparator draws 50.6 uW over mixed cycles and 57.2 uW at zero input against 45 uW. The first cut drew 43.5 and 49.1 uW. The extra comes from the larger latch and reset devices, which are charged every cycle. Three recorded attempts did not pay off:
 
 - Three VBL units in the stage-2 tail instead of four gave 54.4 uW at zero input, and t_sat rose from 1.58 to 1.90 ns at tt.
 - The input pair at L = 1 um (2.2 um units, same area) gave 56.5 uW, and t_sat rose to 1.64 ns.
+- The clock buffer at about half its size (first stage 0.6 um, CLKD pull-up 1.5 um) gave 161.7 uW for the channel with the mixed input and 147.0 uW at zero input, against 160.7 and 147.7 uW (`signoff sim signoff/nectime.toml power --corner tt`, schematic, tree of commit 357e683 with only that change), and the decision at 300 mV moved from 1.58 to 1.57 ns. The slower CLKB and CLKD edges cost as much as the smaller gates saved, so the buffer was left as it was.
 
 A scratch copy of comp_tau at tt (commit f4459aa cell, schematic) with the precharge devices and the clock buffer on supplies of their own split the figure as below.
 
