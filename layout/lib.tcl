@@ -14,6 +14,9 @@ namespace eval layout {
     variable channel_margin 0.6 ;# gate via to the first track, either side
     variable well_margin 0.6    ;# NWell beyond a PMOS row
     variable strap_pitch 0.6    ;# Metal4 straps between stacked parts
+    variable share_gap 0.1      ;# two columns with one riser between them, beyond their contacts' reach
+    variable bar_room 0.6       ;# a Metal1 bar of one net between the lower row and its rail
+    variable bar_width 0.3
     variable passive_gap 2.0    ;# between passives, for Metal5 and TopMetal1 spacing of wide plates
     variable landing_drop 1.5   ;# a plate's via stack below its plate
     variable landing_offset 1.0 ;# and beside its middle, top plate left and bottom plate right
@@ -178,8 +181,11 @@ proc layout::build {name top spice columns {options {}}} {
     variable track_pitch
     variable channel_margin
     variable well_margin
+    variable share_gap
+    variable bar_room
+    variable bar_width
 
-    set options [dict merge {upper pmos devices * ports {} alone {} ties {}} $options]
+    set options [dict merge [list upper pmos devices * ports {} alone {} ties {} share {} pitch $track_pitch first {} bar {}] $options]
     set upper [dict get $options upper]
     set ties [dict get $options ties]
     set netlist [netlist $spice $top]
@@ -265,19 +271,44 @@ proc layout::build {name top spice columns {options {}}} {
             lappend cells [dict create unit [lindex $unit 0] row $row pins $pins reach $reach \
                 flip [expr {[lindex $unit 1] eq "flip"}] drain $drain gate $gate source $source w [expr {$w / $ng}]]
         }
-        set x [expr {$x + $half}]
-        foreach cell $cells {
+        set pairs [expr {[info exists previous] ? [facing $previous $cells $rails [dict get $options share]] : 0}]
+        if {$pairs} {
+            # the facing contacts of the two columns share one riser midway between them
+            set reaches [lmap before $previous cell $cells {
+                expr {$cell eq "" || $before eq "" ? [continue] : [dict get $before reach] + [dict get $cell reach]}
+            }]
+            set x [expr {$previous_x + [tcl::mathfunc::max {*}$reaches] + $share_gap}]
+        } else {
+            set x [expr {$x + $half}]
+        }
+        set before_cells [expr {[info exists previous] ? $previous : {{} {}}}]
+        set previous {}
+        foreach cell $cells index {0 1} {
             if {$cell ne ""} {
                 dict set cell x [snap $x]
+                dict set cell end_left [expr {[dict get $cell x] - [dict get $cell reach]}]
+                dict set cell end_right [expr {[dict get $cell x] + [dict get $cell reach]}]
+                if {$pairs && [lindex $before_cells $index] ne ""} {
+                    set before_index [dict get [lindex $before_cells $index] index]
+                    set before [lindex $units $before_index]
+                    set middle [snap [expr {([dict get $before end_right] + [dict get $cell end_left]) / 2}]]
+                    dict set cell end_left $middle
+                    lset units $before_index [dict replace $before end_right $middle]
+                }
+                dict set cell index [llength $units]
                 lappend units $cell
             }
+            lappend previous $cell
         }
+        set previous_x [snap $x]
         set x [expr {$x + $half}]
     }
     set width $x
 
     # lower row: diffusion bottoms on one line above the bottom rail and its tie
-    set lower_bottom [expr {$rail + $tie_gap}]
+    set bar [dict get $options bar]
+    set lower_bottom [expr {$rail + $tie_gap + ($bar eq "" ? 0.0 : $bar_room)}]
+    set bar_y [expr {$rail + 0.2 + $bar_width / 2}]
     set lower_gate_top 0.0
     set upper_gate_drop 0.0
     foreach cell $units {
@@ -298,24 +329,29 @@ proc layout::build {name top spice columns {options {}}} {
     # on Metal2 to its net's track.
     set risers {}
     set placed_cells {}
+    set bar_ends {}
     foreach cell $units {
         set x [dict get $cell x]
-        set reach [dict get $cell reach]
         set row [dict get $cell row]
         set row_rail [lindex $rails [expr {$row eq "upper"}]]
         set left [expr {[dict get $cell flip] ? "source" : "drain"}]
         set right [expr {[dict get $cell flip] ? "drain" : "source"}]
-        foreach side {left gate right} offset [list [expr {-$reach}] 0.0 $reach] {
+        foreach side {left gate right} at [list [dict get $cell end_left] $x [dict get $cell end_right]] {
             set net [dict get $cell [expr {$side eq "gate" ? "gate" : [set $side]}]]
             dict set cell net_$side $net
             dict set cell rail_$side [expr {$side ne "gate" && $net eq $row_rail}]
+            dict set cell bar_$side [expr {$side ne "gate" && $row eq "lower" && $net eq $bar}]
             if {[dict get $cell rail_$side]} {
+                continue
+            }
+            if {[dict get $cell bar_$side]} {
+                lappend bar_ends $at
                 continue
             }
             if {$net in {VDD VSS} && $net ni $ties} {
                 error "[dict get $cell unit] reaches $net across the channel"
             }
-            lappend risers [list $net [expr {$x + $offset}] $row]
+            lappend risers [list $net $at $row]
         }
         lappend placed_cells $cell
     }
@@ -325,6 +361,16 @@ proc layout::build {name top spice columns {options {}}} {
         }
         lappend risers [list $net [expr {0.4 + $index * 0.8}] [expr {$net eq "VSS" ? "lower" : "upper"}]]
     }
+    if {$bar ne ""} {
+        if {![llength $bar_ends]} {
+            error "no terminal of the lower row of $name is on $bar"
+        }
+        # the bar rises to its track once, nearest the middle of the part
+        set bar_riser [lindex [lsort -real -command [list apply {{middle a b} {
+            expr {abs($a - $middle) < abs($b - $middle) - 1e-6 ? -1 : (abs($b - $middle) < abs($a - $middle) - 1e-6 ? 1 : 0)}
+        }} [expr {$width / 2}]] $bar_ends] 0]
+        lappend risers [list $bar $bar_riser lower]
+    }
 
     # tracks: one a net, ordered so that no riser from below crosses one from above
     set nets [lsort -unique [lmap riser $risers {lindex $riser 0}]]
@@ -333,7 +379,8 @@ proc layout::build {name top spice columns {options {}}} {
             error "port $port reaches no device terminal of $name"
         }
     }
-    lassign [track_levels [assign_tracks $risers $nets [dict get $options alone]] $channel_bottom] track channel_top
+    lassign [track_levels [assign_tracks $risers $nets [dict get $options alone] [dict get $options first]] \
+        $channel_bottom [dict get $options pitch]] track channel_top
 
     set upper_bottom [expr {$channel_top + $channel_margin + $upper_gate_drop}]
     set upper_top 0.0
@@ -370,16 +417,17 @@ proc layout::build {name top spice columns {options {}}} {
 
         set diffusion_y [expr {$origin_y + $pad_y}]
         set gate_at [expr {$origin_y + $gate_y}]
-        set reach [dict get $cell reach]
         foreach side {left right} sign {-1 1} {
             set net [dict get $cell net_$side]
-            set end [expr {$x + $sign * $reach}]
+            set end [dict get $cell end_$side]
             paint_box metal1 [expr {$x + $sign * abs($pad_x)}] [expr {$diffusion_y - $wire / 2}] \
                 [expr {$end + $sign * $wire / 2}] [expr {$diffusion_y + $wire / 2}]
             if {[dict get $cell rail_$side]} {
                 # from the contact out, so no notch is left between the contact and the link
                 set rail_y [expr {$lower ? $rail / 2 : $top_rail + $rail / 2}]
                 paint_box metal1 [expr {$x + $sign * abs($pad_x)}] $diffusion_y [expr {$end + $sign * $wire / 2}] $rail_y
+            } elseif {[dict get $cell bar_$side]} {
+                paint_box metal1 [expr {$x + $sign * abs($pad_x)}] $diffusion_y [expr {$end + $sign * $wire / 2}] $bar_y
             } else {
                 via 1 $end $diffusion_y
                 riser $end $diffusion_y [dict get $track $net]
@@ -411,6 +459,17 @@ proc layout::build {name top spice columns {options {}}} {
         }
     }
 
+    if {$bar ne ""} {
+        set from [expr {[tcl::mathfunc::min {*}$bar_ends] - $wire / 2}]
+        set to [expr {[tcl::mathfunc::max {*}$bar_ends] + $wire / 2}]
+        paint_box metal2 $from [expr {$bar_y - $bar_width / 2}] $to [expr {$bar_y + $bar_width / 2}]
+        foreach end [lsort -unique -real $bar_ends] {
+            via 1 $end $bar_y
+        }
+        riser $bar_riser $bar_y [dict get $track $bar]
+        via 2 $bar_riser [dict get $track $bar]
+    }
+
     # RAILS, TIES AND WELL
     # A net tied to its rail rises from it on the left, for gates held off and plates.
     foreach net $ties index [lsearch -all $ties *] {
@@ -440,6 +499,23 @@ proc layout::build {name top spice columns {options {}}} {
     select top cell
     save $name
     dict create name $name width $width height $height rails $rails tracks $tracks
+}
+
+# Whether two neighbouring columns can share risers: in every row that holds a
+# unit in both, the two face each other with contacts of one of the nets in 'nets'.
+proc layout::facing {before after rails nets} {
+    set count 0
+    foreach left $before right $after row {upper lower} {
+        if {$left eq "" || $right eq ""} {
+            continue
+        }
+        set net [dict get $left [expr {[dict get $left flip] ? "drain" : "source"}]]
+        if {$net ne [dict get $right [expr {[dict get $right flip] ? "source" : "drain"}]] || $net ni $nets} {
+            return 0
+        }
+        incr count
+    }
+    return $count
 }
 
 # PASSIVES
@@ -914,15 +990,18 @@ proc layout::stack {name parts ports {straps {}}} {
 }
 
 # Track heights from track indices: net -> y, and the height of the top track.
-proc layout::track_levels {slots bottom} {
+proc layout::track_levels {slots bottom {pitch {}}} {
     variable track_pitch
+    if {$pitch eq ""} {
+        set pitch $track_pitch
+    }
     set track [dict create]
     set count 0
     dict for {net slot} $slots {
-        dict set track $net [expr {$bottom + $slot * $track_pitch}]
+        dict set track $net [expr {$bottom + $slot * $pitch}]
         set count [expr {max($count, $slot + 1)}]
     }
-    list $track [expr {$bottom + ($count - 1) * $track_pitch}]
+    list $track [expr {$bottom + ($count - 1) * $pitch}]
 }
 
 # TRACKS
@@ -934,7 +1013,7 @@ proc layout::track_levels {slots bottom} {
 # span keeps 0.3 um from the spans there. Nets in 'exclusive' get a track of
 # their own. A cycle in the
 # constraints means the placement must change. Returns net -> track index.
-proc layout::assign_tracks {risers nets exclusive} {
+proc layout::assign_tracks {risers nets exclusive {first {}}} {
     variable wire
     set pitch [expr {$wire + 0.21}]
     set below [dict create]
@@ -968,6 +1047,10 @@ proc layout::assign_tracks {risers nets exclusive} {
     }
 
     set left [lsort -real -index 1 [lmap net $nets {list $net [lindex [dict get $span $net] 0]}]]
+    if {[llength $first]} {
+        set rest [lmap entry $left {expr {[lindex $entry 0] in $first ? [continue] : [list $entry]}}]
+        set left [concat [lmap net $first {expr {$net in $nets ? [list $net] : [continue]}}] {*}$rest]
+    }
     set slots [dict create]
     set slot 0
     while {[dict size $slots] < [llength $nets]} {

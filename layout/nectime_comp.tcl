@@ -6,10 +6,15 @@ set spice [file join $here .. cells nectime_comp.spice]
 # Two rows, ABBA over BAAB (A on INP, B on INN), the upper row drawn as the
 # mirror image of a row like the lower one, so the axis between them maps A
 # onto B and DIP onto DIN. Each row routes its own half of the channel.
+# The fingers of a device face each other with their drains, and neighbouring
+# devices with their sources, so every riser serves two fingers and no DI
+# riser stands next to a TAIL riser. TAIL runs on a Metal2 bar under the row
+# and rises once, in the middle. The DI tracks lie next to the devices, on a
+# wide pitch, because track-to-track coupling made up most of their wiring.
 proc fingers {units} {
     set found {}
     foreach unit $units {
-        lappend found [list - $unit/1] [list - $unit/2]
+        lappend found [list - [list $unit/1 flip]] [list - $unit/2]
     }
     return $found
 }
@@ -19,20 +24,22 @@ set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 # STAGE 2, CLOCK BUFFER, TAIL AND PRECHARGE
 # Mirrored about the middle column, the OUTP and DIP side on the left and the
 # OUTN and DIN side on the right, so that the two sides carry the same wiring.
-# PMOS stand over NMOS that share their gate or a drain net.
+# PMOS stand over NMOS that share their gate or a drain net. The latch sits
+# next to the middle column, with the clock buffer outside it, to keep OUTP
+# and OUTN short, and the two fingers of each latch PMOS share a drain riser.
 set core {
     {XMS3 -}
+    {XMPK1 XMNK1}
     {XMC1 -}
     {XMS1 XMR1}
-    {XMLP1/1 XMLN1}
+    {{XMLP1/1 flip} {XMLN1 flip}}
     {XMLP1/2 -}
-    {XMPK1 XMNK1}
     {XMSW XMT1}
-    {XMPK2 XMNK2}
     {{XMLP2/2 flip} -}
-    {{XMLP2/1 flip} {XMLN2 flip}}
+    {XMLP2/1 XMLN2}
     {{XMS2 flip} {XMR2 flip}}
     {{XMC2 flip} -}
+    {XMPK2 XMNK2}
     {{XMS4 flip} -}
 }
 
@@ -40,11 +47,11 @@ set out [lindex $argv end]
 file mkdir $out
 cd $out
 set lower [layout::build nectime_comp_pair_lower nectime_comp $spice [fingers $lower_pair] \
-    [list devices $lower_pair]]
+    [list devices $lower_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIP DIN}]]
 set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $upper_pair] \
-    [list devices $upper_pair]]
+    [list devices $upper_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIN DIP}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
-    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*}}]
+    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} share {OUTP OUTN} first {DIP DIN VBL OUTP CLKD OUTN}}]
 # INP and INN reach only the two pair rows, so their straps are set apart by hand.
 set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
