@@ -14,8 +14,8 @@ namespace eval layout {
     variable channel_margin 0.6 ;# gate via to the first track, either side
     variable well_margin 0.6    ;# NWell beyond a PMOS row
     variable strap_pitch 0.6    ;# Metal4 straps between stacked parts
-    variable share_gap 0.1      ;# two columns with one riser between them, beyond their contacts' reach
-    variable bar_room 0.6       ;# a Metal1 bar of one net between the lower row and its rail
+    variable share_gap 0.1      ;# between the reaches of two columns that share a riser
+    variable bar_room 0.6       ;# added below the lower row for a Metal2 bar
     variable bar_width 0.3
     variable passive_gap 2.0    ;# between passives, for Metal5 and TopMetal1 spacing of wide plates
     variable landing_drop 1.5   ;# a plate's via stack below its plate
@@ -171,7 +171,13 @@ proc layout::device {model w l gate_up top} {
 # its gates down and is PMOS under a VDD rail in NWell (upper pmos) or NMOS
 # under a VSS rail (upper nmos). Every device of the subcircuit whose name matches
 # one of the patterns in 'devices' must be placed. Nets named in 'ports' are
-# labelled, and nets named in 'alone' get a track of their own. Returns a dict: width, height, rails {bottom top}, tracks net -> {y from to}.
+# labelled, and nets named in 'alone' get a track of their own. Further options:
+#   share  nets whose facing contacts in neighbouring columns share one riser
+#   bar    a net that the lower row reaches on a Metal2 bar below its devices,
+#          with one riser to its track
+#   pitch  the track pitch, in place of track_pitch
+#   first  nets whose tracks are filled first, in this order
+# Returns a dict: width, height, rails {bottom top}, tracks net -> {y from to}.
 proc layout::build {name top spice columns {options {}}} {
     variable rail
     variable tie_gap
@@ -281,14 +287,14 @@ proc layout::build {name top spice columns {options {}}} {
         } else {
             set x [expr {$x + $half}]
         }
-        set before_cells [expr {[info exists previous] ? $previous : {{} {}}}]
+        set before_cells [expr {$pairs ? $previous : {{} {}}}]
         set previous {}
         foreach cell $cells index {0 1} {
             if {$cell ne ""} {
                 dict set cell x [snap $x]
                 dict set cell end_left [expr {[dict get $cell x] - [dict get $cell reach]}]
                 dict set cell end_right [expr {[dict get $cell x] + [dict get $cell reach]}]
-                if {$pairs && [lindex $before_cells $index] ne ""} {
+                if {[lindex $before_cells $index] ne ""} {
                     set before_index [dict get [lindex $before_cells $index] index]
                     set before [lindex $units $before_index]
                     set middle [snap [expr {([dict get $before end_right] + [dict get $cell end_left]) / 2}]]
@@ -366,9 +372,12 @@ proc layout::build {name top spice columns {options {}}} {
             error "no terminal of the lower row of $name is on $bar"
         }
         # the bar rises to its track once, nearest the middle of the part
-        set bar_riser [lindex [lsort -real -command [list apply {{middle a b} {
-            expr {abs($a - $middle) < abs($b - $middle) - 1e-6 ? -1 : (abs($b - $middle) < abs($a - $middle) - 1e-6 ? 1 : 0)}
-        }} [expr {$width / 2}]] $bar_ends] 0]
+        set bar_riser [lindex $bar_ends 0]
+        foreach end $bar_ends {
+            if {abs($end - $width / 2) < abs($bar_riser - $width / 2) - 1e-6} {
+                set bar_riser $end
+            }
+        }
         lappend risers [list $bar $bar_riser lower]
     }
 

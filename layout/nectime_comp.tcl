@@ -10,7 +10,7 @@ set spice [file join $here .. cells nectime_comp.spice]
 # devices with their sources, so every riser serves two fingers and no DI
 # riser stands next to a TAIL riser. TAIL runs on a Metal2 bar under the row
 # and rises once, in the middle. The DI tracks lie next to the devices, on a
-# wide pitch, because track-to-track coupling made up most of their wiring.
+# 1 um pitch, because two tracks at the least spacing coupled by about 3 fF.
 proc fingers {units} {
     set found {}
     foreach unit $units {
@@ -25,11 +25,15 @@ set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 # Mirrored about the middle column, the OUTP and DIP side on the left and the
 # OUTN and DIN side on the right, so that the two sides carry the same wiring.
 # PMOS stand over NMOS that share their gate or a drain net. The latch sits
-# next to the middle column, with the clock buffer outside it, to keep OUTP
-# and OUTN short, and the two fingers of each latch PMOS share a drain riser.
+# next to the middle column to keep OUTP and OUTN short, and the two fingers
+# of each latch PMOS share a drain riser. The clock buffer stands at the two
+# ends, because next to a precharge device its CLK and CLKB risers coupled
+# to one DI node and not the other.
+# The tracks of DIP and DIN lie next to the NMOS gates, and CLKD between OUTP
+# and OUTN keeps the two outputs apart.
 set core {
-    {XMS3 -}
     {XMPK1 XMNK1}
+    {XMS3 -}
     {XMC1 -}
     {XMS1 XMR1}
     {{XMLP1/1 flip} {XMLN1 flip}}
@@ -39,8 +43,8 @@ set core {
     {XMLP2/1 XMLN2}
     {{XMS2 flip} {XMR2 flip}}
     {{XMC2 flip} -}
-    {XMPK2 XMNK2}
     {{XMS4 flip} -}
+    {{XMPK2 flip} {XMNK2 flip}}
 }
 
 set out [lindex $argv end]
@@ -51,7 +55,7 @@ set lower [layout::build nectime_comp_pair_lower nectime_comp $spice [fingers $l
 set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $upper_pair] \
     [list devices $upper_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIN DIP}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
-    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} share {OUTP OUTN} first {DIP DIN VBL OUTP CLKD OUTN}}]
+    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} share {OUTP OUTN} first {DIP DIN VBL OUTP CLKD OUTN SRC}}]
 # INP and INN reach only the two pair rows, so their straps are set apart by hand.
 set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
