@@ -29,8 +29,10 @@ set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 # of each latch PMOS share a drain riser. The clock buffer stands at the two
 # ends, because next to a precharge device its CLK and CLKB risers coupled
 # to one DI node and not the other.
-# The tracks of DIP and DIN lie next to the NMOS gates, and CLKD between OUTP
-# and OUTN keeps the two outputs apart.
+# OUTP and OUTN each have one clock track beside them, CLKD and CLKB, which
+# are still while the latch decides. The TAIL track above OUTN keeps SRC and
+# VBL two tracks away, because their coupling to one output and not the other
+# gave the extracted comparator a systematic offset.
 set core {
     {XMPK1 XMNK1}
     {XMS3 -}
@@ -55,7 +57,8 @@ set lower [layout::build nectime_comp_pair_lower nectime_comp $spice [fingers $l
 set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $upper_pair] \
     [list devices $upper_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIN DIP}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
-    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} share {OUTP OUTN} first {DIP DIN VBL OUTP CLKD OUTN SRC}}]
+    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} share {OUTP OUTN} alone TAIL
+        first {DIP DIN OUTP CLKD CLKB OUTN TAIL}}]
 # INP and INN reach only the two pair rows, so their straps are set apart by hand.
 set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
