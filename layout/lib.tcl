@@ -511,7 +511,8 @@ proc layout::build {name top spice columns {options {}}} {
 }
 
 # Whether two neighbouring columns can share risers: in every row that holds a
-# unit in both, the two face each other with contacts of one of the nets in 'nets'.
+# unit in both, the two face each other with contacts of one of the nets in 'nets',
+# and are equally wide, so that their links meet the riser at one height.
 proc layout::facing {before after rails nets} {
     set count 0
     foreach left $before right $after row {upper lower} {
@@ -519,7 +520,8 @@ proc layout::facing {before after rails nets} {
             continue
         }
         set net [dict get $left [expr {[dict get $left flip] ? "drain" : "source"}]]
-        if {$net ne [dict get $right [expr {[dict get $right flip] ? "source" : "drain"}]] || $net ni $nets} {
+        if {$net ne [dict get $right [expr {[dict get $right flip] ? "source" : "drain"}]] || $net ni $nets
+                || [dict get $left w] != [dict get $right w]} {
             return 0
         }
         incr count

@@ -27,7 +27,7 @@ set out [lindex $argv end]
 file mkdir $out
 cd $out
 set part [layout::build nectime_done nectime_done [file join $here .. cells nectime_done.spice] $columns \
-    {ports {VDD VSS OUTP OUTN DONE SIGN} share {MIDA MIDB}}]
+    {ports {VDD VSS OUTP OUTN DONE SIGN}}]
 puts [format "nectime_done: %.2f um x %.2f um" [dict get $part width] [dict get $part height]]
 gds write nectime_done
 quit -noprompt
