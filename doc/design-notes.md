@@ -482,3 +482,66 @@ Two changes mend it. The search range now reaches about one final step further a
 ## Crossings
 
 `make crossings` (benches/crossings/run.tcl, commit 2184028 with the crossing corners of benches/crossings/crossings.toml) ran each block's shortest bench and the track bench once, on the schematic. Every comparator and detector decision had the right sign, the line kept its tap order and its capture latches made no error. The launch did not hold at two crossings. At ff 1.08 V 125 C the comparator's knee falls to 23 mV and 1 mV lands at tap 16 (N_1mV 10.3, taps of the low-supply corner are slower than tau suggests), and at ff with res/cap wcs 1 mV lands at tap 14 (N_1mV 13.2). Both are listed with the corner misses under launch_tracking in signoff/pending.
+
+## Less wiring on the drawn comparator
+
+Magic's extraction of commit 357e683 (`signoff extract signoff/nectime_comp.toml`, capacitance only) put most of the comparator's wiring on the input pair. Each finger of the pair was its own column with a drain riser on its left and a source riser on its right, so every column boundary set a DI riser beside a TAIL riser for the height of the channel. That alone gave 17.5 fF between TAIL and each DI node. The five pair tracks (DIP, DIN, TAIL, INP, INN) ran the full 39 um width at the least spacing, about 3 fF for each neighbouring pair, and the gate riser of every finger stood beside its drain riser (12.6 fF between INP and DIP).
+
+The row builder (layout/lib.tcl) has four new options, each off by default, so the other drawings are unchanged (the delay line's GDS compares equal to the one of commit 357e683):
+
+- `share`: neighbouring columns whose facing contacts are on one of the listed nets, and whose units are equally wide, share one riser midway between them.
+- `bar`: the lower row reaches one net on a Metal2 bar below its devices, which rises to its track once, near the middle of the part.
+- `pitch`: a track pitch for the part.
+- `first`: nets whose tracks are filled first, in the given order.
+
+The pair's two fingers now face each other with their drains, and neighbouring devices with their sources, so each riser serves two fingers and no DI riser stands next to a TAIL riser. TAIL runs on the bar, and the DI tracks lie next to the gates on a 1 um pitch. The ABBA over BAAB order and the mirror between the rows are as before. In the core the latch sits next to the middle column, the two fingers of each latch PMOS share their drain riser, and the clock buffer stands at the two ends.
+
+Wiring capacitance of each net, extracted (Magic, capacitance only), before (commit 357e683) and after (commit 81c7237):
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| TAIL | 60.6 | 22.2 |
+| DIP / DIN | 37.7 / 38.0 | 16.5 / 16.3 |
+| INP / INN | 30.2 / 30.3 | 18.8 / 18.8 |
+| OUTP / OUTN | 11.7 / 10.3 | 7.9 / 8.0 |
+| CLKD | 11.0 | 10.1 |
+| SRC | 11.4 | 8.3 |
+| All nets | 156.2 | 100.9 |
+
+The block is 31.5 um x 37.5 um (1180 um^2) against 40.2 um x 32.7 um (1315 um^2) before.
+
+comp_tau with the extracted comparator and the schematic detector, before (`signoff sim signoff/nectime_comp.toml comp_tau --corner tt,ss_hot`, commit 357e683) and after (`signoff run signoff/nectime_comp.toml`, commit 81c7237, DRC clean, LVS matched, comp_sign met at all four corners). The schematic column is `--schematic` on the same cells. t_dec is the decision time of the +1 mV and -1 mV cycles.
+
+| Corner | Run | tau (ps) | t_sat (ns) | V_knee (mV) | t_dec +1 / -1 mV (ns) |
+|---|---|---|---|---|---|
+| tt | schematic | 133.7 | 1.58 | 107 | 2.21 / 2.22 |
+| tt | extracted, before | 154.4 | 1.87 | 195 | 2.71 / 2.66 |
+| tt | extracted, after | 145.9 | 1.77 | 138 | 2.55 / 2.44 |
+| ss_hot | schematic | 196.9 | 2.07 | 97 | 2.97 / 2.98 |
+| ss_hot | extracted, before | 228.4 | 2.49 | 156 | 3.69 / 3.61 |
+| ss_hot | extracted, after | 214.6 | 2.36 | 121 | 3.46 / 3.33 |
+| ss_cold | extracted, after | 189.3 | 2.05 | 91 | 2.96 / 2.87 |
+| ff_cold | extracted, after | 112.8 | 1.51 | 149 | 2.12 / 2.03 |
+
+The handover (t_sat, V_knee) gained most, because it follows the DI and TAIL nodes. tau is still 9 % over the schematic at tt. The channel benches with both blocks extracted were not run.
+
+Failures on the way:
+
+- Clock risers beside one precharge device. The first core placement with the latch in the middle put XMPK2's CLKD drain riser beside XMC2's DIN riser, while XMC1's DIP riser faced a VDD link. DIN then carried 1.24 fF to CLKD against 0.46 fF on DIP, and comp_tau (commit 4d41cae, extracted) printed 2 wrong signs at ss_hot, where one cycle gave no output edge to measure, and the +1 and -1 mV cycles decided 3.22 and 4.08 ns after CLK. The clock buffer now stands at the two ends of the core, flipped on the right, and DIP and DIN agree within 0.1 fF to every net.
+- Outputs beside VBL and SRC. With the tracks ordered VBL, OUTP, CLKD, OUTN, SRC (commit 2893463), OUTP carried 1.35 fF to VBL and OUTN 1.21 fF to SRC, and +1 mV decided 133 ps later than -1 mV at tt. In a scratch copy of that extracted netlist with the two outputs' couplings to VBL and to SRC set equal, the two cycles decided 4 ps apart. VBL is not quiet enough to couple to one output only. OUTP and OUTN now lie between the two clock tracks, which are still while the latch decides, and a TAIL track above OUTN keeps SRC and VBL two tracks away.
+- Shared risers between units of different width. On the done detector, sharing the MIDA and MIDB risers (commit 6f83ef8) failed M1.b at four places, because units of 0.5 and 0.7 um have their contact links at different heights and the two links met the riser with a notch. The builder now shares only between units of one width.
+
+Open points:
+
+- A residual systematic offset. After the change +1 mV still decides 106 ps later than -1 mV at tt (47 ps before, and on the schematic -1 mV is 9 ps later). OUTP carries 0.21 fF more to VSS than OUTN, because its track lies nearer the NMOS row. A scratch copy of the extracted netlist with the two equal brought the gap to 49 ps. Both outputs cannot have the same neighbours in one channel of single tracks.
+- Junction areas. Every finger is drawn as a device of its own, so a drawn ng=2 device has two drain regions where the schematic's model counts one shared region. Extracted, a pair device has ad of 2 x 0.75 um^2 and pd of 2 x 5.1 um against 0.84 um^2 and 5.2 um in the schematic, and a latch PMOS 2 x 1.02 um^2 against 1.14 um^2. This device capacitance on DIP, DIN, OUTP and OUTN is untouched by the wiring changes. In a scratch copy of the extracted netlist of commit 6f83ef8 with the shared drain values put in for the pair and the latch PMOS, comp_tau at tt gave tau 144.0 ps, t_sat 1.73 ns, V_knee 122 mV and +1 / -1 mV decisions at 2.49 / 2.37 ns, 55 to 70 ps earlier. Drawing such a device as one two-finger cell of the kit's generator would share the drain.
+
+## Done detector wiring left as drawn
+
+The builder's options did little for the done detector, whose nets are short and whose wiring is mostly risers. Extracted (Magic, capacitance only) at commit 357e683, SPLIT carries 8.6 fF, HIP and HIN 6.4 and 6.3 fF, MIDA and MIDB 5.0 and 5.4 fF. A 0.8 um pitch raised SPLIT to 9.2 fF, because the risers grew longer. The best track order found gave 8.3 fF on SPLIT but raised HIN and MIDA, and shared MIDA and MIDB risers gave 8.5 fF and failed M1.b (above). The detector is therefore drawn as before, and its GDS compares equal to that of commit 357e683. `signoff run signoff/nectime_done.toml` at commit 81c7237 (DRC, LVS and both short_ties faults passed) gives these done delays (extracted, 45 fF load). The drawing is unchanged, so they stand for before and after alike.
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Done delay (ps) | 320 | 496 | 507 | 214 |
+
+Its width must stay over about 22.5 um, or the short_ties fault (rail ties only at the left end) is no longer caught. The shared-riser trial at 22.63 um left the far N+ Activ 20.28 um from a tie, only 0.28 um beyond LU.b.
