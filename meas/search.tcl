@@ -1,6 +1,7 @@
 namespace eval search {
     variable split_share 0.6   ;# |OUTP - OUTN| / VDD that counts as a decision
     variable step_share 0.05   ;# the same for a search step, which may still be regenerating
+    variable window 10e-6      ;# a step below step_share must lie this close to the trip point, in V
     variable check_step 0.5e-3 ;# the checks sit this far either side of the trip point, in V
 }
 
@@ -69,6 +70,8 @@ proc search::decision {supply outp outn where {share {}}} {
 proc search::trip {record} {
     variable check_step
     variable step_share
+    variable window
+    set slow {}
     set supply [dict get $record supply]
     lassign [dict get $record range] low high
     set bottom $low
@@ -81,18 +84,29 @@ proc search::trip {record} {
         if {abs($input - $middle) > 1e-7 + 1e-6 * abs($middle)} {
             error [format "step %d applied %.6g V where the search needs %.6g V" $number $input $middle]
         }
-        # A step that lands within a fraction of a microvolt of the trip point is
-        # still regenerating at the read. It counts by the side it is moving to,
-        # because regeneration does not reverse, and the search then ends within
-        # one final step of that level anyway. Outputs that have not moved apart
-        # at all are still refused.
-        if {[decision $supply $outp $outn "step $number" $step_share]} {
+        # A step that lands within a microvolt or so of the trip point is still
+        # regenerating at the read. It counts by the side it is moving to,
+        # because regeneration does not reverse, but only if it lies within the
+        # window of the trip point that the search ends on. Outputs that have not
+        # moved apart at all are refused.
+        if {abs($outp - $outn) < $step_share * $supply} {
+            if {$outp == $outn} {
+                decision $supply $outp $outn "step $number"
+            }
+            lappend slow $number $input $outp $outn
+        }
+        if {$outp > $outn} {
             set high $middle
         } else {
             set low $middle
         }
     }
     set trip [expr {($low + $high) / 2.0}]
+    foreach {number input outp outn} $slow {
+        if {abs($input - $trip) > $window} {
+            decision $supply $outp $outn "step $number"
+        }
+    }
 
     # A trip point outside the range converges on one end of it.
     set resolution [expr {$high - $low}]

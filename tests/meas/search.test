@@ -55,6 +55,27 @@ test search-10 {a step still regenerating at the read counts by its side, either
         [lindex $results 2] [string match {*step 2 applied*} [lindex $results 3]]
 } -result {0 1 1 1}
 
+test search-11 {a step split by less than the step share counts only near the trip point} -body {
+    set results {}
+    foreach {name step} {near 12 far 4} {
+        set path [file join $scratch slow_$name.txt]
+        synth::record $path 0.003 12 0.02
+        set handle [open $path r]
+        set lines [split [string trim [read $handle]] "\n"]
+        close $handle
+        set line [lindex $lines [expr {$step + 1}]]
+        set outp [expr {[lindex $line 3] > [lindex $line 4] ? 0.370 : 0.342}]
+        set outn [expr {0.712 - $outp}]
+        lset lines [expr {$step + 1}] [lreplace $line 3 4 $outp $outn]
+        set handle [open $path w]
+        puts $handle [join $lines "\n"]
+        close $handle
+        lappend results [catch {search::trip [search::read $path]} message] $message
+    }
+    list [lindex $results 0] [expr {abs([lindex $results 1] - 0.003) < 1e-4}] \
+        [lindex $results 2] [string match {decision edge missing at step 4*} [lindex $results 3]]
+} -result {0 1 1 1}
+
 test search-6 {a missing record is refused} -body {
     search::read [file join $scratch absent.txt]
 } -returnCodes error -match glob -result {*is missing}

@@ -480,6 +480,8 @@ Two runs stopped the whole offset row in the clean-clone CI run of commit 218402
 
 Two changes mend it. The search range now reaches about one final step further above zero (rounded to 1 uV, so the record's range prints exactly), which puts zero halfway between the levels that the last steps can apply, because a channel without mismatch trips within microvolts of zero. For a random trip point that is not enough, so meas/search.tcl now counts a step by the side that its outputs are moving to once they are 0.05 VDD apart; regeneration does not reverse, and the search then ends within one final step of that level. Outputs that have not moved apart are still refused, and the four checks at 0.5 mV either side still need the full 0.6 VDD split. The two stopped records now give -1.65 and +0.56 mV.
 
+The drawn comparator regenerates more slowly (tau of 215 ps at ss_hot against 197 ps on the schematic), so its metastable window at the read is wider. `signoff sim` of the offset bench with the comparator and detector extracted (30 samples at each corner, tree of commit 3b92f08 merged with the lower-wiring comparator) stopped at ss_hot samples 3 and 17 with a last step split by only 28 and 47 mV at the read (OUTP 0.342 V, OUTN 0.370 V for sample 3), 1 to 2 uV from the trip point. The Tcl measurement now counts such a step by its side only if it lies within 10 uV of the trip point that the search ends on, and refuses it anywhere else, because a comparator that has not split far from its trip point is broken. The two records then give -0.45 and -2.70 mV, and the sigma over 30 samples is 2.02 mV at tt, 2.18 mV at ss_hot and 1.82 mV at ss_cold (extracted comparator with mismatch).
+
 ## Crossings
 
 `make crossings` (benches/crossings/run.tcl, commit 2184028 with the crossing corners of benches/crossings/crossings.toml) ran each block's shortest bench and the track bench once, on the schematic. Every comparator and detector decision had the right sign, the line kept its tap order and its capture latches made no error. The launch did not hold at two crossings. At ff 1.08 V 125 C the comparator's knee falls to 23 mV and 1 mV lands at tap 16 (N_1mV 10.3, taps of the low-supply corner are slower than tau suggests), and at ff with res/cap wcs 1 mV lands at tap 14 (N_1mV 13.2). Both are listed with the corner misses under launch_tracking in signoff/pending.
