@@ -1021,3 +1021,59 @@ proc layout::visit {net belowName orderName doneName visitingName} {
     dict set done $net 1
     lappend order $net
 }
+
+# HAND-DRAWN CELLS
+# One generated device a size and gate contact (up, down or none), with its pins.
+# Pad and contact sizes follow the generator: a diffusion pad's Metal1 is 0.26 um
+# wide and w - 0.14 um tall (0.16 um at least); a gate contact's Metal1 is 0.16 um
+# tall and 0.26 um wide, or L - 0.04 um where the gate is longer.
+proc layout::gate_device {model w l contact top} {
+    variable gate_devices
+    set key [list $model $w $l $contact]
+    if {[info exists gate_devices($key)]} {
+        return $gate_devices($key)
+    }
+    set name [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 \
+        topc [expr {$contact eq "up"}] botc [expr {$contact eq "down"}] viasrc 0 viadrn 0 viagate 0 guard 0]
+    load $name
+    set pins [dict create name $name w $w l $l]
+    foreach pin {D S} {
+        findlabel $pin
+        lassign [box values] x y
+        dict set pins $pin [list $x $y]
+    }
+    set gate 0.0
+    if {$contact ne "none"} {
+        findlabel G
+        set gate [expr {[lindex [box values] 1] - [lindex [dict get $pins D] 1]}]
+    }
+    # gate contact centre from the channel centre
+    dict set pins gate $gate
+    load $top
+    set gate_devices($key) $pins
+    return $pins
+}
+
+# Places a device from layout::gate_device with its channel centre at (x, y),
+# drain on the right if flipped. Returns its geometry: x, y, w, l, the pad
+# centres left and right, the pads' half height, the contact's centre and half width.
+proc layout::put_device {pins unit x y flip} {
+    lassign [dict get $pins D] pad_x pad_y
+    set x [snap $x]
+    set origin [snap [expr {$y - $pad_y}]]
+    box values 0 0 0 0
+    if {$flip} {
+        getcell [dict get $pins name] h child 0 0 parent ${x}um ${origin}um
+    } else {
+        getcell [dict get $pins name] child 0 0 parent ${x}um ${origin}um
+    }
+    identify $unit
+    set w [dict get $pins w]
+    set l [dict get $pins l]
+    set reach [expr {abs($pad_x)}]
+    dict create x $x y [expr {$origin + $pad_y}] w $w l $l \
+        left [expr {$x - $reach}] right [expr {$x + $reach}] \
+        pad [expr {max(0.08, ($w - 0.14) / 2)}] \
+        contact [expr {$origin + $pad_y + [dict get $pins gate]}] \
+        contact_half [expr {max(0.13, $l / 2 - 0.02)}]
+}

@@ -11,23 +11,438 @@ proc replica {columns} {
     }
 }
 
-# LINE
-# Each tap is one set of columns, PMOS over the NMOS that share its gate. The
-# launch delay comes first and the TEND buffer sits after the strobe tap, so
-# LAUNCH and S20 stay local. Every tap load dummy follows its own tap.
-proc tap {tap} {
-    list [list $tap/XMPW $tap/XMNW] [list $tap/XMPR $tap/XMNR] [list - $tap/XMNS/1] [list - $tap/XMNS/2] \
-        [list $tap/XMPO $tap/XMNO] [list $tap/XMPT $tap/XMNT]
+# TAP ROW
+# Every tap is one cell drawn here and stepped along the row. Four columns, each a
+# PMOS over the NMOS that shares its poly gate: the reset gate (RSTB), the input
+# (IN), the pin inverter (TAP) and the chain inverter (OUT). The VBN fingers lie
+# under the first two columns, and a tap load dummy, where the tap has one, under
+# the pin inverter. MID, SW and SN stay on Metal1 inside the cell. IN and OUT meet
+# their neighbours on Metal1 at the input contact's height, RSTB and VBN run along
+# the row on Metal2 under Metal3, and the pin leaves on Metal3 over the PMOS row.
+
+namespace eval row {
+    variable current {}       ;# the cell being drawn
+    variable pitch 1.25       ;# columns, so the dummy clears the VBN fingers
+    variable first 0.7        ;# first column from the cell's left edge
+    variable edge 0.25        ;# output wire to the cell's right edge
+    variable out_offset 0.4   ;# output wire from its column, clear of the contact
+    variable vbn_y 0.95       ;# VBN contacts and line
 }
-set line {{XMA1P XMA1N} {XMA2P XMA2N} {XMA3P XMA3N} {XMA4P XMA4N}}
-lappend line {*}[tap XT0] {- XD0/XMN}
-for {set k 1} {$k <= 16} {incr k} {
-    lappend line {*}[tap XT$k]
+
+# Sizes of a device of the netlist: model, w of one finger, l, ng.
+proc row::size {devices name} {
+    lassign [dict get $devices $name] model - - - - w l ng
+    list $model [expr {$w / $ng}] $l $ng
 }
-foreach guard {XG1 XG2 XG3} dummy {XD17 XD18 XD19} {
-    lappend line {*}[tap $guard] [list - $dummy/XMN]
+
+proc row::rect {layer x0 y0 x1 y1} {
+    layout::paint_box $layer $x0 $y0 $x1 $y1
 }
-lappend line {*}[tap XG4] {XMEP1 XMEN1} {XMEP2 XMEN2} {*}[tap XTL]
+
+# Heights of the row, from the largest devices of the taps and inverters.
+proc row::geometry {spice} {
+    variable vbn_y
+    set tap [dict get [layout::netlist $spice nectime_dline_tap] devices]
+    set dummy [dict get [layout::netlist $spice nectime_dline_dummy] devices]
+    set top [dict get [layout::netlist $spice nectime_dline] devices]
+    set here [dict create tap $tap dummy $dummy top $top]
+
+    # VBN fingers, contacts down
+    lassign [size $tap XMNS] model w l ng
+    set pins [layout::gate_device $model $w $l down $row::current]
+    set vbn_center [expr {$vbn_y - [dict get $pins gate]}]
+    set sn_y [expr {$vbn_center + max(0.08, ($w - 0.14) / 2) + 0.28}]
+    set rstb_y [expr {$sn_y + 0.4}]
+
+    # reset switch contact down, input device bottom-aligned to it
+    lassign [size $tap XMNR] model w_r l ng
+    set pins [layout::gate_device $model $w_r $l down $row::current]
+    set n_bottom [expr {$rstb_y - [dict get $pins gate] - $w_r / 2}]
+    lassign [size $tap XMNW] model w l ng
+    set pins [layout::gate_device $model $w $l up $row::current]
+    set contact_y [expr {$n_bottom + $w / 2 + [dict get $pins gate]}]
+    set mid_y [expr {$contact_y + 0.36}]
+    set p_bottom [expr {$mid_y + 0.28}]
+
+    set p_width 0.3
+    foreach name {XMPW XMPR XMPO XMPT} {
+        set p_width [expr {max($p_width, [lindex [size $tap $name] 1])}]
+    }
+    foreach name {XMA1P XMA2P XMA3P XMA4P XMEP1 XMEP2} {
+        set p_width [expr {max($p_width, [lindex [size $top $name] 1])}]
+    }
+    set rail_bottom [expr {$p_bottom + $p_width + 0.5}]
+    dict merge $here [dict create vbn_center $vbn_center sn_y $sn_y rstb_y $rstb_y \
+        n_bottom $n_bottom contact_y $contact_y mid_y $mid_y p_bottom $p_bottom \
+        height [expr {$rail_bottom + 0.6}] well_bottom [expr {$p_bottom - 0.4}]]
+}
+
+# A device of the netlist placed in a column: 'row' p with its channel bottom on
+# the PMOS line, 'contact' for an NMOS with its contact at the input contact
+# height, or a y for the channel centre.
+proc row::device {geometry devices name unit x row contact flip} {
+    lassign [size $devices $name] model w l ng
+    set pins [layout::gate_device $model $w $l $contact $row::current]
+    switch $row {
+        p { set y [expr {[dict get $geometry p_bottom] + $w / 2}] }
+        contact { set y [expr {[dict get $geometry contact_y] - [dict get $pins gate]}] }
+        default { set y $row }
+    }
+    layout::put_device $pins $unit $x $y $flip
+}
+
+# Metal1 of a pad from its centre to y, 'width' wide on the pad's side 'side' (in, out or middle).
+proc row::pad_to {device side y {part middle} {width 0.26}} {
+    set x [dict get $device $side]
+    set from [dict get $device y]
+    switch $part {
+        middle { set x0 [expr {$x - $width / 2}] }
+        left { set x0 [expr {$x - 0.13}] }
+        right { set x0 [expr {$x + 0.13 - $width}] }
+    }
+    rect metal1 $x0 $from [expr {$x0 + $width}] $y
+    set pad [dict get $device pad]
+    list [list $x0 [expr {min($from, $y)}] [expr {$x0 + $width}] [expr {max($from, $y)}]] \
+        [list [expr {$x - 0.13}] [expr {$from - $pad}] [expr {$x + 0.13}] [expr {$from + $pad}]]
+}
+
+# Poly from an NMOS gate (its contact or its channel top) to a PMOS channel bottom.
+proc row::poly {n p {from contact}} {
+    set x [dict get $n x]
+    set half [expr {min([dict get $n l], [dict get $p l]) / 2}]
+    set y0 [expr {$from eq "contact" ? [dict get $n contact] : [dict get $n y] + [dict get $n w] / 2}]
+    rect poly [expr {$x - $half}] $y0 [expr {$x + $half}] [expr {[dict get $p y] - [dict get $p w] / 2}]
+}
+
+# Pieces of Metal1 of one net that lie closer than the spacing rule are joined over
+# their common height.
+proc row::join_close {pieces} {
+    set pieces [lsort -real -index 0 $pieces]
+    foreach a $pieces {
+        foreach b $pieces {
+            lassign $a ax0 ay0 ax1 ay1
+            lassign $b bx0 by0 bx1 by1
+            set gap [expr {$bx0 - $ax1}]
+            set y0 [expr {max($ay0, $by0)}]
+            set y1 [expr {min($ay1, $by1)}]
+            if {$gap > 0 && $gap < 0.18 + 1e-6 && $y1 - $y0 > 0.16} {
+                rect metal1 $ax1 $y0 $bx0 $y1
+            }
+        }
+    }
+}
+
+# Input: Metal1 from the cell's left edge to the input contact, or from Metal3 at
+# height y3 through a via stack left of the contact, which leaves the contact's
+# own Metal1 clear of the pads below it. Returns the via's x.
+proc row::input {geometry device input} {
+    set x [dict get $device x]
+    set y [dict get $geometry contact_y]
+    if {$input eq "edge"} {
+        rect metal1 0 [expr {$y - 0.08}] $x [expr {$y + 0.08}]
+        return $x
+    }
+    set via_x [expr {$x - 0.37}]
+    rect metal1 [expr {$x - 0.52}] [expr {$y - 0.105}] [expr {$x + 0.13}] [expr {$y + 0.105}]
+    if {abs($input - $y) > 1e-6} {
+        layout::via 1 $via_x $y
+        rect metal2 [expr {$via_x - 0.105}] $y [expr {$via_x + 0.105}] $input
+        layout::via 2 $via_x $input
+    } else {
+        stack $via_x $y
+    }
+    return $via_x
+}
+
+# Via1 and via2 at one point, with Metal2 of its least area.
+proc row::stack {x y} {
+    rect metal2 [expr {$x - 0.105}] [expr {$y - 0.35}] [expr {$x + 0.105}] [expr {$y + 0.35}]
+    layout::via 1 $x $y
+    layout::via 2 $x $y
+}
+
+# Output: the drains of a PMOS and an NMOS in one column joined on Metal1 beside
+# the column, on to the cell's right edge at the input contact height, and to
+# Metal3 there if asked. Returns the wire's x.
+proc row::output {geometry p n width metal3} {
+    variable out_offset
+    set x [expr {[dict get $p x] + $out_offset}]
+    set y [dict get $geometry contact_y]
+    rect metal1 [expr {$x - 0.08}] [expr {[dict get $n y] - [dict get $n pad]}] [expr {$x + 0.08}] \
+        [expr {[dict get $p y] + [dict get $p pad]}]
+    rect metal1 $x [expr {$y - 0.08}] $width [expr {$y + 0.08}]
+    if {$metal3} {
+        stack [expr {$x + 0.15}] $y
+    }
+    return $x
+}
+
+# Metal2 lines of RSTB and VBN across a cell, each with Metal3 over it.
+proc row::lines {geometry width {start 0.0}} {
+    variable vbn_y
+    foreach y [list [dict get $geometry rstb_y] $vbn_y] {
+        rect metal2 $start [expr {$y - 0.105}] $width [expr {$y + 0.105}]
+        rect metal3 $start [expr {$y - 0.105}] $width [expr {$y + 0.105}]
+        layout::via 2 [expr {$width / 2}] $y
+    }
+}
+
+# ONE TAP
+# kind: pin (the pin on Metal3 over the PMOS row), dummy (with a load dummy
+# under it as well) or bare (no Metal3, for the load dummy tap that S20 passes).
+proc row::tap_cell {name geometry kind} {
+    variable pitch
+    variable first
+    variable edge
+    variable out_offset
+    variable vbn_y
+    set tap [dict get $geometry tap]
+    file delete $name.mag
+    load $name
+    set row::current $name
+    box values 0 0 0 0
+
+    set columns [lmap k {0 1 2 3} {expr {$first + $k * $pitch}}]
+    lassign $columns c0 c1 c2 c3
+    set width [layout::snap [expr {$c3 + $out_offset + 0.08 + $edge}]]
+
+    # devices
+    set mpr [device $geometry $tap XMPR XMPR $c0 p none 1]
+    set mpw [device $geometry $tap XMPW XMPW $c1 p none 0]
+    set mpt [device $geometry $tap XMPT XMPT $c2 p none 1]
+    set mpo [device $geometry $tap XMPO XMPO $c3 p none 1]
+    lassign [size $tap XMNR] - w_r
+    set mnr [device $geometry $tap XMNR XMNR $c0 [expr {[dict get $geometry n_bottom] + $w_r / 2}] down 1]
+    set mnw [device $geometry $tap XMNW XMNW $c1 contact up 1]
+    set mnt [device $geometry $tap XMNT XMNT $c2 contact up 1]
+    set mno [device $geometry $tap XMNO XMNO $c3 contact up 1]
+    lassign [size $tap XMNS] - w_s l_s ng_s
+    set fingers {}
+    set finger_pitch [expr {$l_s + 0.68 + 0.21}]
+    for {set k 0} {$k < $ng_s} {incr k} {
+        set x [expr {$first + $k * $finger_pitch}]
+        lappend fingers [device $geometry $tap XMNS XMNS_$k $x [dict get $geometry vbn_center] down [expr {$k % 2 == 0}]]
+    }
+
+    # gates
+    poly $mnr $mpr channel
+    foreach {n p} [list $mnw $mpw $mnt $mpt $mno $mpo] {
+        poly $n $p
+    }
+
+    set vdd_top [expr {[dict get $geometry height] - 0.3}]
+    set vss {}
+
+    # supplies
+    foreach {device side} [list $mpr left $mpw right $mpt left $mpo left] {
+        pad_to $device $side $vdd_top
+    }
+    foreach {device side} [list $mnt left $mno left] {
+        lappend vss {*}[pad_to $device $side 0.3]
+    }
+
+    # MID
+    set mid_y [dict get $geometry mid_y]
+    set link_bottom [expr {min([dict get $mpr y] - [dict get $mpr pad], [dict get $mpw y] - [dict get $mpw pad])}]
+    set link_top [expr {max($link_bottom + 0.16, min([dict get $mpr y] + [dict get $mpr pad], [dict get $mpw y] + [dict get $mpw pad]))}]
+    rect metal1 [dict get $mpr right] $link_bottom [dict get $mpw left] $link_top
+    set x01 [expr {($c0 + $c1) / 2}]
+    rect metal1 [expr {$x01 - 0.08}] [expr {$mid_y - 0.08}] [expr {$x01 + 0.08}] $link_top
+    rect metal1 [expr {$x01 - 0.08}] [expr {$mid_y - 0.08}] [expr {$c3 + 0.08}] [expr {$mid_y + 0.08}]
+    foreach c [list $c2 $c3] {
+        rect metal1 [expr {$c - 0.08}] [dict get $geometry contact_y] [expr {$c + 0.08}] $mid_y
+    }
+    set drop [expr {$c1 + [dict get $mnw contact_half] + 0.19 + 0.08}]
+    rect metal1 [expr {$drop - 0.08}] [expr {[dict get $mnw y] - [dict get $mnw pad]}] [expr {$drop + 0.08}] $mid_y
+
+    # SW
+    set sw_bottom [expr {min([dict get $mnr y] - [dict get $mnr pad], [dict get $mnw y] - [dict get $mnw pad])}]
+    set sw_top [expr {max($sw_bottom + 0.16, min([dict get $mnr y] + [dict get $mnr pad], [dict get $mnw y] + [dict get $mnw pad]))}]
+    rect metal1 [dict get $mnr right] $sw_bottom [dict get $mnw left] $sw_top
+
+    # SN
+    set sn_y [dict get $geometry sn_y]
+    set sn_x [expr {$c0 - [dict get $mnr contact_half] - 0.025 - 0.2 - 0.08}]
+    rect metal1 [expr {$sn_x - 0.08}] [expr {$sn_y - 0.08}] [expr {$sn_x + 0.08}] [dict get $mnr y]
+    set sn_right $sn_x
+    foreach finger $fingers k [lsearch -all $fingers *] {
+        set drain [expr {$k % 2 == 0 ? "right" : "left"}]
+        set source [expr {$k % 2 == 0 ? "left" : "right"}]
+        set x [dict get $finger $drain]
+        rect metal1 [expr {$x - 0.08}] [dict get $finger y] [expr {$x + 0.08}] $sn_y
+        set sn_right [expr {max($sn_right, $x)}]
+        lappend vss {*}[pad_to $finger $source 0.3 [expr {$source eq "left" ? "left" : "right"}] 0.16]
+    }
+    rect metal1 [expr {$sn_x - 0.08}] [expr {$sn_y - 0.08}] [expr {$sn_right + 0.08}] [expr {$sn_y + 0.08}]
+
+    # RSTB and VBN
+    # contact landings large enough for the Metal1 least area
+    set y [dict get $mnr contact]
+    rect metal1 [expr {$c0 - 0.155}] [expr {$y - 0.105}] [expr {$c0 + 0.35}] [expr {$y + 0.105}]
+    layout::via 1 $c0 $y
+    foreach finger $fingers {
+        set x [dict get $finger x]
+        set y [dict get $finger contact]
+        set half [dict get $finger contact_half]
+        rect metal1 [expr {$x - $half}] [expr {$y - 0.105}] [expr {$x + $half}] [expr {$y + 0.105}]
+        layout::via 1 $x $y
+    }
+    lines $geometry $width
+
+    # IN and OUT
+    input $geometry $mnw edge
+    output $geometry $mpo $mno $width 0
+
+    # TAP: drains joined on Metal2, to Metal3 over the PMOS pad
+    set tap_x [dict get $mpt right]
+    set tap_y [dict get $mpt y]
+    rect metal1 [expr {$tap_x - 0.13}] [expr {$tap_y - 0.15}] [expr {$tap_x + 0.25}] [expr {$tap_y + 0.15}]
+    layout::via 1 $tap_x $tap_y
+    set y [dict get $mnt y]
+    rect metal1 [expr {[dict get $mnt right] - 0.155}] [expr {$y - 0.105}] [expr {[dict get $mnt right] + 0.3}] [expr {$y + 0.105}]
+    layout::via 1 [dict get $mnt right] $y
+    rect metal2 [expr {min($tap_x, [dict get $mnt right]) - 0.105}] [dict get $mnt y] \
+        [expr {max($tap_x, [dict get $mnt right]) + 0.105}] $tap_y
+    if {$kind ne "bare"} {
+        layout::via 2 $tap_x $tap_y
+    }
+
+    # tap load dummy, gate on the pin from the NMOS drain
+    if {$kind eq "dummy"} {
+        set dummy_devices [dict get $geometry dummy]
+        lassign [size $dummy_devices XMN] - w_d
+        set s_top [expr {[dict get [lindex $fingers 0] y] + $w_s / 2}]
+        set x_d [expr {max([dict get $mnt right], [dict get [lindex $fingers end] x] + ($l_s + 0.68) / 2 + 0.21 + 0.405)}]
+        set mnd [device $geometry $dummy_devices XMN XMN_dummy $x_d [expr {$s_top - $w_d / 2}] up 0]
+        if {abs($x_d - [dict get $mnt right]) > 1e-6} {
+            error "the tap load dummy is not under the pin"
+        }
+        rect metal1 [expr {$x_d - 0.08}] [dict get $mnd contact] [expr {$x_d + 0.08}] [dict get $mnt y]
+        lappend vss {*}[pad_to $mnd left 0.3] {*}[pad_to $mnd right 0.3]
+    }
+    join_close $vss
+
+    select top cell
+    save $name
+    dict create name $name width $width tap [list $tap_x $tap_y]
+}
+
+# One inverter of the launch delay or the TEND buffer. input: edge or a Metal3
+# height. The first cell of the row keeps its Metal2 lines off the left edge,
+# where the stack joins the rails on Metal2.
+proc row::inverter_cell {name geometry p_name n_name input metal3 {start 0.0}} {
+    variable edge
+    variable out_offset
+    set column 0.9
+    set top [dict get $geometry top]
+    file delete $name.mag
+    load $name
+    set row::current $name
+    box values 0 0 0 0
+    set width [layout::snap [expr {$column + $out_offset + 0.08 + $edge}]]
+    set p [device $geometry $top $p_name $p_name $column p none 1]
+    set n [device $geometry $top $n_name $n_name $column contact up 1]
+    poly $n $p
+    pad_to $p left [expr {[dict get $geometry height] - 0.3}]
+    pad_to $n left 0.3
+    set in_x [input $geometry $n $input]
+    set out_x [output $geometry $p $n $width $metal3]
+    lines $geometry $width $start
+    select top cell
+    save $name
+    dict create name $name width $width in $in_x out [expr {$out_x + 0.15}]
+}
+
+# THE ROW
+# cells: {cell x} in order; draws rails, ties and well over the whole row.
+proc row::frame {geometry width} {
+    set height [dict get $geometry height]
+    foreach net {VSS VDD} bottom [list 0.0 [expr {$height - 0.6}]] {
+        set tie [expr {$net eq "VDD" ? {nsubdiff nsc} : {psubdiff psc}}]
+        rect metal1 0 $bottom $width [expr {$bottom + 0.6}]
+        rect [lindex $tie 0] 0.2 $bottom [expr {$width - 0.2}] [expr {$bottom + 0.6}]
+        rect [lindex $tie 1] 0.3 [expr {$bottom + 0.2}] [expr {$width - 0.3}] [expr {$bottom + 0.4}]
+    }
+    rect nwell -0.6 [dict get $geometry well_bottom] [expr {$width + 0.6}] [expr {$height + 0.6}]
+}
+
+proc row::place {cell x} {
+    box values 0 0 0 0
+    getcell [dict get $cell name] child 0 0 parent [layout::snap $x]um 0um
+    identify [dict get $cell name]_[string map {. _} [layout::snap $x]]
+}
+
+# Draws the line as one part for layout::stack: launch delay, the taps, the load
+# dummy tap and the TEND buffer, left to right.
+proc row::line_part {name spice} {
+    variable first
+    set row::current $name
+    file delete $name.mag
+    load $name
+    set geometry [geometry $spice]
+    set contact_y [dict get $geometry contact_y]
+
+    set pin [tap_cell nectime_dline_tap $geometry pin]
+    set with_dummy [tap_cell nectime_dline_tap_dummy $geometry dummy]
+    set bare [tap_cell nectime_dline_tap_bare $geometry bare]
+    set tap_y [lindex [dict get $pin tap] 1]
+    set cells [list [inverter_cell nectime_dline_a1 $geometry XMA1P XMA1N $contact_y 0 0.4]]
+    foreach k {2 3 4} {
+        lappend cells [inverter_cell nectime_dline_a$k $geometry XMA${k}P XMA${k}N edge 0]
+    }
+    lappend cells $with_dummy
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend cells $pin
+    }
+    lappend cells $with_dummy $with_dummy $with_dummy $pin $bare
+    lappend cells [inverter_cell nectime_dline_e1 $geometry XMEP1 XMEN1 $tap_y 0]
+    lappend cells [inverter_cell nectime_dline_e2 $geometry XMEP2 XMEN2 edge 1]
+
+    load $name
+    set row::current $name
+    set x 0.0
+    set at {}
+    foreach cell $cells {
+        place $cell $x
+        lappend at $x
+        set x [expr {$x + [dict get $cell width]}]
+    }
+    set width $x
+    frame $geometry $width
+
+    # TRACKS
+    set tracks [dict create]
+    variable vbn_y
+    dict set tracks IREF [list $vbn_y 0.0 $width]
+    dict set tracks RSTB [list [dict get $geometry rstb_y] 0.0 $width]
+    set x [expr {[lindex $at 0] + [dict get [lindex $cells 0] in]}]
+    dict set tracks REPDONE [list $contact_y [expr {$x - 0.155}] [expr {$x + 0.645}]]
+    set tap_x [lindex [dict get $pin tap] 0]
+    for {set k 1} {$k <= 16} {incr k} {
+        set x [expr {[lindex $at [expr {4 + $k}]] + $tap_x}]
+        dict set tracks TAP$k [list $tap_y [expr {$x - 0.155}] [expr {$x + 0.645}]]
+    }
+    set x [expr {[lindex $at end] + [dict get [lindex $cells end] out]}]
+    dict set tracks TEND [list $contact_y [expr {$x - 0.645}] [expr {$x + 0.155}]]
+    dict for {net track} $tracks {
+        lassign $track y from to
+        rect metal3 $from [expr {$y - 0.105}] $to [expr {$y + 0.105}]
+    }
+
+    # S20 from the last guard tap over the load dummy tap to the TEND buffer,
+    # and the same Metal3 on the pins that no latch takes
+    set from [expr {[lindex $at end-3] + $tap_x - 0.155}]
+    set to [expr {[lindex $at end-1] + [dict get [lindex $cells end-1] in] + 0.155}]
+    rect metal3 $from [expr {$tap_y - 0.105}] $to [expr {$tap_y + 0.105}]
+    foreach k {4 21 22 23} {
+        set x [expr {[lindex $at $k] + $tap_x}]
+        rect metal3 [expr {$x - 0.155}] [expr {$tap_y - 0.105}] [expr {$x + 0.645}] [expr {$tap_y + 0.105}]
+    }
+
+    select top cell
+    save $name
+    dict create name $name width $width height [dict get $geometry height] rails {VSS VDD} tracks $tracks
+}
 
 # RESET DRIVERS AND BIAS
 set bias {{XMSP1 XMSN1} {XMSP2 XMSN2} {- XMNREF} {XMPL XMNL}}
@@ -96,8 +511,7 @@ set detector_part [layout::build nectime_dline_detector nectime_dline $spice $de
     {devices {XREPLICA/XMPD* XREPLICA/XMND* XREPLICA/XMPG* XREPLICA/XMNG* XREPLICA/XMPH* XREPLICA/XMNH* XREPLICA/XMPS* XREPLICA/XMNS*}}]
 set bias_part [layout::build nectime_dline_bias nectime_dline $spice $bias \
     {devices {XMS?1 XMS?2 XMNREF XMNL XMPL}}]
-set line_part [layout::build nectime_dline_line nectime_dline $spice $line \
-    {devices {XT* XG* XD* XMA* XME*} alone {IREF RSTB}}]
+set line_part [row::line_part nectime_dline_line $spice]
 
 # STACK
 # The replica's parts share the axis of the capacitors under them, and the
