@@ -457,17 +457,17 @@ set pair [lmap unit {XMIB2 XMIA1 XMIB1 XMIA2 XMIB3 XMIB4} {
 # REPLICA STAGE 2 AND CLOCK BUFFER
 # Mirrored about the middle column as in the comparator, OUTP and DIP on the left.
 set core [replica {
+    {XMPK1 XMNK1}
     {XMC1 -}
     {XMS1 XMR1}
     {XMLP1/1 XMLN1}
     {XMLP1/2 -}
-    {XMPK1 XMNK1}
     {XMSW XMT1}
-    {XMPK2 XMNK2}
     {{XMLP2/2 flip} -}
     {{XMLP2/1 flip} {XMLN2 flip}}
     {- {XMR2 flip}}
     {{XMC2 flip} -}
+    {XMPK2 XMNK2}
 }]
 
 # REPLICA DETECTOR
