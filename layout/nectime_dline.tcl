@@ -537,7 +537,7 @@ foreach part {pair_part core_part detector_part} {
 }
 set shift(bias_part) [expr {$shift(core_part) + 1.0}]
 set straps [dict create \
-    AVG [middle $pair_part AVG $shift(pair_part)] \
+    AVG [layout::snap [expr {$shift(pair_part) + [lindex [dict get $pair_part tracks AVG] 2] - 0.3}]] \
     XREPLICA/DIP [middle $core_part XREPLICA/DIP $shift(core_part)] \
     XREPLICA/DIN [middle $core_part XREPLICA/DIN $shift(core_part)] \
     VDD [middle $core_part VDD $shift(core_part)] \
