@@ -496,12 +496,14 @@ set parts {}
 
 # PASSIVES
 # The decoupling and the AVG capacitor lie under the replica, AVG in the middle.
-# The input resistors lie side by side above the line, their AVG ends meeting in
-# the middle.
+# The input resistors lie one over the other above the line, as wide as it, their AVG
+# ends on the left over the replica.
 set caps [layout::passives nectime_dline_caps nectime_dline $spice {XCBN XCAVG {XCBL flip}} \
     {rail VSS devices XC* alone {IREF AVG VDD VBL}}]
-set resistors [layout::passives nectime_dline_resistors nectime_dline $spice \
-    {XRFB {XRREF flip}} {rail VSS devices {XRFB XRREF} ports {VFB VREF}}]
+set feedback [layout::passives nectime_dline_feedback nectime_dline $spice \
+    {{XRFB flip}} {rail VSS devices XRFB ports VFB}]
+set reference [layout::passives nectime_dline_reference nectime_dline $spice \
+    {{XRREF flip}} {rail VSS devices XRREF ports VREF}]
 
 set pair_part [layout::build nectime_dline_pair nectime_dline $spice $pair \
     {upper nmos devices XREPLICA/XMI* ties VSS}]
@@ -552,7 +554,7 @@ foreach net {XREPLICA/OUTP XREPLICA/OUTN} {
 lassign [layout::stack nectime_dline [list \
     [list $caps mirror left] [list $pair_part at $shift(pair_part)] [list $core_part at $shift(core_part)] \
     [list $detector_part mirror at $shift(detector_part)] [list $bias_part at $shift(bias_part)] \
-    [list $line_part mirror left] [list $resistors left]] \
+    [list $line_part mirror left] [list $feedback at 0.3] [list $reference at 0.3]] \
     {VDD VSS CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
      TAP13 TAP14 TAP15 TAP16 TEND} $straps] width height
 puts [format "nectime_dline: %.2f um x %.2f um" $width $height]
