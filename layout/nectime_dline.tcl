@@ -29,9 +29,13 @@ namespace eval row {
     variable vbn_y 0.95       ;# VBN contacts and line
 }
 
-# Sizes of a device of the netlist: model, w of one finger, l, ng.
+# Sizes of a device of the netlist: model, w of one finger, l, ng. Only the VBN
+# device is drawn finger by finger.
 proc row::size {devices name} {
     lassign [dict get $devices $name] model - - - - w l ng
+    if {$ng > 1 && $name ne "XMNS"} {
+        error "$name has ng=$ng, which the tap row does not draw"
+    }
     list $model [expr {$w / $ng}] $l $ng
 }
 
@@ -61,6 +65,14 @@ proc row::geometry {spice} {
     lassign [size $tap XMNW] model w l ng
     set pins [layout::gate_device $model $w $l up $row::current]
     set contact_y [expr {$n_bottom + $w / 2 + [dict get $pins gate]}]
+
+    # the pin's via under the input contact keeps its Metal2 spacing to RSTB; if the
+    # row must rise for it, the reset switch's contact drops to RSTB on Metal1
+    lassign [size $tap XMNT] model w l ng
+    set pins [layout::gate_device $model $w $l up $row::current]
+    set lift [expr {max(0.0, $rstb_y + 0.47 + [dict get $pins gate] - $contact_y)}]
+    set n_bottom [expr {$n_bottom + $lift}]
+    set contact_y [expr {$contact_y + $lift}]
     set mid_y [expr {$contact_y + 0.36}]
     set p_bottom [expr {$mid_y + 0.28}]
 
@@ -263,7 +275,9 @@ proc row::tap_cell {name geometry kind} {
     # SN
     set sn_y [dict get $geometry sn_y]
     set sn_x [expr {$c0 - [dict get $mnr contact_half] - 0.025 - 0.2 - 0.08}]
-    rect metal1 [expr {$sn_x - 0.08}] [expr {$sn_y - 0.08}] [expr {$sn_x + 0.08}] [dict get $mnr y]
+    set pad_bottom [expr {[dict get $mnr y] - [dict get $mnr pad]}]
+    rect metal1 [expr {$sn_x - 0.08}] [expr {$sn_y - 0.08}] [expr {$sn_x + 0.08}] [expr {$pad_bottom + 0.16}]
+    rect metal1 [expr {$sn_x - 0.08}] $pad_bottom [dict get $mnr left] [expr {$pad_bottom + 0.16}]
     set sn_right $sn_x
     foreach finger $fingers k [lsearch -all $fingers *] {
         set drain [expr {$k % 2 == 0 ? "right" : "left"}]
@@ -277,8 +291,9 @@ proc row::tap_cell {name geometry kind} {
 
     # RSTB and VBN
     # contact landings large enough for the Metal1 least area
-    set y [dict get $mnr contact]
+    set y [dict get $geometry rstb_y]
     rect metal1 [expr {$c0 - 0.155}] [expr {$y - 0.105}] [expr {$c0 + 0.35}] [expr {$y + 0.105}]
+    rect metal1 [expr {$c0 - 0.13}] $y [expr {$c0 + 0.13}] [dict get $mnr contact]
     layout::via 1 $c0 $y
     foreach finger $fingers {
         set x [dict get $finger x]
