@@ -485,11 +485,13 @@ Two changes mend it. The search range now reaches about one final step further a
 
 ## Delay line tap drawn by hand
 
-The taps now have a layout of their own (layout/nectime_dline.tcl, `row::tap_cell`), drawn once and stepped along the line with the launch delay and the TEND buffer as single-column cells of the same row. Each tap has four columns, each a PMOS over the NMOS that shares its poly gate: RSTB, IN, the pin inverter and the chain inverter. The two VBN fingers lie under the first two columns, and a tap load dummy, where the netlist has one, under the pin inverter. MID, SW and SN stay on Metal1 inside the cell. OUT meets the next tap's IN on Metal1 by abutment, RSTB and VBN run along the row on Metal2 with Metal3 over them, and the pin leaves on a 0.8 um Metal3 stub, the same for every tap. Every W, L and ng is read from cells/nectime_dline.spice when the script runs. The line part is 124 um x 12.1 um (a tap is 5.18 um wide), against 246 um for the row builder's line.
+The taps now have a layout of their own (layout/nectime_dline.tcl, `row::tap_cell`), drawn once and stepped along the line with the launch delay and the TEND buffer as single-column cells of the same row. Each tap has four columns, each a PMOS over the NMOS that shares its poly gate: RSTB, IN, the pin inverter and the chain inverter. The two VBN fingers lie under the first two columns, and a tap load dummy, where the netlist has one, under the pin inverter. MID, SW and SN stay on Metal1 inside the cell. OUT meets the next tap's IN on Metal1 by abutment, RSTB and VBN run along the row on Metal2 with Metal3 over them, and the pin leaves on a 0.8 um Metal3 stub, the same for every tap. Every W, L and ng is read from cells/nectime_dline.spice when the script runs. The line part is 124 um x 12.1 um (a tap is 5.18 um wide), against 246 um for the row builder's line, and the two input resistors now lie one over the other instead of side by side, so the block is 125.4 um x 84.4 um (10410 um^2 by LVS, against 19475 um^2 with the resistors side by side).
+
+Two scratch copies of the netlist with the tap resized (XMNW and XMNR at 0.3 and at 0.8 um, XMNS at 8 and 16 um, XMPO at 0.6 and 1.2 um, XMPT and XMNT wider) gave layouts that passed DRC and LVS with no edit of the script. A tap device other than XMNS with ng above 1 stops the script.
 
 One tap alone in a scratch cell passed DRC and LVS before it was stepped. Its first runs found Metal1 least-area faults at the RSTB and VBN contacts and the pin's vias, which now have landings of their own, and source drops of VSS less than 0.18 um apart, which are now joined over their common height.
 
-The extraction of commit 030fcaa (`signoff extract signoff/nectime_dline.toml`) gives this wiring on tap 8, against 9.3 fF on MID with the row builder:
+The extraction of commit 7312657 (`signoff extract signoff/nectime_dline.toml`) gives this wiring on tap 8, against 9.3 fF on MID with the row builder:
 
 | Net | Wiring (fF) |
 |---|---|
@@ -499,19 +501,21 @@ The extraction of commit 030fcaa (`signoff extract signoff/nectime_dline.toml`) 
 | chain node N8 | 1.19 |
 | TAP8 | 0.50 |
 
-The tap delay from dline_line is 51.9 ps on the schematic and 65.3 ps extracted at tt, and 84.5 ps on the schematic at ss_cold (commit 030fcaa). The extracted ss_cold run gives no t_d, because the line starts after the reset (see below). In a scratch copy of that extracted deck with the replica's wiring removed, t_d is 107.8 ps and the row is met. Scratch copies of the extracted tt deck (layout of commit b732174) show where the remaining excess lies: t_d is 45.9 ps without the wiring on MID, 48.5 ps without that on the chain nodes, 62.9 ps without that on SW and SN, and 39.8 ps without all four. The drawn devices thus carry less capacitance than the schematic's estimate, and MID at about 14 ps a femtofarad is still the node to shorten.
+The tap delay from dline_line is 51.9 ps on the schematic and 65.3 ps extracted at tt, 43.1 ps extracted at ff_cold, and 84.5 ps on the schematic at ss_cold (commit 7312657, schematic runs with `--schematic`). The extracted ss_cold run gives no t_d, because the line starts after the reset (see below). In a scratch copy of that extracted deck with the replica's wiring removed, t_d is 107.8 ps and the row is met. Scratch copies of the extracted tt deck (layout of commit b732174) show where the remaining excess lies: t_d is 45.9 ps without the wiring on MID, 48.5 ps without that on the chain nodes, 62.9 ps without that on SW and SN, and 39.8 ps without all four. The drawn devices thus carry less capacitance than the schematic's estimate, and MID at about 14 ps a femtofarad is still the node to shorten.
 
 ## Open: the drawn replica decides twice as late as its schematic
 
-With the taps drawn, `signoff run signoff/nectime_dline.toml` (commit 030fcaa) passes DRC, LVS and extraction, and dline_order is met at tt and ff_cold but gets no value at ss_hot and ss_cold. There the first tap rises 6.2 ns after the start of the run, after the clock has fallen, because REPDONE comes late. REPDONE after the CLK edge, from the same bench:
+With the taps drawn, `signoff run signoff/nectime_dline.toml` (commit 7312657) passes DRC, LVS and extraction, and dline_order is met at tt and ff_cold but gets no value at ss_hot and ss_cold. There the first tap rises 6.2 ns after the start of the run, after the clock has fallen, because REPDONE comes late. REPDONE after the CLK edge, from the same bench:
 
 | Corner | Schematic (ps) | Extracted (ps) |
 |---|---|---|
 | tt | 1882 | 3633 |
-| ss_cold | 2285 | 4652 |
-| ss_hot | | 4726 |
-| ff_cold | | 3052 |
+| ss_cold | 2285 | 4653 |
+| ss_hot | not run | 4722 |
+| ff_cold | not run | 3052 |
 
 The drawn comparator takes 1.87 ns to DONE against 1.58 ns on its schematic, so the replica should be near 2.2 ns extracted at tt. Scratch copies of the extracted tt deck (layout of commit d398ab4, REPDONE 3740 ps) with the wiring of some replica nets removed gave 2469 ps without OUTP and OUTN, 2805 ps without the detector's inner nets, 3167 ps without TAIL, DIP, DIN, CLKB, CLKD, SRC and LAT, and 1655 ps without all of them. The latch outputs matter most, and the detector's nets next.
 
 Changes within the row builder gained little. Moving the clock buffer from the middle of the replica's core to its ends took OUTP and OUTN from 13.6 and 14.9 fF to 12.3 and 13.7 fF and REPDONE to 3625 ps, and moving the AVG strap to the end of the pair's track took 0.7 fF off OUTN; both were kept. Putting the detector's OUTP and OUTN gates into the core part raised SPLIT, MIDA and MIDB to 10 to 14 fF and REPDONE to 4216 ps, and a wider track pitch and column gap for the replica's parts changed nothing, so neither was kept. The fix is the tap's: the replica's stage 2 and detector drawn by hand, with OUTP, OUTN and the detector's inner nets on Metal1 inside one cell.
+
+That alone will not be enough at ss_cold. There the schematic line leaves TEND 0.6 ns before the clock falls (5.40 ns in the run), and the drawn taps take about 0.5 ns of it over 21 steps. The scratch run without the replica's wiring puts TEND at 5.66 ns, so the drawn replica may add only a few hundred picoseconds there, less than the comparator's own 18 %. MID and the chain nodes must therefore come down as well, or the line's slow-corner margin must grow in the netlist.
