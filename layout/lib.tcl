@@ -106,6 +106,9 @@ proc layout::expand {all subckt prefix nets devicesName} {
             }
             dict set devices $prefix$name [list $model $first $second $bulk \
                 [number [dict get $values w]] [number [dict get $values l]]]
+        } elseif {$model eq "cparasitic"} {
+            # a wire estimate of the schematic, which the layout replaces
+            continue
         } elseif {[dict exists $all $model]} {
             expand $all $model $prefix$name/ $nodes devices
         } else {

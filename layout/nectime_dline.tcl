@@ -58,13 +58,13 @@ proc row::geometry {spice} {
     set sn_y [expr {$vbn_center + max(0.08, ($w - 0.14) / 2) + 0.28}]
     set rstb_y [expr {$sn_y + 0.4}]
 
-    # reset switch contact down, input device bottom-aligned to it
+    # reset switch contact down, input device beside it reaching no lower and no less high
     lassign [size $tap XMNR] model w_r l ng
     set pins [layout::gate_device $model $w_r $l down $row::current]
     set n_bottom [expr {$rstb_y - [dict get $pins gate] - $w_r / 2}]
     lassign [size $tap XMNW] model w l ng
     set pins [layout::gate_device $model $w $l up $row::current]
-    set contact_y [expr {$n_bottom + $w / 2 + [dict get $pins gate]}]
+    set contact_y [expr {max($n_bottom + $w_r, $n_bottom + $w) - $w / 2 + [dict get $pins gate]}]
 
     # the pin's via under the input contact keeps its Metal2 spacing to RSTB; if the
     # row must rise for it, the reset switch's contact drops to RSTB on Metal1
