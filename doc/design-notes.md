@@ -487,7 +487,7 @@ Two changes mend it. The search range now reaches about one final step further a
 
 The taps now have a layout of their own (layout/nectime_dline.tcl, `row::tap_cell`), drawn once and stepped along the line with the launch delay and the TEND buffer as single-column cells of the same row. Each tap has four columns, each a PMOS over the NMOS that shares its poly gate: RSTB, IN, the pin inverter and the chain inverter. The two VBN fingers lie under the first two columns, and a tap load dummy, where the netlist has one, under the pin inverter. MID, SW and SN stay on Metal1 inside the cell. OUT meets the next tap's IN on Metal1 by abutment, RSTB and VBN run along the row on Metal2 with Metal3 over them, and the pin leaves on a 0.8 um Metal3 stub, the same for every tap. Every W, L and ng is read from cells/nectime_dline.spice when the script runs. The line part is 124 um x 12.1 um (a tap is 5.18 um wide), against 246 um for the row builder's line, and the two input resistors now lie one over the other instead of side by side, so the block is 125.4 um x 84.4 um (10410 um^2 by LVS, against 19475 um^2 with the resistors side by side).
 
-Two scratch copies of the netlist with the tap resized (XMNW and XMNR at 0.3 and at 0.8 um, XMNS at 8 and 16 um, XMPO at 0.6 and 1.2 um, XMPT and XMNT wider) gave layouts that passed DRC and LVS with no edit of the script. A tap device other than XMNS with ng above 1 stops the script.
+Two scratch copies of the netlist with the tap resized (XMNW and XMNR at 0.3 and at 0.8 um, XMNS at 8 and 16 um, XMPO at 0.6 and 1.2 um, XMPT and XMNT wider) gave layouts that passed DRC and LVS with no edit of the script. A tap device other than XMNS with ng above 1 stops the script. A third copy with one 4.2 um VBN finger, XMNW at 1.2 um and XMNR at 1.5 um first put the reset switch's diffusion above the input contact (NW.d, pSD.j), so the input device now reaches at least as high as the reset switch. The parts skip cparasitic wire estimates of the netlist, which have no layout, but LVS still refuses them as ideal elements, so such estimates must leave the netlist of a drawn block.
 
 One tap alone in a scratch cell passed DRC and LVS before it was stepped. Its first runs found Metal1 least-area faults at the RSTB and VBN contacts and the pin's vias, which now have landings of their own, and source drops of VSS less than 0.18 um apart, which are now joined over their common height.
 
