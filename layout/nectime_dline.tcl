@@ -103,7 +103,8 @@ proc row::device {geometry devices name unit x row contact flip} {
     layout::put_device $pins $unit $x $y $flip
 }
 
-# Metal1 of a pad from its centre to y, 'width' wide on the pad's side 'side' (in, out or middle).
+# Metal1 from the centre of a device's pad on 'side' (left or right) to y, 'width' wide
+# and set to the pad's middle or to one of its edges. Returns the wire and the pad.
 proc row::pad_to {device side y {part middle} {width 0.26}} {
     set x [dict get $device $side]
     set from [dict get $device y]
@@ -369,7 +370,7 @@ proc row::inverter_cell {name geometry p_name n_name input metal3 {start 0.0}} {
 }
 
 # THE ROW
-# cells: {cell x} in order; draws rails, ties and well over the whole row.
+# Rails, ties and well over the whole row.
 proc row::frame {geometry width} {
     set height [dict get $geometry height]
     foreach net {VSS VDD} bottom [list 0.0 [expr {$height - 0.6}]] {
