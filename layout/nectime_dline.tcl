@@ -261,12 +261,11 @@ proc row::tap_cell {name geometry kind} {
     rect metal1 [dict get $mpr right] $link_bottom [dict get $mpw left] $link_top
     set x01 [expr {($c0 + $c1) / 2}]
     rect metal1 [expr {$x01 - 0.08}] [expr {$mid_y - 0.08}] [expr {$x01 + 0.08}] $link_top
-    rect metal1 [expr {$x01 - 0.08}] [expr {$mid_y - 0.08}] [expr {$c3 + 0.08}] [expr {$mid_y + 0.08}]
-    foreach c [list $c2 $c3] {
-        rect metal1 [expr {$c - 0.08}] [dict get $geometry contact_y] [expr {$c + 0.08}] $mid_y
-    }
     set drop [expr {$c1 + [dict get $mnw contact_half] + 0.19 + 0.08}]
+    rect metal1 [expr {$x01 - 0.08}] [expr {$mid_y - 0.08}] [expr {$drop + 0.08}] [expr {$mid_y + 0.08}]
     rect metal1 [expr {$drop - 0.08}] [expr {[dict get $mnw y] - [dict get $mnw pad]}] [expr {$drop + 0.08}] $mid_y
+    set y [dict get $geometry contact_y]
+    rect metal1 [expr {$drop - 0.08}] [expr {$y - 0.08}] [expr {$c3 + 0.08}] [expr {$y + 0.08}]
 
     # SW
     set sw_bottom [expr {min([dict get $mnr y] - [dict get $mnr pad], [dict get $mnw y] - [dict get $mnw pad])}]
