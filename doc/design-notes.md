@@ -491,21 +491,21 @@ Two scratch copies of the netlist with the tap resized (XMNW and XMNR at 0.3 and
 
 One tap alone in a scratch cell passed DRC and LVS before it was stepped. Its first runs found Metal1 least-area faults at the RSTB and VBN contacts and the pin's vias, which now have landings of their own, and source drops of VSS less than 0.18 um apart, which are now joined over their common height.
 
-The extraction of commit 7312657 (`signoff extract signoff/nectime_dline.toml`) gives this wiring on tap 8, against 9.3 fF on MID with the row builder:
+The extraction of commit 48a711e (`signoff extract signoff/nectime_dline.toml`) gives this wiring on tap 8, against 9.3 fF on MID with the row builder:
 
 | Net | Wiring (fF) |
 |---|---|
-| MID | 1.42 |
+| MID | 1.39 |
 | SW | 0.46 |
 | SN | 1.57 |
-| chain node N8 | 1.19 |
-| TAP8 | 0.50 |
+| chain node N8 | 1.15 |
+| TAP8 | 0.51 |
 
-The tap delay from dline_line is 51.9 ps on the schematic and 65.3 ps extracted at tt, 43.1 ps extracted at ff_cold, and 84.5 ps on the schematic at ss_cold (commit 7312657, schematic runs with `--schematic`). The extracted ss_cold run gives no t_d, because the line starts after the reset (see below). In a scratch copy of that extracted deck with the replica's wiring removed, t_d is 107.8 ps and the row is met. Scratch copies of the extracted tt deck (layout of commit b732174) show where the remaining excess lies: t_d is 45.9 ps without the wiring on MID, 48.5 ps without that on the chain nodes, 62.9 ps without that on SW and SN, and 39.8 ps without all four. The drawn devices thus carry less capacitance than the schematic's estimate, and MID at about 14 ps a femtofarad is still the node to shorten.
+The tap delay from dline_line is 51.9 ps on the schematic and 64.3 ps extracted at tt, 42.4 ps extracted at ff_cold, and 84.5 ps on the schematic at ss_cold (commit 48a711e, schematic runs with `--schematic`). The extracted ss_cold run gives no t_d, because the line starts after the reset (see below). In a scratch copy of that extracted deck with the replica's wiring removed, t_d is 107.8 ps and the row is met. Scratch copies of the extracted tt deck (layout of commit b732174) show where the remaining excess lies: t_d is 45.9 ps without the wiring on MID, 48.5 ps without that on the chain nodes, 62.9 ps without that on SW and SN, and 39.8 ps without all four. The drawn devices thus carry less capacitance than the schematic's estimate, and MID at about 14 ps a femtofarad is still the node to shorten. Running MID at the input contact's height past the pin inverter, away from the PMOS row and OUT, took 1 ps off t_d (65.3 ps at commit 7312657).
 
 ## Open: the drawn replica decides twice as late as its schematic
 
-With the taps drawn, `signoff run signoff/nectime_dline.toml` (commit 7312657) passes DRC, LVS and extraction, and dline_order is met at tt and ff_cold but gets no value at ss_hot and ss_cold. There the first tap rises 6.2 ns after the start of the run, after the clock has fallen, because REPDONE comes late. REPDONE after the CLK edge, from the same bench:
+With the taps drawn, `signoff run signoff/nectime_dline.toml` (commit 48a711e) passes DRC, LVS and extraction, and dline_order is met at tt and ff_cold but gets no value at ss_hot and ss_cold. There the first tap rises 6.2 ns after the start of the run, after the clock has fallen, because REPDONE comes late. REPDONE after the CLK edge, from the same bench:
 
 | Corner | Schematic (ps) | Extracted (ps) |
 |---|---|---|
