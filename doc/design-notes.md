@@ -505,7 +505,7 @@ The tap delay from dline_line is 51.9 ps on the schematic and 64.3 ps extracted 
 
 ## Open: the drawn replica decides twice as late as its schematic
 
-With the taps drawn, `signoff run signoff/nectime_dline.toml` (commit 48a711e) passes DRC, LVS and extraction, and dline_order is met at tt and ff_cold but gets no value at ss_hot and ss_cold. There the first tap rises 6.2 ns after the start of the run, after the clock has fallen, because REPDONE comes late. REPDONE after the CLK edge, from the same bench:
+With the taps drawn, `signoff run signoff/nectime_dline.toml` (commit 48a711e) passes DRC, LVS and extraction, and dline_order is met at tt and ff_cold but gets no value at ss_hot and ss_cold. There the first tap rises at 6.2 ns, after the clock has fallen at 6.0 ns, because REPDONE comes late. REPDONE after the CLK edge from the same runs, with the schematic's from `--schematic` runs of the same bench:
 
 | Corner | Schematic (ps) | Extracted (ps) |
 |---|---|---|
@@ -514,8 +514,8 @@ With the taps drawn, `signoff run signoff/nectime_dline.toml` (commit 48a711e) p
 | ss_hot | not run | 4722 |
 | ff_cold | not run | 3052 |
 
-The drawn comparator takes 1.87 ns to DONE against 1.58 ns on its schematic, so the replica should be near 2.2 ns extracted at tt. Scratch copies of the extracted tt deck (layout of commit d398ab4, REPDONE 3740 ps) with the wiring of some replica nets removed gave 2469 ps without OUTP and OUTN, 2805 ps without the detector's inner nets, 3167 ps without TAIL, DIP, DIN, CLKB, CLKD, SRC and LAT, and 1655 ps without all of them. The latch outputs matter most, and the detector's nets next.
+The drawn comparator's t_sat is 1.87 ns against 1.58 ns on its schematic at tt and 2.16 against 1.82 ns at ss_cold (comp_tau, commit 54f849a), so the drawn replica should decide near 2.2 ns at tt and 2.7 ns at ss_cold. Scratch copies of the extracted tt deck (layout of commit d398ab4, REPDONE 3740 ps) with the wiring of some replica nets removed gave 2469 ps without OUTP and OUTN, 2805 ps without the detector's inner nets, 3167 ps without TAIL, DIP, DIN, CLKB, CLKD, SRC and LAT, and 1655 ps without all of them. The latch outputs matter most, and the detector's nets next.
 
 Changes within the row builder gained little. Moving the clock buffer from the middle of the replica's core to its ends took OUTP and OUTN from 13.6 and 14.9 fF to 12.3 and 13.7 fF and REPDONE to 3625 ps, and moving the AVG strap to the end of the pair's track took 0.7 fF off OUTN; both were kept. Putting the detector's OUTP and OUTN gates into the core part raised SPLIT, MIDA and MIDB to 10 to 14 fF and REPDONE to 4216 ps, and a wider track pitch and column gap for the replica's parts changed nothing, so neither was kept. The fix is the tap's: the replica's stage 2 and detector drawn by hand, with OUTP, OUTN and the detector's inner nets on Metal1 inside one cell.
 
-That alone will not be enough at ss_cold. There the schematic line leaves TEND 0.6 ns before the clock falls (5.40 ns in the run), and the drawn taps take about 0.5 ns of it over 21 steps. The scratch run without the replica's wiring puts TEND at 5.66 ns, so the drawn replica may add only a few hundred picoseconds there, less than the comparator's own 18 %. MID and the chain nodes must therefore come down as well, or the line's slow-corner margin must grow in the netlist.
+That alone will not be enough at ss_cold. There the schematic line leaves TEND 0.6 ns before the clock falls (5.40 ns in the run), and the drawn taps take about 0.5 ns of it over 21 steps. The scratch run without the replica's wiring puts TEND at 5.66 ns, so the drawn replica may add only a few hundred picoseconds there, less than the 0.4 ns that the comparator's own relation allows. MID and the chain nodes must therefore come down as well, or the line's slow-corner margin must grow in the netlist.
