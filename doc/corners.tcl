@@ -2,12 +2,36 @@
 # Run from the project root: make corners
 
 set corners {tt ss_hot ss_cold ff_cold}
-set command [list signoff sim signoff/nectime.toml track --corner [join $corners ,] -j 2 --out build/corners]
+
+# CONFIGURATION WITH THE DRAWN COMPARATOR AND DETECTOR
+# The line stays a schematic. The layouts come from make layout.
+set drawn {nectime_comp nectime_done}
+foreach cell $drawn {
+    if {![file exists build/layout/$cell.gds]} {
+        error "build/layout/$cell.gds is missing: run make layout first"
+    }
+}
+set handle [open signoff/nectime.toml]
+set config [read $handle]
+close $handle
+foreach cell $drawn {
+    set entry "\[\[cell\]\]\nname = \"$cell\"\n"
+    if {[string first $entry $config] < 0} {
+        error "no cell entry for $cell in signoff/nectime.toml"
+    }
+    set config [string map [list $entry "${entry}layout = \"build/layout/{cell}.gds\"\nparasitics = \"c\"\n"] $config]
+}
+file mkdir build/corners
+set handle [open build/corners/nectime_drawn.toml w]
+puts -nonewline $handle $config
+close $handle
+
+set command [list signoff sim build/corners/nectime_drawn.toml track --corner [join $corners ,] -j 2 --out build/corners]
 set text [exec {*}$command 2>@1]
 set revision [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain -- cells benches meas]] ne "" ? ", with uncommitted changes" : ""}]
 
-set names {tau_ps t_d_ps ratio t_sat_ps v_knee_mv n_1mv tap_50mv tap_1mv tap16_tend_ns wrong_signs}
+set names {tau_ps t_d_ps ratio t_sat_ps v_knee_mv n_1mv tap_50mv tap_1mv tap16_tend_ns clk_tend_ns wrong_signs}
 foreach corner $corners {
     if {![regexp -line "^track $corner: (.*)$" $text -> line]} {
         error "no track figures at $corner:\n$text"
@@ -22,7 +46,10 @@ foreach corner $corners {
 
 puts "# Tracking across corners"
 puts ""
-puts "Schematic with estimated wire loads, from `[join $command { }]` (`make corners`) on commit $revision$dirty."
+puts "The comparator and the done detector are their extracted layouts (build/layout, parasitic capacitance only), and"
+puts "the delay line, its replica and the capture latches are schematics with estimated wire loads. The figures come from"
+puts "`[join $command { }]` (`make corners`) on commit $revision$dirty, where"
+puts "build/corners/nectime_drawn.toml is signoff/nectime.toml with the two drawn cells added."
 puts ""
 puts "The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the"
 puts "decision times (CLK to DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at"
@@ -30,10 +57,11 @@ puts "300 mV, and V_knee is where the fitted law meets t_sat. t_d is the mean ta
 puts "tap 16. N_1mV = (tau / t_d) ln(V_knee / 1 mV) counts the tap delays from t_sat, where the launch"
 puts "replica starts the line, to the 1 mV decision, and must lie between 9 and 14. The landing taps are"
 puts "the most taps passed at 50 mV and at 1 mV by either polarity. Every 1 mV cycle follows 50 mV of"
-puts "the other sign, and the last column counts the cycles of 1 mV or more read with the wrong sign."
+puts "the other sign. CLK to TEND is the latest strobe after its clock edge, and the last column counts the cycles of"
+puts "1 mV or more read with the wrong sign."
 puts ""
-puts "| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | wrong signs |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|"
+puts "| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | CLK to TEND (ns) | wrong signs |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set row "| $corner |"
     foreach name $names {

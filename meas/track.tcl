@@ -38,7 +38,7 @@ proc track::cycles {table} {
         lappend found [dict create dv [trace::at $times [dict get $table dvin] $start] \
             decision [expr {$done eq "" ? "" : $done - $start}] taps $taps positive $positive \
             launch [expr {$first - $start}] tap_delay [expr {($last - $first) / 15.0}] \
-            tap16_margin [expr {$tend - $last}] \
+            tap16_margin [expr {$tend - $last}] strobe [expr {$tend - $start}] \
             q16_margin [expr {$q16 eq "" || $done eq "" || $done > $tend ? "" : $tend - $q16}]]
     }
     return $found
@@ -80,7 +80,8 @@ proc track::fit {cycles} {
 # t_sat is the later decision of the two polarities at 300 mV, far above the knee. V_knee is where
 # the fitted law meets t_sat, and N_1mV counts the tap delays from t_sat to the fitted 1 mV
 # decision. tap_50mv and tap_1mv are the most taps passed by either polarity. The strobe margin is
-# taken from tap 16 in every cycle, and from Q16 where a decided cycle set it. wrong_signs counts the
+# taken from tap 16 in every cycle, and from Q16 where a decided cycle set it. clk_tend_ns is the
+# latest TEND after its CLK rise. wrong_signs counts the
 # cycles of 1 mV and more whose SIGN at TEND is not that of the error.
 proc track::summary {cycles} {
     lassign [fit $cycles] tau intercept
@@ -88,6 +89,7 @@ proc track::summary {cycles} {
     set launches {}
     set margins {}
     set tap_margins {}
+    set strobes {}
     set decisions [dict create 50 {} 300 {}]
     set taps [dict create 50 0 1 0]
     set wrong 0
@@ -98,6 +100,7 @@ proc track::summary {cycles} {
         lappend delays [dict get $cycle tap_delay]
         lappend launches [dict get $cycle launch]
         lappend tap_margins [dict get $cycle tap16_margin]
+        lappend strobes [dict get $cycle strobe]
         if {[dict get $cycle q16_margin] ne ""} {
             lappend margins [dict get $cycle q16_margin]
         }
@@ -131,7 +134,8 @@ proc track::summary {cycles} {
         tdec50_ps [expr {1e12 * [tcl::mathfunc::min {*}[dict get $decisions 50]]}] \
         launch_ps [expr {1e12 * [tcl::mathop::+ {*}$launches] / [llength $launches]}] \
         tap_50mv [dict get $taps 50] tap_1mv [dict get $taps 1] \
-        tap16_tend_ns [expr {1e9 * [tcl::mathfunc::min {*}$tap_margins]}] wrong_signs $wrong]
+        tap16_tend_ns [expr {1e9 * [tcl::mathfunc::min {*}$tap_margins]}] \
+        clk_tend_ns [expr {1e9 * [tcl::mathfunc::max {*}$strobes]}] wrong_signs $wrong]
     if {[llength $margins]} {
         dict set result q16_tend_ns [expr {1e9 * [tcl::mathfunc::min {*}$margins]}]
     }

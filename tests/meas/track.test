@@ -14,7 +14,7 @@ proc edge {phase rise} {
 }
 
 proc write_track {path errors tau tap_delay args} {
-    set options [dict merge {t_sat 300e-12 knee 0.05 launch 250e-12 tend 2.3e-9 drop {} flip {} late_negative 0} $args]
+    set options [dict merge {t_sat 300e-12 knee 0.05 launch 250e-12 tend 2.3e-9 drop {} flip {} late_negative 0 late_tend {}} $args]
     set period 10e-9
     set start 5e-9
     set step 10e-12
@@ -43,7 +43,8 @@ proc write_track {path errors tau tap_delay args} {
         set clock [expr {$nearest < 0 ? 0.0 : [edge $local 0] - [edge $local [expr {$period / 2}]]}]
         set row [list $time $clock $dv]
         lappend row [expr {$high * [edge $phase $decision]}] [expr {$high * $positive * [edge $phase $decision]}]
-        lappend row [expr {$high * [edge $phase [dict get $options tend]]}]
+        set tend [expr {[dict exists [dict get $options late_tend] $index] ? [dict get [dict get $options late_tend] $index] : [dict get $options tend]}]
+        lappend row [expr {$high * [edge $phase $tend]}]
         foreach tap {1 16} {
             lappend row [expr {$high * [edge $phase [expr {[dict get $options launch] + ($tap - 1) * $tap_delay}]]}]
         }
@@ -104,6 +105,15 @@ test track-4b {without a decided Q16 rise the margin is taken from tap 16 alone}
     set result [summary_of decided $errors 100e-12 40e-12]
     list [dict exists $result q16_tend_ns] [expr {abs([dict get $result tap16_tend_ns] - 1.45) < 0.02}]
 } -result {0 1}
+
+test track-4c {CLK to TEND is read from the clock edge} -body {
+    format %.2f [dict get [summary_of strobe $errors 100e-12 40e-12] clk_tend_ns]
+} -result 2.30
+
+test track-4d {CLK to TEND is the latest cycle's, in either order} -body {
+    list [format %.2f [dict get [summary_of strobe_early $errors 100e-12 40e-12 late_tend {1 2.6e-9 9 2.4e-9}] clk_tend_ns]] \
+        [format %.2f [dict get [summary_of strobe_late $errors 100e-12 40e-12 late_tend {1 2.4e-9 9 2.6e-9}] clk_tend_ns]]
+} -result {2.60 2.60}
 
 test track-5 {a missing decision edge inside the fit is refused} -body {
     summary_of dropped $errors 100e-12 40e-12 drop 4
