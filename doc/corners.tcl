@@ -21,12 +21,12 @@ foreach cell $drawn {
     }
     set config [string map [list $entry "${entry}layout = \"build/layout/{cell}.gds\"\nparasitics = \"c\"\n"] $config]
 }
-file mkdir build/corners
-set handle [open build/corners/nectime_drawn.toml w]
+file mkdir build/drawn
+set handle [open build/drawn/nectime_drawn.toml w]
 puts -nonewline $handle $config
 close $handle
 
-set command [list signoff sim build/corners/nectime_drawn.toml track --corner [join $corners ,] -j 2 --out build/corners]
+set command [list signoff sim build/drawn/nectime_drawn.toml track --corner [join $corners ,] -j 2 --out build/corners]
 set text [exec {*}$command 2>@1]
 set revision [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain -- cells benches meas]] ne "" ? ", with uncommitted changes" : ""}]
@@ -49,7 +49,7 @@ puts ""
 puts "The comparator and the done detector are their extracted layouts (build/layout, parasitic capacitance only), and"
 puts "the delay line, its replica and the capture latches are schematics with estimated wire loads. The figures come from"
 puts "`[join $command { }]` (`make corners`) on commit $revision$dirty, where"
-puts "build/corners/nectime_drawn.toml is signoff/nectime.toml with the two drawn cells added."
+puts "build/drawn/nectime_drawn.toml is signoff/nectime.toml with the two drawn cells added."
 puts ""
 puts "The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the"
 puts "decision times (CLK to DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at"
