@@ -8,7 +8,7 @@
 XMPW MID IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds MID high until the wavefront arrives
 XMNW MID IN SW VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ in series with the reset switch
 XMNR SW RSTB SN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ static in evaluation, so its width costs only RSTB charge
-XMNS SN VBN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=1 $ about 170 uA from VBN, in saturation at ff
+XMNS SN VBN VSS VSS sg13_lv_nmos w=3.6u l=0.5u ng=1 $ about 140 uA from VBN, in saturation at ff
 XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 $ charges MID alone, so its rise is short
 XMPO OUT MID VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ skewed high, next tap only
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge

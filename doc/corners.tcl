@@ -27,14 +27,20 @@ puts -nonewline $handle $config
 close $handle
 
 set command [list signoff sim build/drawn/nectime_drawn.toml track --corner [join $corners ,] -j 2 --out build/corners]
-set text [exec {*}$command 2>@1]
+# A corner whose measurement fails is listed as failed. Anything else unread stops the table.
+catch {exec {*}$command 2>@1} text
 set revision [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain -- cells benches meas]] ne "" ? ", with uncommitted changes" : ""}]
 
 set names {tau_ps t_d_ps ratio t_sat_ps v_knee_mv n_1mv tap_50mv tap_1mv tap16_tend_ns clk_tend_ns wrong_signs}
+set failed {}
 foreach corner $corners {
     if {![regexp -line "^track $corner: (.*)$" $text -> line]} {
         error "no track figures at $corner:\n$text"
+    }
+    if {[regexp {exited with 1: track.tcl: (.*); see } $line -> reason]} {
+        dict set failed $corner $reason
+        continue
     }
     foreach name $names {
         if {![regexp "(?:^|, )$name=(\[-0-9.e+]+)" $line -> value]} {
@@ -65,14 +71,22 @@ puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set row "| $corner |"
     foreach name $names {
-        append row " [format %.4g $figure($corner,$name)] |"
+        if {[dict exists $failed $corner]} {
+            append row " - |"
+        } else {
+            append row " [format %.4g $figure($corner,$name)] |"
+        }
     }
     puts $row
 }
 puts ""
-set outside [lmap corner $corners {expr {$figure($corner,n_1mv) < 9 || $figure($corner,n_1mv) > 14 ? $corner : [continue]}}]
-set late [lmap corner $corners {expr {$figure($corner,tap_1mv) > 13 ? $corner : [continue]}}]
-set short [lmap corner $corners {expr {$figure($corner,tap16_tend_ns) < 0.3 && $corner eq "ss_cold" ? $corner : [continue]}}]
+dict for {corner reason} $failed {
+    puts "The measurement failed at $corner: $reason."
+}
+set measured [lmap corner $corners {expr {[dict exists $failed $corner] ? [continue] : $corner}}]
+set outside [lmap corner $measured {expr {$figure($corner,n_1mv) < 9 || $figure($corner,n_1mv) > 14 ? $corner : [continue]}}]
+set late [lmap corner $measured {expr {$figure($corner,tap_1mv) > 13 ? $corner : [continue]}}]
+set short [lmap corner $measured {expr {$figure($corner,tap16_tend_ns) < 0.3 && $corner eq "ss_cold" ? $corner : [continue]}}]
 if {[llength $outside]} {
     puts "N_1mV lies outside 9 to 14 at [join $outside {, }]."
 }
@@ -82,7 +96,7 @@ if {[llength $late]} {
 if {[llength $short]} {
     puts "TEND comes less than 0.3 ns after tap 16 at ss_cold."
 }
-if {![llength $outside] && ![llength $late] && ![llength $short]} {
+if {![dict size $failed] && ![llength $outside] && ![llength $late] && ![llength $short]} {
     puts "N_1mV lies between 9 and 14 and 1 mV lands by tap 13 at every corner, and TEND comes at least"
     puts "0.3 ns after tap 16 at ss_cold."
 }
