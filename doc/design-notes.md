@@ -512,6 +512,8 @@ A scratch deck of 14 taps with the line's IREF diode and reset driver, each tap 
 
 The line took XMNW 1.2 um, XMNR 1.5 um and XMNS 4.2 um by 0.5 um first, and 2 fF of wire estimated on MID for the hand-drawn tap. In the track bench with the drawn comparator (commit 9daa4d4) N_1mV was 12.0 at tt and 13.2 at ff_cold, but 1 mV landed at tap 14 at ff_cold, because there the replica starts the line only 2 tap delays after t_sat against 3.8 at tt. XMNS is now 3.6 um, which slows ff_cold most, and doc/corners.md (commit f324a09) gives N_1mV of 11.5 at tt and 12.3 at ff_cold, with 1 mV at taps 11 and 13 and 50 mV at taps 2 and 3.
 
+At tt on the schematic, dline_td (commit 22f3e1d) gives t_d of 67.9 ps, TEND 0.30 ns after tap 16, the line cleared 0.72 ns after the CLK fall and no capture error, and `signoff sim signoff/nectime_dline.toml dline_line --corner tt --schematic` meets dline_order with no edge out of order. The line now launches 2.58 ns after CLK in dline_td, so that bench's DONE edges moved 1 ns later to fall mid-line again (11 of 12 taps captured in the first cycle, the twelfth inside the latch aperture, and 6 of 6 in the third).
+
 ## Open: the line does not finish within the half period at ss
 
 With the drawn comparator the track measurement fails at ss_hot and ss_cold (doc/corners.md, commit f324a09): tap 16 and TEND come after the CLK fall, so the line is cleared before the strobe. Read from the waveforms of that run, t_sat is about 3.25 ns at ss_hot and 2.96 ns at ss_cold, tap 1 rises at 3.66 and 3.46 ns, t_d is 104 and 106 ps, and tap 16 rises at 5.22 and 5.05 ns. TEND does not come at all at ss_hot and comes at 5.72 ns at ss_cold. With tau ln(V_knee / 1 mV) from the runs of the first note, N_1mV would be about 10.5 at ss_hot and 8.7 at ss_cold.
@@ -526,4 +528,4 @@ TEND comes about t_sat + 23 t_d after CLK: 4 tap delays from t_sat to tap 1, 15 
 - The wider XMNR adds about 20 fF to RSTB, about 3 uW.
 - The replica's wire estimates add about 42 fF, about 6 uW.
 
-The all-zero figure rose most. TEND now comes about 0.8 ns later at tt, after the residue decision of a zero input (3.43 ns against TEND at 3.9 ns in the tt track run of doc/corners.md), so every all-zero cycle sets all 16 capture latches and clears them again. Before, that decision came after TEND and the strobe was blocked. No change to the line was found that lowers its charge without moving t_d, and the guard taps cannot go from four to three while the channel's reset nodesets name the fourth.
+The all-zero figure rose most. TEND now comes about 0.8 ns later at tt, after the residue decision of a zero input (3.43 ns against TEND at 3.9 ns in the tt track run of doc/corners.md), so every all-zero cycle sets 15 of the 16 capture latches and clears them again. Before, that decision came after TEND and the strobe was blocked. No change to the line was found that lowers its charge without moving t_d, and the guard taps cannot go from four to three while the channel's reset nodesets name the fourth.
