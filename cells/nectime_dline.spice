@@ -2,19 +2,16 @@
 * Only the pull-down goes through the VBN device, because the parallel reset clears the line and
 * the rising wavefront is the only edge that is timed. The tap pin has its own inverter on MID, so
 * the wire and the capture latch stay off the chain.
-* The VBN device is sized to limit the MID fall at ff and share it with the switches at ss, so t_d
-* moves with the latch's tau over corners more than a logic gate does.
 .subckt nectime_dline_tap IN OUT TAP VDD VSS VBN RSTB
 XMPW MID IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds MID high until the wavefront arrives
-XMNW MID IN SW VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ in series with the reset switch
-XMNR SW RSTB SN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ static in evaluation, so its width costs only RSTB charge
-XMNS SN VBN VSS VSS sg13_lv_nmos w=3.6u l=0.5u ng=1 $ about 140 uA from VBN, in saturation at ff
+XMNW MID IN SW VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ in series with the reset switch
+XMNR SW RSTB SN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ opens the pull-down during reset
+XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the series switches and not VBN set the fall
 XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 $ charges MID alone, so its rise is short
-XMPO OUT MID VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ skewed high, next tap only
+XMPO OUT MID VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ skewed high, next tap only, sets t_d
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
 XMPT TAP MID VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ latch input and 5 fF of wire
 XMNT TAP MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
-XCWM MID VSS cparasitic c=2f $ wire estimate for the drawn tap, MID kept in Metal1 inside the cell
 .ends nectime_dline_tap
 
 * TAP LOAD DUMMY
@@ -87,28 +84,6 @@ XMPG1 SIGNP HIP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNG1 SIGNP HIP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPG2 SIGNN HIN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNG2 SIGNN HIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-
-* wire estimates
-* The drawn comparator and detector carry the channel's wiring, which moves their t_sat by about
-* 30 %. Each estimate is that extraction's net total at the replica's scale (0.3 for stage 1, the
-* clock buffer and the detector copy, 0.25 for stage 2) times 0.62, the factor that puts the launch
-* at the drawn comparator's t_sat at tt. Replace them by the replica's own extraction once the line
-* is drawn with short internal nets.
-XCWCB CLKB VSS cparasitic c=1.2f
-XCWCD CLKD VSS cparasitic c=2.0f
-XCWTL TAIL VSS cparasitic c=11.2f
-XCWDP DIP VSS cparasitic c=6.8f
-XCWDN DIN VSS cparasitic c=6.8f
-XCWSR SRC VSS cparasitic c=1.8f
-XCWLT LAT VSS cparasitic c=1.0f
-XCWOP OUTP VSS cparasitic c=2.5f
-XCWON OUTN VSS cparasitic c=2.5f
-XCWHP HIP VSS cparasitic c=1.2f
-XCWHN HIN VSS cparasitic c=1.2f
-XCWSP SPLIT VSS cparasitic c=1.6f
-XCWMA MIDA VSS cparasitic c=0.9f
-XCWMB MIDB VSS cparasitic c=1.0f
-XCWDB DONEB VSS cparasitic c=0.7f
 .ends nectime_dline_replica
 
 .subckt nectime_dline VDD VSS CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9
