@@ -487,11 +487,11 @@ Two changes mend it. The search range now reaches about one final step further a
 
 The track bench was run at the four corners with the drawn comparator and done detector (a copy of signoff/nectime.toml with both cells taken from build/layout, parasitic capacitance only) and the schematic line of commit 357e683. At tt t_sat was 2325 ps against 1789 ps on the schematic, while tap 1 still rose at 2003 ps, because the replica inside the line carries none of that wiring. 50 mV landed at tap 13 and every error of 5 mV or less decided after TEND and read the zero bin. N_1mV was 15.2 at tt, 13.1 at ss_hot, 10.9 at ss_cold and 17.4 at ff_cold.
 
-The replica now has a wire estimate on each internal net: the extracted total of the same net in the drawn comparator or detector, at the replica's scale (0.3 for stage 1, the clock buffer and the detector copy, 0.25 for stage 2). At full value the estimates put tap 1 at 2903 ps at tt, 580 ps after t_sat, and 1 mV at tap 6. They are now scaled by a further 0.62, which puts tap 1 at 2571 ps against t_sat of 2323 ps, with 50 mV at tap 2 and 1 mV at tap 11 (track, tt, tree of commit 9daa4d4, drawn comparator and detector). The estimates stand in for the replica's own layout, which must be drawn with nets as short as the tap's.
+In commit 9daa4d4 the replica got a wire estimate on each internal net: the extracted total of the same net in the drawn comparator or detector, at the replica's scale (0.3 for stage 1, the clock buffer and the detector copy, 0.25 for stage 2). At full value the estimates put tap 1 at 2903 ps at tt, 580 ps after t_sat, and 1 mV at tap 6. Scaled by a further 0.62 they put tap 1 at 2571 ps against t_sat of 2323 ps, with 50 mV at tap 2 and 1 mV at tap 11 (track, tt, tree of commit 9daa4d4, drawn comparator and detector). The estimates stood in for the replica's own layout, which must be drawn with nets as short as the tap's. They were withdrawn with the retuned tap (see the last note on the line below).
 
 ## Tap delay shared with a VBN device
 
-The tap's pull-down ran through its two switches into a 24 um VBN device in its linear region, so t_d moved like a logic gate: 1.60 times its tt value at ss_hot, 1.63 at ss_cold and 0.67 at ff_cold. Against the drawn comparator tau ln(V_knee / 1 mV) moves 1.37, 1.17 and 0.77 times (794, 1091, 925 and 611 ps from the runs above), so N_1mV spread by a factor 1.60 over the corners, wider than the 1.56 between 9 and 14, and no single t_d could fit.
+The tap's pull-down ran through its two switches into a 24 um VBN device in its linear region, so t_d moved like a logic gate: 1.60 times its tt value at ss_hot, 1.63 at ss_cold and 0.67 at ff_cold. Against the drawn comparator tau ln(V_knee / 1 mV) moves 1.37, 1.17 and 0.77 times (794 ps at tt, then 1091, 925 and 611 ps, from the runs above), so N_1mV spread by a factor 1.60 over the corners, wider than the 1.56 between 9 and 14, and no single t_d could fit.
 
 A scratch deck of 14 taps with the line's IREF diode and reset driver, each tap pin loaded with a latch gate and 5 fF, and 2 fF of wire on MID (not committed, tree of branch wt-track) gave the trade below. The spread is the largest over the smallest N_1mV at the four corners, with the comparator figures above.
 
@@ -506,26 +506,37 @@ A scratch deck of 14 taps with the line's IREF diode and reset driver, each tap 
 
 - The VBN device must be in saturation for VBN to set the fall, and the switches must be wide enough that they do not set it instead. Narrow switches (0.3 um) gave a spread of 1.76.
 - A device that limits the fall alone tracks best (spread 1.28) but is far too slow. Every step towards 60 ps at tt brings the logic-like part back.
-- At 0.5 um the VBN device tracks better than at 1 um for the same current. At 0.25 um ss_cold became slower again.
+- At L = 0.5 um the VBN device tracks better than at 1 um for the same current. At L = 0.25 um ss_cold became slower again.
 - XMNR sits in the RSTB load only, so it is wider than XMNW, whose gate loads the previous tap.
 - At ff_cold the VBN device is at the edge of limiting: 4.0 and 4.2 um gave 49 and 45 ps. Its mismatch will show most at ff.
 
-The line took XMNW 1.2 um, XMNR 1.5 um and XMNS 4.2 um by 0.5 um first, and 2 fF of wire estimated on MID for the hand-drawn tap. In the track bench with the drawn comparator (commit 9daa4d4) N_1mV was 12.0 at tt and 13.2 at ff_cold, but 1 mV landed at tap 14 at ff_cold, because there the replica starts the line only 2 tap delays after t_sat against 3.8 at tt. XMNS is now 3.6 um, which slows ff_cold most, and doc/corners.md (commit f324a09) gives N_1mV of 11.5 at tt and 12.3 at ff_cold, with 1 mV at taps 11 and 13 and 50 mV at taps 2 and 3.
+Commit 9daa4d4 took XMNW 1.2 um, XMNR 1.5 um and XMNS 4.2 um by 0.5 um, and 2 fF of wire estimated on MID for the hand-drawn tap. In the track bench with the drawn comparator (commit 9daa4d4) N_1mV was 12.0 at tt and 13.2 at ff_cold, but 1 mV landed at tap 14 at ff_cold, because there the replica starts the line only 2 tap delays after t_sat against 3.8 at tt. Commit f324a09 took XMNS 3.6 um, which slows ff_cold most, and its corner table (`make corners` on that commit, drawn comparator and detector) gave N_1mV of 11.5 at tt and 12.3 at ff_cold, with 1 mV at taps 11 and 13 and 50 mV at taps 2 and 3.
 
-At tt on the schematic, dline_td (commit 22f3e1d) gives t_d of 67.9 ps, TEND 0.30 ns after tap 16, the line cleared 0.72 ns after the CLK fall and no capture error, and `signoff sim signoff/nectime_dline.toml dline_line --corner tt --schematic` meets dline_order with no edge out of order. The line now launches 2.58 ns after CLK in dline_td, so that bench's DONE edges moved 1 ns later to fall mid-line again (11 of 12 taps captured in the first cycle, the twelfth inside the latch aperture, and 6 of 6 in the third).
+At tt on the schematic, dline_td (commit 22f3e1d) gave t_d of 67.9 ps, TEND 0.30 ns after tap 16, the line cleared 0.72 ns after the CLK fall and no capture error, and `signoff sim signoff/nectime_dline.toml dline_line --corner tt --schematic` met dline_order with no edge out of order. That line launched 2.58 ns after CLK in dline_td, so that bench's DONE edges were moved 1 ns later to fall mid-line again (11 of 12 taps captured in the first cycle, the twelfth inside the latch aperture, and 6 of 6 in the third).
 
-## Open: the line does not finish within the half period at ss
+## Retuned line missed the half period at ss
 
-With the drawn comparator the track measurement fails at ss_hot and ss_cold (doc/corners.md, commit f324a09): tap 16 and TEND come after the CLK fall, so the line is cleared before the strobe. Read from the waveforms of that run, t_sat is about 3.25 ns at ss_hot and 2.96 ns at ss_cold, tap 1 rises at 3.66 and 3.46 ns, t_d is 104 and 106 ps, and tap 16 rises at 5.22 and 5.05 ns. TEND does not come at all at ss_hot and comes at 5.72 ns at ss_cold. With tau ln(V_knee / 1 mV) from the runs of the first note, N_1mV would be about 10.5 at ss_hot and 8.7 at ss_cold.
+`make corners` on commit f324a09 (drawn comparator and detector, line schematic) gave:
+
+| Corner | tau (ps) | t_d (ps) | t_sat (ps) | V_knee (mV) | N_1mV | Tap at 50 mV | Tap at 1 mV | CLK to TEND (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 163.8 | 68.1 | 2323 | 118.5 | 11.5 | 2 | 11 | 3.91 |
+| ss_hot | no figures | | | | | | | |
+| ss_cold | no figures | | | | | | | |
+| ff_cold | 122.7 | 48.7 | 1979 | 129.9 | 12.3 | 3 | 13 | 3.05 |
+
+The track measurement failed at ss_hot and ss_cold: tap 16 and TEND come after the CLK fall, so the line is cleared before the strobe. Read from the waveforms of that run, t_sat is about 3.25 ns at ss_hot and 2.96 ns at ss_cold, tap 1 rises at 3.66 and 3.46 ns, t_d is 104 and 106 ps, and tap 16 rises at 5.22 and 5.05 ns. TEND does not come at all at ss_hot and comes at 5.72 ns at ss_cold. With tau ln(V_knee / 1 mV) from the runs of the first note, N_1mV would be about 10.5 at ss_hot and 8.7 at ss_cold.
 
 TEND comes about t_sat + 23 t_d after CLK: 4 tap delays from t_sat to tap 1, 15 to tap 16 and 4 more to TEND. At ss_hot TEND before 4.7 ns, which the latency row needs, would take t_d under 63 ps, so N_1mV of 17. The line alone cannot close this. The drawn comparator's t_sat at ss (0.8 to 0.9 ns above its schematic) has to come down, or the launch offset and the guard taps have to shrink.
 
-## Power after the tracking changes
+Commit 244e846, with the same line, also failed the latency row on the schematic channel: `signoff sim signoff/nectime.toml latency --corner ss_hot` gave no VALID in any cycle, because the replica, loaded for the drawn comparator, launched the line late against the schematic one and TEND again came after the CLK fall. The row builder also refuses the cparasitic wire estimates (make layout stops at XREPLICA/XCWCB), so the drawn line could not be built. Commit e963c7d therefore returns the line to the tap and replica of commit 357e683. The VBN-limited tap and the replica's estimates remain in commits 9daa4d4 and f324a09 for when the comparator's t_sat at ss has come down and the row builder skips wire estimates.
 
-`signoff sim signoff/nectime.toml power --corner tt` (schematic) gave 160.7 uW with the mixed input and 147.7 uW all-zero on commit 357e683, and gives 175.7 and 211.7 uW on commit f324a09, so the row is now missed by 62 uW. dline_td at tt gives 105.8 uW for the line against 80.2 uW before. Most of the line's increase is charge:
+## Power of the retuned line
+
+`signoff sim signoff/nectime.toml power --corner tt` (schematic) gave 160.7 uW with the mixed input and 147.7 uW all-zero on commit 357e683, and 175.7 and 211.7 uW on commit f324a09, which would miss the row by 62 uW. dline_td at tt gave 105.8 uW for that line against 80.2 uW before. Most of the line's increase is charge:
 
 - The 2 fF wire estimate on each MID and the wider switches add about 0.6 uW a tap, 13 uW over 22 taps (the 14-tap scratch deck gave 2.0 and 2.7 uW a tap).
 - The wider XMNR adds about 20 fF to RSTB, about 3 uW.
 - The replica's wire estimates add about 42 fF, about 6 uW.
 
-The all-zero figure rose most. TEND now comes about 0.8 ns later at tt, after the residue decision of a zero input (3.43 ns against TEND at 3.9 ns in the tt track run of doc/corners.md), so every all-zero cycle sets 15 of the 16 capture latches and clears them again. Before, that decision came after TEND and the strobe was blocked. No change to the line was found that lowers its charge without moving t_d, and the guard taps cannot go from four to three while the channel's reset nodesets name the fourth.
+The all-zero figure rose most. TEND came about 0.8 ns later at tt, after the residue decision of a zero input (3.43 ns against TEND at 3.9 ns in the tt track run of commit f324a09), so every all-zero cycle set 15 of the 16 capture latches and cleared them again. Before, that decision came after TEND and the strobe was blocked. No change to the line was found that lowers its charge without moving t_d, and the guard taps cannot go from four to three while the channel's reset nodesets name the fourth.
