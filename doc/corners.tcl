@@ -86,6 +86,7 @@ dict for {corner reason} $failed {
 set measured [lmap corner $corners {expr {[dict exists $failed $corner] ? [continue] : $corner}}]
 set outside [lmap corner $measured {expr {$figure($corner,n_1mv) < 9 || $figure($corner,n_1mv) > 14 ? $corner : [continue]}}]
 set late [lmap corner $measured {expr {$figure($corner,tap_1mv) > 13 ? $corner : [continue]}}]
+set unread [lmap corner $measured {expr {$figure($corner,tap_1mv) == 0 ? $corner : [continue]}}]
 set short [lmap corner $measured {expr {$figure($corner,tap16_tend_ns) < 0.3 && $corner eq "ss_cold" ? $corner : [continue]}}]
 if {[llength $outside]} {
     puts "N_1mV lies outside 9 to 14 at [join $outside {, }]."
@@ -93,10 +94,13 @@ if {[llength $outside]} {
 if {[llength $late]} {
     puts "1 mV lands past tap 13 at [join $late {, }]."
 }
+if {[llength $unread]} {
+    puts "1 mV decides after TEND and reads the zero bin at [join $unread {, }]."
+}
 if {[llength $short]} {
     puts "TEND comes less than 0.3 ns after tap 16 at ss_cold."
 }
-if {![dict size $failed] && ![llength $outside] && ![llength $late] && ![llength $short]} {
+if {![dict size $failed] && ![llength $outside] && ![llength $late] && ![llength $unread] && ![llength $short]} {
     puts "N_1mV lies between 9 and 14 and 1 mV lands by tap 13 at every corner, and TEND comes at least"
     puts "0.3 ns after tap 16 at ss_cold."
 }
