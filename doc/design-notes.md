@@ -529,7 +529,7 @@ The track measurement failed at ss_hot and ss_cold: tap 16 and TEND come after t
 
 TEND comes about t_sat + 23 t_d after CLK: 4 tap delays from t_sat to tap 1, 15 to tap 16 and 4 more to TEND. At ss_hot TEND before 4.7 ns, which the latency row needs, would take t_d under 63 ps, so N_1mV of 17. The line alone cannot close this. The drawn comparator's t_sat at ss (0.8 to 0.9 ns above its schematic) has to come down, or the launch offset and the guard taps have to shrink.
 
-Commit 244e846, with the same line, also failed the latency row on the schematic channel: `signoff sim signoff/nectime.toml latency --corner ss_hot` gave no VALID in any cycle, because the replica, loaded for the drawn comparator, launched the line late against the schematic one and TEND again came after the CLK fall. The row builder also refuses the cparasitic wire estimates (make layout stops at XREPLICA/XCWCB), so the drawn line could not be built. Commit e963c7d therefore returns the line to the tap and replica of commit 357e683. The VBN-limited tap and the replica's estimates remain in commits 9daa4d4 and f324a09 for when the comparator's t_sat at ss has come down and the row builder skips wire estimates.
+Commit 244e846, with the same line, also failed the latency row on the schematic channel: `signoff sim signoff/nectime.toml latency --corner ss_hot` gave no VALID in any cycle, because the replica, loaded for the drawn comparator, launched the line late against the schematic one and TEND again came after the CLK fall. The row builder also refuses the cparasitic wire estimates (make layout stops at XREPLICA/XCWCB), so the drawn line could not be built. Commit e963c7d therefore returns the line to the tap and replica of commit 357e683, and doc/corners.md gives that line's figures against the drawn comparator, the launch tracking still open. The VBN-limited tap and the replica's estimates remain in commits 9daa4d4 and f324a09 for when the comparator's t_sat at ss has come down and the row builder skips wire estimates.
 
 ## Power of the retuned line
 
