@@ -2,7 +2,7 @@
 
 The comparator and the done detector are their extracted layouts (build/layout, parasitic capacitance only), and
 the delay line, its replica and the capture latches are schematics with estimated wire loads. The figures come from
-`signoff sim build/drawn/nectime_drawn.toml track --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/corners` (`make corners`) on commit f324a09, where
+`signoff sim build/drawn/nectime_drawn.toml track --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/corners` (`make corners`) on commit e960515, where
 build/drawn/nectime_drawn.toml is signoff/nectime.toml with the two drawn cells added.
 
 The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the
@@ -16,10 +16,9 @@ the other sign. CLK to TEND is the latest strobe after its clock edge, and the l
 
 | Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | CLK to TEND (ns) | wrong signs |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 163.8 | 68.14 | 2.404 | 2323 | 118.5 | 11.48 | 2 | 11 | 0.2884 | 3.905 | 0 |
-| ss_hot | - | - | - | - | - | - | - | - | - | - | - |
-| ss_cold | - | - | - | - | - | - | - | - | - | - | - |
-| ff_cold | 122.7 | 48.65 | 2.522 | 1979 | 129.9 | 12.28 | 3 | 13 | 0.2046 | 3.049 | 0 |
+| tt | 168.6 | 52.2 | 3.229 | 2325 | 110.9 | 15.21 | 13 | 0 | 0.2297 | 3.026 | 0 |
+| ss_hot | 251.8 | 83.57 | 3.014 | 3125 | 76.16 | 13.06 | 11 | 0 | 0.3642 | 4.375 | 0 |
+| ss_cold | 225.7 | 85.01 | 2.655 | 2833 | 60.27 | 10.88 | 8 | 0 | 0.3741 | 4.23 | 0 |
+| ff_cold | 128.9 | 35.06 | 3.676 | 1981 | 114.1 | 17.41 | 16 | 0 | 0.1572 | 2.369 | 1 |
 
-The measurement failed at ss_hot: cycle at 5.13 ns has no TEND, tap 1 or tap 16 edge.
-The measurement failed at ss_cold: cycle at 5.13 ns has no TEND, tap 1 or tap 16 edge.
+N_1mV lies outside 9 to 14 at tt, ff_cold.
