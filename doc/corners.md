@@ -2,7 +2,7 @@
 
 The comparator and the done detector are their extracted layouts (build/layout, parasitic capacitance only), and
 the delay line, its replica and the capture latches are schematics with estimated wire loads. The figures come from
-`signoff sim build/drawn/nectime_drawn.toml track --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/corners` (`make corners`) on commit e960515, where
+`signoff sim build/drawn/nectime_drawn.toml track --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/corners` (`make corners`) on commit b2e0c1f, where
 build/drawn/nectime_drawn.toml is signoff/nectime.toml with the two drawn cells added.
 
 The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the
@@ -22,3 +22,4 @@ the other sign. CLK to TEND is the latest strobe after its clock edge, and the l
 | ff_cold | 128.9 | 35.06 | 3.676 | 1981 | 114.1 | 17.41 | 16 | 0 | 0.1572 | 2.369 | 1 |
 
 N_1mV lies outside 9 to 14 at tt, ff_cold.
+1 mV decides after TEND and reads the zero bin at tt, ss_hot, ss_cold, ff_cold.
