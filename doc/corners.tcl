@@ -2,15 +2,45 @@
 # Run from the project root: make corners
 
 set corners {tt ss_hot ss_cold ff_cold}
-set command [list signoff sim signoff/nectime.toml track --corner [join $corners ,] -j 2 --out build/corners]
-set text [exec {*}$command 2>@1]
+
+# CONFIGURATION WITH THE DRAWN COMPARATOR AND DETECTOR
+# The line stays a schematic. The layouts come from make layout.
+set drawn {nectime_comp nectime_done}
+foreach cell $drawn {
+    if {![file exists build/layout/$cell.gds]} {
+        error "build/layout/$cell.gds is missing: run make layout first"
+    }
+}
+set handle [open signoff/nectime.toml]
+set config [read $handle]
+close $handle
+foreach cell $drawn {
+    set entry "\[\[cell\]\]\nname = \"$cell\"\n"
+    if {[string first $entry $config] < 0} {
+        error "no cell entry for $cell in signoff/nectime.toml"
+    }
+    set config [string map [list $entry "${entry}layout = \"build/layout/{cell}.gds\"\nparasitics = \"c\"\n"] $config]
+}
+file mkdir build/drawn
+set handle [open build/drawn/nectime_drawn.toml w]
+puts -nonewline $handle $config
+close $handle
+
+set command [list signoff sim build/drawn/nectime_drawn.toml track --corner [join $corners ,] -j 2 --out build/corners]
+# A corner whose measurement fails is listed as failed. Anything else unread stops the table.
+catch {exec {*}$command 2>@1} text
 set revision [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain -- cells benches meas]] ne "" ? ", with uncommitted changes" : ""}]
 
-set names {tau_ps t_d_ps ratio t_sat_ps v_knee_mv n_1mv tap_50mv tap_1mv tap16_tend_ns wrong_signs}
+set names {tau_ps t_d_ps ratio t_sat_ps v_knee_mv n_1mv tap_50mv tap_1mv tap16_tend_ns clk_tend_ns wrong_signs}
+set failed {}
 foreach corner $corners {
     if {![regexp -line "^track $corner: (.*)$" $text -> line]} {
         error "no track figures at $corner:\n$text"
+    }
+    if {[regexp {exited with 1: track.tcl: (.*); see } $line -> reason]} {
+        dict set failed $corner $reason
+        continue
     }
     foreach name $names {
         if {![regexp "(?:^|, )$name=(\[-0-9.e+]+)" $line -> value]} {
@@ -22,7 +52,10 @@ foreach corner $corners {
 
 puts "# Tracking across corners"
 puts ""
-puts "Schematic with estimated wire loads, from `[join $command { }]` (`make corners`) on commit $revision$dirty."
+puts "The comparator and the done detector are their extracted layouts (build/layout, parasitic capacitance only), and"
+puts "the delay line, its replica and the capture latches are schematics with estimated wire loads. The figures come from"
+puts "`[join $command { }]` (`make corners`) on commit $revision$dirty, where"
+puts "build/drawn/nectime_drawn.toml is signoff/nectime.toml with the two drawn cells added."
 puts ""
 puts "The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the"
 puts "decision times (CLK to DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at"
@@ -30,31 +63,44 @@ puts "300 mV, and V_knee is where the fitted law meets t_sat. t_d is the mean ta
 puts "tap 16. N_1mV = (tau / t_d) ln(V_knee / 1 mV) counts the tap delays from t_sat, where the launch"
 puts "replica starts the line, to the 1 mV decision, and must lie between 9 and 14. The landing taps are"
 puts "the most taps passed at 50 mV and at 1 mV by either polarity. Every 1 mV cycle follows 50 mV of"
-puts "the other sign, and the last column counts the cycles of 1 mV or more read with the wrong sign."
+puts "the other sign. CLK to TEND is the latest strobe after its clock edge, and the last column counts the cycles of"
+puts "1 mV or more read with the wrong sign."
 puts ""
-puts "| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | wrong signs |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|"
+puts "| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | CLK to TEND (ns) | wrong signs |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set row "| $corner |"
     foreach name $names {
-        append row " [format %.4g $figure($corner,$name)] |"
+        if {[dict exists $failed $corner]} {
+            append row " - |"
+        } else {
+            append row " [format %.4g $figure($corner,$name)] |"
+        }
     }
     puts $row
 }
 puts ""
-set outside [lmap corner $corners {expr {$figure($corner,n_1mv) < 9 || $figure($corner,n_1mv) > 14 ? $corner : [continue]}}]
-set late [lmap corner $corners {expr {$figure($corner,tap_1mv) > 13 ? $corner : [continue]}}]
-set short [lmap corner $corners {expr {$figure($corner,tap16_tend_ns) < 0.3 && $corner eq "ss_cold" ? $corner : [continue]}}]
+dict for {corner reason} $failed {
+    puts "The measurement failed at $corner: $reason."
+}
+set measured [lmap corner $corners {expr {[dict exists $failed $corner] ? [continue] : $corner}}]
+set outside [lmap corner $measured {expr {$figure($corner,n_1mv) < 9 || $figure($corner,n_1mv) > 14 ? $corner : [continue]}}]
+set late [lmap corner $measured {expr {$figure($corner,tap_1mv) > 13 ? $corner : [continue]}}]
+set unread [lmap corner $measured {expr {$figure($corner,tap_1mv) == 0 ? $corner : [continue]}}]
+set short [lmap corner $measured {expr {$figure($corner,tap16_tend_ns) < 0.3 && $corner eq "ss_cold" ? $corner : [continue]}}]
 if {[llength $outside]} {
     puts "N_1mV lies outside 9 to 14 at [join $outside {, }]."
 }
 if {[llength $late]} {
     puts "1 mV lands past tap 13 at [join $late {, }]."
 }
+if {[llength $unread]} {
+    puts "1 mV decides after TEND and reads the zero bin at [join $unread {, }]."
+}
 if {[llength $short]} {
     puts "TEND comes less than 0.3 ns after tap 16 at ss_cold."
 }
-if {![llength $outside] && ![llength $late] && ![llength $short]} {
+if {![dict size $failed] && ![llength $outside] && ![llength $late] && ![llength $unread] && ![llength $short]} {
     puts "N_1mV lies between 9 and 14 and 1 mV lands by tap 13 at every corner, and TEND comes at least"
     puts "0.3 ns after tap 16 at ss_cold."
 }
