@@ -21,18 +21,21 @@ XMN VSS IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 .ends nectime_dline_dummy
 
 * LAUNCH REPLICA
-* The comparator at a quarter of its stage-2 scale, same lengths, with its own detector copy. As
-* in the comparator, the latch devices' own capacitance is the load.
+* The comparator at a quarter of its stage-2 devices, same lengths, with its own detector copy. As
+* in the comparator, the latch devices' own capacitance is the load. Drawn, the small latch carries
+* as much wiring as its own devices, so its tail has three VBL units and the detector copy is the
+* full nectime_done. At a quarter scale throughout, the drawn replica decided 1.7 ns later than its
+* schematic at tt and the line started after the CLK fall at the slow corners.
 * Side P has two pair units on, side N one unit on and three held off, so with equal gates DIP
 * falls four times faster than DIN and the replica decides as the comparator does far above its
 * knee. The off units only load DIN.
 .subckt nectime_dline_replica VDD VSS CLK AVG VBL DONE
 
 * clock buffer
-XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
-XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNK1 CLKB CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
+XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * stage 1
 * The tail is 0.3 of the comparator's, so DIP falls at the comparator's rate for a large input.
@@ -47,7 +50,7 @@ XMIB3 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
 XMIB4 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
 
 * stage 2 tail
-XMS1 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ one VBL unit against four
+XMS1 SRC VBL VDD VDD sg13_lv_pmos w=6u l=1u ng=1 $ three VBL units against the latch wiring
 XMSW LAT CLKB SRC VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 * latch
@@ -59,31 +62,31 @@ XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
 XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
 
 * detector copy
-* About 0.3 of nectime_done, with the SIGN buffers kept as load.
-XMPH1 HIP OUTP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XMNH1 HIP OUTP VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XMPH2 HIN OUTN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XMNH2 HIN OUTN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XMPS1 UPP OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPS2 SPLIT HIP UPP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPS3 UPN OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPS4 SPLIT HIN UPN VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNS1 SPLIT HIP MIDA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMNS2 SPLIT OUTN MIDA VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XMNS3 MIDA HIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMNS4 MIDA OUTP VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XMNS5 SPLIT HIN MIDB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMNS6 SPLIT OUTP MIDB VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XMNS7 MIDB HIP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMNS8 MIDB OUTN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XMPD1 DONEB SPLIT VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMND1 DONEB SPLIT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPD2 DONE DONEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
-XMND2 DONE DONEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPG1 SIGNP HIP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNG1 SIGNP HIP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMPG2 SIGNN HIN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNG2 SIGNN HIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* The sizes of nectime_done, with the SIGN buffers kept as load, so it slows over corners as that does.
+XMPH1 HIP OUTP VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
+XMNH1 HIP OUTP VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMPH2 HIN OUTN VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
+XMNH2 HIN OUTN VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMPS1 UPP OUTN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMPS2 SPLIT HIP UPP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMPS3 UPN OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMPS4 SPLIT HIN UPN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMNS1 SPLIT HIP MIDA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNS2 SPLIT OUTN MIDA VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNS3 MIDA HIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNS4 MIDA OUTP VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNS5 SPLIT HIN MIDB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNS6 SPLIT OUTP MIDB VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNS7 MIDB HIP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNS8 MIDB OUTN VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMPD1 DONEB SPLIT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMND1 DONEB SPLIT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPD2 DONE DONEB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMND2 DONE DONEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPG1 SIGNP HIP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMNG1 SIGNP HIP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPG2 SIGNN HIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMNG2 SIGNN HIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends nectime_dline_replica
 
 .subckt nectime_dline VDD VSS CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9
