@@ -4,11 +4,11 @@
 * the wire and the capture latch stay off the chain.
 .subckt nectime_dline_tap IN OUT TAP VDD VSS VBN RSTB
 XMPW MID IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds MID high until the wavefront arrives
-XMNW MID IN SW VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ in series with the reset switch
-XMNR SW RSTB SN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ opens the pull-down during reset
+XMNW MID IN SW VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 $ in series with the reset switch
+XMNR SW RSTB SN VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 $ opens the pull-down during reset
 XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the series switches and not VBN set the fall
 XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 $ charges MID alone, so its rise is short
-XMPO OUT MID VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ skewed high, next tap only, sets t_d
+XMPO OUT MID VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ skewed high, next tap only, sets t_d
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
 XMPT TAP MID VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ latch input and 5 fF of wire
 XMNT TAP MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
@@ -118,12 +118,12 @@ XREPLICA VDD VSS CLK AVG VBL REPDONE nectime_dline_replica
 * replica's DONE and the line, with the slow start of the dummy tap, stand in for that delay, so
 * the sample and the launch move alike over corners.
 XMA1P LD1 REPDONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMA1N LD1 REPDONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMA2P LD2 LD1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMA1N LD1 REPDONE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMA2P LD2 LD1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMA2N LD2 LD1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 XMA3P LD3 LD2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ weak, stands in for the loaded strobe driver
-XMA3N LD3 LD2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMA4P LAUNCH LD3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMA3N LD3 LD2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMA4P LAUNCH LD3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMA4N LAUNCH LD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * LINE RESET
