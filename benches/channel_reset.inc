@@ -14,4 +14,4 @@
 + v(xch.xcapture.xb5.xb)={vdd} v(q5)=0 v(xch.xcapture.xb6.xb)={vdd} v(q6)=0 v(xch.xcapture.xb7.xb)={vdd} v(q7)=0 v(xch.xcapture.xb8.xb)={vdd} v(q8)=0
 + v(xch.xcapture.xb9.xb)={vdd} v(q9)=0 v(xch.xcapture.xb10.xb)={vdd} v(q10)=0 v(xch.xcapture.xb11.xb)={vdd} v(q11)=0 v(xch.xcapture.xb12.xb)={vdd} v(q12)=0
 + v(xch.xcapture.xb13.xb)={vdd} v(q13)=0 v(xch.xcapture.xb14.xb)={vdd} v(q14)=0 v(xch.xcapture.xb15.xb)={vdd} v(q15)=0 v(xch.xcapture.xb16.xb)={vdd} v(q16)=0
-+ v(tend)=0 v(xch.xcapture.strobe)=0
++ v(tend)=0 v(xch.xcapture.strobe)=0 v(xch.xcapture.xbd.xb)={vdd}

@@ -23,7 +23,7 @@ VDONE DONE 0 PWL(0 0 4.3n 0 4.35n {vdd} 8.0n {vdd} 8.05n 0 24.0n 0 24.05n {vdd} 
 XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 XCAP VDDC 0 DONE TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
-+ TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 nectime_capture
++ TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 DONEQ nectime_capture
 
 * LOADS
 * comparator tail gate load on VBL, four unit devices

@@ -23,7 +23,7 @@ XMON Q XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends nectime_capture_bit
 
 .subckt nectime_capture VDD VSS DONE TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
-+ TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
++ TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 DONEQ
 
 * STROBE PULSE
 * STROBE = DONE and not DONE delayed and not TEND. Only the rising DONE makes a pulse, and none comes
@@ -47,6 +47,18 @@ XMAN3 NB TENDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSP STROBE PULSEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ 16 gates and wire
 XMSN STROBE PULSEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XWIRE_STROBE STROBE VSS cparasitic c=10f $ about 80 um along the 16 latches
+
+* CAPTURED DONE
+* A seventeenth latch with its tap tied high is set by the same strobe, so DONEQ rises only after
+* every latch whose tap was high has set its Q. The encoder takes DONEQ as its DONE, so a decision
+* whose strobe is cut by TEND reads the zero bin. With DONE itself at the encoder, a zero input at
+* ss_hot decided just before TEND and read MAG 15, because no Q had risen yet at TEND.
+XBD VDD DONE STROBE QD VDD VSS nectime_capture_bit
+XWIRE_QD QD VSS cparasitic c=5f $ the load of a Q output, so this latch is no faster than the others
+XMQ1P DQ1 QD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMQ1N DQ1 QD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQ2P DONEQ DQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ encoder input and wire
+XMQ2N DONEQ DQ1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * LATCHES
 XB1 TAP1 DONE STROBE Q1 VDD VSS nectime_capture_bit
