@@ -38,7 +38,7 @@ sim: cosim
 	@cat build/signoff/nectime.sim.ramp/spec/ramp/tt/post.log
 
 # CORNER TABLE
-corners: cosim
+corners: cosim layout
 	tclsh doc/corners.tcl > doc/corners.md
 
 clean:

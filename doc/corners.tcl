@@ -3,30 +3,14 @@
 
 set corners {tt ss_hot ss_cold ff_cold}
 
-# CONFIGURATION WITH THE DRAWN COMPARATOR AND DETECTOR
-# The line stays a schematic. The layouts come from make layout.
-set drawn {nectime_comp nectime_done}
-foreach cell $drawn {
+# The channel configuration simulates the drawn blocks, whose layouts come from make layout.
+foreach cell {nectime_comp nectime_done nectime_dline} {
     if {![file exists build/layout/$cell.gds]} {
         error "build/layout/$cell.gds is missing: run make layout first"
     }
 }
-set handle [open signoff/nectime.toml]
-set config [read $handle]
-close $handle
-foreach cell $drawn {
-    set entry "\[\[cell\]\]\nname = \"$cell\"\n"
-    if {[string first $entry $config] < 0} {
-        error "no cell entry for $cell in signoff/nectime.toml"
-    }
-    set config [string map [list $entry "${entry}layout = \"build/layout/{cell}.gds\"\nparasitics = \"c\"\n"] $config]
-}
-file mkdir build/drawn
-set handle [open build/drawn/nectime_drawn.toml w]
-puts -nonewline $handle $config
-close $handle
 
-set command [list signoff sim build/drawn/nectime_drawn.toml track --corner [join $corners ,] -j 2 --out build/corners]
+set command [list signoff sim signoff/nectime.toml track --corner [join $corners ,] -j 2 --out build/corners]
 # A corner whose measurement fails is listed as failed. Anything else unread stops the table.
 catch {exec {*}$command 2>@1} text
 set revision [string trim [exec git rev-parse --short HEAD]]
@@ -52,13 +36,12 @@ foreach corner $corners {
 
 puts "# Tracking across corners"
 puts ""
-puts "The comparator and the done detector are their extracted layouts (build/layout, parasitic capacitance only), and"
-puts "the delay line, its replica and the capture latches are schematics with estimated wire loads. The figures come from"
-puts "`[join $command { }]` (`make corners`) on commit $revision$dirty, where"
-puts "build/drawn/nectime_drawn.toml is signoff/nectime.toml with the two drawn cells added."
+puts "The comparator, the done detector and the delay line with its replica are their extracted layouts (build/layout,"
+puts "parasitic capacitance only), and the capture latches are schematics with estimated wire loads. The figures come"
+puts "from `[join $command { }]` (`make corners`) on commit $revision$dirty."
 puts ""
 puts "The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the"
-puts "decision times (CLK to DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at"
+puts "decision times (CLK to the captured DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at"
 puts "300 mV, and V_knee is where the fitted law meets t_sat. t_d is the mean tap delay from tap 1 to"
 puts "tap 16. N_1mV = (tau / t_d) ln(V_knee / 1 mV) counts the tap delays from t_sat, where the launch"
 puts "replica starts the line, to the 1 mV decision, and must lie between 9 and 14. The landing taps are"
