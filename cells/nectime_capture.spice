@@ -49,16 +49,12 @@ XMSN STROBE PULSEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XWIRE_STROBE STROBE VSS cparasitic c=10f $ about 80 um along the 16 latches
 
 * CAPTURED DONE
-* A seventeenth latch with its tap tied high is set by the same strobe, so DONEQ rises only after
-* every latch whose tap was high has set its Q. The encoder takes DONEQ as its DONE, so a decision
-* whose strobe is cut by TEND reads the zero bin. With DONE itself at the encoder, a zero input at
-* ss_hot decided just before TEND and read MAG 15, because no Q had risen yet at TEND.
-XBD VDD DONE STROBE QD VDD VSS nectime_capture_bit
-XWIRE_QD QD VSS cparasitic c=5f $ the load of a Q output, so this latch is no faster than the others
-XMQ1P DQ1 QD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMQ1N DQ1 QD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMQ2P DONEQ DQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ encoder input and wire
-XMQ2N DONEQ DQ1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* A seventeenth latch with its tap tied high is set by the same strobe and carries the same load,
+* so DONE rises with the Q outputs of the latches whose taps were high. The encoder takes it as
+* its DONE, so a decision whose strobe is cut by TEND reads the zero bin. With the detector's DONE
+* at the encoder, a zero input at ss_hot decided just before TEND and read MAG 15, because no Q
+* had risen yet at TEND.
+XBD VDD DONE STROBE DONEQ VDD VSS nectime_capture_bit
 
 * LATCHES
 XB1 TAP1 DONE STROBE Q1 VDD VSS nectime_capture_bit
