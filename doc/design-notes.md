@@ -569,7 +569,7 @@ The extraction of commit 48a711e (`signoff extract signoff/nectime_dline.toml`) 
 
 The tap delay from dline_line is 51.9 ps on the schematic and 64.3 ps extracted at tt, 42.4 ps extracted at ff_cold, and 84.5 ps on the schematic at ss_cold (commit 48a711e, schematic runs with `--schematic`). The extracted ss_cold run gives no t_d, because the line starts after the reset (see below). In a scratch copy of that extracted deck with the replica's wiring removed, t_d is 107.8 ps and the row is met. Scratch copies of the extracted tt deck (layout of commit b732174) show where the remaining excess lies: t_d is 45.9 ps without the wiring on MID, 48.5 ps without that on the chain nodes, 62.9 ps without that on SW and SN, and 39.8 ps without all four. The drawn devices thus carry less capacitance than the schematic's estimate, and MID at about 14 ps a femtofarad is still the node to shorten. Running MID at the input contact's height past the pin inverter, away from the PMOS row and OUT, took 1 ps off t_d (65.3 ps at commit 7312657).
 
-## Open: the drawn replica decides twice as late as its schematic
+## Drawn replica decided twice as late as its schematic
 
 With the taps drawn, `signoff run signoff/nectime_dline.toml` (commit 48a711e) passes DRC, LVS and extraction, and dline_order is met at tt and ff_cold but gets no value at ss_hot and ss_cold. There the first tap rises at 6.2 ns, after the clock has fallen at 6.0 ns, because REPDONE comes late. REPDONE after the CLK edge from the same runs, with the schematic's from `--schematic` runs of the same bench:
 
@@ -643,3 +643,43 @@ Commit 244e846, with the same line, also failed the latency row on the schematic
 - The replica's wire estimates add about 42 fF, about 6 uW.
 
 The all-zero figure rose most. TEND came about 0.8 ns later at tt, after the residue decision of a zero input (3.43 ns against TEND at 3.9 ns in the tt track run of commit f324a09), so every all-zero cycle set 15 of the 16 capture latches and cleared them again. Before, that decision came after TEND and the strobe was blocked. No change to the line was found that lowers its charge without moving t_d, and the guard taps cannot go from four to three while the channel's reset nodesets name the fourth.
+
+## Replica sized for its own wiring
+
+The replica keeps the row builder's drawing, and its sizes now allow for the wiring. `signoff sim signoff/nectime_dline.toml dline_line` (extracted line, tree of commit 9f9136e on branch wt-rep and its parents) gave REPDONE after CLK as below.
+
+| Replica | tt (ps) | ss_cold (ps) | ss_hot (ps) | ff_cold (ps) |
+|---|---|---|---|---|
+| Quarter scale throughout (commit 48a711e) | 3633 | 4653 | 4722 | 3052 |
+| Three VBL units in its tail | 2287 | 3080 | 3322 | 1777 |
+| Three VBL units, detector copy and clock buffer at the detector's and twice the old sizes | 2075 | 2639 | 2871 | 1707 |
+
+Scratch copies of the extracted deck with the replica's inner nodes timed showed where the rest of the slow-corner delay sits. With the quarter-scale detector copy, OUTP to REPDONE took 0.74 ns at tt and 1.24 ns at ss_cold, because small gates drove wire-dominated nets. The drawn comparator's own detector slows from 320 to 507 ps over the same corners, so the copy now has the detector's sizes and slows as it does.
+
+## Faster tap for the latency at the slow corners
+
+TEND comes 19 tap delays after tap 1. With the drawn comparator the 1 mV decision at ss_hot already comes about 3.95 ns after CLK, so the tap delay there must stay under about 80 ps for the latency row. The tap's switches and chain inverter were widened (XMNW and XMNR 0.6 to 1.3 um, XMPO 0.9 to 1.6 um) and the launch gates made faster. dline_line on the extracted line (commit aafb79f) gave t_d of 47.4, 75.5, 75.3 and 31.7 ps at tt, ss_hot, ss_cold and ff_cold, against 64.3, 105, 106 and 42.4 ps before, and dline_order is met at all four.
+
+The tap still slows like a logic gate (1.59 times from tt to ss_hot) while tau ln(V_knee / 1 mV) of the drawn comparator grows 1.33 times. With t_d short enough for the latency at ss_hot, N_1mV rises to 15.2 at tt and 17.6 at ff_cold (track, commit aafb79f, every block extracted), and 1 mV lands at tap 16 or later there.
+
+## Captured DONE at the encoder
+
+With the whole core extracted, `signoff sim signoff/nectime.toml latency --corner ss_hot` (commit aafb79f) read MAG 15 at zero input in one cycle. The zero input's residue decision came 20 ps before TEND. The encoder took DONE high, but the capture strobe had only just started, no Q had risen by TEND, and 16 - ones(Q) gave 15, the largest code for the smallest error. A decision that lands this close to TEND must read the zero bin instead.
+
+The capture block now has a seventeenth latch whose tap is tied high. It is cleared and strobed like the others and carries the load of a Q output, and its output is the channel's DONE, which the encoder registers at TEND. The detector's output is now the channel-internal net DECIDED. A first version took DONE three inverters after the strobe's delay line, which did not cover the latch's own set time and still read MAG 15. With the seventeenth latch the same run read MAG 0 in every zero cycle and the row was met, 4.86 ns at ss_hot and 4.63 ns at ss_cold (commit 3175833, two buffers after the latch; commit d84bdff drives DONE from the latch itself).
+
+## Power of the extracted core
+
+`signoff sim` of the power bench with the comparator, detector and line extracted (uncommitted tree of branch wt-rep after commit 9f9136e, launch gates and tap as at that commit) gave 208.6 uW with the mixed input and 222.5 uW all-zero. A scratch copy of its deck with an ammeter on each block's supply split it as below. The rest of the supply is the reference current, 12 uW.
+
+| Block | Mixed (uW) | All zero (uW) |
+|---|---|---|
+| Comparator | 60.1 | 61.6 |
+| Done detector | 13.3 | 13.4 |
+| Delay line with bias and replica | 95.1 | 95.0 |
+| Capture latches | 28.2 | 40.6 |
+
+- The line is 76 uW on the schematic. Drawn, every tap's nodes and RSTB carry wiring, and the replica's detector copy is now full size.
+- All-zero cycles now decide before TEND, because the drawn comparator's trip point lies a few tenths of a millivolt from zero, so every zero cycle sets and clears most of the 16 latches.
+- The line alone takes 95 of the 150 uW. Meeting the row needs a line that stops after the capture and a smaller comparator precharge, not a resize.
+
