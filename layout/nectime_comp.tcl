@@ -29,10 +29,11 @@ set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 # of each latch PMOS share a drain riser. The clock buffer stands at the two
 # ends, because next to a precharge device its CLK and CLKB risers coupled
 # to one DI node and not the other.
-# OUTP and OUTN each have one clock track beside them, CLKD and CLKB, which
-# are still while the latch decides. The TAIL track above OUTN keeps SRC and
-# VBL two tracks away, because their coupling to one output and not the other
-# gave the extracted comparator a systematic offset.
+# The channel's tracks run DIP, OUTP, CLKD, CLKB, OUTN, DIN, so each output lies
+# between its own DI node and one clock track. With OUTP beside DIN and CLKD and
+# OUTN beside CLKB and TAIL, the drawn comparator tripped 0.36 mV from zero at
+# tt. SRC and VBL stay two tracks away from the outputs, because their
+# coupling to one output and not the other also gave a systematic offset.
 set core {
     {XMPK1 XMNK1}
     {XMS3 -}
@@ -58,7 +59,7 @@ set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $u
     [list devices $upper_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIN DIP}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
     {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} share {OUTP OUTN} alone TAIL
-        first {DIP DIN OUTP CLKD CLKB OUTN TAIL}}]
+        first {DIP OUTP CLKD CLKB OUTN DIN TAIL}}]
 # INP and INN reach only the two pair rows, so their straps are set apart by hand.
 set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
