@@ -683,3 +683,22 @@ The capture block now has a seventeenth latch whose tap is tied high. It is clea
 - All-zero cycles now decide before TEND, because the drawn comparator's trip point lies a few tenths of a millivolt from zero, so every zero cycle sets and clears most of the 16 latches.
 - The line alone takes 95 of the 150 uW. Meeting the row needs a line that stops after the capture and a smaller comparator precharge, not a resize.
 
+
+## Comparator outputs beside unlike clock tracks
+
+With every drawn block in the channel, the whole `signoff run signoff/nectime.toml` of commit d84bdff found the trip point 0.36 mV from zero at tt and 0.40 mV at ff_cold, over the 0.3 mV of trip_mean, and at ss_cold a zero input read MAG 3 in the latency bench. The comparator fixture alone gave the same trip at tt (offset bench, nominal, 0.359 mV), so the cause was in the drawn comparator. In its channel OUTP lay between DIN and CLKD and OUTN between CLKB and TAIL, 1.29 fF to CLKD against 1.24 fF to CLKB. CLKD rises and CLKB falls as evaluation starts, so the two kicks pushed the outputs apart.
+
+The channel's track order now runs DIP, OUTP, CLKD, CLKB, OUTN, DIN, so that each output lies between its own DI node and one clock track. The offset bench without mismatch (commit 4260adb, comparator and detector extracted) gives 0.086, -0.098, -0.012 and 0.188 mV at tt, ss_hot, ss_cold and ff_cold. Two other orders were tried: CLKD, DIP, OUTP, OUTN, DIN, CLKB gave 0.47 mV and CLKD, CLKB, DIP, OUTP, OUTN, DIN gave -0.79 mV at tt. DRC and LVS pass on the new drawing.
+
+## Channel on the extracted core
+
+signoff/nectime.toml now gives the comparator, the done detector and the delay line their layouts, so every channel bench simulates their extracted netlists (capacitance only) and only the capture latches stay schematic. The reset nodesets name the extracted line's nets (XT0_MID, XREPLICA_DIP), because a nodeset on a missing node stopped ngspice with a syntax error. The line's IREF fault now wires the line's IREF pin apart in the channel, which is still a schematic, since a patch to the line's netlist no longer reaches the extracted line.
+
+On commit 4260adb, with the figures of the whole run of commit d84bdff where the comparator did not change them:
+
+- sign_5mv: no wrong sign at any corner (d84bdff).
+- latency: 4.86 ns at ss_hot and 4.63 ns at ss_cold (`signoff sim ... latency`, 4260adb).
+- sweep: 10, 10 and 6 codes at tt, ss_cold and ff_cold, trip within 0.21 mV, but +1 mV at tt and every error up to 4.8 mV at ff_cold read the zero bin, so code_monotonic and overdrive_recovery are missed at those corners.
+- ramp: no error at tt and ff_cold (4260adb), none at ss_hot and ss_cold (d84bdff).
+
+The misses at tt and ff_cold come from launch tracking. The tap that the latency at ss_hot needs is too short at the fast corners, where the smallest errors then decide after the captured DONE's deadline.
