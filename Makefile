@@ -27,13 +27,13 @@ signoff: cosim layout
 	done; exit $$status
 
 # OFFSET SEARCH AGAINST A KNOWN SOURCE
-offset-case: cosim
+offset-case: cosim layout
 	tclsh tests/offset_case.tcl
 
 test: tcltest stimulus offset-case rules signoff
 
 # RAMP AT TT
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim signoff/nectime.toml ramp --corner tt
 	@cat build/signoff/nectime.sim.ramp/spec/ramp/tt/post.log
 
