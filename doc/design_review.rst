@@ -139,8 +139,8 @@ Second review
 The first transistor channel was read again with its results, and the revised
 plan with it. These rows carry the findings of that reading (S1 to S8) and of
 the revised plan (P1 to P5). Figures below come from the clean-clone run of
-``bash .ci/run`` on commit 28a6eaf, on the schematic unless the row says
-otherwise.
+``bash .ci/run`` on commit 61a1290, in which the channel simulates the extracted
+comparator, done detector and delay line, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +161,12 @@ otherwise.
        mode.
      - Own rows trip_mean (trip found in the sweep's own transient within
        0.3 mV of zero, at every corner) and overdrive_recovery (+1 mV right
-       after -50 mV and -1 mV right after +50 mV, at every corner). The trip
-       now lies 0.1 uV from zero at every corner, and the recovery case reads
-       right at every corner.
+       after -50 mV and -1 mV right after +50 mV, at every corner). On the
+       extracted core the trip lies within 0.21 mV of zero at every corner,
+       after the comparator's output tracks were reordered. The recovery case
+       reads right at ss_hot and ss_cold, but +1 mV reads the zero bin at tt
+       and +-1 mV at ff_cold, which is the launch-tracking miss of S3, so
+       overdrive_recovery stays in signoff/pending.
    * - S2
      - Offset sigma of 11 to 25 mV: stage 2's mismatch reached the input
        through a handover gain below 1.
@@ -171,19 +174,21 @@ otherwise.
      - A weak stage-1 tail at L = 0.35 um, latch and reset devices off
        minimum length and larger, no MIM load. The breakdown by device group
        before and after is in doc/design-notes.md.
-     - offset_sigma, 30 samples at each of tt, ss_hot and ss_cold: 1.89 to
-       2.28 mV, worst at ss_hot (limit 2.5 mV; the 1.5 mV stretch aim is
-       missed).
+     - offset_sigma, 30 samples at each of tt, ss_hot and ss_cold on the
+       extracted comparator: 1.19 to 1.52 mV, worst at ss_hot (limit 2.5 mV;
+       the 1.5 mV stretch aim is missed at ss_hot only).
    * - S3
      - The launch missed at ss_cold (every error of 5 mV and more read MAG
        15) and at ff_cold (1 mV at tap 14).
      - high
      - A saturated replica of the whole comparator with its own detector
        copy, imbalanced by sizes, starts the line.
-     - Track bench and doc/corners.md (commit 00570d5). N_1mV is 11.9,
-       9.9 and 13.5 at tt, ss_hot and ff_cold, but 8.3 at ss_cold, and 1 mV
-       lands at tap 14 at ff_cold, so the case stays in signoff/pending
-       (launch_tracking).
+     - Track bench and doc/corners.md, every drawn block extracted. With the
+       tap delay that the latency at ss_hot allows, N_1mV is 15.5 at tt, 12.8
+       at ss_hot and 11.8 at ss_cold, and at tt and ff_cold the smallest
+       errors decide after the deadline before TEND. The tap slows like a
+       logic gate while the drawn latch does not, so the case stays in
+       signoff/pending (launch_tracking).
    * - S4
      - CI took about 400 CPU-minutes, past what a 2-core CI machine can do
        in 120 minutes.
@@ -200,14 +205,15 @@ otherwise.
      - medium
      - Capture latches cleared by DONE and set only in a short pulse from the
        rise of DONE that TEND blocks; smaller taps.
-     - power row: 160.7 uW at tt with the resized comparator, still listed in
-       signoff/pending with the split by block in doc/design-notes.md.
+     - power row: 160.7 uW at tt on the schematic and 232.2 uW on the
+       extracted core, listed in signoff/pending as out of reach after three
+       recorded attempts, with the split by block in doc/design-notes.md.
    * - S6
      - Noise estimate of 1.69 mV against 1 mV from a 140 ps integration.
      - medium
      - The slower handover of S2 (T_int now about 370 ps).
-     - noise row: 0.49 mV rms at tt; contributions by device in
-       doc/design-notes.md.
+     - noise row: 0.37 mV rms at tt on the extracted comparator (0.49 mV on
+       its schematic); contributions by device in doc/design-notes.md.
    * - S7
      - A review row named a fault patch that did not exist, and README
        figures came from an earlier commit.
@@ -250,12 +256,14 @@ otherwise.
      - The latency measurement judges a zero-input cycle by MAG 0 and VALID
        high within 5 ns, with either sign.
      - tests/meas/channel.test (a zero-input case of each sign, and a
-       nonzero MAG at zero input that must fail); latency row 4.43 and
-       4.51 ns at ss_cold and ss_hot.
+       nonzero MAG at zero input that must fail); latency row 4.63 and
+       4.86 ns at ss_cold and ss_hot on the extracted core. A zero input that
+       decided just before TEND once read MAG 15 there, so the encoder now
+       takes its DONE from a seventeenth capture latch (doc/design-notes.md).
    * - P5
      - A one-row ABBA pair cannot give mirrored DIP and DIN wiring.
      - low
      - Two rows, ABBAABBAAB over BAABBAABBA, the upper row drawn as the
        mirror image of the lower (layout/nectime_comp.tcl).
      - LVS of the drawn comparator (signoff/nectime_comp.toml); DIP and DIN
-       carry 37.7 and 38.0 fF of extracted wiring.
+       carry 16.5 and 16.3 fF of extracted wiring.

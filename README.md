@@ -23,44 +23,48 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-The figures come from one run of `bash .ci/run` in a fresh clone of commit 28a6eaf with an empty
-HOME (every configuration in `signoff/`, whole), on the schematic with estimated wire loads for the
-channel's rows and on the extracted layout for the drawn blocks' own rows. That run ended SIGNOFF
-OPEN for the channel and the delay line and SIGNOFF PASS for the comparator and the done detector.
+The figures come from one run of `bash .ci/run` in a fresh clone of commit 61a1290 with an empty
+HOME (every configuration in `signoff/`, whole). The channel's rows simulate the extracted
+comparator, done detector and delay line with its replica (Magic, capacitance only), with the
+capture latches as a schematic with estimated wire loads. The drawn blocks' own rows run on each
+block alone, extracted. That run ended SIGNOFF OPEN for the channel.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, ramp through zero | 0 cycles | 0 cycles | tt | schematic | met |
-| function_corners, the same ramp | 0 cycles | 0 cycles | all four | schematic | met |
-| sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | schematic | met on the schematic, not yet on the extracted core |
-| code_monotonic | 0 reversals | 0 reversals | all four | schematic | met |
-| code_count, 1 to 50 mV | at least 6 codes | 6 codes (10 at tt) | ss_cold | schematic | met |
-| code_count_stretch | at least 8 codes | 6 codes | ss_cold | schematic | missed (stretch) |
-| latency at 1 mV and zero | 5 ns | 4.51 ns | ss_hot | schematic | met on the schematic, not yet on the extracted core |
-| offset_sigma, 30 samples | 2.5 mV | 2.28 mV | ss_hot | schematic with mismatch | met |
-| offset_sigma_stretch | 1.5 mV | 2.28 mV | ss_hot | schematic with mismatch | missed (stretch) |
-| noise (estimate from .noise) | 1 mV rms | 0.49 mV rms | tt | schematic | met |
-| power | 150 uW | 160.7 uW | tt | schematic | open |
-| trip_mean (own row) | within 0.3 mV | within 0.01 mV | all four | schematic | met |
-| overdrive_recovery (own row) | 0 cycles | 0 cycles | all four | schematic | met |
+| function_tt, ramp through zero | 0 cycles | 0 cycles | tt | extracted core | met |
+| function_corners, the same ramp | 0 cycles | 0 cycles | all four | extracted core | met |
+| sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | extracted core | met |
+| code_monotonic | 0 steps | 10 steps (1 at tt, 0 at ss_hot and ss_cold) | ff_cold | extracted core | open |
+| code_count, 1 to 50 mV | at least 6 codes | 6 codes (10 to 12 elsewhere) | ff_cold | extracted core | met |
+| code_count_stretch | at least 8 codes | 6 codes | ff_cold | extracted core | missed (stretch) |
+| latency at 1 mV and zero | 5 ns | 4.86 ns (4.63 ns at ss_cold) | ss_hot | extracted core | met |
+| offset_sigma, 30 samples | 2.5 mV | 1.52 mV (1.40 at tt, 1.19 at ss_cold) | ss_hot | extracted comparator with mismatch | met |
+| offset_sigma_stretch | 1.5 mV | 1.52 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
+| noise (estimate from .noise) | 1 mV rms | 0.37 mV rms | tt | extracted comparator | met |
+| power | 150 uW | 232.2 uW | tt | extracted core | open, out of reach after three attempts |
+| trip_mean (own row) | within 0.3 mV | 0.21 mV | ff_cold | extracted core | met |
+| overdrive_recovery (own row) | 0 cycles | 2 cycles (1 at tt) | ff_cold | extracted core | open |
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
 | model_agreement, logic, flow rows | | not built | | | open |
+
+The misses at tt and ff_cold have one cause. The tap delay that the latency at ss_hot allows is
+short at the fast corners, so the smallest errors there decide after the deadline before TEND and
+read the zero bin (launch_tracking in `signoff/pending`, and doc/corners.md).
 
 The drawn blocks each have a configuration of kind analog with their own rows, at the four corners (extracted, same run):
 
 | Block | Configuration | DRC, LVS | Own row on the extracted block | Area |
 |---|---|---|---|---|
-| Comparator | signoff/nectime_comp.toml | clean, match | comp_sign: 0 wrong signs from 300 mV to 1 mV | 39.6 um x 32.1 um |
+| Comparator | signoff/nectime_comp.toml | clean, match | comp_sign: 0 wrong signs from 300 mV to 1 mV | 30.9 um x 36.3 um |
 | Done detector | signoff/nectime_done.toml | clean, match | done_delay 507 ps at ss_cold (at most 700 ps), no false firing | 23.6 um x 10.1 um |
-| Delay line | signoff/nectime_dline.toml | clean, match | dline_order: open, the drawn taps are too slow | 246 um x 83 um |
+| Delay line | signoff/nectime_dline.toml | clean, match | dline_order: no tap or TEND out of order | 125.4 um x 90.9 um |
 
-The planted faults are tests/faults/iref_open.patch (the line's IREF pin open, caught by
-function_tt) and tests/faults/short_ties.patch (rail ties drawn only at one end of a block, caught
-by the kit's DRC and by the project's own rule script). The channel benches still simulate the
-schematic of every block, for the reasons in `signoff/pending` (extracted_core). Rows that are
-not met, and parts not built yet, are listed there with their reasons. The corner table of the
-latch time constant against the tap delay is in `doc/corners.md`, and the crossing runs are in
-`doc/crossings.md`.
+The planted faults are tests/faults/iref_open.patch (the line's IREF pin wired apart in the
+channel, caught by function_tt) and tests/faults/short_ties.patch (rail ties drawn only at one end
+of a block, caught by the kit's DRC and by the project's own rule script). Rows that are not met,
+and parts not built yet, are listed in `signoff/pending` with their reasons. The corner table of
+the latch time constant against the tap delay is in `doc/corners.md`, and the crossing runs, made
+on the schematic before the blocks were drawn, are in `doc/crossings.md`.
 
 ## Blocks
 
@@ -69,12 +73,12 @@ latch time constant against the tap delay is in `doc/corners.md`, and the crossi
 | Comparator | cells/nectime_comp.spice | VDD VSS CLK INP INN VBL OUTP OUTN |
 | Done detector | cells/nectime_done.spice | VDD VSS OUTP OUTN DONE SIGN |
 | Delay line | cells/nectime_dline.spice | VDD VSS CLK VFB VREF IREF VBL TAP1..TAP16 TEND |
-| Capture latches | cells/nectime_capture.spice | VDD VSS DONE TEND TAP1..TAP16 Q1..Q16 |
+| Capture latches | cells/nectime_capture.spice | VDD VSS DONE TEND TAP1..TAP16 Q1..Q16 DONEQ |
 | Channel | cells/nectime_channel.spice | VDD VSS CLK VFB VREF IREF DONE SIGN Q1..Q16 TEND |
 | Encoder | rtl/nectime_enc.sv | clk tend rst_n done sign q[15:0], sign_o mag[3:0] valid |
 
 CLK high is evaluation and CLK low is reset. V_REF is 0.6 V and IREF is 10 uA. The encoder
-registers at the rise of TEND. With DONE high, MAG = min(15, 16 - ones(Q)) and SIGN_O = SIGN. With
+registers at the rise of TEND. Its DONE is the captured DONE, the output of a seventeenth capture latch with its tap tied high, so it is high at TEND only when the Q outputs are. With DONE high, MAG = min(15, 16 - ones(Q)) and SIGN_O = SIGN. With
 DONE low at TEND (no decision, as at zero error) it gives the zero bin, MAG 0 and SIGN_O 0. VALID
 rises when a code loads at TEND and falls at the next CLK rise, so a cycle without TEND leaves it low.
 
