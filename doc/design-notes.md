@@ -702,3 +702,8 @@ On commit 4260adb, with the figures of the whole run of commit d84bdff where the
 - ramp: no error at tt and ff_cold (4260adb), none at ss_hot and ss_cold (d84bdff).
 
 The misses at tt and ff_cold come from launch tracking. The tap that the latency at ss_hot needs is too short at the fast corners, where the smallest errors then decide after the captured DONE's deadline.
+
+## Offset case without its layouts
+
+The first clean-clone CI run after the channel took the drawn blocks (commit f04aad2) stopped in `make offset-case`, which ran the offset bench before any layout was built: "layout of nectime_comp: there is no file build/layout/nectime_comp.gds". The offset-case and sim targets now depend on layout, as the signoff and corners targets do, and the next run (commit 61a1290) passed.
+
