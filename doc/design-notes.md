@@ -707,3 +707,25 @@ The misses at tt and ff_cold come from launch tracking. The tap that the latency
 
 The first clean-clone CI run after the channel took the drawn blocks (commit f04aad2) stopped in `make offset-case`, which ran the offset bench before any layout was built: "layout of nectime_comp: there is no file build/layout/nectime_comp.gds". The offset-case and sim targets now depend on layout, as the signoff and corners targets do, and the next run (commit 61a1290) passed.
 
+
+## Launch tracking: three attempts and the window they leave
+
+code_monotonic and overdrive_recovery miss because the smallest errors at tt and ff_cold decide after the captured DONE's deadline before TEND. Three attempts are recorded:
+
+1. A tap whose fall is limited by its VBN device (commits 9daa4d4 and f324a09, "Tap delay shared with a VBN device" above): N_1mV of 11.5 at tt and 12.3 at ff_cold, but t_d of about 105 ps at ss_hot, so tap 16 and TEND came after the CLK fall and the latency row failed at ss_hot ("Retuned line missed the half period at ss").
+2. A faster logic-like tap (commit aafb79f, "Faster tap for the latency at the slow corners"): latency met at 4.86 ns at ss_hot, but N_1mV rose to 15.5 at tt and 17.6 at ff_cold (clean-clone CI run of commit 61a1290, every block extracted), and 1 mV reads the zero bin there.
+3. A search for a tap between the two. A scratch deck of 14 taps with the line's IREF diode, reset driver, 5 fF and a latch gate on each tap pin, 1.4 fF of wire on MID as extracted, and the kit's four corners (not committed; the generator and decks are outside the project). The present tap gave t_d of 50.1, 79.7, 80.0 and 33.7 ps at tt, ss_hot, ss_cold and ff_cold, within 6 % of the extracted line, so the deck stands in for it. N_1mV below uses tau ln(V_knee / 1 mV) of the drawn comparator from the same CI run (740, 973, 894 and 563 ps).
+
+| Tap (XMNS, XMNW and XMNR, XMPO, in um) | tt (ps) | ss_hot | ss_cold | ff_cold | ss_hot / tt | ss_hot / ff_cold | N_1mV tt, ss_hot, ss_cold, ff_cold |
+|---|---|---|---|---|---|---|---|
+| 12/0.5 two fingers, 1.3, 1.6 (present) | 50.1 | 79.7 | 80.0 | 33.7 | 1.59 | 2.36 | 14.8, 12.2, 11.2, 16.7 |
+| 6/0.5, 1.3, 1.6 | 55.5 | 86.9 | 87.5 | 38.2 | 1.57 | 2.28 | 13.3, 11.2, 10.2, 14.8 |
+| 5/0.7, 1.5, 2.0 | 58.5 | 91.3 | 92.4 | 40.5 | 1.56 | 2.25 | 12.7, 10.7, 9.7, 13.9 |
+| 4/0.5, 1.3, 1.6 | 62.2 | 94.9 | 96.7 | 44.9 | 1.53 | 2.11 | 11.9, 10.3, 9.2, 12.5 |
+| 4/0.5, 2.0, 2.5 | 63.8 | 93.2 | 96.2 | 48.0 | 1.46 | 1.94 | 11.6, 10.4, 9.3, 11.7 |
+| 3.5/0.5, 1.5, 2.2 | 66.8 | 98.6 | 101.9 | 50.3 | 1.48 | 1.96 | 11.1, 9.9, 8.8, 11.2 |
+| 12/0.5 two fingers, 1.3, 1.6, chain PMOS fed through a 2/0.5 VBL device | 169.0 | 204.6 | 263.2 | 148.0 | 1.21 | 1.38 | 4.4, 4.8, 3.4, 3.8 |
+
+The window: the latency row holds t_d at ss_hot to about 80 ps, because TEND comes 21 tap delays after the launch (the dummy tap, 16 taps and four guard taps) and its 4.86 ns leave 0.14 ns. N_1mV of 14 or less needs t_d of at least 53 ps at tt and 40 ps at ff_cold. So the tap must slow no more than 1.5 times from tt to ss_hot and 2.0 times from ff_cold to ss_hot, at 80 ps or less at ss_hot. Every tap in the table that tracks that well is 93 ps or slower at ss_hot, which would put TEND near 5.2 ns; every tap fast enough for the latency slows 2.3 times or more from ff_cold. Only a share of the delay set by IREF tracks better, and that share is what makes the tap slow. The guard taps cannot go from four to two, because they cover the capture latches' own delay (about 190 ps at tt).
+
+So the rows stay open with the best figures of attempt 2, which keeps the latency row met. What would close them is a change of structure rather than of size: guard and launch delays made of gates that match the capture latch, so that only the 16 taps carry the slower, IREF-set delay, or a comparator whose t_sat at ss_hot comes down.
