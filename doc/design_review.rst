@@ -187,8 +187,9 @@ comparator, done detector and delay line, unless the row says otherwise.
        tap delay that the latency at ss_hot allows, N_1mV is 15.5 at tt, 12.8
        at ss_hot and 11.8 at ss_cold, and at tt and ff_cold the smallest
        errors decide after the deadline before TEND. The tap slows like a
-       logic gate while the drawn latch does not, so the case stays in
-       signoff/pending (launch_tracking).
+       logic gate while the drawn latch does not. Three recorded attempts
+       (doc/design-notes.md) found no tap that tracks and meets the latency,
+       so code_monotonic and overdrive_recovery stay in signoff/pending.
    * - S4
      - CI took about 400 CPU-minutes, past what a 2-core CI machine can do
        in 120 minutes.

@@ -49,7 +49,9 @@ block alone, extracted. That run ended SIGNOFF OPEN for the channel.
 
 The misses at tt and ff_cold have one cause. The tap delay that the latency at ss_hot allows is
 short at the fast corners, so the smallest errors there decide after the deadline before TEND and
-read the zero bin (launch_tracking in `signoff/pending`, and doc/corners.md).
+read the zero bin (doc/corners.md). Three recorded attempts on the tap found none that tracks
+the comparator and still meets the latency at ss_hot, so code_monotonic and overdrive_recovery
+stay in `signoff/pending` (doc/design-notes.md, "Launch tracking: three attempts").
 
 The drawn blocks each have a configuration of kind analog with their own rows, at the four corners (extracted, same run):
 

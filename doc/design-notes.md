@@ -484,7 +484,7 @@ The drawn comparator regenerates more slowly (tau of 215 ps at ss_hot against 19
 
 ## Crossings
 
-`make crossings` (benches/crossings/run.tcl, commit 2184028 with the crossing corners of benches/crossings/crossings.toml) ran each block's shortest bench and the track bench once, on the schematic. Every comparator and detector decision had the right sign, the line kept its tap order and its capture latches made no error. The launch did not hold at two crossings. At ff 1.08 V 125 C the comparator's knee falls to 23 mV and 1 mV lands at tap 16 (N_1mV 10.3, taps of the low-supply corner are slower than tau suggests), and at ff with res/cap wcs 1 mV lands at tap 14 (N_1mV 13.2). Both are listed with the corner misses under launch_tracking in signoff/pending.
+`make crossings` (benches/crossings/run.tcl, commit 2184028 with the crossing corners of benches/crossings/crossings.toml) ran each block's shortest bench and the track bench once, on the schematic. Every comparator and detector decision had the right sign, the line kept its tap order and its capture latches made no error. The launch did not hold at two crossings. At ff 1.08 V 125 C the comparator's knee falls to 23 mV and 1 mV lands at tap 16 (N_1mV 10.3, taps of the low-supply corner are slower than tau suggests), and at ff with res/cap wcs 1 mV lands at tap 14 (N_1mV 13.2). Both were listed with the corner misses under launch_tracking in signoff/pending, whose reasons now stand under code_monotonic and overdrive_recovery.
 
 ## Less wiring on the drawn comparator
 
