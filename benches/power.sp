@@ -2,6 +2,12 @@ nectime analog power at 100 MHz
 .include channel.inc
 .include stimulus/power.inc
 
+* ACCURACY
+* The default reltol of 1e-3 replaces the project's 1e-4 here, because this
+* bench reads an average supply current. At tt it gave 231.6 uW against
+* 232.2 uW at 1e-4, in 109 s against 237 s.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save vdd#branch

@@ -729,3 +729,7 @@ code_monotonic and overdrive_recovery miss because the smallest errors at tt and
 The window: the latency row holds t_d at ss_hot to about 80 ps, because TEND comes 21 tap delays after the launch (the dummy tap, 16 taps and four guard taps) and its 4.86 ns leave 0.14 ns. N_1mV of 14 or less needs t_d of at least 53 ps at tt and 40 ps at ff_cold. So the tap must slow no more than 1.5 times from tt to ss_hot and 2.0 times from ff_cold to ss_hot, at 80 ps or less at ss_hot. Every tap in the table that tracks that well is 93 ps or slower at ss_hot, which would put TEND near 5.2 ns; every tap fast enough for the latency slows 2.3 times or more from ff_cold. Only a share of the delay set by IREF tracks better, and that share is what makes the tap slow. The guard taps cannot go from four to two, because they cover the capture latches' own delay (about 190 ps at tt).
 
 So the rows stay open with the best figures of attempt 2, which keeps the latency row met. What would close them is a change of structure rather than of size: guard and launch delays made of gates that match the capture latch, so that only the 16 taps carry the slower, IREF-set delay, or a comparator whose t_sat at ss_hot comes down.
+
+## Power bench at the default reltol
+
+The power bench took 212 s of CI's CPU time at reltol 1e-4 for a figure that is an average current. `signoff sim signoff/nectime.toml power --corner tt` on commit 0e5c1cb (extracted core) gave 232.2 uW in 237 s at 1e-4 and 231.6 uW in 109 s with `.options reltol=1e-3` in a scratch copy of the deck, so the deck now runs at 1e-3, as the sign and latency decks do. The CPU time goes to the model bench.
