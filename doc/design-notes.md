@@ -732,4 +732,4 @@ So the rows stay open with the best figures of attempt 2, which keeps the latenc
 
 ## Power bench at the default reltol
 
-The power bench took 212 s of CI's CPU time at reltol 1e-4 for a figure that is an average current. `signoff sim signoff/nectime.toml power --corner tt` on commit 0e5c1cb (extracted core) gave 232.2 uW in 237 s at 1e-4 and 231.6 uW in 109 s with `.options reltol=1e-3` in a scratch copy of the deck, so the deck now runs at 1e-3, as the sign and latency decks do. The CPU time goes to the model bench.
+The power bench took 212 s of CI's CPU time at reltol 1e-4 for a figure that is an average current. `signoff sim signoff/nectime.toml power --corner tt` on commit e45135f (extracted core) gave 232.2 uW in 237 s at 1e-4 and 231.6 uW in 109 s with `.options reltol=1e-3` in a scratch copy of the deck, so the deck now runs at 1e-3, as the sign and latency decks do. The CPU time goes to the model bench.
