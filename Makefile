@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic clean
 
 all: cosim layout
 
@@ -36,6 +36,10 @@ test: tcltest stimulus offset-case rules signoff
 sim: cosim layout
 	$(SIGNOFF) sim signoff/nectime.toml ramp --corner tt
 	@cat build/signoff/nectime.sim.ramp/spec/ramp/tt/post.log
+
+# ENCODER BENCH AND RESET TEST
+logic:
+	tclsh tb/run.tcl
 
 # CORNER TABLE
 corners: cosim layout
