@@ -729,3 +729,39 @@ code_monotonic and overdrive_recovery miss because the smallest errors at tt and
 The window: the latency row holds t_d at ss_hot to about 80 ps, because TEND comes 21 tap delays after the launch (the dummy tap, 16 taps and four guard taps) and its 4.86 ns leave 0.14 ns. N_1mV of 14 or less needs t_d of at least 53 ps at tt and 40 ps at ff_cold. So the tap must slow no more than 1.5 times from tt to ss_hot and 2.0 times from ff_cold to ss_hot, at 80 ps or less at ss_hot. Every tap in the table that tracks that well is 93 ps or slower at ss_hot, which would put TEND near 5.2 ns; every tap fast enough for the latency slows 2.3 times or more from ff_cold. Only a share of the delay set by IREF tracks better, and that share is what makes the tap slow. The guard taps cannot go from four to two, because they cover the capture latches' own delay (about 190 ps at tt).
 
 So the rows stay open with the best figures of attempt 2, which keeps the latency row met. What would close them is a change of structure rather than of size: guard and launch delays made of gates that match the capture latch, so that only the 16 taps carry the slower, IREF-set delay, or a comparator whose t_sat at ss_hot comes down.
+
+## Encoder bench
+
+The encoder is checked in Icarus (`iverilog -g2012`) around the real-number model, with `make logic` (the `logic` command bench, `tclsh tb/run.tcl`). Both benches are built from source on every run. tb/nectime_enc_tb.sv drives the model with inputs taken from its own decision law and tap times, and checks the encoder's outputs in every cycle before TEND, after TEND and just before the next CLK rise, and the model's DONE and Q just before TEND. tb/nectime_enc_reset_tb.sv samples the outputs of three encoders every 250 ps under three reset schedules.
+
+The model runs with tau of 150 ps, t_sat and the launch at 2.3 ns, a 50 ps tap with no tap error, TEND at 3.9 ns and a trip point 0.4 mV off zero. Each input is set so that the decision falls halfway between two taps, 25 ps from either, and after tap 16 it falls halfway to the captured DONE's deadline before TEND.
+
+| Cycles | Case | Expected |
+|---|---|---|
+| 34 | 0 to 16 taps fired, each sign | MAG = min(15, 16 - taps), every code 0 to 15 of both signs seen |
+| 6 | zero input, after each sign and with eight stray Q bits | SIGN_O 0, MAG 0, VALID high |
+| 10 | one bubble below, at and above the edge, in the first and last taps, two bubbles swapped, below, above and at the top | MAG = min(15, 16 - ones(Q)) |
+| 7 | TEND lost once and twice in a row | VALID low and the old code held, right at the next TEND |
+| 10 | reset from unknown, released at 0.2, 2 and 3.5 ns after the CLK rise (before TEND), and at 7 ns | outputs 0 during reset, code and VALID right from the next TEND, VALID never inverted |
+
+The bench stops with a fatal error, and the command prints no figure and exits non-zero, unless it ran all 67 cycles and 781 planned checks. The same holds for a bench that fails to compile, stops or ends without `$finish`.
+
+Results, from `signoff sim signoff/nectime.toml logic --corner tt` on commit e0162f5 (RTL and model in Icarus):
+
+| Figure | Value | Row |
+|---|---|---|
+| logic.failures | 0 of 781 checks | logic_bench, met |
+| logic.unknowns | 0 in 476 + 372 samples | logic_reset, met |
+| logic.unknowns_early_release | 528 in 472 samples | none (below) |
+
+The planted fault tests/faults/tap_count_short.patch stops the tap count one tap short. On a patched copy (build/faultcopy, the same command) the bench gave failures = 11, all of them a decision after tap 16 read as MAG 1. We also ran the bench by hand on copies with MAG taken as 15 - ones, VALID inverted, the zero bin loading the code, the first zero in place of the count of ones, `loaded` set rather than toggled, and `cleared` reset to 1. Each gave between 9 and 237 failures.
+
+## Open: VALID unknown after a reset that saw no edge
+
+The reset test counts unknown outputs after two resets: rst_n driven from unknown to 0 at 1 ns and released at 17 ns, between a CLK rise and its TEND, and rst_n low from time 0 with no edge and released at 27 ns, after three CLK rises and two TENDs. Neither leaves an unknown output. In the second case the outputs stay unknown under reset until the first CLK rise (VALID, 5 ns) and the first TEND (SIGN_O and MAG, 8.9 ns), because the flops' reset branch only runs on a clock edge when rst_n never fell.
+
+A third encoder has rst_n low from time 0 and released at 2 ns, before any CLK rise or TEND. SIGN_O and MAG load at the first TEND, but VALID stays unknown to the end (528 unknown outputs in 472 samples, VALID in all of them). `loaded` takes the inverse of `cleared` and `cleared` takes `loaded`, so an unknown in the pair never clears in simulation. A real flop resets on the level of rst_n, and even without a reset the pair comes right after one TEND and one CLK rise, so this is a simulation effect, not a silicon fault. A testbench or system model must let rst_n fall, or run both clocks under reset, to see a defined VALID. The encoder is unchanged, and the figure is printed as logic.unknowns_early_release with no row.
+
+## Bench variable named after a keyword
+
+The first build of the encoder bench stopped with "Syntax error in variable list". A local variable was named `before`, which is a SystemVerilog keyword. It is now `failures_before`.
