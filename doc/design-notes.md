@@ -754,7 +754,7 @@ Results, from `signoff sim signoff/nectime.toml logic --corner tt` on commit e01
 | logic.unknowns | 0 in 476 + 372 samples | logic_reset, met |
 | logic.unknowns_early_release | 528 in 472 samples | none (below) |
 
-The planted fault tests/faults/tap_count_short.patch stops the tap count one tap short. On a patched copy (build/faultcopy, the same command) the bench gave failures = 11, all of them a decision after tap 16 read as MAG 1. We also ran the bench by hand on copies with MAG taken as 15 - ones, VALID inverted, the zero bin loading the code, the first zero in place of the count of ones, `loaded` set rather than toggled, and `cleared` reset to 1. Each gave between 9 and 237 failures.
+The planted fault tests/faults/tap_count_short.patch stops the tap count one tap short. On a patched copy (build/faultcopy, the same command) the bench gave failures = 11, all of them a decision after tap 16 read as MAG 1. We also ran the bench of that commit by hand on copies with MAG taken as 15 - ones, VALID inverted, the zero bin loading the code, the first zero in place of the count of ones, `loaded` set rather than toggled, and `cleared` reset to 1. Each gave between 9 and 237 failures.
 
 ## Open: VALID unknown after a reset that saw no edge
 
