@@ -20,7 +20,8 @@ module nectime_enc_tb;
   localparam real T_FROZEN = T_TEND - 50.0;
   localparam real T_LOADED = T_TEND + 500.0;
   localparam real T_LATE   = 9500.0;
-  localparam real T_SETUP  = 100.0;     // before the CLK rise
+  localparam real T_START  = 4900.0;    // first inputs, 0.1 ns before the first CLK rise
+  localparam real T_CLEAR  = 50.0;      // reset assertion to its check
 
   // PLAN
   localparam int RESET_CYCLES  = 10;
@@ -164,7 +165,7 @@ module nectime_enc_tb;
     drop_tend = lose_tend;
     if (assert_reset) begin
       rst_n = 1'b0;
-      #(T_SETUP / 2.0);
+      #(T_CLEAR);
       check_outputs({label, ", reset asserted"}, 1'b0, 4'd0, 1'b0);
     end
 
@@ -231,7 +232,7 @@ module nectime_enc_tb;
       $fatal(1, "model settings leave no tap window for the expected codes");
 
     // Reset from unknown, released between a CLK rise and its TEND
-    #(PERIOD / 2.0 - T_SETUP);
+    #(T_START);
     decided("reset from unknown", 5, 1, 16'd0, 1'b1, -1.0);
     decided("released at 2 ns", 8, -1, 16'd0, 1'b0, 2000.0);
     decided("after release", 3, 1, 16'd0, 1'b0, -1.0);
