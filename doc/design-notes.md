@@ -746,7 +746,7 @@ The model runs with tau of 150 ps, t_sat and the launch at 2.3 ns, a 50 ps tap w
 
 The bench stops with a fatal error, and the command prints no figure and exits non-zero, unless it ran all 67 cycles and 781 planned checks. The same holds for a bench that fails to compile, stops or ends without `$finish`.
 
-Results, from `signoff sim signoff/nectime.toml logic --corner tt` on commit e0162f5 (RTL and model in Icarus):
+Results, from `signoff sim signoff/nectime.toml logic --corner tt` on commit f672696 (RTL and model in Icarus):
 
 | Figure | Value | Row |
 |---|---|---|
@@ -754,7 +754,7 @@ Results, from `signoff sim signoff/nectime.toml logic --corner tt` on commit e01
 | logic.unknowns | 0 in 476 + 372 samples | logic_reset, met |
 | logic.unknowns_early_release | 528 in 472 samples | none (below) |
 
-The planted fault tests/faults/tap_count_short.patch stops the tap count one tap short. On a patched copy (build/faultcopy, the same command) the bench gave failures = 11, all of them a decision after tap 16 read as MAG 1. We also ran the bench of that commit by hand on copies with MAG taken as 15 - ones, VALID inverted, the zero bin loading the code, the first zero in place of the count of ones, `loaded` set rather than toggled, and `cleared` reset to 1. Each gave between 9 and 237 failures.
+The planted fault tests/faults/tap_count_short.patch stops the tap count one tap short. On a patched copy of commit e0162f5 (build/faultcopy, the same command) the bench gave failures = 11, all of them a decision after tap 16 read as MAG 1. We also ran the bench of that commit by hand on copies with MAG taken as 15 - ones, VALID inverted, the zero bin loading the code, the first zero in place of the count of ones, `loaded` set rather than toggled, and `cleared` reset to 1. Each gave between 9 and 237 failures.
 
 ## Open: VALID unknown after a reset that saw no edge
 
