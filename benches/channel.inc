@@ -22,7 +22,8 @@ XCLKDRIVE CLK CLKSRC VDDB 0 sg13g2_buf_4
 
 * INPUTS
 * Each bench adds VFBSRC from FBSRC to REFSRC, the error it applies.
-VREFSRC REFSRC 0 0.6
+.param vref=0.6
+VREFSRC REFSRC 0 {vref}
 RREF REFSRC VREF 1k
 CREF VREF 0 0.5p
 RFB FBSRC VFB 1k
