@@ -1,0 +1,32 @@
+export DESIGN_NAME     = nectime_enc
+export DESIGN_NICKNAME = nectime_enc
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(PROJECT_DIR)/rtl/nectime_enc.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
+
+# CORNERS
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.6
+export MAKE_TRACKS      = $(PROJECT_DIR)/flow/make_tracks.tcl
+
+# CLOCK TREE
+# The library's fanout limit of 8 holds on clock nets too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# ROUTING
+export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
+
+# FILL WITHOUT DECAPS
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(PROJECT_DIR)/flow/final.tcl

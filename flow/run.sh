@@ -1,0 +1,29 @@
+#!/bin/sh
+# Runs the encoder from RTL to a routed block and prints its slack and violations.
+set -e
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work="$root/build/flow"
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
+: "${PDK_ROOT:?PDK_ROOT must name the PDK}"
+
+# Every run starts clean, so a report can never come from an earlier run.
+rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
+
+# The flow's tools may write under HOME, which stays inside the clone.
+export HOME="$work/home"
+mkdir -p "$HOME"
+
+make --no-print-directory -C "$FLOW_HOME" \
+  DESIGN_CONFIG="$root/flow/config.mk" \
+  PROJECT_DIR="$root" \
+  WORK_HOME="$work" \
+  NUM_CORES=2 \
+  finish > "$work/flow.log" 2>&1 || {
+  tail -40 "$work/flow.log" >&2
+  echo "flow: the OpenROAD flow failed, see $work/flow.log" >&2
+  exit 1
+}
+
+variant=ihp-sg13g2/nectime_enc/base
+tclsh "$root/meas/flow.tcl" "$work/reports/$variant/6_corners.rpt" "$work/logs/$variant/5_2_route.json"

@@ -1,0 +1,124 @@
+namespace eval flow {
+    variable corners {slow fast}
+}
+
+proc flow::read_file {path} {
+    if {![file readable $path]} {
+        error "$path is missing or unreadable"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc flow::number {text what} {
+    if {![string is double -strict $text]} {
+        error "$what is not a number: '$text'"
+    }
+    return $text
+}
+
+proc flow::count {text what} {
+    if {![string is integer -strict $text] || $text < 0} {
+        error "$what is not a count: '$text'"
+    }
+    return $text
+}
+
+# CORNER REPORT
+# Every corner exactly once, then the unrouted and antenna counts.
+proc flow::corner_report {path} {
+    variable corners
+    set result [dict create corners {}]
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            corner {
+                lassign $fields - name setup_key setup hold_key hold
+                if {[llength $fields] != 6 || $setup_key ne "setup_slack_ns" || $hold_key ne "hold_slack_ns"} {
+                    error "$path: unreadable corner line '$line'"
+                }
+                if {[dict exists $result corners $name]} {
+                    error "$path: corner $name is given twice"
+                }
+                dict set result corners $name [dict create \
+                    setup [number $setup "$name setup slack"] hold [number $hold "$name hold slack"]]
+            }
+            unrouted_nets - antenna_nets {
+                if {[llength $fields] != 2} {
+                    error "$path: unreadable line '$line'"
+                }
+                dict set result [lindex $fields 0] [count [lindex $fields 1] [lindex $fields 0]]
+            }
+            default {
+                error "$path: unknown line '$line'"
+            }
+        }
+    }
+    foreach name $corners {
+        if {![dict exists $result corners $name]} {
+            error "$path: corner $name is missing"
+        }
+    }
+    foreach key {unrouted_nets antenna_nets} {
+        if {![dict exists $result $key]} {
+            error "$path: $key is missing"
+        }
+    }
+    return $result
+}
+
+# ROUTER METRICS
+# The detailed router's final DRC count, from the flow's metrics of the route step.
+proc flow::route_drc {path} {
+    set found [regexp -all -inline {"detailedroute__route__drc_errors"\s*:\s*([^,\s\}]+)} [read_file $path]]
+    if {[llength $found] != 2} {
+        error "$path: no single final DRC count"
+    }
+    return [count [lindex $found 1] "DRC count"]
+}
+
+# WORST OVER CORNERS
+proc flow::summary {report drc} {
+    set setup {}
+    set hold {}
+    dict for {name corner} [dict get $report corners] {
+        lappend setup [dict get $corner setup]
+        lappend hold [dict get $corner hold]
+    }
+    dict create \
+        setup_slack_ns [tcl::mathfunc::min {*}$setup] \
+        hold_slack_ns [tcl::mathfunc::min {*}$hold] \
+        violations [expr {$drc + [dict get $report unrouted_nets] + [dict get $report antenna_nets]}]
+}
+
+proc flow::main {arguments} {
+    if {[llength $arguments] != 2} {
+        error "usage: flow.tcl CORNER_REPORT ROUTE_METRICS"
+    }
+    lassign $arguments corner_path route_path
+    set report [corner_report $corner_path]
+    set drc [route_drc $route_path]
+    dict for {name corner} [dict get $report corners] {
+        puts [format "corner %s: setup slack %.3f ns, hold slack %.3f ns" $name \
+            [dict get $corner setup] [dict get $corner hold]]
+    }
+    puts [format "route DRC %d, antenna nets %d, unrouted nets %d" $drc \
+        [dict get $report antenna_nets] [dict get $report unrouted_nets]]
+    set result [summary $report $drc]
+    puts [format "setup_slack_ns = %.4f" [dict get $result setup_slack_ns]]
+    puts [format "hold_slack_ns = %.4f" [dict get $result hold_slack_ns]]
+    puts [format "violations = %d" [dict get $result violations]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "flow.tcl"} {
+    if {[catch {flow::main $argv} message]} {
+        puts stderr "flow.tcl: $message"
+        exit 1
+    }
+}
