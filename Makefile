@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings flow flow-png clean
 
 all: cosim layout
 
@@ -40,6 +40,13 @@ sim: cosim layout
 # CORNER TABLE
 corners: cosim layout
 	tclsh doc/corners.tcl > doc/corners.md
+
+# ENCODER THROUGH OPENROAD
+flow:
+	sh flow/run.sh
+
+flow-png:
+	$(PYTHON_EXE) doc/layout_png.py build/flow/results/ihp-sg13g2/nectime_enc/base/6_final.gds doc/encoder_layout.png
 
 clean:
 	rm -rf build

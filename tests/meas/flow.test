@@ -1,0 +1,63 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. meas flow.tcl]
+set cases [file join $here .. cases flow]
+
+proc figures {report route} {
+    global cases
+    flow::summary [flow::corner_report [file join $cases $report]] \
+        [flow::route_drc [file join $cases $route]]
+}
+
+# WORST OVER CORNERS
+test flow-1 {setup from the slow corner and hold from the fast one, signs kept} -body {
+    set result [figures slow_worst.rpt route_clean.json]
+    list [dict get $result setup_slack_ns] [dict get $result hold_slack_ns]
+} -result {-2.2793 0.1389}
+
+test flow-2 {the same picks in the other order of corners} -body {
+    set result [figures fast_worst.rpt route_clean.json]
+    list [dict get $result setup_slack_ns] [dict get $result hold_slack_ns]
+} -result {0.7500 0.0500}
+
+# VIOLATIONS
+test flow-3 {violations add route DRC, unrouted and antenna nets} -body {
+    dict get [figures slow_worst.rpt route_drc3.json] violations
+} -result 6
+
+test flow-4 {only the router's final count is taken, never an iteration's} -body {
+    dict get [figures fast_worst.rpt route_clean.json] violations
+} -result 0
+
+test flow-5 {the printed figures} -body {
+    flow::main [list [file join $cases slow_worst.rpt] [file join $cases route_drc3.json]]
+} -match regexp -output {setup_slack_ns = -2\.2793\nhold_slack_ns = 0\.1389\nviolations = 6\n$}
+
+# BROKEN INPUTS
+test flow-6 {a missing report fails} -body {
+    figures no_such.rpt route_clean.json
+} -returnCodes error -match glob -result {*missing or unreadable}
+
+test flow-7 {a missing corner fails} -body {
+    figures one_corner.rpt route_clean.json
+} -returnCodes error -match glob -result {*corner fast is missing}
+
+test flow-8 {a garbled slack fails} -body {
+    figures garbled.rpt route_clean.json
+} -returnCodes error -match glob -result {*fast setup slack is not a number*}
+
+test flow-9 {a report without its antenna count fails} -body {
+    figures no_antenna.rpt route_clean.json
+} -returnCodes error -match glob -result {*antenna_nets is missing}
+
+test flow-10 {an empty report fails} -body {
+    figures empty.rpt route_clean.json
+} -returnCodes error -match glob -result {*corner slow is missing}
+
+test flow-11 {metrics without a final DRC count fail} -body {
+    figures fast_worst.rpt route_unfinished.json
+} -returnCodes error -match glob -result {*no single final DRC count}
+
+cleanupTests
