@@ -23,10 +23,11 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # FROZEN TAPS, DONE AND SIGN
-# The capture latches settle Q, DONE and SIGN at the pins at least 0.2 ns before TEND
-# (the 0.3 ns guard after tap 16 less the latch's D to Q), and hold them until the
-# CLK fall clears the line, at least 0.3 ns after the latest TEND. A decision that
-# lands on TEND itself is a race that no timing check covers.
+# The capture latches set Q and DONE together, a strobe after the decision. For a
+# decision up to tap 16 they have settled 0.2 ns before TEND (the guard taps less the
+# latch's own delay), and they hold until the CLK fall clears the line, at least
+# 0.3 ns after the latest TEND. A later decision races TEND, which the MTBF argument
+# covers and no timing check can.
 set analog_inputs [get_ports {q[*] done sign}]
 set_input_delay -clock tend -max [expr {$clk_period - 0.2}] $analog_inputs
 set_input_delay -clock tend -min 0.3 $analog_inputs
