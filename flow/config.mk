@@ -13,7 +13,7 @@ export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.li
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.6
 export MAKE_TRACKS      = $(PROJECT_DIR)/flow/make_tracks.tcl
 
