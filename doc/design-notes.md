@@ -729,3 +729,44 @@ code_monotonic and overdrive_recovery miss because the smallest errors at tt and
 The window: the latency row holds t_d at ss_hot to about 80 ps, because TEND comes 21 tap delays after the launch (the dummy tap, 16 taps and four guard taps) and its 4.86 ns leave 0.14 ns. N_1mV of 14 or less needs t_d of at least 53 ps at tt and 40 ps at ff_cold. So the tap must slow no more than 1.5 times from tt to ss_hot and 2.0 times from ff_cold to ss_hot, at 80 ps or less at ss_hot. Every tap in the table that tracks that well is 93 ps or slower at ss_hot, which would put TEND near 5.2 ns; every tap fast enough for the latency slows 2.3 times or more from ff_cold. Only a share of the delay set by IREF tracks better, and that share is what makes the tap slow. The guard taps cannot go from four to two, because they cover the capture latches' own delay (about 190 ps at tt).
 
 So the rows stay open with the best figures of attempt 2, which keeps the latency row met. What would close them is a change of structure rather than of size: guard and launch delays made of gates that match the capture latch, so that only the 16 taps carry the slower, IREF-set delay, or a comparator whose t_sat at ss_hot comes down.
+
+## TEND spread as source latency
+
+The first SDC gave TEND a source latency of 0.0 ns early and 2.7 ns late, to carry its 2.0 to 4.7 ns after CLK. OpenSTA then launched the inputs on the late latency and captured them on the early one, and removed none of it as reconvergence pessimism, because source latency lies outside the clock network. The tap-count paths came out 2.7 ns worse than they are (-5.2 ns against -2.5 ns on the synthesised netlist at the slow corner).
+
+TEND's waveform now carries its earliest edge (2.0 ns), which is what binds the path from CLK into `loaded`. Every path from TEND back into CLK (`cleared` and the outputs) is held by `set_max_delay 5.3`, the time left after the latest TEND.
+
+## Reset release against the earliest TEND
+
+With rst_n 2.0 ns after CLK, the release failed recovery at every TEND flop by 0.37 ns at the slow corner, because TEND can come 2.0 ns after CLK. rst_n must leave a flop on CLK, so we now give it 1.0 ns after the CLK rise, and the integration must keep to that. Recovery then passes with 0.63 ns before the tree is built.
+
+## Corner slack in the final report
+
+The flow's report step stopped at the first hook, because this OpenROAD build has no `sta::corners` (its analysis corners are scenes). flow/final.tcl now takes each name in CORNERS through `sta::find_scene` and `sta::worst_slack_scene`, after the extracted parasitics are read.
+
+## Stubborn tiles at 35 % utilisation
+
+At 35 % core utilisation the detailed router was left with three violations after its third pass and cleared them in a stubborn-tile pass that took 85 CPU-seconds, so the whole flow took 190 CPU-seconds. At 25 % it routes clean in the first passes and the flow takes 98 CPU-seconds. The die grows from 11031 to 13891 um^2, most of which is the power ring's margin.
+
+## Tap count between Q and the code register
+
+The code register loads `16 - ones(Q)` at TEND, so the whole tap count lies between the frozen taps and the register. Q and DONE are set together by the capture strobe, and a decision up to tap 16 leaves them settled only 0.2 ns before TEND. On the routed block (commit cabceb2) the count takes 2.4 ns from the Q pins to a MAG flop at the slow corner, so setup misses by 2.27 ns there and by 0.85 ns at fast. The same netlist and parasitics timed with the typical Liberty in an OpenSTA session of our own (not part of the flow) take 1.6 ns.
+
+This is a fault of the encoder, not of the flow, and no placement or sizing can close it. Every decision comes after t_sat, and t_sat lies 1.3 ns before TEND at ss_hot and 0.7 ns before it at tt (doc/corners.md), so a decided cycle would register a count that is still moving at those corners. The channel benches cannot show it, because the encoder runs there in d_cosim without delays. It is the same race as "Captured DONE at the encoder" above, stretched by the depth of the count.
+
+We tried one fix on a scratch copy of the encoder, not committed: Q, DONE and SIGN registered at TEND as they are, and the count made after the register. Through the same flow and constraints it met setup by 0.11 ns and hold by 0.04 ns with no violation. MAG then settles 3.5 ns after TEND at the slow corner, 0.7 ns ahead of a flop on the next CLK rise, but about 8.2 ns after CLK at ss_hot, which is far beyond the 5 ns of the latency row. rtl/nectime_enc.sv is left unchanged, and flow_setup stays open until the encoder and the latency row are settled together.
+
+## Encoder flow
+
+rtl/nectime_enc.sv goes through the stock OpenROAD flow on sg13g2_stdcell at 100 MHz with `make flow`, which runs flow/run.sh and reads the figures from the flow's own final reports (meas/flow.tcl). Everything the flow writes lies under build/flow/. The flow times both Liberty corners in one session with a 5 % derate on cells and nets, early and late.
+
+| Corner | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| slow (1.08 V, 125 C) | -2.271 | 0.192 |
+| fast (1.32 V, -40 C) | -0.848 | 0.137 |
+
+- Route DRC, antenna and unrouted nets: 0.
+- Die 117.9 um x 117.9 um (13891 um^2), core 6554 um^2, standard cells 2395 um^2, of which 660 um^2 are buffers that repair added on the unfixable tap-count paths.
+- 98 CPU-seconds (81 s user, 18 s system) and 80 s on the wall, with two threads.
+
+The figures come from the routed layout with extracted parasitics, from `signoff sim signoff/nectime.toml flow --corner tt` on commit cabceb2 of branch wt-flow. doc/encoder_layout.png is that run's 6_final.gds, drawn by `make flow-png`. The setup miss is the fault of the previous section.
