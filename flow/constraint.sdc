@@ -33,7 +33,8 @@ set_input_delay -clock tend -max [expr {$clk_period - 0.2}] $analog_inputs
 set_input_delay -clock tend -min 0.3 $analog_inputs
 
 # RESET
-# rst_n is released by the loop's own logic on CLK.
+# rst_n must be released from a flop on CLK within 1.0 ns of its rise, so that
+# recovery holds at the earliest TEND.
 set_input_delay -clock clk -max 1.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.0 [get_ports rst_n]
 

@@ -1,11 +1,9 @@
 #!/bin/sh
-# Runs the encoder from RTL to a routed block and prints its slack and violations.
 set -e
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work="$root/build/flow"
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
-: "${PDK_ROOT:?PDK_ROOT must name the PDK}"
 
 # Every run starts clean, so a report can never come from an earlier run.
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
