@@ -769,4 +769,4 @@ rtl/nectime_enc.sv goes through the stock OpenROAD flow on sg13g2_stdcell at 100
 - Die 117.9 um x 117.9 um (13891 um^2), core 6554 um^2, standard cells 2395 um^2, of which 660 um^2 are buffers that repair added on the unfixable tap-count paths.
 - 98 CPU-seconds (81 s user, 18 s system) and 80 s on the wall, with two threads.
 
-The figures come from the routed layout with extracted parasitics, from `signoff sim signoff/nectime.toml flow --corner tt` on commit cabceb2 of branch wt-flow. doc/encoder_layout.png is that run's 6_final.gds, drawn by `make flow-png`. The setup miss is the fault of the previous section.
+The figures come from the routed layout with extracted parasitics, from `signoff sim signoff/nectime.toml flow --corner tt` on commit cabceb2 of branch wt-flow. `make flow` with an empty HOME on commit 9a64cd2, where only comments and the script's checks had changed, gave the same figures in 89 CPU-seconds. doc/encoder_layout.png is the 6_final.gds of the run on cabceb2, drawn by `make flow-png`. The setup miss is the fault of the previous section.
