@@ -11,34 +11,44 @@ module nectime_enc (
   output logic        valid
 );
 
+  // CAPTURE REGISTER
+  // The frozen taps, DONE and SIGN are registered at TEND as they are, and the tap count
+  // follows the register. A decision just before the deadline leaves Q settled only about
+  // 0.2 ns before TEND, far less than the count takes.
+  logic        done_r;
+  logic        sign_r;
+  logic [15:0] q_r;
+
+  always_ff @(posedge tend or negedge rst_n) begin
+    if (!rst_n) begin
+      done_r <= 1'b0;
+      sign_r <= 1'b0;
+      q_r    <= 16'd0;
+    end else begin
+      done_r <= done;
+      sign_r <= sign;
+      q_r    <= q;
+    end
+  end
+
   // TAP COUNT
   // Counting ones rather than finding the first zero keeps a bubble to one code.
   logic [4:0] ones;
-  logic [3:0] mag_next;
+  logic [3:0] mag_count;
 
   always_comb begin
     ones = 5'd0;
     for (int i = 0; i < 16; i++)
-      ones = ones + {4'd0, q[i]};
+      ones = ones + {4'd0, q_r[i]};
   end
 
   // 16 - ones, held at 15 when no tap has fired
-  assign mag_next = (ones == 5'd0) ? 4'd15 : 4'd0 - ones[3:0];
+  assign mag_count = (ones == 5'd0) ? 4'd15 : 4'd0 - ones[3:0];
 
-  // CODE REGISTER
+  // CODE
   // No decision by TEND is the zero bin (mag 0, sign 0).
-  always_ff @(posedge tend or negedge rst_n) begin
-    if (!rst_n) begin
-      sign_o <= 1'b0;
-      mag    <= 4'd0;
-    end else if (done) begin
-      sign_o <= sign;
-      mag    <= mag_next;
-    end else begin
-      sign_o <= 1'b0;
-      mag    <= 4'd0;
-    end
-  end
+  assign sign_o = done_r & sign_r;
+  assign mag    = done_r ? mag_count : 4'd0;
 
   // VALID FLAG
   // TEND makes loaded differ from cleared and CLK copies loaded into cleared, so valid
