@@ -810,3 +810,9 @@ rtl/nectime_enc.sv goes through the stock OpenROAD flow on sg13g2_stdcell at 100
 - 98 CPU-seconds (81 s user, 18 s system) and 80 s on the wall, with two threads.
 
 The figures come from the routed layout with extracted parasitics, from `signoff sim signoff/nectime.toml flow --corner tt` on commit cabceb2 of branch wt-flow. `make flow` with an empty HOME on commit 9a64cd2, where only comments and the script's checks had changed, gave the same figures in 89 CPU-seconds. doc/encoder_layout.png is the 6_final.gds of the run on cabceb2, drawn by `make flow-png`. The setup miss is the fault of the previous section.
+
+## Tap count after the code register
+
+Commit bfc03c6 takes the fix tried above into rtl/nectime_enc.sv. Q, DONE and SIGN are registered at TEND as they come, and SIGN_O and MAG are decoded from the register. `signoff sim signoff/nectime.toml flow --corner tt` on that commit gave a setup slack of 0.117 ns at slow and 0.111 ns at fast, a hold slack of 0.031 ns and no violation, so flow_setup, flow_hold and flow_violations are met. The logic bench still gives failures = 0 and unknowns = 0, enc_cosim gives 0 errors, and the tap_count_short fault, regenerated for the new line numbers, still gives failures = 11.
+
+The price is time after TEND. MAG[3] arrives 3.60 ns after TEND at the slow corner with the derate (6_finish.rpt of that run), so in silicon the code settles about 8.3 ns after CLK at ss_hot, where TEND comes 4.69 ns after CLK. The latency row reads 4.86 ns there because the channel benches run the encoder in d_cosim without gate delays. Even a register with nothing in front of its outputs would add about 0.6 ns of clock tree, clock-to-Q and output buffer after TEND. A consumer flip-flop on the next CLK rise still has 0.6 ns of slack. The gap stands in signoff/pending as latency_with_encoder_delay.
