@@ -815,4 +815,4 @@ The figures come from the routed layout with extracted parasitics, from `signoff
 
 Commit bfc03c6 takes the fix tried above into rtl/nectime_enc.sv. Q, DONE and SIGN are registered at TEND as they come, and SIGN_O and MAG are decoded from the register. `signoff sim signoff/nectime.toml flow --corner tt` on that commit gave a setup slack of 0.117 ns at slow and 0.111 ns at fast, a hold slack of 0.031 ns and no violation, so flow_setup, flow_hold and flow_violations are met. The logic bench still gives failures = 0 and unknowns = 0, enc_cosim gives 0 errors, and the tap_count_short fault, regenerated for the new line numbers, still gives failures = 11.
 
-The price is time after TEND. MAG[3] arrives 3.60 ns after TEND at the slow corner with the derate (6_finish.rpt of that run), so in silicon the code settles about 8.3 ns after CLK at ss_hot, where TEND comes 4.69 ns after CLK. The latency row reads 4.86 ns there because the channel benches run the encoder in d_cosim without gate delays. Even a register with nothing in front of its outputs would add about 0.6 ns of clock tree, clock-to-Q and output buffer after TEND. A consumer flip-flop on the next CLK rise still has 0.6 ns of slack. The gap stands in signoff/pending as latency_with_encoder_delay.
+The price is time after TEND. MAG[3] arrives 3.60 ns after TEND at the slow corner with the derate (6_finish.rpt of that run), so in silicon the code settles about 8.3 ns after CLK at ss_hot, where TEND comes 4.69 ns after CLK. The latency row reads 4.86 ns there because the channel benches run the encoder in d_cosim without gate delays. Even a register with nothing in front of its outputs would add about 0.6 ns of clock tree, clock-to-Q and output buffer after TEND. A consumer flip-flop on the next CLK rise still has 0.6 ns of slack. The 16 more flip-flops take the block to 187 cells and 2642 um^2 of standard cells in a 9117 um^2 core and a 17429 um^2 die (6_report.json of the same run), and doc/encoder_layout.png is redrawn from it. The gap stands in signoff/pending as latency_with_encoder_delay.
