@@ -78,9 +78,10 @@ on the schematic before the blocks were drawn, are in `doc/crossings.md`.
 | Capture latches | cells/nectime_capture.spice | VDD VSS DONE TEND TAP1..TAP16 Q1..Q16 DONEQ |
 | Channel | cells/nectime_channel.spice | VDD VSS CLK VFB VREF IREF DONE SIGN Q1..Q16 TEND |
 | Encoder | rtl/nectime_enc.sv | clk tend rst_n done sign q[15:0], sign_o mag[3:0] valid |
+| Model | model/nectime_model.sv | clk dv v_n, done sign q[15:0] tend t_decision |
 
 CLK high is evaluation and CLK low is reset. V_REF is 0.6 V and IREF is 10 uA. The encoder
-registers at the rise of TEND. Its DONE is the captured DONE, the output of a seventeenth capture latch with its tap tied high, so it is high at TEND only when the Q outputs are. With DONE high, MAG = min(15, 16 - ones(Q)) and SIGN_O = SIGN. With
+registers the frozen taps, DONE and SIGN at the rise of TEND and decodes the code from that register. Its DONE is the captured DONE, the output of a seventeenth capture latch with its tap tied high, so it is high at TEND only when the Q outputs are. With DONE high, MAG = min(15, 16 - ones(Q)) and SIGN_O = SIGN. With
 DONE low at TEND (no decision, as at zero error) it gives the zero bin, MAG 0 and SIGN_O 0. VALID
 rises when a code loads at TEND and falls at the next CLK rise, so a cycle without TEND leaves it low.
 
@@ -102,12 +103,19 @@ means that everything that failed is on the list in `signoff/pending`.
 | `make corners` | the tracking table in doc/corners.md, from the track bench at the four corners |
 | `make crossings` | each block's shortest bench and the track bench at the crossings, into doc/crossings.md (outside CI) |
 | `make cosim` | builds the encoder's d_cosim library with Verilator |
+| `make logic` | the encoder's self-checking bench around the model and its reset test, in Icarus |
+| `make flow` | the encoder through the stock OpenROAD flow at 100 MHz (build/flow) |
+| `make flow-png` | the picture of the routed encoder in doc/ |
 
-The tools used are ngspice, Verilator, Magic, Tcl with tcltest, GNU make, patch and the IHP SG13G2
-PDK under `$PDK_ROOT`; the layout pictures use KLayout's Python module ($PYTHON_EXE). `.ci/run` installs the Debian packages and runs `make test`.
+The tools used are ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+(`$FLOW_HOME`), Magic, Tcl with tcltest, GNU make, patch and the IHP SG13G2 PDK under `$PDK_ROOT`;
+the layout pictures use KLayout's Python module ($PYTHON_EXE), and doc/plots.py uses matplotlib
+(outside CI). `.ci/run` installs the Debian packages and runs `make test`.
 
 ## Documents
 
+- `doc/datasheet.md`: what the IP does, its ports, conditions, timing, results, error budget, metastability and area.
+- `doc/model.md`: the model's parameters at each corner and its code-transfer sweeps.
 - `doc/design_review.rst`: the review of the plan, case by case, with what covers each.
 - `doc/design-notes.md`: each design failure with its cause and fix.
 - `doc/corners.md`: tau, t_d and the landing taps at each corner.
