@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings transfer model-parameters clean
 
 all: cosim layout
 
@@ -40,6 +40,18 @@ sim: cosim layout
 # CORNER TABLE
 corners: cosim layout
 	tclsh doc/corners.tcl > doc/corners.md
+
+# MODEL CODE TRANSFER
+# -60 to +60 mV in 0.1 mV steps at each corner, 30 offset samples and noise, on the model
+# with the parameters in model/parameters.txt. Outside CI.
+transfer:
+	tclsh benches/model/transfer.tcl
+	gnuplot doc/transfer.gp
+
+# The parameter table from the model bench at the four corners. RUN names the run in the table.
+model-parameters: cosim layout
+	$(SIGNOFF) sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
+	tclsh benches/model/parameters.tcl build/model/spec/model "$(RUN)"
 
 clean:
 	rm -rf build

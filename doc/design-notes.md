@@ -729,3 +729,26 @@ code_monotonic and overdrive_recovery miss because the smallest errors at tt and
 The window: the latency row holds t_d at ss_hot to about 80 ps, because TEND comes 21 tap delays after the launch (the dummy tap, 16 taps and four guard taps) and its 4.86 ns leave 0.14 ns. N_1mV of 14 or less needs t_d of at least 53 ps at tt and 40 ps at ff_cold. So the tap must slow no more than 1.5 times from tt to ss_hot and 2.0 times from ff_cold to ss_hot, at 80 ps or less at ss_hot. Every tap in the table that tracks that well is 93 ps or slower at ss_hot, which would put TEND near 5.2 ns; every tap fast enough for the latency slows 2.3 times or more from ff_cold. Only a share of the delay set by IREF tracks better, and that share is what makes the tap slow. The guard taps cannot go from four to two, because they cover the capture latches' own delay (about 190 ps at tt).
 
 So the rows stay open with the best figures of attempt 2, which keeps the latency row met. What would close them is a change of structure rather than of size: guard and launch delays made of gates that match the capture latch, so that only the 16 taps carry the slower, IREF-set delay, or a comparator whose t_sat at ss_hot comes down.
+
+## Model bench: line taps late without the comparator on VBL
+
+The first line run for the model had the line, its replica and the capture latches, with two PMOS gates standing in for the comparator's tail on VBL. Its taps came about 40 ps later than in the channel at tt (tap 1 at 2218 ps against 2177 ps after CLK, both at reltol 1e-4), so the model read up to one code higher than the channel. The comparator's latch tail kicks VBL each cycle, and the replica's tail hangs on the same node. The line run now carries the extracted comparator and detector as its load on VBL and CLK, deciding 10 mV of alternating sign, and tap 1 came at 2175 ps.
+
+## Model bench: timestep too small on the bias at reltol 1e-3
+
+The line run at reltol 1e-3 stopped at 7.08 ns with 'timestep too small', on the gate of the bench's IREF mirror and, with a current source in its place, on IREF itself. The channel at the same reltol ran through, because ngspice lowers trtol to 1 for a deck with XSPICE devices. Every deck of the model bench now sets trtol=1, and the line run takes IREF from a current source. With trtol=1 the comparator run at 1e-3 gave decision times within 3 ps of a run at 1e-4.
+
+## Model bench: vectors stretched in a paused transient
+
+The capture search in the line run kept the tap times in a 16-element vector made while the transient was paused. After the next resume ngspice stretched it onto the grown time scale and the count of captured taps was no longer a scalar ("is not of length 1"), so the search never moved. The search now keeps each tap time in its own scalar, as benches/search.inc does.
+
+## Model bench: reltol 1e-3 against 1e-4 in the channel
+
+The channel's sweep at reltol 1e-4 costs about 12 s a cycle and does not fit the model bench's CPU budget, so the bench runs at 1e-3. At tt (the bench's channel deck by hand, tree of branch wt-model, trip point 0.095 mV) the two settings gave the same trip point and the codes below. At 1e-3 the channel decides up to 20 ps earlier at small errors and its tap delay is 2.5 % longer, so 4 of the 16 codes read one higher and +1 mV decides in time where 1e-4 reads the zero bin.
+
+| Error (mV) | 50 | -50 | 28.6 | -28.6 | 16.4 | -16.4 | 9.35 | -9.35 | 5.35 | -5.35 | 3.06 | -3.06 | 1.75 | -1.75 | 1 | -1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| MAG at 1e-4 | 10 | 9 | 8 | 8 | 6 | 6 | 4 | 4 | 3 | 3 | 1 | 1 | 0 | 0 | zero bin | 0 |
+| MAG at 1e-3 | 10 | 9 | 8 | 8 | 6 | 6 | 5 | 5 | 3 | 3 | 2 | 2 | 0 | 0 | 0 | 0 |
+
+The model's parameters come from block runs at the same 1e-3, and the sweep bench of the code rows stays at 1e-4.
