@@ -6,7 +6,7 @@ namespace eval model {
     variable comp_columns {clk dvin decided sign}
     variable line_columns {clk decided doneq tend tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
         tap13 tap14 tap15 tap16 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16}
-    variable offset_span 0.5e-3  ;# the comparator's own trip point is sought within this of zero, in V
+    variable offset_span 0.8e-3  ;# the comparator's own trip point is sought within this of zero, in V
     variable offset_step 2e-6    ;# and on this grid, in V
     variable large_error 16      ;# code error of a wrong sign, a lost VALID or a disagreeing sign
     variable read_share 0.45     ;# Q outputs are read this far into the period, before the CLK fall
@@ -15,7 +15,8 @@ namespace eval model {
 # DECISIONS OF THE COMPARATOR RUN
 # One pair {dV t} per CLK rise with half a period after it: dV at the edge, t from the CLK
 # rise to the detector's DONE. The warm-up cycle is dropped. A cycle with no DONE edge or
-# whose SIGN disagrees with dV fails the fit.
+# whose SIGN disagrees with dV fails the fit. SIGN is read 100 ps after DONE, because a slow
+# decision comes close to the CLK fall.
 proc model::decisions {table} {
     set times [dict get $table time]
     lassign [trace::clock $table] level rises period
@@ -32,7 +33,7 @@ proc model::decisions {table} {
         if {$edge eq ""} {
             error [format "decision edge missing at %+.3f mV" [expr {1000 * $dv}]]
         }
-        set positive [expr {[trace::at $times [dict get $table sign] [expr {$stop - 0.1 * $period}]] > $level}]
+        set positive [expr {[trace::at $times [dict get $table sign] [expr {min($stop, $edge + 100e-12)}]] > $level}]
         if {$positive != ($dv > 0)} {
             error [format "cycle %d at %+.3f mV decided with the other sign" $number [expr {1000 * $dv}]]
         }
