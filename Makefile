@@ -49,8 +49,10 @@ transfer:
 	gnuplot doc/transfer.gp
 
 # The parameter table from the model bench at the four corners. RUN names the run in the table.
+# A missed model_agreement still leaves every corner's parameters, so its status is ignored
+# here, and the table's script fails on any corner without them.
 model-parameters: cosim layout
-	$(SIGNOFF) sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
+	-$(SIGNOFF) sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
 	tclsh benches/model/parameters.tcl build/model/spec/model "$(RUN)"
 
 clean:

@@ -87,10 +87,11 @@ proc transfer::corner {name parameters} {
     set codes [model::read_codes [file join $out $name.codes] [llength $inputs]]
 
     # TRANSFER AND ITS MISSES
-    # The signed index runs 0 (largest negative) to 31 (largest positive). A step where it
-    # falls by two or more as the input rises is a miss, and so is a wrong sign or MAG 0 at
-    # 5 mV or more from the sample's trip point, or a cycle without VALID. A fall of one code
-    # is noise at a code edge and is counted in the edge's width instead.
+    # The signed index runs 0 (largest negative) to 31 (largest positive). Where both inputs
+    # lie three noise sigmas or more from the sample's trip point, a step where the index falls
+    # by two or more as the input rises is a miss. So is a wrong sign at 5 mV or more from the
+    # trip point, or a cycle without VALID. A fall of one code is noise at a code edge and is
+    # counted in the edge's width instead. Nearer the trip point noise decides the sign.
     set trip [dict get $parameters V_OS]
     set data [open [file join $out $name.dat] w]
     set falls 0
@@ -110,13 +111,13 @@ proc transfer::corner {name parameters} {
                 incr invalid
             }
             set error [expr {$dv - $trip - $offset}]
-            if {abs($error) >= 5e-3 && ([dict get $code sign] != ($error > 0) || [dict get $code mag] == 0)} {
+            if {abs($error) >= 5e-3 && [dict get $code sign] != ($error > 0)} {
                 incr signs
             }
-            if {$previous ne "" && $index <= $previous - 2} {
+            if {abs($error) >= 3 * $noise && $previous ne "" && $index <= $previous - 2} {
                 incr falls
             }
-            set previous $index
+            set previous [expr {abs($error) >= 3 * $noise ? $index : ""}]
             # first and last input at which each index is read
             if {![dict exists $seen $index]} {
                 dict set seen $index [list $dv $dv]

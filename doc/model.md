@@ -1,0 +1,96 @@
+# Model
+
+model/nectime_model.sv is an event-driven real-number model of the comparator, the done detector, the delay line and the capture latches. The project's encoder (rtl/nectime_enc.sv) runs unchanged behind it. At each CLK rise it takes x = dV - V_OS + v_n and a decision time
+
+    t = T_SAT + TAU ln(V_KNEE / |x|)   for |x| < V_KNEE,   t = T_SAT above it,
+
+freezes tap k (1 to 16) if it rises no later than t, where tap k rises at T_LAUNCH + (k + 1) T_D, sets the sign at t, Q at t + T_CAPTURE and the captured DONE at t + T_DONEQ, raises TEND at T_TEND and clears everything at the CLK fall. All times are in ps after the CLK rise at VDD/2.
+
+## Parameters from block runs
+
+The model bench (`tclsh benches/model/run.tcl`, bench `model` in signoff/nectime.toml) fits every parameter from block runs at the corner. The comparator, the done detector and the delay line are their extracted layouts, and the capture latches are a schematic.
+
+| Parameter | Block run | How it is read |
+|---|---|---|
+| TAU, T_SAT, V_KNEE | comparator and detector (benches/model/comp.sp), with the line's bias branch on VBL and the capture latches on DONE | CLK to DONE at 300 mV and 50 mV down to 1 mV, both polarities. The law is fitted as a hinge: a least-squares line in ln\|x\| below the knee and the mean above it, over every split of the magnitudes, together with the comparator's own trip point |
+| T_D | line with its replica and the capture latches (benches/model/line.sp), with the comparator as its load on VBL and CLK | least-squares line through the 16 tap times |
+| T_LAUNCH | same | the line's intercept less one T_D less the capture point (below) |
+| T_TEND, T_DONEQ, T_CAPTURE | same | CLK to TEND, and DONE to the captured DONE and to Q1 |
+| V_OS | the whole channel (benches/model/channel.sp) | the trip point from benches/search.inc in continuous operation, 4 steps over +-0.6 mV and its 4 checks |
+
+The capture point is the delay from DONE to the moment at which a tap must have risen to be captured. The line run drives DONE from a standard cell and moves it from cycle to cycle so that tap 8 rises a trial delay after it. Each tap captured or not bounds the capture point from one side, and three trials narrow it to 8 to 24 ps (capture_span_ps). The model compares its taps with the decision time directly, so its taps are the measured ones moved earlier by the capture point.
+
+The channel's own sweep then runs in the same transient as the search: 50 mV down to 1 mV, 8 log-spaced magnitudes a polarity, from the trip point found, with the encoder in d_cosim. The model runs the same errors in Icarus (benches/model/sweep_tb.sv) with v_n = 0 and no tap error. code_error is the largest |model MAG - channel MAG|, where a lost VALID or a sign other than the error's in either counts as 16. reading_error compares the two readings alone, so a zero bin that both read costs nothing there.
+
+Every run of the bench is at reltol 1e-3 with trtol 1, because the channel's sweep at 1e-4 costs about 12 s a cycle. At tt the channel at 1e-3 read 4 of the 16 codes one higher than at 1e-4, and read +1 mV where 1e-4 gives the zero bin (doc/design-notes.md, "Model bench: reltol 1e-3 against 1e-4 in the channel"). The model's block runs are at the same setting, and the comparator run at 1e-3 gave decision times within 3 ps of 1e-4.
+
+## Results at the corners
+
+All figures in this section come from `make model-parameters` (`signoff sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model`) on commit c8ef6f7, with the comparator, the done detector and the line extracted. The table is also model/parameters.txt.
+
+| Corner | TAU (ps) | T_SAT (ps) | V_KNEE (mV) | T_D (ps) | T_LAUNCH (ps) | V_OS (mV) | T_TEND (ps) | T_DONEQ (ps) | Capture point (ps) | code_error | reading_error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 147.7 | 2159 | 133.5 | 48.74 | 1910 | 0.077 | 3135 | 244.8 | 164.8 | 1 | 1 |
+| ss_hot | 223.9 | 2855 | 114.8 | 77.67 | 2646 | -0.082 | 4611 | 409.4 | 277.9 | 1 | 1 |
+| ss_cold | 190.3 | 2630 | 86.4 | 77.51 | 2525 | -0.002 | 4395 | 442.6 | 180.4 | 1 | 1 |
+| ff_cold | 110.1 | 1836 | 143.9 | 32.58 | 1546 | 0.237 | 2376 | 154.6 | 120.5 | 16 | 1 |
+
+MAG of the channel and of the model at each error (channel / model, "z" is the zero bin at a positive error):
+
+| Error (mV) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| +50 | 10 / 9 | 12 / 12 | 14 / 15 | 6 / 5 |
+| -50 | 9 / 9 | 12 / 12 | 14 / 15 | 5 / 5 |
+| +28.6 | 8 / 8 | 11 / 11 | 13 / 13 | 4 / 3 |
+| -28.6 | 8 / 8 | 11 / 11 | 13 / 13 | 4 / 3 |
+| +16.4 | 6 / 6 | 9 / 9 | 12 / 12 | 2 / 1 |
+| -16.4 | 6 / 6 | 9 / 9 | 12 / 12 | 2 / 1 |
+| +9.35 | 5 / 4 | 8 / 8 | 11 / 11 | 1 / 0 |
+| -9.35 | 5 / 4 | 8 / 8 | 11 / 11 | 1 / 0 |
+| +5.35 | 3 / 3 | 6 / 6 | 9 / 9 | 0 / 0 |
+| -5.35 | 3 / 3 | 6 / 6 | 10 / 9 | 0 / 0 |
+| +3.06 | 2 / 1 | 5 / 4 | 8 / 8 | z / z |
+| -3.06 | 2 / 1 | 5 / 4 | 8 / 8 | 0 / 0 |
+| +1.75 | 0 / 0 | 3 / 3 | 7 / 7 | z / z |
+| -1.75 | 0 / 0 | 3 / 3 | 7 / 7 | 0 / 0 |
+| +1 | 0 / 0 | 1 / 1 | 5 / 5 | z / z |
+| -1 | 0 / 0 | 1 / 1 | 5 / 5 | 0 / 0 |
+
+- model_agreement is met at tt, ss_hot and ss_cold. At ff_cold the model reads every code within one of the channel, but both read the zero bin at +1 to +3.06 mV, where the decision comes after the captured DONE's deadline before TEND. That is the launch-tracking miss of code_monotonic at ff_cold, and it counts 16 by the row's rule.
+- Where the two differ the model mostly reads one code lower, so it decides a little later against the taps than the channel. The comparator alone decides 5 to 20 ps slower than inside the channel (tt, hand runs at 1e-4), which suggests that the line's own kicks on VBL speed the latch in the channel.
+
+CPU time of each part, from the same run (two corners at a time):
+
+| Corner | Comparator run (s) | Line run (s) | Channel search and sweep (s) | Total (s) |
+|---|---|---|---|---|
+| tt | 20.8 | 28.1 | 113.5 | 162.5 |
+| ss_hot | 20.9 | 26.8 | 100.9 | 148.5 |
+| ss_cold | 25.8 | 32.2 | 148.9 | 206.9 |
+| ff_cold | 20.5 | 31.3 | 131.3 | 183.2 |
+
+The channel takes 24 cycles (8 for the search, 16 for the sweep) at 4.2 to 6.2 s a cycle, the line run 5 cycles and the comparator run 15. The ss_cold total is over the 180 s that the bench is given. The search's four checks (about 25 s at ss_cold) are the part that could go, but benches/search.inc fixes them.
+
+## The tail fault
+
+tests/faults/tail_half.patch draws the comparator's four stage-2 tail units at the width of the line's VBL diode, so the latch tail carries half its current. Its [[fault]] in signoff/nectime_comp.toml rebuilds the layout (`make layout`) and is caught by the row comp_tail there: the tail current with the latch held at its metastable point, at least 30 uA. Without the fault comp_tail reads 42.9, 42.7, 38.7 and 46.7 uA at tt, ss_hot, ss_cold and ff_cold, and with it 23.7 uA at tt (`signoff sim signoff/nectime_comp.toml comp_tau`, extracted comparator of commit c8ef6f7 and the same patched).
+
+The model bench at tt on a copy of commit c8ef6f7 with the patch and its layout rebuilt fitted TAU 211.5 ps (147.7 ps without), T_SAT 3222 ps (2159 ps) and V_OS 0.476 mV (0.077 mV). The channel then decides after TEND at every error of the sweep, so code_error is 16, while reading_error is 0: the model reads the same zero bins.
+
+## Code transfer
+
+`make transfer` sweeps -60 to +60 mV in 0.1 mV steps at each corner on the model, with the parameters of model/parameters.txt. Each corner takes 30 offset samples (the first at zero, the others drawn with a fixed seed) and, every cycle, a noise sample of 0.37 mV rms, the figure of the noise bench at tt. The offset sigmas are 1.40, 1.52 and 1.19 mV at tt, ss_hot and ss_cold, those of the offset row in the clean-clone CI run of commit 61a1290. The offset row has no ff_cold corner, so ff_cold takes the largest, 1.52 mV. The tap delay has no mismatch figure yet, so T_D_SIGMA is 0. The sweep writes build/transfer/ and doc/transfer.png (doc/transfer.gp).
+
+Results (model, parameters of commit c8ef6f7, 36,030 cycles a corner):
+
+| Corner | Code edges | Mean edge width (mV) | Widest edge (mV) | Falls of 2 codes or more | Wrong signs at 5 mV or more | VALID low |
+|---|---|---|---|---|---|---|
+| tt | 21 | 0.55 | 1.40 | 3 | 0 | 0 |
+| ss_hot | 27 | 0.56 | 1.30 | 44 | 0 | 0 |
+| ss_cold | 26 | 0.44 | 1.10 | 29 | 0 | 0 |
+| ff_cold | 13 | 0.62 | 1.10 | 0 | 1 | 0 |
+
+- The edge widths are taken on the sample without offset. An edge's width is how far the two neighbouring codes' readings overlap under noise.
+- A fall counts only where both inputs lie 1.11 mV (three noise sigmas) or more from the sample's trip point. The falls at ss_hot and ss_cold come where the first codes rise steeply, several codes a millivolt, so noise of a few tenths of a millivolt moves the reading by two codes.
+- The wrong sign at ff_cold is an error of +5.0 mV with a noise sample of -0.93 mV. It reads the zero bin, as the model does for every positive error below about 4.4 mV there (the launch-tracking miss above).
+
+![Model code transfer at the four corners](transfer.png)
