@@ -7,8 +7,8 @@ nectime model fit: delay line with its replica and the capture latches
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd} $ bench clock and DONE driver
 
-* A bench mirror for IREF, as in the channel benches, stopped this run at reltol 1e-3 with
-* 'timestep too small' on its gate, so IREF comes from a current source here.
+* IREF comes from a current source. The channel benches' PMOS mirror stopped this run with
+* 'timestep too small' on its gate at reltol 1e-3, before trtol was set to 1.
 IREF VDD IREF 10u
 
 * CLOCK

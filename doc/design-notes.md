@@ -752,3 +752,7 @@ The channel's sweep at reltol 1e-4 costs about 12 s a cycle and does not fit the
 | MAG at 1e-3 | 10 | 9 | 8 | 8 | 6 | 6 | 5 | 5 | 3 | 3 | 2 | 2 | 0 | 0 | 0 | 0 |
 
 The model's parameters come from block runs at the same 1e-3, and the sweep bench of the code rows stays at 1e-4.
+
+## Model bench over its CPU budget at ss_cold
+
+The model bench is given about 180 CPU-seconds at its slowest corner. On commit c8ef6f7 it took 162, 149, 207 and 183 s at tt, ss_hot, ss_cold and ff_cold (doc/model.md), after the comparator run lost its 100 mV cycles, the line run went to three capture trials and the search to four steps. The channel's 24 cycles are most of it, 6.2 s a cycle at ss_cold, and ngspice runs any deck with XSPICE devices at trtol 1. What would close it is a search without its four check cycles (about 25 s at ss_cold), which benches/search.inc fixes, or a search of three steps centred on the comparator run's own trip point, which lies within 0.03 mV of the channel's at every corner.
