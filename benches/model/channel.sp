@@ -7,8 +7,8 @@ nectime model comparison: the whole channel from the trip point found in continu
 VSAR TRIP REFSRC DC 0
 
 * SEARCH
-* A short search, because the trip point lies within a few tenths of a millivolt of zero at
-* every corner.
+* The channel's trip point lies within 0.03 mV of the comparator run's at every corner, so
+* three steps over +-0.3 mV around it are enough.
 .control
 set num_threads=1
 option reltol=RELTOL trtol=1
@@ -17,12 +17,13 @@ set outp = xch.outp
 set outn = xch.outn
 let first_read = 9.8e-9
 let period = 10e-9
+let center = SEARCH_CENTER
 let range = SEARCH_RANGE
 let steps = SEARCH_STEPS
-let after = stop - first_read - (steps + 3) * period
+let after = stop - first_read - (steps - 1) * period
 save clk fbsrc refsrc done tend sign_o mag3 mag2 mag1 mag0 valid xch.outp xch.outn
 .endc
-.include "ROOT/benches/search.inc"
+.include "ROOT/benches/model/search.inc"
 
 * SWEEP
 .control

@@ -4,8 +4,8 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable here [file join $root benches model]
     variable reltol 1e-3      ;# every run of this bench; doc/model.md has the check against 1e-4
-    variable search_steps 4
-    variable search_range 0.6e-3
+    variable search_steps 3
+    variable search_range 0.3e-3
     variable sweep_points 8   ;# a polarity, log-spaced from 50 mV down to 1 mV
     variable cpu {}
 }
@@ -91,7 +91,7 @@ proc bench::line_reset {} {
 # before its cycle, as in benches/stimulus/sweep.inc.
 proc bench::channel_stimulus {errors} {
     variable search_steps
-    set search [expr {$search_steps + 4}]
+    set search $search_steps
     set text "VFBSRC FBSRC TRIP PWL(0 0"
     set previous 0
     set cycle $search
@@ -170,10 +170,11 @@ proc bench::main {} {
     # CHANNEL
     channel_fixture
     channel_stimulus $errors
-    deck channel [list SEARCH_STEPS $search_steps SEARCH_RANGE $search_range]
+    set center [format %.6f [expr {round(1e6 * [dict get $law v0]) * 1e-6}]]
+    deck channel [list SEARCH_STEPS $search_steps SEARCH_RANGE $search_range SEARCH_CENTER $center]
     spice channel
     lassign [model::channel_sweep [trace::read [file join $dir channel.txt] $channel::columns] \
-        [search::read [file join $dir search.txt]] $errors] trip transistor
+        [search::read [file join $dir search.txt]] $errors $search_steps] trip transistor
 
     # MODEL
     set parameters [dict create \

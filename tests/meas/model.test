@@ -211,6 +211,56 @@ test model-3e {the reading error takes the larger difference, in either order, a
         [dict get [model::code_error $errors $channel $apart] reading_error]
 } -result {2 2 16}
 
+# TRIP POINT SEARCH
+# Three steps over +-0.3 mV around 0.1 mV. A step below the trip point decides for OUTN.
+proc write_search {path trip args} {
+    set options [dict merge {swap 0} $args]
+    set low -0.2e-3
+    set high 0.4e-3
+    set lines [list "supply 1.2" "range $low $high"]
+    for {set step 1} {$step <= 3} {incr step} {
+        set input [expr {($low + $high) / 2.0}]
+        set above [expr {($input > $trip) != ($step == [dict get $options swap])}]
+        lappend lines [format "step %d %.7g %s" $step $input [expr {$above ? "1.15 0.002" : "0.002 1.15"}]]
+        if {$input > $trip} {
+            set high $input
+        } else {
+            set low $input
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+}
+
+proc trip_of {name trip args} {
+    set path [file join $::scratch $name.txt]
+    write_search $path $trip {*}$args
+    model::trip [search::read $path] 3
+}
+
+test model-5 {the trip point comes back within half a step} -body {
+    list [expr {abs([trip_of known 0.13e-3] - 0.13e-3) < 40e-6}] [expr {abs([trip_of lower 0.03e-3] - 0.03e-3) < 40e-6}]
+} -result {1 1}
+
+test model-5b {a search whose input does not follow its decisions is refused} -body {
+    trip_of swapped 0.13e-3 swap 1
+} -returnCodes error -match glob -result {step 2 applied*}
+
+test model-5c {a trip point at either end of the range is refused} -body {
+    list [catch {trip_of high 0.39e-3} high] [catch {trip_of low -0.19e-3} low] $high $low
+} -match glob -result {1 1 {*end of the search range} {*end of the search range}}
+
+test model-5d {a garbled search record is refused} -body {
+    model::trip [search::read [file join $cases garbled_search.txt]] 3
+} -returnCodes error -match glob -result {search record line*}
+
+test model-5e {a record with another number of steps is refused} -body {
+    set path [file join $scratch steps.txt]
+    write_search $path 0.13e-3
+    model::trip [search::read $path] 4
+} -returnCodes error -result {search record holds 3 steps, not 4}
+
 # MODEL OUTPUT
 test model-4 {model codes are read} -body {
     set path [file join $scratch codes.txt]
