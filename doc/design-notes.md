@@ -755,4 +755,6 @@ The model's parameters come from block runs at the same 1e-3, and the sweep benc
 
 ## Model bench over its CPU budget at ss_cold
 
-The model bench is given about 180 CPU-seconds at its slowest corner. On commit c8ef6f7 it took 162, 149, 207 and 183 s at tt, ss_hot, ss_cold and ff_cold (doc/model.md), after the comparator run lost its 100 mV cycles, the line run went to three capture trials and the search to four steps. The channel's 24 cycles are most of it, 6.2 s a cycle at ss_cold, and ngspice runs any deck with XSPICE devices at trtol 1. What would close it is a search without its four check cycles (about 25 s at ss_cold), which benches/search.inc fixes, or a search of three steps centred on the comparator run's own trip point, which lies within 0.03 mV of the channel's at every corner.
+The model bench is given about 180 CPU-seconds at its slowest corner. On commit c8ef6f7 it took 162, 149, 207 and 183 s at tt, ss_hot, ss_cold and ff_cold, after the comparator run lost its 100 mV cycles, the line run went to three capture trials and benches/search.inc to four steps. The channel's 24 cycles were most of it, 6.2 s a cycle at ss_cold, and ngspice runs any deck with XSPICE devices at trtol 1.
+
+The channel's trip point lies within 0.03 mV of the comparator run's own at every corner (0.077 against 0.106 mV at tt, -0.082 against -0.078 at ss_hot, -0.002 against 0.028 at ss_cold, 0.237 against 0.212 at ff_cold). The bench now searches three steps over +-0.3 mV around that point, with the same successive approximation as benches/search.inc but without its four check cycles (benches/model/search.inc, replayed by model::trip). That takes 19 channel cycles in place of 24. On commit 4690181 the bench took 164, 145, 190 and 189 s (doc/model.md), and an earlier run of the same tree took 172 s at ss_cold, so ss_cold and ff_cold stay near the budget and over it on a loaded machine.

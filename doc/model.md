@@ -16,7 +16,7 @@ The model bench (`tclsh benches/model/run.tcl`, bench `model` in signoff/nectime
 | T_D | line with its replica and the capture latches (benches/model/line.sp), with the comparator as its load on VBL and CLK | least-squares line through the 16 tap times |
 | T_LAUNCH | same | the line's intercept less one T_D less the capture point (below) |
 | T_TEND, T_DONEQ, T_CAPTURE | same | CLK to TEND, and DONE to the captured DONE and to Q1 |
-| V_OS | the whole channel (benches/model/channel.sp) | the trip point from benches/search.inc in continuous operation, 4 steps over +-0.6 mV and its 4 checks |
+| V_OS | the whole channel (benches/model/channel.sp) | the trip point in continuous operation, three successive-approximation steps over +-0.3 mV around the comparator run's own trip point (benches/model/search.inc) |
 
 The capture point is the delay from DONE to the moment at which a tap must have risen to be captured. The line run drives DONE from a standard cell and moves it from cycle to cycle so that tap 8 rises a trial delay after it. Each tap captured or not bounds the capture point from one side, and three trials narrow it to 8 to 24 ps (capture_span_ps). The model compares its taps with the decision time directly, so its taps are the measured ones moved earlier by the capture point.
 
@@ -26,14 +26,14 @@ Every run of the bench is at reltol 1e-3 with trtol 1, because the channel's swe
 
 ## Results at the corners
 
-All figures in this section come from `make model-parameters` (`signoff sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model`) on commit c8ef6f7, with the comparator, the done detector and the line extracted. The table is also model/parameters.txt.
+All figures in this section come from `make model-parameters` (`signoff sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model`) on commit 4690181, with the comparator, the done detector and the line extracted. The table is also model/parameters.txt.
 
 | Corner | TAU (ps) | T_SAT (ps) | V_KNEE (mV) | T_D (ps) | T_LAUNCH (ps) | V_OS (mV) | T_TEND (ps) | T_DONEQ (ps) | Capture point (ps) | code_error | reading_error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 147.7 | 2159 | 133.5 | 48.74 | 1910 | 0.077 | 3135 | 244.8 | 164.8 | 1 | 1 |
-| ss_hot | 223.9 | 2855 | 114.8 | 77.67 | 2646 | -0.082 | 4611 | 409.4 | 277.9 | 1 | 1 |
-| ss_cold | 190.3 | 2630 | 86.4 | 77.51 | 2525 | -0.002 | 4395 | 442.6 | 180.4 | 1 | 1 |
-| ff_cold | 110.1 | 1836 | 143.9 | 32.58 | 1546 | 0.237 | 2376 | 154.6 | 120.5 | 16 | 1 |
+| tt | 147.7 | 2159 | 133.5 | 48.74 | 1910 | 0.069 | 3135 | 244.8 | 164.8 | 16 | 16 |
+| ss_hot | 223.9 | 2855 | 114.8 | 77.67 | 2646 | -0.116 | 4611 | 409.4 | 277.9 | 1 | 1 |
+| ss_cold | 190.3 | 2630 | 86.4 | 77.51 | 2525 | -0.010 | 4395 | 442.6 | 180.4 | 1 | 1 |
+| ff_cold | 110.1 | 1836 | 143.9 | 32.58 | 1546 | 0.175 | 2376 | 154.6 | 120.5 | 16 | 1 |
 
 MAG of the channel and of the model at each error (channel / model, "z" is the zero bin at a positive error):
 
@@ -53,44 +53,45 @@ MAG of the channel and of the model at each error (channel / model, "z" is the z
 | -3.06 | 2 / 1 | 5 / 4 | 8 / 8 | 0 / 0 |
 | +1.75 | 0 / 0 | 3 / 3 | 7 / 7 | z / z |
 | -1.75 | 0 / 0 | 3 / 3 | 7 / 7 | 0 / 0 |
-| +1 | 0 / 0 | 1 / 1 | 5 / 5 | z / z |
-| -1 | 0 / 0 | 1 / 1 | 5 / 5 | 0 / 0 |
+| +1 | z / 0 | 1 / 1 | 5 / 5 | z / z |
+| -1 | 0 / 0 | 2 / 1 | 5 / 5 | 0 / 0 |
 
-- model_agreement is met at tt, ss_hot and ss_cold. At ff_cold the model reads every code within one of the channel, but both read the zero bin at +1 to +3.06 mV, where the decision comes after the captured DONE's deadline before TEND. That is the launch-tracking miss of code_monotonic at ff_cold, and it counts 16 by the row's rule.
+- model_agreement is met at ss_hot and ss_cold. At ff_cold the model reads every code within one of the channel, but both read the zero bin at +1 to +3.06 mV, where the decision comes after the captured DONE's deadline before TEND. That is the launch-tracking miss of code_monotonic at ff_cold, and it counts 16 by the row's rule.
+- At tt every code is within one except +1 mV, where the channel reads the zero bin and the model MAG 0. There the channel's captured DONE comes 2.0 ps after TEND (3141.3 against 3139.3 ps after CLK). On commit c8ef6f7, whose search had five more cycles before the sweep, it came 0.5 ps after TEND and was still taken, so that commit read code_error 1 at tt. The model's captured DONE comes 12 ps before its TEND, so it cannot resolve a decision this close to the deadline. It is the same tt case of code_monotonic.
 - Where the two differ the model mostly reads one code lower, so it decides a little later against the taps than the channel. The comparator alone decides 5 to 20 ps slower than inside the channel (tt, hand runs at 1e-4), which suggests that the line's own kicks on VBL speed the latch in the channel.
 
-CPU time of each part, from the same run (two corners at a time):
+CPU time of each part, from the same run (two corners at a time, on a machine shared with other runs):
 
 | Corner | Comparator run (s) | Line run (s) | Channel search and sweep (s) | Total (s) |
 |---|---|---|---|---|
-| tt | 20.8 | 28.1 | 113.5 | 162.5 |
-| ss_hot | 20.9 | 26.8 | 100.9 | 148.5 |
-| ss_cold | 25.8 | 32.2 | 148.9 | 206.9 |
-| ff_cold | 20.5 | 31.3 | 131.3 | 183.2 |
+| tt | 26.8 | 36.3 | 100.7 | 163.9 |
+| ss_hot | 21.6 | 31.6 | 91.6 | 144.8 |
+| ss_cold | 28.6 | 37.7 | 124.1 | 190.4 |
+| ff_cold | 25.3 | 38.0 | 125.8 | 189.0 |
 
-The channel takes 24 cycles (8 for the search, 16 for the sweep) at 4.2 to 6.2 s a cycle, the line run 5 cycles and the comparator run 15. The ss_cold total is over the 180 s that the bench is given. The search's four checks (about 25 s at ss_cold) are the part that could go, but benches/search.inc fixes them.
+The channel takes 19 cycles (3 for the search, 16 for the sweep) at 4.8 to 6.6 s a cycle, the line run 5 cycles and the comparator run 15. An earlier run of the same tree at tt and ss_cold took 153.5 and 171.6 s, so the figures move by about 10 % with the machine's load. ss_cold and ff_cold are over the 180 s that the bench is given by up to 6 % in this run.
 
 ## The tail fault
 
 tests/faults/tail_half.patch draws the comparator's four stage-2 tail units at the width of the line's VBL diode, so the latch tail carries half its current. Its [[fault]] in signoff/nectime_comp.toml rebuilds the layout (`make layout`) and is caught by the row comp_tail there: the tail current with the latch held at its metastable point, at least 30 uA. Without the fault comp_tail reads 42.9, 42.7, 38.7 and 46.7 uA at tt, ss_hot, ss_cold and ff_cold, and with it 23.7 uA at tt (`signoff sim signoff/nectime_comp.toml comp_tau`, extracted comparator of commit c8ef6f7 and the same patched).
 
-The model bench at tt on a copy of commit c8ef6f7 with the patch and its layout rebuilt fitted TAU 211.5 ps (147.7 ps without), T_SAT 3222 ps (2159 ps) and V_OS 0.476 mV (0.077 mV). The channel then decides after TEND at every error of the sweep, so code_error is 16, while reading_error is 0: the model reads the same zero bins.
+The model bench at tt on a copy of commit c8ef6f7 with the patch and its layout rebuilt fitted TAU 211.5 ps (147.7 ps without), T_SAT 3222 ps (2159 ps) and V_OS 0.476 mV (0.077 mV). The comparator run and its fit are the same on commit 4690181. The channel then decides after TEND at every error of the sweep, so code_error is 16, while reading_error is 0: the model reads the same zero bins.
 
 ## Code transfer
 
 `make transfer` sweeps -60 to +60 mV in 0.1 mV steps at each corner on the model, with the parameters of model/parameters.txt. Each corner takes 30 offset samples (the first at zero, the others drawn with a fixed seed) and, every cycle, a noise sample of 0.37 mV rms, the figure of the noise bench at tt. The offset sigmas are 1.40, 1.52 and 1.19 mV at tt, ss_hot and ss_cold, those of the offset row in the clean-clone CI run of commit 61a1290. The offset row has no ff_cold corner, so ff_cold takes the largest, 1.52 mV. The tap delay has no mismatch figure yet, so T_D_SIGMA is 0. The sweep writes build/transfer/ and doc/transfer.png (doc/transfer.gp).
 
-Results (model, parameters of commit c8ef6f7, 36,030 cycles a corner):
+Results (model, parameters of commit 4690181, 36,030 cycles a corner):
 
 | Corner | Code edges | Mean edge width (mV) | Widest edge (mV) | Falls of 2 codes or more | Wrong signs at 5 mV or more | VALID low |
 |---|---|---|---|---|---|---|
 | tt | 21 | 0.55 | 1.40 | 3 | 0 | 0 |
-| ss_hot | 27 | 0.56 | 1.30 | 44 | 0 | 0 |
-| ss_cold | 26 | 0.44 | 1.10 | 29 | 0 | 0 |
-| ff_cold | 13 | 0.62 | 1.10 | 0 | 1 | 0 |
+| ss_hot | 27 | 0.50 | 1.30 | 42 | 0 | 0 |
+| ss_cold | 26 | 0.43 | 1.10 | 30 | 0 | 0 |
+| ff_cold | 13 | 0.51 | 1.10 | 0 | 2 | 0 |
 
 - The edge widths are taken on the sample without offset. An edge's width is how far the two neighbouring codes' readings overlap under noise.
 - A fall counts only where both inputs lie 1.11 mV (three noise sigmas) or more from the sample's trip point. The falls at ss_hot and ss_cold come where the first codes rise steeply, several codes a millivolt, so noise of a few tenths of a millivolt moves the reading by two codes.
-- The wrong sign at ff_cold is an error of +5.0 mV with a noise sample of -0.93 mV. It reads the zero bin, as the model does for every positive error below about 4.4 mV there (the launch-tracking miss above).
+- The two wrong signs at ff_cold are errors of +5.07 and +5.00 mV with noise samples of -0.93 and -0.69 mV. They read the zero bin, as the model does for every positive error below about 4.4 mV there (the launch-tracking miss above).
 
 ![Model code transfer at the four corners](transfer.png)
