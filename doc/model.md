@@ -22,7 +22,7 @@ The capture point is the delay from DONE to the moment at which a tap must have 
 
 The channel's own sweep then runs in the same transient as the search: 50 mV down to 1 mV, 8 log-spaced magnitudes a polarity, from the trip point found, with the encoder in d_cosim. The model runs the same errors in Icarus (benches/model/sweep_tb.sv) with v_n = 0 and no tap error. code_error is the largest |model MAG - channel MAG|, where a lost VALID or a sign other than the error's in either counts as 16. reading_error compares the two readings alone, so a zero bin that both read costs nothing there.
 
-Every run of the bench is at reltol 1e-3 with trtol 1, because the channel's sweep at 1e-4 costs about 12 s a cycle. At tt the channel at 1e-3 read 4 of the 16 codes one higher than at 1e-4, and read +1 mV where 1e-4 gives the zero bin (doc/design-notes.md, "Model bench: reltol 1e-3 against 1e-4 in the channel"). The model's block runs are at the same setting, and the comparator run at 1e-3 gave decision times within 3 ps of 1e-4.
+Every run of the bench is at reltol 1e-3 with trtol 1, because the channel's sweep at 1e-4 costs about 12 s a cycle. At tt the channel at 1e-3 read 4 of the 16 codes one higher than at 1e-4, and read +1 mV where 1e-4 gives the zero bin (doc/design-notes.md, "Model bench: reltol 1e-3 against 1e-4 in the channel"). The model's block runs are at the same setting, and the comparator run at 1e-3 gave decision times within 3 ps of 1e-4 (hand runs at tt).
 
 ## Results at the corners
 
@@ -73,7 +73,7 @@ The channel takes 19 cycles (3 for the search, 16 for the sweep) at 4.8 to 6.6 s
 
 ## The tail fault
 
-tests/faults/tail_half.patch draws the comparator's four stage-2 tail units at the width of the line's VBL diode, so the latch tail carries half its current. Its [[fault]] in signoff/nectime_comp.toml rebuilds the layout (`make layout`) and is caught by the row comp_tail there: the tail current with the latch held at its metastable point, at least 30 uA. Without the fault comp_tail reads 42.9, 42.7, 38.7 and 46.7 uA at tt, ss_hot, ss_cold and ff_cold, and with it 23.7 uA at tt (`signoff sim signoff/nectime_comp.toml comp_tau`, extracted comparator of commit c8ef6f7 and the same patched).
+tests/faults/tail_half.patch draws the comparator's four stage-2 tail units at the width of the line's VBL diode, so the latch tail carries half its current. Its [[fault]] in signoff/nectime_comp.toml rebuilds the layout (`make layout`) and is caught by the row comp_tail there: the tail current with the latch held at its metastable point, at least 30 uA. Without the fault comp_tail reads 42.9, 42.7, 38.7 and 46.7 uA at tt, ss_hot, ss_cold and ff_cold, and with it 23.7 uA at tt (`signoff sim signoff/nectime_comp.toml comp_tau`, extracted comparator of commit c8ef6f7 and the same patched). `signoff run signoff/nectime_comp.toml --only faults` on the tree of commit c8ef6f7 passed its faults check, so the sign-off tool plants the fault, rebuilds the layout and sees the row fail.
 
 The model bench at tt on a copy of commit c8ef6f7 with the patch and its layout rebuilt fitted TAU 211.5 ps (147.7 ps without), T_SAT 3222 ps (2159 ps) and V_OS 0.476 mV (0.077 mV). The comparator run and its fit are the same on commit 4690181. The channel then decides after TEND at every error of the sweep, so code_error is 16, while reading_error is 0: the model reads the same zero bins.
 
