@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic flow flow-png clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic flow flow-png transfer model-parameters clean
 
 all: cosim layout
 
@@ -51,6 +51,20 @@ flow:
 
 flow-png:
 	$(PYTHON_EXE) doc/layout_png.py build/flow/results/ihp-sg13g2/nectime_enc/base/6_final.gds doc/encoder_layout.png
+
+# MODEL CODE TRANSFER
+# -60 to +60 mV in 0.1 mV steps at each corner, 30 offset samples and noise, on the model
+# with the parameters in model/parameters.txt. Outside CI.
+transfer:
+	tclsh benches/model/transfer.tcl
+	gnuplot doc/transfer.gp
+
+# The parameter table from the model bench at the four corners. RUN names the run in the table.
+# A missed model_agreement still leaves every corner's parameters, so its status is ignored
+# here, and the table's script fails on any corner without them.
+model-parameters: cosim layout
+	-$(SIGNOFF) sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
+	tclsh benches/model/parameters.tcl build/model/spec/model "$(RUN)"
 
 clean:
 	rm -rf build

@@ -816,3 +816,32 @@ The figures come from the routed layout with extracted parasitics, from `signoff
 Commit bfc03c6 takes the fix tried above into rtl/nectime_enc.sv. Q, DONE and SIGN are registered at TEND as they come, and SIGN_O and MAG are decoded from the register. `signoff sim signoff/nectime.toml flow --corner tt` on that commit gave a setup slack of 0.117 ns at slow and 0.111 ns at fast, a hold slack of 0.031 ns and no violation, so flow_setup, flow_hold and flow_violations are met. The logic bench still gives failures = 0 and unknowns = 0, enc_cosim gives 0 errors, and the tap_count_short fault, regenerated for the new line numbers, still gives failures = 11.
 
 The price is time after TEND. MAG[3] arrives 3.60 ns after TEND at the slow corner with the derate (6_finish.rpt of that run), so in silicon the code settles about 8.3 ns after CLK at ss_hot, where TEND comes 4.69 ns after CLK. The latency row reads 4.86 ns there because the channel benches run the encoder in d_cosim without gate delays. Even a register with nothing in front of its outputs would add about 0.6 ns of clock tree, clock-to-Q and output buffer after TEND. A consumer flip-flop on the next CLK rise still has 0.6 ns of slack. The 16 more flip-flops take the block to 187 cells and 2642 um^2 of standard cells in a 9117 um^2 core and a 17429 um^2 die (6_report.json of the same run), and doc/encoder_layout.png is redrawn from it. The gap stands in signoff/pending as latency_with_encoder_delay.
+
+## Model bench: line taps late without the comparator on VBL
+
+The first line run for the model had the line, its replica and the capture latches, with two PMOS gates standing in for the comparator's tail on VBL. Its taps came about 40 ps later than in the channel at tt (tap 1 at 2218 ps against 2177 ps after CLK, both at reltol 1e-4), so the model read up to one code higher than the channel. The comparator's latch tail kicks VBL each cycle, and the replica's tail hangs on the same node. The line run now carries the extracted comparator and detector as its load on VBL and CLK, deciding 10 mV of alternating sign, and tap 1 came at 2175 ps.
+
+## Model bench: timestep too small on the bias at reltol 1e-3
+
+The line run at reltol 1e-3 stopped at 7.08 ns with 'timestep too small', on the gate of the bench's IREF mirror and, with a current source in its place, on IREF itself. The channel at the same reltol ran through, because ngspice lowers trtol to 1 for a deck with XSPICE devices. Every deck of the model bench now sets trtol=1, and the line run takes IREF from a current source. With trtol=1 the comparator run at 1e-3 gave decision times within 3 ps of a run at 1e-4.
+
+## Model bench: vectors stretched in a paused transient
+
+The capture search in the line run kept the tap times in a 16-element vector made while the transient was paused. After the next resume ngspice stretched it onto the grown time scale and the count of captured taps was no longer a scalar ("is not of length 1"), so the search never moved. The search now keeps each tap time in its own scalar, as benches/search.inc does.
+
+## Model bench: reltol 1e-3 against 1e-4 in the channel
+
+The channel's sweep at reltol 1e-4 costs about 12 s a cycle and does not fit the model bench's CPU budget, so the bench runs at 1e-3. At tt (the bench's channel deck by hand, tree of branch wt-model, trip point 0.095 mV) the two settings gave the same trip point and the codes below. At 1e-3 the channel decides up to 20 ps earlier at small errors and its tap delay is 2.5 % longer, so 4 of the 16 codes read one higher and +1 mV decides in time where 1e-4 reads the zero bin.
+
+| Error (mV) | 50 | -50 | 28.6 | -28.6 | 16.4 | -16.4 | 9.35 | -9.35 | 5.35 | -5.35 | 3.06 | -3.06 | 1.75 | -1.75 | 1 | -1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| MAG at 1e-4 | 10 | 9 | 8 | 8 | 6 | 6 | 4 | 4 | 3 | 3 | 1 | 1 | 0 | 0 | zero bin | 0 |
+| MAG at 1e-3 | 10 | 9 | 8 | 8 | 6 | 6 | 5 | 5 | 3 | 3 | 2 | 2 | 0 | 0 | 0 | 0 |
+
+The model's parameters come from block runs at the same 1e-3, and the sweep bench of the code rows stays at 1e-4.
+
+## Model bench over its CPU budget at ss_cold
+
+The model bench is given about 180 CPU-seconds at its slowest corner. On commit c8ef6f7 it took 162, 149, 207 and 183 s at tt, ss_hot, ss_cold and ff_cold, after the comparator run lost its 100 mV cycles, the line run went to three capture trials and benches/search.inc to four steps. The channel's 24 cycles were most of it, 6.2 s a cycle at ss_cold, and ngspice runs any deck with XSPICE devices at trtol 1.
+
+The channel's trip point lies within 0.03 mV of the comparator run's own at every corner (0.077 against 0.106 mV at tt, -0.082 against -0.078 at ss_hot, -0.002 against 0.028 at ss_cold, 0.237 against 0.212 at ff_cold). The bench now searches three steps over +-0.3 mV around that point, with the same successive approximation as benches/search.inc but without its four check cycles (benches/model/search.inc, replayed by model::trip). That takes 19 channel cycles in place of 24. On commit 4690181 the bench took 164, 145, 190 and 189 s (doc/model.md), and an earlier run of the same tree took 172 s at ss_cold, so ss_cold and ff_cold stay near the budget and over it on a loaded machine.
