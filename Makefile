@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic flow flow-png transfer model-parameters clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic flow flow-png transfer model-parameters curves clean
 
 all: cosim layout
 
@@ -65,6 +65,13 @@ transfer:
 model-parameters: cosim layout
 	-$(SIGNOFF) sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
 	tclsh benches/model/parameters.tcl build/model/spec/model "$(RUN)"
+
+# DATASHEET CURVES
+# Decision time from the corner table's run (TRACK, build/corners by default) and tau and t_d
+# from model/parameters.txt. LABEL names the track run in the plot.
+TRACK ?= build/corners
+curves:
+	tclsh doc/curves.tcl $(TRACK) "$(LABEL)"
 
 clean:
 	rm -rf build

@@ -109,8 +109,8 @@ means that everything that failed is on the list in `signoff/pending`.
 
 The tools used are ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts
 (`$FLOW_HOME`), Magic, Tcl with tcltest, GNU make, patch and the IHP SG13G2 PDK under `$PDK_ROOT`;
-the layout pictures use KLayout's Python module ($PYTHON_EXE), and doc/plots.py uses matplotlib
-(outside CI). `.ci/run` installs the Debian packages and runs `make test`.
+the layout pictures use KLayout's Python module ($PYTHON_EXE), and the datasheet's curves
+(`make transfer`, doc/curves.tcl) use gnuplot (Debian's gnuplot-nox), outside CI. `.ci/run` installs the Debian packages and runs `make test`.
 
 ## Documents
 
