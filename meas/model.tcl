@@ -364,38 +364,49 @@ proc model::read_codes {path count} {
 }
 
 # CODE ERROR
-# |model MAG - transistor MAG| at each error. A lost VALID or a sign other than the error's,
-# in either, counts as large_error. The reading error compares the two readings alone, so a
-# zero bin that both read costs nothing there.
+# Each reading is a signed code, +MAG or -MAG by SIGN_O, so the zero bin and a decision that
+# passed every tap are both 0. code_error is the largest |model code - transistor code|. A lost
+# VALID in either counts as large_error, and so does a sweep in which the channel reads a
+# non-zero code at fewer than half its errors, which would leave too little to compare. The
+# reading error compares SIGN_O and MAG apart, so a sign apart counts as large_error there.
+proc model::signed_code {reading} {
+    expr {[dict get $reading sign] ? [dict get $reading mag] : -[dict get $reading mag]}
+}
+
 proc model::code_error {errors transistor modelled} {
     variable large_error
     set worst 0
     set readings 0
+    set coded 0
     set report {}
     foreach error $errors channel $transistor model $modelled {
-        set positive [expr {$error > 0}]
-        set difference [expr {abs([dict get $model mag] - [dict get $channel mag])}]
         set faults {}
         foreach {name reading} [list channel $channel model $model] {
             if {![dict get $reading valid]} {
                 lappend faults "$name VALID low"
-            } elseif {[dict get $reading sign] != $positive} {
-                lappend faults "$name sign wrong"
+            }
+        }
+        if {[llength $faults]} {
+            set difference $large_error
+        } else {
+            set difference [expr {abs([signed_code $model] - [signed_code $channel])}]
+            if {[signed_code $channel] != 0} {
+                incr coded
             }
         }
         if {[dict get $model sign] != [dict get $channel sign] || [dict get $model valid] != [dict get $channel valid]} {
             set readings $large_error
         } else {
-            set readings [expr {max($readings, $difference)}]
-        }
-        if {[llength $faults]} {
-            set difference $large_error
+            set readings [expr {max($readings, abs([dict get $model mag] - [dict get $channel mag]))}]
         }
         set worst [expr {max($worst, $difference)}]
-        lappend report [format "error %+8.3f mV  channel %s%2d  model %s%2d  %d%s" [expr {1000 * $error}] \
-            [expr {[dict get $channel sign] ? "+" : "-"}] [dict get $channel mag] \
-            [expr {[dict get $model sign] ? "+" : "-"}] [dict get $model mag] $difference \
+        lappend report [format "error %+8.3f mV  channel %+3d  model %+3d  %d%s" [expr {1000 * $error}] \
+            [signed_code $channel] [signed_code $model] $difference \
             [expr {[llength $faults] ? ": [join $faults {, }]" : ""}]]
+    }
+    if {2 * $coded < [llength $errors]} {
+        lappend report "the channel read a non-zero code at $coded of [llength $errors] errors"
+        set worst $large_error
     }
     return [dict create code_error $worst reading_error $readings report $report]
 }

@@ -182,23 +182,33 @@ test model-3 {the largest difference is found, whichever side is larger} -body {
         [dict get [model::code_error $errors $model $channel] code_error]
 } -result {2 2}
 
-test model-3b {a wrong sign in either counts as a large error} -body {
+test model-3b {a sign apart costs the two magnitudes, in either order} -body {
     set errors {0.01 -0.01}
     set right [list [reading 1 5 1] [reading 0 5 1]]
     set wrong [list [reading 1 5 1] [reading 1 5 1]]
     list [dict get [model::code_error $errors $right $wrong] code_error] \
         [dict get [model::code_error $errors $wrong $right] code_error] \
         [dict get [model::code_error $errors $right $right] code_error]
-} -result {16 16 0}
+} -result {10 10 0}
 
 test model-3c {a lost VALID counts as a large error} -body {
     set errors {0.01}
     dict get [model::code_error $errors [list [reading 1 5 0]] [list [reading 1 5 1]]] code_error
 } -result 16
 
-test model-3d {the zero bin at a positive error is a wrong sign, though both read it} -body {
-    set result [model::code_error {0.001} [list [reading 0 0 1]] [list [reading 0 0 1]]]
-    list [dict get $result code_error] [dict get $result reading_error]
+test model-3d {the zero bin and a decision past every tap are the same code} -body {
+    set errors {0.01 0.001}
+    set channel [list [reading 1 5 1] [reading 0 0 1]]
+    set model [list [reading 1 5 1] [reading 1 0 1]]
+    list [dict get [model::code_error $errors $channel $model] code_error] \
+        [dict get [model::code_error $errors $model $channel] code_error]
+} -result {0 0}
+
+test model-3f {a sweep with a code at fewer than half its errors counts as a large error} -body {
+    set errors {0.01 0.002 0.001}
+    set readings [list [reading 1 5 1] [reading 0 0 1] [reading 0 0 1]]
+    list [dict get [model::code_error $errors $readings $readings] code_error] \
+        [dict get [model::code_error [lrange $errors 0 1] [lrange $readings 0 1] [lrange $readings 0 1]] code_error]
 } -result {16 0}
 
 test model-3e {the reading error takes the larger difference, in either order, and a sign apart} -body {
