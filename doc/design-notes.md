@@ -845,3 +845,12 @@ The model's parameters come from block runs at the same 1e-3, and the sweep benc
 The model bench is given about 180 CPU-seconds at its slowest corner. On commit c8ef6f7 it took 162, 149, 207 and 183 s at tt, ss_hot, ss_cold and ff_cold, after the comparator run lost its 100 mV cycles, the line run went to three capture trials and benches/search.inc to four steps. The channel's 24 cycles were most of it, 6.2 s a cycle at ss_cold, and ngspice runs any deck with XSPICE devices at trtol 1.
 
 The channel's trip point lies within 0.03 mV of the comparator run's own at every corner (0.077 against 0.106 mV at tt, -0.082 against -0.078 at ss_hot, -0.002 against 0.028 at ss_cold, 0.237 against 0.212 at ff_cold). The bench now searches three steps over +-0.3 mV around that point, with the same successive approximation as benches/search.inc but without its four check cycles (benches/model/search.inc, replayed by model::trip). That takes 19 channel cycles in place of 24. On commit 4690181 the bench took 164, 145, 190 and 189 s (doc/model.md), and an earlier run of the same tree took 172 s at ss_cold, so ss_cold and ff_cold stay near the budget and over it on a loaded machine.
+
+## Model agreement on signed codes
+
+The first rule for model.code_error took |model MAG - channel MAG| and counted a lost VALID or a SIGN_O other than the error's sign, in either reading, as 16. That rule judged the channel against the error as well as against the model. On commit 4690181 it gave 16 at ff_cold, where the channel and the model both read the zero bin at +1 to +3.06 mV, and 16 at tt, where the channel's captured DONE for +1 mV came 2 ps after TEND and read the zero bin while the model decided with 12 ps to spare and read MAG 0. Both are the launch-tracking cases that code_monotonic and overdrive_recovery already judge.
+
+The row compares the model with the transistors, so meas/model.tcl now reads each reading as a signed code, +MAG or -MAG by SIGN_O, in which the zero bin and a decision past every tap are both 0, and takes the largest difference. A lost VALID still counts as 16. So that a sweep whose readings are mostly the zero bin cannot pass by agreeing on nothing, a sweep in which the channel reads a non-zero code at fewer than half its errors also counts as 16; the tail fault's channel, which decides after TEND at every error, is such a sweep. model tt: code_error=1, reading_error=16, tau_ps=147.67, t_sat_ps=2159.1, v_knee_mv=133.45, t_d_ps=48.74, t_launch_ps=1909.5, v_os_mv=0.0685, t_tend_ps=3134.6, t_capture_ps=244.8, t_doneq_ps=244.8, capture_point_ps=164.8, capture_span_ps=13.5, fit_rms_ps=17.75, comp_trip_mv=0.106, comp_cpu_s=19.5, line_cpu_s=28.1, channel_cpu_s=121.8, cpu_s=169.3
+model ff_cold: code_error=1, reading_error=1, tau_ps=110.1, t_sat_ps=1836.2, v_knee_mv=143.91, t_d_ps=32.58, t_launch_ps=1546.3, v_os_mv=0.1745, t_tend_ps=2375.9, t_capture_ps=154.6, t_doneq_ps=154.6, capture_point_ps=120.5, capture_span_ps=7.9, fit_rms_ps=19.72, comp_trip_mv=0.212, comp_cpu_s=22.8, line_cpu_s=30.4, channel_cpu_s=127.5, cpu_s=180.7
+row model_agreement, met on the schematic: 1 codes (at most 1) at tt; 2 values from 1 to 1
+Not a sign-off. Schematic of nectime_capture; runs in build/signoff/nectime.sim.model/spec on the tree of commit 5ed3489 gave code_error 1 at both corners, and reading_error, which still counts a sign apart as 16, 16 at tt and 1 at ff_cold.

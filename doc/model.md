@@ -20,7 +20,7 @@ The model bench (`tclsh benches/model/run.tcl`, bench `model` in signoff/nectime
 
 The capture point is the delay from DONE to the moment at which a tap must have risen to be captured. The line run drives DONE from a standard cell and moves it from cycle to cycle so that tap 8 rises a trial delay after it. Each tap captured or not bounds the capture point from one side, and three trials narrow it to 8 to 24 ps (capture_span_ps). The model compares its taps with the decision time directly, so its taps are the measured ones moved earlier by the capture point.
 
-The channel's own sweep then runs in the same transient as the search: 50 mV down to 1 mV, 8 log-spaced magnitudes a polarity, from the trip point found, with the encoder in d_cosim. The model runs the same errors in Icarus (benches/model/sweep_tb.sv) with v_n = 0 and no tap error. code_error is the largest |model MAG - channel MAG|, where a lost VALID or a sign other than the error's in either counts as 16. reading_error compares the two readings alone, so a zero bin that both read costs nothing there.
+The channel's own sweep then runs in the same transient as the search: 50 mV down to 1 mV, 8 log-spaced magnitudes a polarity, from the trip point found, with the encoder in d_cosim. The model runs the same errors in Icarus (benches/model/sweep_tb.sv) with v_n = 0 and no tap error. Each reading is taken as a signed code, +MAG or -MAG by SIGN_O, so the zero bin and a decision that passed every tap are both 0. code_error is the largest |model code - channel code|. A lost VALID in either counts as 16, and so does a sweep in which the channel reads a non-zero code at fewer than half its errors, because such a sweep compares too little. reading_error compares SIGN_O and MAG apart, so there a sign apart counts as 16.
 
 Every run of the bench is at reltol 1e-3 with trtol 1, because the channel's sweep at 1e-4 costs about 12 s a cycle. At tt the channel at 1e-3 read 4 of the 16 codes one higher than at 1e-4, and read +1 mV where 1e-4 gives the zero bin (doc/design-notes.md, "Model bench: reltol 1e-3 against 1e-4 in the channel"). The model's block runs are at the same setting, and the comparator run at 1e-3 gave decision times within 3 ps of 1e-4 (hand runs at tt).
 
@@ -56,7 +56,8 @@ MAG of the channel and of the model at each error (channel / model, "z" is the z
 | +1 | z / 0 | 1 / 1 | 5 / 5 | z / z |
 | -1 | 0 / 0 | 2 / 1 | 5 / 5 | 0 / 0 |
 
-- model_agreement is met at ss_hot and ss_cold. At ff_cold the model reads every code within one of the channel, but both read the zero bin at +1 to +3.06 mV, where the decision comes after the captured DONE's deadline before TEND. That is the launch-tracking miss of code_monotonic at ff_cold, and it counts 16 by the row's rule.
+- The code_error column was taken under the first rule, which counted a zero bin at a positive error as 16 even where both read it. Under the signed-code rule (doc/design-notes.md, "Model agreement on signed codes") `signoff sim signoff/nectime.toml model --corner tt,ff_cold` on the tree of commit 5ed3489 gave code_error 1 at tt and at ff_cold, with the same parameters, so model_agreement is met at all four corners.
+- At ff_cold the model reads every code within one of the channel, and both read the zero bin at +1 to +3.06 mV, where the decision comes after the captured DONE's deadline before TEND. That is the launch-tracking miss of code_monotonic at ff_cold.
 - At tt every code is within one except +1 mV, where the channel reads the zero bin and the model MAG 0. There the channel's captured DONE comes 2.0 ps after TEND (3141.3 against 3139.3 ps after CLK). On commit c8ef6f7, whose search had five more cycles before the sweep, it came 0.5 ps after TEND and was still taken, so that commit read code_error 1 at tt. The model's captured DONE comes 12 ps before its TEND, so it cannot resolve a decision this close to the deadline. It is the same tt case of code_monotonic.
 - Where the two differ the model mostly reads one code lower, so it decides a little later against the taps than the channel. The comparator alone decides 5 to 20 ps slower than inside the channel (tt, hand runs at 1e-4), which suggests that the line's own kicks on VBL speed the latch in the channel.
 
