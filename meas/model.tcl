@@ -263,54 +263,16 @@ proc model::fit_line {cycles} {
 }
 
 # TRIP POINT
-# Replays the successive approximation of benches/model/search.inc from its range, so that a
-# record whose inputs do not follow its own decisions is refused. As in meas/search.tcl, a
-# step still regenerating at the read counts by the side it is moving to, but only within
-# the window of the trip point that the search ends on, and outputs that never moved apart
-# are refused.
+# The successive approximation of benches/model/search.inc, replayed by meas/search.tcl. This
+# search makes no check cycles.
 proc model::trip {record steps} {
-    set supply [dict get $record supply]
-    lassign [dict get $record range] low high
-    set bottom $low
-    set top $high
     if {[llength [dict get $record checks]]} {
         error "search record holds check lines, which this search does not make"
     }
     if {[llength [dict get $record steps]] != $steps} {
         error "search record holds [llength [dict get $record steps]] steps, not $steps"
     }
-    set slow {}
-    set number 0
-    foreach step [dict get $record steps] {
-        incr number
-        lassign $step input outp outn
-        set middle [expr {($low + $high) / 2.0}]
-        if {abs($input - $middle) > 1e-7 + 1e-6 * abs($middle)} {
-            error [format "step %d applied %.6g V where the search needs %.6g V" $number $input $middle]
-        }
-        if {abs($outp - $outn) < $search::step_share * $supply} {
-            if {$outp == $outn} {
-                search::decision $supply $outp $outn "step $number"
-            }
-            lappend slow $number $input $outp $outn
-        }
-        if {$outp > $outn} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    set trip [expr {($low + $high) / 2.0}]
-    foreach {number input outp outn} $slow {
-        if {abs($input - $trip) > $search::window} {
-            search::decision $supply $outp $outn "step $number"
-        }
-    }
-    set resolution [expr {$high - $low}]
-    if {$trip - $bottom < 2 * $resolution || $top - $trip < 2 * $resolution} {
-        error [format "trip point %+.3f mV is at the end of the search range" [expr {1000 * $trip}]]
-    }
-    return $trip
+    return [search::replay $record]
 }
 
 # CHANNEL SWEEP

@@ -63,12 +63,10 @@ proc search::decision {supply outp outn where {share {}}} {
     return [expr {$outp > $outn}]
 }
 
-# TRIP POINT
-# Replays the successive approximation from the range, so that a record whose
-# inputs do not follow its own decisions is refused, then checks that inputs a
-# little above and below the result decide each way and repeat.
-proc search::trip {record} {
-    variable check_step
+# SUCCESSIVE APPROXIMATION
+# Replays the steps from the range, so that a record whose inputs do not follow
+# its own decisions is refused, and returns the trip point they end on.
+proc search::replay {record} {
     variable step_share
     variable window
     set slow {}
@@ -113,6 +111,16 @@ proc search::trip {record} {
     if {$trip - $bottom < 2 * $resolution || $top - $trip < 2 * $resolution} {
         error [format "trip point %+.3f mV is at the end of the search range" [expr {1000 * $trip}]]
     }
+    return $trip
+}
+
+# TRIP POINT
+# The replayed trip point, then a check that inputs a little above and below it
+# decide each way and repeat.
+proc search::trip {record} {
+    variable check_step
+    set supply [dict get $record supply]
+    set trip [replay $record]
 
     set seen {}
     set number 0

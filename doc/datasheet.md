@@ -181,3 +181,38 @@ gives each source as one sigma at the corner where it is largest, at errors of 5
 - The tap mismatch stays below a tenth of a code, so it does not limit the code.
 - Supply moves the code through tau / t_d and t_sat, not through the trip point. The figure is
   for a static supply; ripple within a cycle was not run.
+
+## Model
+
+model/nectime_model.sv is a real-number SystemVerilog model of the analog part, run in Icarus
+behind the unchanged encoder. Its parameters come from block runs at each corner inside the model
+bench (doc/model.md). The bench also runs the channel's own sweep of 16 errors from 1 to 50 mV from
+the trip point, and the model agrees with it within one code at every corner. `make transfer` sweeps
+the model from -60 to +60 mV in 0.1 mV steps at each corner with 30 offset samples and noise, and
+doc/model.md gives the code transfer, its edge widths and its misses.
+
+## Curves
+
+![Decision time against input at the four corners](decision_time.png)
+
+Decision time against input, comparator and detector extracted, from the track bench at the four
+corners (`make corners` on commit 62edb84, drawn by `make curves`). At ff_cold the +2, +1 and -1 mV
+cycles have no decision time in that run's record, so they have no point.
+
+![Latch tau and tap delay over corners](tracking.png)
+
+tau, t_d and their ratio at the four corners, from model/parameters.txt (model bench on commit
+4690181, drawn by `make curves`).
+
+![Model code transfer at the four corners](transfer.png)
+
+The model's code transfer with 30 offset samples and noise at each corner (`make transfer`, the
+parameters of commit 4690181).
+
+![Comparator layout](nectime_comp_layout.png)
+![Done detector layout](nectime_done_layout.png)
+![Delay line layout](nectime_dline_layout.png)
+![Routed encoder](encoder_layout.png)
+
+The drawn blocks from `make layout-png` (commit 61a1290's layout scripts) and the routed encoder
+from `make flow-png` (commit bfc03c6).
