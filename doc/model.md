@@ -80,7 +80,7 @@ The model bench at tt on a copy of commit c8ef6f7 with the patch and its layout 
 
 ## Code transfer
 
-`make transfer` sweeps -60 to +60 mV in 0.1 mV steps at each corner on the model, with the parameters of model/parameters.txt. Each corner takes 30 offset samples (the first at zero, the others drawn with a fixed seed) and, every cycle, a noise sample of 0.37 mV rms, the figure of the noise bench at tt. The offset sigmas are 1.40, 1.52 and 1.19 mV at tt, ss_hot and ss_cold, those of the offset row in the clean-clone CI run of commit 61a1290. The offset row has no ff_cold corner, so ff_cold takes the largest, 1.52 mV. The tap delay has no mismatch figure yet, so T_D_SIGMA is 0. The sweep writes build/transfer/ and doc/transfer.png (doc/transfer.gp).
+`make transfer` sweeps -60 to +60 mV in 0.1 mV steps at each corner on the model, with the parameters of model/parameters.txt. Each corner takes 30 offset samples (the first at zero, the others drawn with a fixed seed) and, every cycle, a noise sample of 0.37 mV rms, the figure of the noise bench at tt. The offset sigmas are 1.40, 1.52 and 1.19 mV at tt, ss_hot and ss_cold, those of the offset row in the clean-clone CI run of commit 61a1290. The offset row has no ff_cold corner, so ff_cold takes the largest, 1.52 mV. T_D_SIGMA is 0, so the line's tap mismatch (4.25 ps rms a tap delay at tt, 10 samples of dline_line, in the datasheet's error budget) is not in these sweeps. The sweep writes build/transfer/ and doc/transfer.png (doc/transfer.gp).
 
 Results (model, parameters of commit 4690181, 36,030 cycles a corner):
 
