@@ -45,8 +45,11 @@ row says what it waits for.
        no setup time, so no simulation shows the race.
      - high
      - TEND is a guard tap at least 0.3 ns after tap 16 at ss_cold.
-     - Q16-to-TEND margin per corner in doc/corners.md. Flow slack waits for
-       the OpenROAD flow.
+     - Q16-to-TEND margin per corner in doc/corners.md. The routed encoder
+       (flow rows, `make flow`) showed that the tap count in front of the
+       register missed set-up by 2.27 ns at slow, so the encoder now
+       registers Q, DONE and SIGN at TEND and counts after the register;
+       flow_setup, flow_hold and flow_violations are met.
    * - R4
      - VALID taken as DONE or Q16 at TEND is always 1, and a stuck line freezes
        the old word with VALID high.
@@ -102,7 +105,10 @@ row says what it waits for.
      - t_fix = t_0 + t_done - t_launch, with tau and t_fix fitted from block
        runs at the corner. The model is compared with v_n = 0 and no tap
        mismatch.
-     - model_agreement row, waiting for the model.
+     - model_agreement row (model bench, benches/model/): the model takes
+       its launch, tap times and capture point from the line's own run and
+       its decision law from the comparator's, and agrees with the channel's
+       own sweep within one code at every corner (doc/model.md).
    * - R10
      - The CI time was not budgeted: about 1,400 channel cycles and 90 offset
        runs would take 30 to 90 minutes on 8 cores.
