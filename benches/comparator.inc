@@ -46,8 +46,10 @@ set outp = v(outp)
 set outn = v(outn)
 let first_read = 5.8e-9
 let period = 10e-9
-let range = 0.128
-let steps = 16
+* +-16 mV holds ten times the offset row's sigma, and 13 steps reach 4 uV. A
+* trip point outside the range fails the search.
+let range = 0.016
+let steps = 13
 let after = 0
 save outp outn
 .endc

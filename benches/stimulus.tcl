@@ -72,12 +72,12 @@ for {set k 0} {$k < 50} {incr k} {
 write_stimulus sign $sign "Fixed-seed errors of 5 mV and more, 100 cycles."
 
 # SWEEP
-# Sixteen cycles at zero, in which the search runs (12 steps and 4 checks), then
+# Twelve cycles at zero, in which the search runs (8 steps and 4 checks), then
 # 16 log-spaced errors from 1 to 50 mV of each polarity, largest first,
 # alternating in sign. VSAR adds the trip point in series. The deck sets VSAR
 # back to zero for the last four cycles, which apply +1 mV right after -50 mV
 # and -1 mV right after +50 mV from the nominal trip point.
-set search_cycles 16
+set search_cycles 12
 set sweep [lrepeat $search_cycles 0]
 for {set i 15} {$i >= 0} {incr i -1} {
     set size [expr {0.001 * pow(50.0, $i / 15.0)}]

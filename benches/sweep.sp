@@ -5,6 +5,9 @@ VSAR TRIP REFSRC DC 0
 
 * SEARCH
 * The first read comes 4.8 ns after the first CLK rise, just before its fall.
+* At the nominal corner the trip point lies well inside +-2 mV (the trip_mean
+* row holds it to 0.3 mV), so eight steps reach 16 uV, and a trip point outside
+* the range fails the search.
 .control
 set num_threads=1
 set record = sweep_search.txt
@@ -12,8 +15,8 @@ set outp = xch.outp
 set outn = xch.outn
 let first_read = 9.8e-9
 let period = 10e-9
-let range = 0.02
-let steps = 12
+let range = 0.002
+let steps = 8
 let after = stop - first_read - (search - 1) * period
 save clk fbsrc refsrc done tend sign_o mag3 mag2 mag1 mag0 valid xch.outp xch.outn
 .endc

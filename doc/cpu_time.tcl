@@ -11,8 +11,14 @@ set wall [lindex $argv 0]
 foreach folder [glob -nocomplain -type d $top/*/*] {
     set bench [file tail [file dirname $folder]]
     set point [file tail $folder]
-    set start [file mtime $folder/run.log.cmd]
-    set stop [file mtime $folder/run.log]
+    # A command bench has a command log in place of the deck's.
+    if {[file exists $folder/run.log.cmd]} {
+        set start [file mtime $folder/run.log.cmd]
+        set stop [file mtime $folder/run.log]
+    } else {
+        set start [file mtime $folder/command.log.cmd]
+        set stop [file mtime $folder/command.log]
+    }
     foreach extra {post.log command.log} {
         if {[file exists $folder/$extra]} {
             set stop [expr {max($stop, [file mtime $folder/$extra])}]

@@ -854,3 +854,14 @@ The row compares the model with the transistors, so meas/model.tcl now reads eac
 model ff_cold: code_error=1, reading_error=1, tau_ps=110.1, t_sat_ps=1836.2, v_knee_mv=143.91, t_d_ps=32.58, t_launch_ps=1546.3, v_os_mv=0.1745, t_tend_ps=2375.9, t_capture_ps=154.6, t_doneq_ps=154.6, capture_point_ps=120.5, capture_span_ps=7.9, fit_rms_ps=19.72, comp_trip_mv=0.212, comp_cpu_s=22.8, line_cpu_s=30.4, channel_cpu_s=127.5, cpu_s=180.7
 row model_agreement, met on the schematic: 1 codes (at most 1) at tt; 2 values from 1 to 1
 Not a sign-off. Schematic of nectime_capture; runs in build/signoff/nectime.sim.model/spec on the tree of commit 5ed3489 gave code_error 1 at both corners, and reading_error, which still counts a sign apart as 16, 16 at tt and 1 at ff_cold.
+
+## CPU time with the model bench
+
+The clean-clone CI run of commit 8d10a04 (the model bench, logic bench and flow in, every configuration whole) passed, but took 174 CPU-minutes (10,387 s user and 59 s system time from `/usr/bin/time -v`) against 150. The model bench took 727 s over its four corners and the flow 88 s. Every channel bench also ran 20 to 35 % slower than in the run of commit 61a1290 (the ramp at tt 452 s against 342 s). The same ramp run alone on this machine afterwards took 410 s on the current tree and 423 s on a worktree of commit 61a1290, so the machine itself was slower that day, not the design.
+
+To bring CI back within its budget:
+
+- The ramp of the function rows runs at reltol 1e-3. At tt it gave the same VALID and signs as at 1e-4 in all 33 cycles and five codes one higher, in the same order, in 171 s against 410 s (`signoff sim` on a scratch copy of the deck).
+- The sweep's search spans +-2 mV in 8 steps (16 uV) where it spanned +-20 mV in 12 steps, so the sweep has 48 cycles where it had 52. At tt it gave the same figures as the CI run (code_count 10, one reversal, one recovery miss) and a trip point of 0.079 mV against 0.088 mV, in 545 s on a loaded machine.
+- The offset search spans +-16 mV in 13 steps (4 uV, ten times the row's sigma) where it spanned +-128 mV in 16 steps. At tt the sigma of the 30 samples was 1.4035 mV against 1.4037 mV in the CI run.
+- The sign bench stays at reltol 1e-3 with trtol 1. With `set xtrtol=7`, and again with 2, ngspice stopped at tt with "timestep too small" (at 17 ns and at 447 ns), so that bench keeps the trtol that the XSPICE encoder imposes.
