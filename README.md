@@ -23,29 +23,35 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-The figures come from one run of `bash .ci/run` in a fresh clone of commit 61a1290 with an empty
+The figures come from one run of `bash .ci/run` in a fresh clone of commit 98dffb7 with an empty
 HOME (every configuration in `signoff/`, whole). The channel's rows simulate the extracted
 comparator, done detector and delay line with its replica (Magic, capacitance only), with the
 capture latches as a schematic with estimated wire loads. The drawn blocks' own rows run on each
-block alone, extracted. That run ended SIGNOFF OPEN for the channel.
+block alone, extracted. The model, logic and flow rows run the real-number model and the encoder
+in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the channel.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, ramp through zero | 0 cycles | 0 cycles | tt | extracted core | met |
 | function_corners, the same ramp | 0 cycles | 0 cycles | all four | extracted core | met |
 | sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | extracted core | met |
-| code_monotonic | 0 steps | 10 steps (1 at tt, 0 at ss_hot and ss_cold) | ff_cold | extracted core | open |
+| code_monotonic | 0 steps | 10 steps (1 at tt, 0 at ss_hot and ss_cold) | ff_cold | extracted core | open, out of reach after three attempts |
 | code_count, 1 to 50 mV | at least 6 codes | 6 codes (10 to 12 elsewhere) | ff_cold | extracted core | met |
 | code_count_stretch | at least 8 codes | 6 codes | ff_cold | extracted core | missed (stretch) |
-| latency at 1 mV and zero | 5 ns | 4.86 ns (4.63 ns at ss_cold) | ss_hot | extracted core | met |
+| latency at 1 mV and zero | 5 ns | 4.86 ns (4.63 ns at ss_cold) | ss_hot | extracted core, encoder without gate delays | met |
 | offset_sigma, 30 samples | 2.5 mV | 1.52 mV (1.40 at tt, 1.19 at ss_cold) | ss_hot | extracted comparator with mismatch | met |
 | offset_sigma_stretch | 1.5 mV | 1.52 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
 | noise (estimate from .noise) | 1 mV rms | 0.37 mV rms | tt | extracted comparator | met |
-| power | 150 uW | 232.2 uW | tt | extracted core | open, out of reach after three attempts |
-| trip_mean (own row) | within 0.3 mV | 0.21 mV | ff_cold | extracted core | met |
-| overdrive_recovery (own row) | 0 cycles | 2 cycles (1 at tt) | ff_cold | extracted core | open |
+| power | 150 uW | 231.6 uW | tt | extracted core | open, out of reach after three attempts |
+| model_agreement | 1 code | 1 code | all four | model against the extracted core | met |
+| logic_bench | 0 checks | 0 of 781 checks failed | tt | RTL and model, Icarus | met |
+| logic_reset | 0 outputs | 0 unknown outputs | tt | RTL, Icarus | met |
+| flow_setup | 0 ns or more | 0.111 ns | fast (0.117 ns at slow) | routed encoder | met |
+| flow_hold | 0 ns or more | 0.031 ns | slow | routed encoder | met |
+| flow_violations | 0 | 0 | | routed encoder | met |
+| trip_mean (own row) | within 0.3 mV | 0.20 mV | ff_cold | extracted core | met |
+| overdrive_recovery (own row) | 0 cycles | 2 cycles (1 at tt) | ff_cold | extracted core | open, out of reach after three attempts |
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
-| model_agreement, logic, flow rows | | not built | | | open |
 
 The misses at tt and ff_cold have one cause. The tap delay that the latency at ss_hot allows is
 short at the fast corners, so the smallest errors there decide after the deadline before TEND and
@@ -57,14 +63,21 @@ The drawn blocks each have a configuration of kind analog with their own rows, a
 
 | Block | Configuration | DRC, LVS | Own row on the extracted block | Area |
 |---|---|---|---|---|
-| Comparator | signoff/nectime_comp.toml | clean, match | comp_sign: 0 wrong signs from 300 mV to 1 mV | 30.9 um x 36.3 um |
+| Comparator | signoff/nectime_comp.toml | clean, match | comp_sign: 0 wrong signs from 300 mV to 1 mV; comp_tail: latch tail 38.7 uA at ss_cold (at least 30 uA) | 30.9 um x 36.3 um |
 | Done detector | signoff/nectime_done.toml | clean, match | done_delay 507 ps at ss_cold (at most 700 ps), no false firing | 23.6 um x 10.1 um |
 | Delay line | signoff/nectime_dline.toml | clean, match | dline_order: no tap or TEND out of order | 125.4 um x 90.9 um |
 
 The planted faults are tests/faults/iref_open.patch (the line's IREF pin wired apart in the
-channel, caught by function_tt) and tests/faults/short_ties.patch (rail ties drawn only at one end
-of a block, caught by the kit's DRC and by the project's own rule script). Rows that are not met,
-and parts not built yet, are listed in `signoff/pending` with their reasons. The corner table of
+channel, caught by function_tt), tests/faults/tail_half.patch (the comparator's latch tail drawn at
+half its width, which moves the model's tau from 148 to 212 ps at tt, caught by comp_tail in
+signoff/nectime_comp.toml), tests/faults/short_ties.patch (rail ties drawn only at one end of a
+block, caught by the kit's DRC and by the project's own rule script) and
+tests/faults/tap_count_short.patch (the encoder's tap count one tap short, caught by logic_bench).
+Rows that are not met, and the project's own figures that are not met, are listed in
+`signoff/pending` with their reasons. The latency row runs the encoder in d_cosim without gate
+delays, and the routed encoder settles MAG 3.6 ns after TEND at the slow corner
+(latency_with_encoder_delay in `signoff/pending`, and doc/datasheet.md for the timing and the
+metastability argument). The corner table of
 the latch time constant against the tap delay is in `doc/corners.md`, and the crossing runs, made
 on the schematic before the blocks were drawn, are in `doc/crossings.md`.
 

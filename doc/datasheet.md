@@ -75,6 +75,38 @@ layouts of both are those of commit 61a1290):
 At 0.45 V and ss_cold the first two cycles gave no TEND, because the replica, fed from the average
 of the two pins, decided late at the low common mode.
 
+## Results
+
+Each row of the specification with its margin, from the clean-clone CI run of commit 98dffb7
+(`bash .ci/run`, every configuration whole). "Extracted core" is the comparator, detector and
+line from their layouts with the capture latches as a schematic.
+
+| Row | Limit | Worst figure | Margin | Corner | Source |
+|---|---|---|---|---|---|
+| Offset sigma, 30 samples | 2.5 mV | 1.52 mV | 0.98 mV | ss_hot | extracted comparator with mismatch |
+| Sign at 5 mV and more, 100 cycles | 0 cycles | 0 | met | all four | extracted core |
+| Code monotonic, 1 to 50 mV | 0 steps | 10 steps (1 at tt) | missed | ff_cold | extracted core |
+| Distinct codes, 1 to 50 mV | at least 6 | 6 (10 to 12 elsewhere) | 0 | ff_cold | extracted core |
+| Latency at 1 mV and zero | 5 ns | 4.86 ns | 0.14 ns | ss_hot | extracted core, encoder without gate delays |
+| Noise | 1 mV rms | 0.37 mV rms | 0.63 mV | tt | .noise estimate, extracted comparator |
+| Power | 150 uW | 231.6 uW | missed by 81.6 uW | tt | extracted core |
+| Model agreement | 1 code | 1 code | 0 | all four | model against the extracted core |
+| Ramp through zero | 0 cycles | 0 | met | all four | extracted core |
+| Encoder bench | 0 failures | 0 of 781 checks | met | | RTL and model |
+| Reset test | 0 unknown outputs | 0 | met | | RTL |
+| Set-up slack, routed encoder | 0 ns | 0.111 ns | 0.111 ns | fast | routed encoder, 5 % derate |
+| Hold slack, routed encoder | 0 ns | 0.031 ns | 0.031 ns | slow | routed encoder, 5 % derate |
+| Routing violations | 0 | 0 | met | | routed encoder |
+| Trip point at nominal (own row) | within 0.3 mV | 0.20 mV | 0.10 mV | ff_cold | extracted core |
+| Recovery from 50 mV (own row) | 0 cycles | 2 (1 at tt) | missed | ff_cold | extracted core |
+
+The code rows and the recovery row miss at tt and ff_cold because the smallest errors there decide
+after the deadline before TEND and read the zero bin. The tap slows like a logic gate over
+corners while the latch does not, and three recorded attempts found no tap that tracks the latch
+and still meets the latency at ss_hot. The power row misses because the drawn line, its replica
+and the offset-sized comparator take more than their budget. Both stand in signoff/pending with
+their reasons.
+
 ## Timing
 
 The analog part decides and strobes within the evaluation phase, and the encoder registers at
