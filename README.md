@@ -119,6 +119,9 @@ means that everything that failed is on the list in `signoff/pending`.
 | `make logic` | the encoder's self-checking bench around the model and its reset test, in Icarus |
 | `make flow` | the encoder through the stock OpenROAD flow at 100 MHz (build/flow) |
 | `make flow-png` | the picture of the routed encoder in doc/ |
+| `make model-parameters RUN=...` | the model bench at the four corners, into model/parameters.txt (RUN names the run) |
+| `make transfer` | the model's code transfer from -60 to +60 mV with offset and noise at each corner (doc/model.md, doc/transfer.png), outside CI |
+| `make curves LABEL=...` | the datasheet's decision-time and tracking plots from the corner table's run |
 
 The tools used are ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts
 (`$FLOW_HOME`), Magic, Tcl with tcltest, GNU make, patch and the IHP SG13G2 PDK under `$PDK_ROOT`;
@@ -129,6 +132,7 @@ the layout pictures use KLayout's Python module ($PYTHON_EXE), and the datasheet
 
 - `doc/datasheet.md`: what the IP does, its ports, conditions, timing, results, error budget, metastability and area.
 - `doc/model.md`: the model's parameters at each corner and its code-transfer sweeps.
+- `model/nectime_model.sv`: the real-number model; `tb/`: the encoder's bench and reset test; `flow/`: the encoder's OpenROAD flow.
 - `doc/design_review.rst`: the review of the plan, case by case, with what covers each.
 - `doc/design-notes.md`: each design failure with its cause and fix.
 - `doc/corners.md`: tau, t_d and the landing taps at each corner.
