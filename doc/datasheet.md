@@ -8,8 +8,8 @@ is frozen when the latch splits. A small registered encoder turns the frozen tap
 MAG[3:0] and VALID.
 
 Every figure below names its source (model, schematic or extracted layout) and the run that made
-it. "CI run 61a1290" is the whole `signoff run` of every configuration inside `bash .ci/run` in a
-fresh clone of commit 61a1290, with the comparator, done detector and delay line extracted
+it. "CI run 98dffb7" is the whole `signoff run` of every configuration inside `bash .ci/run` in a
+fresh clone of commit 98dffb7, with the comparator, done detector and delay line extracted
 (Magic, capacitance only) and the capture latches as a schematic with estimated wire loads.
 
 ## Operation
@@ -59,7 +59,7 @@ encoder) are listed in README.md.
 | V_REF (see below) | 0.5 | 0.6 | 0.8 | V |
 | Source impedance at VFB and VREF | | 1 | | kOhm |
 
-The usable V_REF range is set by the input pair's headroom at the cold low-supply corner. The ramp
+The usable V_REF range comes from the ramp runs below. The ramp
 through zero (33 cycles from -60 to +60 mV, the function rows' bench) ran with V_REF moved, on the
 extracted core (`signoff sim signoff/nectime.toml ramp --corner C --at vref=V` on the tree of commit 426d5b9, which made V_REF a
 parameter of benches/channel.inc, and for tt at 0.5 and 0.8 V on commit 09d1984; the cells and
@@ -72,8 +72,9 @@ layouts of both are those of commit 61a1290):
 | 0.75 | 0 errors | | 0 errors | |
 | 0.8 | 0 errors | 0 errors | 0 errors | 0 errors |
 
-At 0.45 V and ss_cold the first two cycles gave no TEND, because the replica, fed from the average
-of the two pins, decided late at the low common mode.
+At 0.45 V and ss_cold the first two cycles gave no TEND before the CLK fall, and the later cycles
+read higher codes than at 0.6 V (1 mV read MAG 5 and 6, and every error of 36 mV or more MAG 15),
+which points to a slower launch replica at the low common mode. That case was not run further.
 
 ## Results
 
@@ -124,7 +125,8 @@ bfc03c6, 5 % derate).
 
 The latency row's figures come from the channel with the encoder in d_cosim, which has no gate
 delays. The routed encoder registers the frozen taps at TEND and counts after the register, so in
-silicon MAG settles about 3.6 ns after TEND at the slow corner, 8.3 ns after CLK at ss_hot. A
+silicon MAG settles about 3.6 ns after TEND at the slow corner, 8.2 to 8.3 ns after CLK at ss_hot
+(TEND at 4.61 ns in the model bench, 4.69 ns in doc/corners.md). A
 consumer flip-flop on the next CLK rise still meets its set-up time with 0.6 ns to spare. A count
 in front of the register cannot work, because a decision just before the deadline leaves Q
 settled only about 0.2 ns before TEND.
@@ -185,7 +187,7 @@ encodes its first cycle after the CLK rise at 5 ns in the function rows' ramp at
 | Encoder, die (132 um x 132 um) | 17429 | same run |
 
 The drawn blocks' areas are the figures that the sign-off tool reports for their configurations in
-the clean-clone CI run of commit 61a1290.
+the clean-clone CI run of commit 98dffb7.
 
 ## Error budget
 
@@ -197,8 +199,8 @@ gives each source as one sigma at the corner where it is largest, at errors of 5
 
 | Source | Figure | Run | At 5 mV | At 20 mV |
 |---|---|---|---|---|
-| Offset | 1.52 mV sigma (ss_hot; 1.40 at tt, 1.19 at ss_cold) | offset row, 30 samples, extracted comparator, CI run 61a1290 | 1.52 mV, 0.88 codes | 1.52 mV, 0.22 codes |
-| Noise | 0.37 mV rms | noise row, .noise estimate, tt, CI run 61a1290 | 0.37 mV, 0.22 codes | 0.37 mV, 0.06 codes |
+| Offset | 1.52 mV sigma (ss_hot; 1.40 at tt, 1.19 at ss_cold) | offset row, 30 samples, extracted comparator, CI run 98dffb7 | 1.52 mV, 0.88 codes | 1.52 mV, 0.22 codes |
+| Noise | 0.37 mV rms | noise row, .noise estimate, tt, CI run 98dffb7 | 0.37 mV, 0.22 codes | 0.37 mV, 0.06 codes |
 | Tap mismatch | 3.6 ps rms of tap times about a straight line, 9.2 ps at most; 4.25 ps rms a tap delay | dline_line, 10 mismatch samples, tt, extracted line, cells and layouts of commit 61a1290 | 0.12 mV, 0.07 codes | 0.49 mV, 0.07 codes |
 | Launch mismatch | 43 ps sigma of the replica's decision, which moves every tap | same run | 1.5 mV, 0.89 codes | 5.9 mV, 0.89 codes |
 | Supply, static | 50 mV lands at tap 4, 7 and 9 to 10 at 1.08, 1.2 and 1.32 V, about 0.25 codes for 10 mV; the trip point moves 0.02 mV over the range | track at tt with `--at vdd=1.08,1.32` and offset at tt with `--samples 0 --at vdd=1.08,1.2,1.32`, tree of commit 73e2434 | 0.4 mV for 10 mV of supply | 1.7 mV for 10 mV of supply |
