@@ -3,12 +3,13 @@ source [file join [file dirname [info script]] search.tcl]
 source [file join [file dirname [info script]] channel.tcl]
 
 namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
     variable comp_columns {clk dvin decided sign}
     variable line_columns {clk decided doneq tend tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
         tap13 tap14 tap15 tap16 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16}
     variable offset_span 0.8e-3  ;# the comparator's own trip point is sought within this of zero, in V
     variable offset_step 2e-6    ;# and on this grid, in V
-    variable large_error 16      ;# code error of a wrong sign, a lost VALID or a disagreeing sign
+    variable large_error 16      ;# code error of a lost VALID or of a sweep with too few codes
     variable read_share 0.45     ;# Q outputs are read this far into the period, before the CLK fall
 }
 
@@ -294,6 +295,27 @@ proc model::channel_sweep {table record errors steps} {
         lappend found [dict create error $error sign [dict get $cycle sign] mag [dict get $cycle mag] valid [dict get $cycle valid]]
     }
     return [list $trip $found]
+}
+
+# MODEL SWEEP
+# The model and the encoder in Icarus (benches/model/sweep_tb.sv) with the given parameters,
+# one cycle a line of "DV V_N" in the inputs, written to FOLDER as NAME.inputs, NAME.vvp and
+# NAME.codes. Returns the readings of read_codes.
+proc model::sweep {folder name parameters lines} {
+    variable root
+    set inputs [file join $folder $name.inputs]
+    set handle [open $inputs w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    set options {}
+    dict for {key value} $parameters {
+        lappend options -Pnectime_model_sweep.$key=$value
+    }
+    exec iverilog -g2012 -o [file join $folder $name.vvp] {*}$options \
+        [file join $root benches model sweep_tb.sv] [file join $root model nectime_model.sv] \
+        [file join $root rtl nectime_enc.sv] 2>@1
+    exec vvp -n [file join $folder $name.vvp] +inputs=$inputs > [file join $folder $name.codes] 2>@1
+    return [read_codes [file join $folder $name.codes] [llength $lines]]
 }
 
 # MODEL SWEEP OUTPUT

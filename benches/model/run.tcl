@@ -131,26 +131,6 @@ proc bench::spice {name} {
     }
 }
 
-# MODEL SWEEP IN ICARUS
-proc bench::model_sweep {parameters inputs} {
-    variable root
-    set dir [environment SIGNOFF_DIR]
-    set lines {}
-    foreach dv $inputs {
-        lappend lines "$dv 0"
-    }
-    spill [file join $dir model_inputs.txt] "[join $lines "\n"]\n"
-    set options {}
-    dict for {name value} $parameters {
-        lappend options -Pnectime_model_sweep.$name=$value
-    }
-    exec iverilog -g2012 -o [file join $dir model.vvp] {*}$options \
-        [file join $root benches model sweep_tb.sv] [file join $root model nectime_model.sv] \
-        [file join $root rtl nectime_enc.sv] 2>@1
-    exec vvp -n [file join $dir model.vvp] +inputs=[file join $dir model_inputs.txt] > [file join $dir model_codes.txt] 2>@1
-    return [model::read_codes [file join $dir model_codes.txt] [llength $inputs]]
-}
-
 proc bench::main {} {
     variable search_steps
     variable search_range
@@ -184,7 +164,7 @@ proc bench::main {} {
         T_CAPTURE [expr {1e12 * [dict get $line t_capture]}] T_DONEQ [expr {1e12 * [dict get $line t_doneq]}] \
         T_TEND [expr {1e12 * [dict get $line t_tend]}]]
     spill [file join $dir model_parameters.txt] [join [lmap {name value} $parameters {format "%s %.6g" $name $value}] "\n"]\n
-    set modelled [model_sweep $parameters [lmap error $errors {expr {$trip + $error}}]]
+    set modelled [model::sweep $dir model $parameters [lmap error $errors {format "%s 0" [expr {$trip + $error}]}]]
     set result [model::code_error $errors $transistor $modelled]
     spill [file join $dir compare.txt] "[join [dict get $result report] "\n"]\n"
 

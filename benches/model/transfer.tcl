@@ -47,7 +47,6 @@ proc transfer::normal {} {
 
 proc transfer::corner {name parameters} {
     variable out
-    variable root
     variable samples
     variable step
     variable span
@@ -61,30 +60,14 @@ proc transfer::corner {name parameters} {
 
     # INPUTS
     # The sample's offset moves the trip point, so it is taken off the input.
-    set inputs {}
     set lines {}
     foreach offset $offsets {
         for {set i 0} {$i < $count} {incr i} {
             set dv [expr {-$span + $i * $step}]
-            lappend inputs $dv
             lappend lines [format "%.7f %.7f" [expr {$dv - $offset}] [expr {$noise * [normal]}]]
         }
     }
-    set path [file join $out $name.inputs]
-    set handle [open $path w]
-    puts $handle [join $lines "\n"]
-    close $handle
-
-    # MODEL
-    set options {}
-    foreach {key value} $parameters {
-        lappend options -Pnectime_model_sweep.$key=$value
-    }
-    exec iverilog -g2012 -o [file join $out $name.vvp] {*}$options \
-        [file join $root benches model sweep_tb.sv] [file join $root model nectime_model.sv] \
-        [file join $root rtl nectime_enc.sv] 2>@1
-    exec vvp -n [file join $out $name.vvp] +inputs=$path > [file join $out $name.codes] 2>@1
-    set codes [model::read_codes [file join $out $name.codes] [llength $inputs]]
+    set codes [model::sweep $out $name $parameters $lines]
 
     # TRANSFER AND ITS MISSES
     # The signed index runs 0 (largest negative) to 31 (largest positive). Where both inputs
@@ -105,7 +88,7 @@ proc transfer::corner {name parameters} {
             set code [lindex $codes [expr {$number * $count + $i}]]
             set dv [expr {-$span + $i * $step}]
             set index [channel::index $code]
-            set signed [expr {[dict get $code sign] ? [dict get $code mag] : -[dict get $code mag]}]
+            set signed [model::signed_code $code]
             puts $data [format "%d %.4f %d %d" $number [expr {1e3 * $dv}] $index $signed]
             if {![dict get $code valid]} {
                 incr invalid
