@@ -865,3 +865,7 @@ To bring CI back within its budget:
 - The sweep's search spans +-2 mV in 8 steps (16 uV) where it spanned +-20 mV in 12 steps, so the sweep has 48 cycles where it had 52. At tt it gave the same figures as the CI run (code_count 10, one reversal, one recovery miss) and a trip point of 0.079 mV against 0.088 mV, in 545 s on a loaded machine.
 - The offset search spans +-16 mV in 13 steps (4 uV, ten times the row's sigma) where it spanned +-128 mV in 16 steps. At tt the sigma of the 30 samples was 1.4035 mV against 1.4037 mV in the CI run.
 - The sign bench stays at reltol 1e-3 with trtol 1. With `set xtrtol=7`, and again with 2, ngspice stopped at tt with "timestep too small" (at 17 ns and at 447 ns), so that bench keeps the trtol that the XSPICE encoder imposes.
+
+## Low V_REF at ss_cold
+
+The ramp of the function rows with V_REF at 0.45 V (`signoff sim signoff/nectime.toml ramp --corner ss_cold --at vref=0.45`, tree of commit 426d5b9, extracted core) gave no TEND before the CLK fall in its first two cycles, and later cycles read codes well above those at 0.6 V (1 mV read MAG 5 and 6). At 0.5 V and up to 0.8 V the ramp gave no error at all four corners. The cause was not run down; the higher codes point to a slower launch replica at the low common mode. The datasheet therefore gives 0.5 to 0.8 V as the usable V_REF range.
