@@ -55,3 +55,7 @@ and the ramp of commit 61a1290 took 342 s in that commit's own CI run. The ramp 
 and the shorter searches (doc/design-notes.md, "CPU time with the model bench") took about 27
 CPU-minutes off at that slower speed, so CI stays within 150 CPU-minutes there too, by a few
 minutes.
+
+A last clean-clone run of commit 977c9b1 (the model sweep shared between the model bench and the
+transfer sweeps, and documents) passed in 19 min 50 s of wall time and 114 CPU-minutes (6,787 s
+user and 48 s system time) with every row figure equal to that of commit 98dffb7.
