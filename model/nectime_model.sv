@@ -53,8 +53,12 @@ module nectime_model #(
   endfunction
 
   // ONE CYCLE
+  // TEND cuts the capture strobe, and the captured DONE sets after every Q of its
+  // strobe, so a decision is captured whole when the captured DONE sets by TEND and
+  // not at all after that.
   real x;
   logic [15:0] frozen;
+  logic captured;
 
   initial begin
     done = 1'b0;
@@ -67,6 +71,7 @@ module nectime_model #(
   always @(posedge clk) begin
     x = dv - V_OS + v_n;
     t_decision = decision_time(x);
+    captured = (t_decision + T_DONEQ <= T_TEND);
     for (int k = 0; k < 16; k++)
       frozen[k] = (tap_time[k] <= t_decision);
     fork
@@ -74,7 +79,7 @@ module nectime_model #(
         #(T_TEND) tend = 1'b1;
       end
       begin
-        if (t_decision + T_CAPTURE < HALF_PERIOD) begin
+        if (captured) begin
           #(t_decision + T_CAPTURE) q = frozen;
         end
       end
@@ -84,7 +89,7 @@ module nectime_model #(
         end
       end
       begin
-        if (t_decision + T_DONEQ < HALF_PERIOD) begin
+        if (captured) begin
           #(t_decision + T_DONEQ) done = 1'b1;
         end
       end

@@ -127,8 +127,7 @@ module nectime_enc_reset_tb;
              HELD_RELEASE / 1000.0, unknowns[1], samples[1], known_at[1] / 1000.0);
     $display("reset low from time 0, released at %0.1f ns before any clock edge: %0d unknown outputs in %0d samples",
              EARLY_RELEASE / 1000.0, unknowns[2], samples[2]);
-    $display("unknowns = %0d", unknowns[0] + unknowns[1]);
-    $display("unknowns_early_release = %0d", unknowns[2]);
+    $display("unknowns = %0d", unknowns[0] + unknowns[1] + unknowns[2]);
     $finish;
   end
 

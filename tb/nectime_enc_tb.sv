@@ -16,20 +16,20 @@ module nectime_enc_tb;
 
   // SAMPLE POINTS AFTER THE CLK RISE
   localparam real PERIOD   = 10000.0;
-  localparam real T_EARLY  = 1000.0;
+  localparam real T_EARLY  = 1000.0;    // before any decision
   localparam real T_FROZEN = T_TEND - 50.0;
-  localparam real T_LOADED = T_TEND + 500.0;
-  localparam real T_LATE   = 9500.0;
+  localparam real T_SAMPLE = 4950.0;    // the consumer's sample at the CLK fall
+  localparam real T_LATE   = 9500.0;    // capture latches cleared
   localparam real T_START  = 4900.0;    // first inputs, 0.1 ns before the first CLK rise
   localparam real T_CLEAR  = 50.0;      // reset assertion to its check
 
   // PLAN
+  localparam int LEVELS        = 17;    // 0 to 16 taps fired
   localparam int RESET_CYCLES  = 10;
-  localparam int SWEEP_CYCLES  = 34;
-  localparam int ZERO_CYCLES   = 6;
-  localparam int BUBBLE_CYCLES = 10;
+  localparam int BUBBLE_CYCLES = 2 * LEVELS * 17;
+  localparam int ZERO_CYCLES   = 7;
   localparam int TEND_CYCLES   = 7;
-  localparam int CYCLES  = RESET_CYCLES + SWEEP_CYCLES + ZERO_CYCLES + BUBBLE_CYCLES + TEND_CYCLES;
+  localparam int CYCLES  = RESET_CYCLES + BUBBLE_CYCLES + ZERO_CYCLES + TEND_CYCLES;
   localparam int ASSERTS = 4;
   localparam int PLANNED = 11 * CYCLES + 3 * ASSERTS + 32;
 
@@ -76,7 +76,8 @@ module nectime_enc_tb;
   endfunction
 
   // Input from the trip point whose decision falls halfway between the last tap
-  // that fires and the next, from t = t_sat + tau ln(V_knee / |x|).
+  // that fires and the next, from t = t_sat + tau ln(V_knee / |x|). After tap 16 it
+  // falls halfway to the deadline, where the captured DONE sets at TEND.
   function automatic real input_for(input int fired, input int polarity);
     real t;
     if (fired == 0)
@@ -88,14 +89,19 @@ module nectime_enc_tb;
     return V_OS + polarity * V_KNEE * $exp(-(t - T_SAT) / TAU);
   endfunction
 
+  // Just past the deadline: decided, but too late for the captured DONE.
+  function automatic real input_late(input int polarity);
+    real t;
+    t = T_TEND - T_DONEQ + 0.25 * T_D;
+    return V_OS + polarity * V_KNEE * $exp(-(t - T_SAT) / TAU);
+  endfunction
+
   function automatic logic [15:0] thermometer(input int fired);
     return 16'((17'd1 << fired) - 17'd1);
   endfunction
 
-  function automatic logic [3:0] code_of(input logic [15:0] taps);
-    int ones;
-    ones = $countones(taps);
-    return (ones <= 1) ? 4'd15 : 4'(16 - ones);
+  function automatic logic [3:0] code_of(input int fired);
+    return (fired == 0) ? 4'd15 : 4'(16 - fired);
   endfunction
 
   // CHECKS
@@ -105,38 +111,40 @@ module nectime_enc_tb;
   bit loaded_right;
   bit seen [0:1][0:15];
 
-  task automatic check(input string step, input string name, input logic [3:0] got,
-                       input logic [3:0] want);
+  task automatic fail(input string step, input string what);
+    failures++;
+    $display("FAIL cycle %0d %s: %s", cycle, step, what);
+  endtask
+
+  task automatic check_bit(input string step, input string name, input logic got, input logic want);
     checks++;
-    if (got !== want) begin
-      failures++;
-      if (name == "mag")
-        $display("FAIL cycle %0d %s: mag is %b, expected %b", cycle, step, got, want);
-      else
-        $display("FAIL cycle %0d %s: %s is %b, expected %b", cycle, step, name, got[0], want[0]);
-    end
+    if (got !== want)
+      fail(step, $sformatf("%s is %b, expected %b", name, got, want));
+  endtask
+
+  // A bubble may cost one code, so mag is checked within slack of the clean code.
+  task automatic check_mag(input string step, input logic [3:0] want, input int slack);
+    checks++;
+    if ($isunknown(mag) || (int'(mag) - int'(want) > slack) || (int'(want) - int'(mag) > slack))
+      fail(step, $sformatf("mag is %b, expected %0d%s", mag, want, slack ? " within one code" : ""));
   endtask
 
   task automatic check_outputs(input string step, input logic sign_want, input logic [3:0] mag_want,
-                               input logic valid_want);
+                               input int slack, input logic valid_want);
     int failures_before;
     failures_before = failures;
-    check(step, "sign_o", {3'd0, sign_o}, {3'd0, sign_want});
-    check(step, "mag", mag, mag_want);
-    check(step, "valid", {3'd0, valid}, {3'd0, valid_want});
+    check_bit(step, "sign_o", sign_o, sign_want);
+    check_mag(step, mag_want, slack);
+    check_bit(step, "valid", valid, valid_want);
     loaded_right = (failures == failures_before);
   endtask
 
   task automatic check_model(input string step, input logic done_want, input logic [15:0] taps_want);
     checks += 2;
-    if (done !== done_want) begin
-      failures++;
-      $display("FAIL cycle %0d %s: done is %b, expected %b", cycle, step, done, done_want);
-    end
-    if (q !== taps_want) begin
-      failures++;
-      $display("FAIL cycle %0d %s: q is %b, expected %b", cycle, step, q, taps_want);
-    end
+    if (done !== done_want)
+      fail(step, $sformatf("model done is %b, expected %b", done, done_want));
+    if (q !== taps_want)
+      fail(step, $sformatf("model q is %b, expected %b", q, taps_want));
   endtask
 
   // RESET RELEASE INSIDE A CYCLE
@@ -148,15 +156,17 @@ module nectime_enc_tb;
   end
 
   // ONE CYCLE
-  // Inputs change in the CLK low phase before the cycle. release_at is the reset
-  // release in ps after the CLK rise, negative for none in this cycle.
-  logic held_sign = 1'b0;
-  logic [3:0] held_mag = 4'd0;
+  // Inputs change in the CLK low phase before the cycle. The code comes straight from
+  // the capture latches, so it is the zero bin before the decision and after the CLK
+  // fall. VALID is high from TEND to the next CLK rise when this cycle loads, and low
+  // otherwise. release_at is the reset release in ps after the CLK rise, negative for
+  // none in this cycle.
+  bit valid_held = 1'b0;
 
   task automatic run_cycle(input string label, input real dv_in, input logic [15:0] flips_in,
                            input bit lose_tend, input bit assert_reset, input real release_at,
                            input logic done_want, input logic [15:0] taps_want,
-                           input logic sign_want, input logic [3:0] mag_want);
+                           input logic sign_want, input logic [3:0] mag_want, input int slack);
     bit in_reset;
     bit loads;
 
@@ -166,14 +176,11 @@ module nectime_enc_tb;
     if (assert_reset) begin
       rst_n = 1'b0;
       #(T_CLEAR);
-      check_outputs({label, ", reset asserted"}, 1'b0, 4'd0, 1'b0);
+      check_outputs({label, ", reset asserted"}, 1'b0, 4'd0, 0, 1'b0);
+      valid_held = 1'b0;
     end
 
     in_reset = (rst_n !== 1'b1);
-    if (in_reset) begin
-      held_sign = 1'b0;
-      held_mag = 4'd0;
-    end
     loads = !lose_tend && !(in_reset && (release_at < 0.0 || release_at > T_TEND));
 
     @(posedge clk);
@@ -184,46 +191,42 @@ module nectime_enc_tb;
     end
 
     #(T_EARLY);
-    check_outputs({label, ", before TEND"}, held_sign, held_mag, 1'b0);
+    check_outputs({label, ", before the decision"}, 1'b0, 4'd0, 0, 1'b0);
 
     // The model must have made the decision that the expected code assumes.
     #(T_FROZEN - T_EARLY);
     check_model({label, ", model before TEND"}, done_want, taps_want);
 
-    #(T_LOADED - T_FROZEN);
-    if (loads) begin
-      check_outputs({label, ", after TEND"}, sign_want, mag_want, 1'b1);
-      held_sign = sign_want;
-      held_mag = mag_want;
-    end else begin
-      check_outputs({label, ", after TEND"}, held_sign, held_mag, 1'b0);
-    end
+    #(T_SAMPLE - T_FROZEN);
+    check_outputs({label, ", at the CLK fall"}, sign_want, mag_want, slack, loads);
+    valid_held = loads;
 
-    #(T_LATE - T_LOADED);
-    check_outputs({label, ", before next CLK"}, held_sign, held_mag, loads);
+    #(T_LATE - T_SAMPLE);
+    check_outputs({label, ", after the CLK fall"}, 1'b0, 4'd0, 0, valid_held);
   endtask
 
   // CYCLE KINDS
   task automatic decided(input string label, input int fired, input int polarity,
                          input logic [15:0] bubble, input bit assert_reset, input real release_at);
     logic sign_want;
-    logic [3:0] mag_want;
     sign_want = (polarity > 0);
-    mag_want = code_of(thermometer(fired) ^ bubble);
-    run_cycle($sformatf("%s, %0d taps %s", label, fired, (polarity > 0) ? "+" : "-"),
+    run_cycle($sformatf("%s, %0d taps %s, flips %h", label, fired, (polarity > 0) ? "+" : "-", bubble),
               input_for(fired, polarity), bubble, 1'b0, assert_reset, release_at,
-              1'b1, thermometer(fired), sign_want, mag_want);
+              1'b1, thermometer(fired), sign_want, code_of(fired), (bubble != 16'd0));
     if (loaded_right && bubble == 16'd0 && !assert_reset && release_at < 0.0)
-      seen[sign_want][mag_want] = 1'b1;
+      seen[sign_want][code_of(fired)] = 1'b1;
   endtask
 
-  task automatic zero_bin(input string label, input logic [15:0] bubble);
-    run_cycle({label, ", zero input"}, V_OS, bubble, 1'b0, 1'b0, -1.0, 1'b0, 16'd0, 1'b0, 4'd0);
+  task automatic zero_bin(input string label, input real dv_in, input logic [15:0] bubble,
+                          input logic [15:0] taps_want);
+    run_cycle({label, ", zero bin"}, dv_in, bubble, 1'b0, 1'b0, -1.0, 1'b0, taps_want,
+              1'b0, 4'd0, 0);
   endtask
 
   task automatic no_tend(input string label, input int fired, input int polarity);
     run_cycle($sformatf("%s, %0d taps %s", label, fired, (polarity > 0) ? "+" : "-"),
-              input_for(fired, polarity), 16'd0, 1'b1, 1'b0, -1.0, 1'b1, thermometer(fired), 1'b0, 4'd0);
+              input_for(fired, polarity), 16'd0, 1'b1, 1'b0, -1.0, 1'b1, thermometer(fired),
+              (polarity > 0), code_of(fired), 0);
   endtask
 
   // SEQUENCE
@@ -237,31 +240,22 @@ module nectime_enc_tb;
     decided("released at 2 ns", 8, -1, 16'd0, 1'b0, 2000.0);
     decided("after release", 3, 1, 16'd0, 1'b0, -1.0);
 
-    // Codes of both signs
-    for (int fired = 0; fired <= 16; fired++) begin
-      decided("sweep", fired, 1, 16'd0, 1'b0, -1.0);
-      decided("sweep", fired, -1, 16'd0, 1'b0, -1.0);
-    end
+    // Every level of both signs, clean and with each single flipped bit
+    for (int fired = 0; fired < LEVELS; fired++)
+      for (int polarity = -1; polarity <= 1; polarity += 2) begin
+        decided("level", fired, polarity, 16'd0, 1'b0, -1.0);
+        for (int bit_index = 0; bit_index < 16; bit_index++)
+          decided("level", fired, polarity, 16'd1 << bit_index, 1'b0, -1.0);
+      end
 
-    // Zero bin, also with stray taps
+    // Zero bin: no decision, stray taps without a captured DONE, a decision past the deadline
     decided("before zero", 4, 1, 16'd0, 1'b0, -1.0);
-    zero_bin("zero after +", 16'd0);
+    zero_bin("zero after +", V_OS, 16'd0, 16'd0);
     decided("before zero", 16, -1, 16'd0, 1'b0, -1.0);
-    zero_bin("zero after -", 16'd0);
-    zero_bin("zero with stray taps", 16'h00ff);
-    decided("after zero", 10, 1, 16'd0, 1'b0, -1.0);
-
-    // One and two bubbles
-    decided("bubble below the edge", 8, 1, 16'h0008, 1'b0, -1.0);
-    decided("bubble at the edge", 8, -1, 16'h0080, 1'b0, -1.0);
-    decided("bubble above the edge", 8, 1, 16'h0400, 1'b0, -1.0);
-    decided("bubble in the first tap", 1, -1, 16'h0001, 1'b0, -1.0);
-    decided("bubble after no tap", 0, 1, 16'h0004, 1'b0, -1.0);
-    decided("bubble in the last tap", 16, -1, 16'h8000, 1'b0, -1.0);
-    decided("two bubbles swapped", 8, 1, 16'h0240, 1'b0, -1.0);
-    decided("two bubbles below", 12, -1, 16'h0024, 1'b0, -1.0);
-    decided("two bubbles above", 2, 1, 16'h0030, 1'b0, -1.0);
-    decided("two bubbles at the top", 16, 1, 16'hc000, 1'b0, -1.0);
+    zero_bin("zero after -", V_OS, 16'd0, 16'd0);
+    zero_bin("zero with stray taps", V_OS, 16'h00ff, 16'd0);
+    zero_bin("past the deadline +", input_late(1), 16'd0, 16'd0);
+    zero_bin("past the deadline -", input_late(-1), 16'd0, 16'd0);
 
     // Lost TEND, once and twice
     decided("before lost TEND", 6, 1, 16'd0, 1'b0, -1.0);

@@ -44,7 +44,8 @@ module nectime_model_sweep;
 
   // INPUTS
   // Each line holds dV and v_n in volts. Reset is released inside the first evaluation, as
-  // in the channel benches, and the code is printed just before the next CLK rise.
+  // in the channel benches, and the code is printed at the CLK fall, where a consumer
+  // samples it.
   string path;
   integer file;
   integer count;
@@ -64,10 +65,9 @@ module nectime_model_sweep;
       clk = 1'b1;
       #(1000.0) rst_n = 1'b1;
       #(PERIOD / 2 - 1000.0);
-      clk = 1'b0;
-      #(PERIOD / 2 - 500.0);
       $display("code %.7f %0d %0d %0d", dv, sign_o, mag, valid);
-      #(500.0);
+      clk = 1'b0;
+      #(PERIOD / 2);
     end
     $fclose(file);
     $finish;
