@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic flow flow-png transfer model-parameters curves clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic flow flow-png cell-ratio transfer model-parameters curves clean
 
 all: cosim layout
 
@@ -48,6 +48,10 @@ corners: cosim layout
 # ENCODER THROUGH OPENROAD
 flow:
 	sh flow/run.sh
+
+# SS_COLD MARGIN OF THE ENCODER CELLS
+cell-ratio:
+	tclsh benches/cell_ratio.tcl
 
 flow-png:
 	$(PYTHON_EXE) doc/layout_png.py build/flow/results/ihp-sg13g2/nectime_enc/base/6_final.gds doc/encoder_layout.png

@@ -118,6 +118,7 @@ means that everything that failed is on the list in `signoff/pending`.
 | `make cosim` | builds the encoder's d_cosim library with Verilator |
 | `make logic` | the encoder's self-checking bench around the model and its reset test, in Icarus |
 | `make flow` | the encoder through the stock OpenROAD flow at 100 MHz (build/flow) |
+| `make cell-ratio` | the delay of a chain of the encoder's kit cells at ss_cold over ss_hot, from the kit's cell netlists (build/cell_ratio) |
 | `make flow-png` | the picture of the routed encoder in doc/ |
 | `make model-parameters RUN=...` | the model bench at the four corners, into model/parameters.txt (RUN names the run) |
 | `make transfer` | the model's code transfer from -60 to +60 mV with offset and noise at each corner (doc/model.md, doc/transfer.png), outside CI |
