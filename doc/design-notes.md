@@ -869,3 +869,19 @@ To bring CI back within its budget:
 ## Low V_REF at ss_cold
 
 The ramp of the function rows with V_REF at 0.45 V (`signoff sim signoff/nectime.toml ramp --corner ss_cold --at vref=0.45`, tree of commit 426d5b9, extracted core) gave no TEND before the CLK fall in its first two cycles, and later cycles read codes well above those at 0.6 V (1 mV read MAG 5 and 6). At 0.5 V and up to 0.8 V the ramp gave no error at all four corners. The cause was not run down; the higher codes point to a slower launch replica at the low common mode. The datasheet therefore gives 0.5 to 0.8 V as the usable V_REF range.
+
+## ss_cold margin of the encoder cells
+
+The kit has no Liberty at ss_cold (ss, 1.08 V, -40 C), so the flow's slow figure (ss_hot) gets a margin from the kit's own cell netlists. benches/cell_ratio.sp is a chain of inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, nand3_1 and an output buf_2, the cells that Yosys and ABC chose at the slow Liberty for a sketch of the majority, edge and 16-to-4 decode. Each net drives the next cell and two copies of it with a 3 fF wire estimate, the buffer drives four inv_1, and the input comes from a buf_2. benches/cell_ratio.tcl runs it at both slow corners with the models, vdd and temperature from the locked limits and prints the larger of the rising and falling ratios.
+
+`tclsh benches/cell_ratio.tcl` (`make cell-ratio`) on the tree of commit 26c4312, kit cell netlists with no extraction:
+
+| corner | rising input | falling input |
+|---|---|---|
+| ss_hot | 1078.4 ps | 1400.4 ps |
+| ss_cold | 1075.3 ps | 1408.5 ps |
+| ratio | 0.9971 | 1.0058 |
+
+The ratio is 1.006, because 1.08 V is close to the point where the cells' drive hardly changes with temperature. The same deck through `signoff sim` at ss_hot and ss_cold (a scratch copy of signoff/nectime.toml with the deck as a bench) gave the same delays to the last printed digit, so the runner's header matches the sign-off tool's corners. Each run takes about 1.4 s of CPU.
+
+The chain averages over its stages, and single stages spread more. A scratch copy of the two run decks with a measure on every stage gave ss_cold over ss_hot from 0.959 (o21ai_1, output rising) to 1.042 (nand3_1, output falling through its three NMOS in series), and 1.032 for the falling output of the buf_2. A path made mostly of falling stacked NMOS stages can therefore be up to about 4 % slower at ss_cold, which is 50 ps on the 1.2 ns budget. Without the wire estimates the chain ratio was 1.0017.
