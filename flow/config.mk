@@ -6,6 +6,17 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/nectime_enc.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 
+# The decode must settle within 1.2 ns of TEND although CLK's period is 10 ns, so ABC
+# maps it against a period of its own.
+export ABC_CLOCK_PERIOD_IN_PS = 800
+
+# TEND AFTER THE CLK RISE (ns)
+# Earliest: 2.38 ns at ff_cold (T_TEND of the model bench in model/parameters.txt, commit
+# 4690181, extracted line), taken as 2.3 ns. Latest: the 3.5 ns that the timing budget
+# allows at the slow corners. constraint.sdc and final.tcl read both.
+export TEND_EARLIEST = 2.3
+export TEND_LATEST   = 3.5
+
 # CORNERS
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -13,8 +24,11 @@ export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.li
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY    = 0.6
+# A fixed die: the decode is too small for a core that fits the platform's TopMetal
+# straps (75.6 um pitch) at any sensible utilisation.
+export DIE_AREA      = 0 0 120 120
+export CORE_AREA     = 17.5 17.5 102.5 102.5
+export PLACE_DENSITY = 0.6
 export MAKE_TRACKS      = $(PROJECT_DIR)/flow/make_tracks.tcl
 
 # CLOCK TREE

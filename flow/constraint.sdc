@@ -3,12 +3,15 @@ current_design nectime_enc
 set clk_period 10.0
 
 # CLOCKS
-# CLK is high while the comparator evaluates. TEND is the guard tap of the delay line
-# and rises 2.0 ns (fast corner) to 4.7 ns (slow corner) after the CLK rise, in step
-# with it. The waveform carries the earliest TEND, which binds the path from CLK into
-# TEND. Paths from TEND back into CLK are held to the 5.3 ns after the latest TEND.
+# CLK is high while the comparator evaluates. TEND is the guard output of the delay
+# line and follows each CLK rise by the channel's own delay, carried as source latency
+# from its earliest to its latest (config.mk). The setup check from CLK into TEND is
+# the same cycle's edge.
 create_clock -name clk -period $clk_period -waveform {0.0 5.0} [get_ports clk]
-create_clock -name tend -period $clk_period -waveform {2.0 7.0} [get_ports tend]
+create_clock -name tend -period $clk_period -waveform {0.0 5.0} [get_ports tend]
+set_clock_latency -source -early $::env(TEND_EARLIEST) [get_clocks tend]
+set_clock_latency -source -late $::env(TEND_LATEST) [get_clocks tend]
+set_multicycle_path -setup 0 -from [get_clocks clk] -to [get_clocks tend]
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -19,18 +22,23 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 # DRIVERS AND LOADS
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+# The capture latches' small output stages give Q and the captured DONE 20 to 80 % rises
+# of up to 0.26 ns at ss_hot, and the detector's SIGN buffer 0.10 ns (the same run as
+# clear_min below).
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk tend rst_n}]
+set_input_transition 0.26 [get_ports {q[*] done}]
+set_input_transition 0.10 [get_ports sign]
 set_load 0.010 [all_outputs]
 
-# FROZEN TAPS, DONE AND SIGN
-# The capture latches set Q and DONE together, a strobe after the decision. For a
-# decision up to tap 16 they have settled 0.2 ns before TEND (the guard taps less the
-# latch's own delay), and they hold until the CLK fall clears the line, at least
-# 0.3 ns after the latest TEND. A later decision races TEND, which the MTBF argument
-# covers and no timing check can.
+# CAPTURE LATCHES
+# Q, the captured DONE and SIGN are settled by TEND for every decision that does not
+# land on the deadline. They hold until the comparator and the latches clear after the
+# CLK fall, SIGN first, 0.64 ns after it at ff_cold (a copy of the latency deck with
+# SIGN saved, extracted core, tree of commit 09ed383), taken as 0.5 ns.
+set clear_min 0.5
 set analog_inputs [get_ports {q[*] done sign}]
-set_input_delay -clock tend -max [expr {$clk_period - 0.2}] $analog_inputs
-set_input_delay -clock tend -min 0.3 $analog_inputs
+set_input_delay -clock tend -max 0.0 $analog_inputs
+set_input_delay -clock clk -clock_fall -min $clear_min -add_delay $analog_inputs
 
 # RESET
 # rst_n must be released from a flop on CLK within 1.0 ns of its rise, so that
@@ -39,12 +47,7 @@ set_input_delay -clock clk -max 1.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.0 [get_ports rst_n]
 
 # CODE AND VALID
-# The consumer is a flip-flop on the next CLK rise.
-set_output_delay -clock clk -max 1.0 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
-
-# CROSSINGS
-# loaded and cleared cross between the two clocks by design. The path into loaded
-# gets the 2.0 ns of the earliest TEND from the waveform, and every path from TEND
-# into CLK the 5.3 ns left after the latest one.
-set_max_delay 5.3 -from [get_clocks tend] -to [get_clocks clk]
+# The consumer is a flip-flop on the CLK fall. sg13g2_dfrbp_1 needs 0.19 ns of set-up
+# with sharp edges at the slow corner and at most 0.16 ns of hold at the fast one.
+set_output_delay -clock clk -clock_fall -max 0.2 [all_outputs]
+set_output_delay -clock clk -clock_fall -min -0.16 [all_outputs]

@@ -23,5 +23,9 @@ make --no-print-directory -C "$FLOW_HOME" \
   exit 1
 }
 
+# The kit's cells at ss_cold against ss_hot, which has the slow Liberty.
+tclsh "$root/benches/cell_ratio.tcl" > "$work/cell_ratio.txt"
+
 variant=ihp-sg13g2/nectime_enc/base
-tclsh "$root/meas/flow.tcl" "$work/reports/$variant/6_corners.rpt" "$work/logs/$variant/5_2_route.json"
+tclsh "$root/meas/flow.tcl" "$work/reports/$variant/6_corners.rpt" "$work/logs/$variant/5_2_route.json" \
+  "$work/cell_ratio.txt"

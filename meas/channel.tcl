@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] trace.tcl]
 
 namespace eval channel {
     variable columns {clk dvin done tend sign_o mag3 mag2 mag1 mag0 valid}
-    variable sample_share 0.95   ;# outputs are read this far into each clock period
+    variable sample_share 0.5    ;# outputs are read at the CLK fall, where a consumer samples them
     variable sign_floor 0.005    ;# smallest |dV| whose sign is judged, in V
     variable sweep_floor 0.0005  ;# sweep errors nearer the trip point than this are not judged, in V
     variable zero_band 0.0001    ;# a latency input smaller than this is a zero input, in V
@@ -12,8 +12,9 @@ namespace eval channel {
 
 # DECODE EVERY CLOCK CYCLE
 # One dict per CLK rise that has a whole period after it: its time, the input
-# at the edge, whether DONE and TEND rose in the period, and the outputs read
-# just before the next rise.
+# at the edge, whether DONE and TEND rose before the CLK fall, the first TEND
+# rise in the period, and the outputs read at the CLK fall. The capture latches
+# clear after the fall, and the code with them.
 proc channel::cycles {table} {
     variable sample_share
     set times [dict get $table time]
@@ -30,11 +31,13 @@ proc channel::cycles {table} {
         }
         set mag [expr {8 * [dict get $bits mag3] + 4 * [dict get $bits mag2] + 2 * [dict get $bits mag1] + [dict get $bits mag0]}]
         set decided [llength [trace::crossings $times [dict get $table done] $level rise $start $sample]]
+        set strobes [trace::crossings $times [dict get $table tend] $level rise $start [expr {$start + $period}]]
         set strobed [llength [trace::crossings $times [dict get $table tend] $level rise $start $sample]]
         lappend found [dict create start $start sample $sample period $period \
             dv [trace::at $times [dict get $table dvin] $start] \
             sign [dict get $bits sign_o] mag $mag valid [dict get $bits valid] \
-            decided [expr {$decided > 0}] strobed [expr {$strobed > 0}]]
+            decided [expr {$decided > 0}] strobed [expr {$strobed > 0}] \
+            tend [expr {[llength $strobes] ? [lindex $strobes 0] - $start : ""}]]
     }
     return $found
 }
@@ -226,14 +229,17 @@ proc channel::recovery {cycles} {
 # point a few uV off decides late and reads its sign with MAG 0. The ready time
 # is the last threshold crossing of SIGN_O, MAG or VALID after the CLK rise and
 # before the sample; the figure is the worst cycle's. A cycle that never gets
-# there makes the result undecided.
+# there makes the result undecided. CLK to TEND is the latest first TEND rise
+# after a CLK rise, within its period; a cycle without one leaves it undecided.
 proc channel::latency {table cycles} {
     variable zero_band
     set times [dict get $table time]
     set level [trace::threshold [dict get $table clk]]
     set worst 0.0
+    set latest_tend 0.0
     set report {}
     set missed {}
+    set untimed {}
     set number 0
     foreach cycle $cycles {
         incr number
@@ -266,9 +272,19 @@ proc channel::latency {table cycles} {
         } else {
             set worst [expr {max($worst, $ready)}]
         }
-        lappend report [format "%s, ready after %.3f ns" [describe $number $cycle $found] [expr {1e9 * $ready}]]
+        set tend [dict get $cycle tend]
+        if {$tend eq ""} {
+            lappend untimed $number
+            set tend_text "no TEND"
+        } else {
+            set latest_tend [expr {max($latest_tend, $tend)}]
+            set tend_text [format "TEND after %.3f ns" [expr {1e9 * $tend}]]
+        }
+        lappend report [format "%s, ready after %.3f ns, %s" [describe $number $cycle $found] \
+            [expr {1e9 * $ready}] $tend_text]
     }
-    return [dict create ready_ns [expr {1e9 * $worst}] missed $missed report $report]
+    return [dict create ready_ns [expr {1e9 * $worst}] missed $missed report $report \
+        tend_ns [expr {1e9 * $latest_tend}] untimed $untimed]
 }
 
 # TRIP POINT FROM A SEARCH RECORD
@@ -315,6 +331,11 @@ proc channel::main {arguments} {
                 puts "cycles [join [dict get $result missed] {, }] never reached their expected outputs, so ready_ns is not printed"
             } else {
                 puts [format "ready_ns = %.4f" [dict get $result ready_ns]]
+            }
+            if {[llength [dict get $result untimed]]} {
+                puts "cycles [join [dict get $result untimed] {, }] had no TEND, so tend_ns is not printed"
+            } else {
+                puts [format "tend_ns = %.4f" [dict get $result tend_ns]]
             }
         }
         default {

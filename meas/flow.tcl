@@ -19,6 +19,13 @@ proc flow::number {text what} {
     return $text
 }
 
+proc flow::positive {text what} {
+    if {![string is double -strict $text] || $text <= 0} {
+        error "$what is not a positive number: '$text'"
+    }
+    return $text
+}
+
 proc flow::count {text what} {
     if {![string is integer -strict $text] || $text < 0} {
         error "$what is not a count: '$text'"
@@ -27,7 +34,8 @@ proc flow::count {text what} {
 }
 
 # CORNER REPORT
-# Every corner exactly once, then the unrouted and antenna counts.
+# Every corner exactly once with its slacks and its delay from TEND to the latest
+# output, then the unrouted and antenna counts.
 proc flow::corner_report {path} {
     variable corners
     set result [dict create corners {}]
@@ -39,15 +47,17 @@ proc flow::corner_report {path} {
         set fields [regexp -all -inline {\S+} $line]
         switch -- [lindex $fields 0] {
             corner {
-                lassign $fields - name setup_key setup hold_key hold
-                if {[llength $fields] != 6 || $setup_key ne "setup_slack_ns" || $hold_key ne "hold_slack_ns"} {
+                lassign $fields - name setup_key setup hold_key hold output_key output
+                if {[llength $fields] != 8 || $setup_key ne "setup_slack_ns" || $hold_key ne "hold_slack_ns"
+                    || $output_key ne "tend_to_output_ns"} {
                     error "$path: unreadable corner line '$line'"
                 }
                 if {[dict exists $result corners $name]} {
                     error "$path: corner $name is given twice"
                 }
                 dict set result corners $name [dict create \
-                    setup [number $setup "$name setup slack"] hold [number $hold "$name hold slack"]]
+                    setup [number $setup "$name setup slack"] hold [number $hold "$name hold slack"] \
+                    output [positive $output "$name delay from TEND to the outputs"]]
             }
             unrouted_nets - antenna_nets {
                 if {[llength $fields] != 2} {
@@ -83,37 +93,54 @@ proc flow::route_drc {path} {
     return [count [lindex $found 1] "DRC count"]
 }
 
+# SS_COLD RATIO
+# The one 'ratio = X' line of benches/cell_ratio.tcl: kit cells at ss_cold over ss_hot.
+proc flow::cell_ratio {path} {
+    set found [regexp -all -line -inline {^ratio = (.*)$} [read_file $path]]
+    if {[llength $found] != 2} {
+        error "$path: no single ratio line"
+    }
+    return [positive [string trim [lindex $found 1]] "ss_cold ratio"]
+}
+
 # WORST OVER CORNERS
-proc flow::summary {report drc} {
+# The slow Liberty corner is ss_hot. ss_cold has none, so the slow delay from TEND to
+# the outputs takes the kit cells' ss_cold ratio where it is above 1.
+proc flow::summary {report drc ratio} {
     set setup {}
     set hold {}
     dict for {name corner} [dict get $report corners] {
         lappend setup [dict get $corner setup]
         lappend hold [dict get $corner hold]
     }
+    set slow [dict get $report corners slow output]
     dict create \
         setup_slack_ns [tcl::mathfunc::min {*}$setup] \
         hold_slack_ns [tcl::mathfunc::min {*}$hold] \
-        violations [expr {$drc + [dict get $report unrouted_nets] + [dict get $report antenna_nets]}]
+        violations [expr {$drc + [dict get $report unrouted_nets] + [dict get $report antenna_nets]}] \
+        tend_to_output_ns [expr {$slow * max(1.0, $ratio)}]
 }
 
 proc flow::main {arguments} {
-    if {[llength $arguments] != 2} {
-        error "usage: flow.tcl CORNER_REPORT ROUTE_METRICS"
+    if {[llength $arguments] != 3} {
+        error "usage: flow.tcl CORNER_REPORT ROUTE_METRICS CELL_RATIO"
     }
-    lassign $arguments corner_path route_path
+    lassign $arguments corner_path route_path ratio_path
     set report [corner_report $corner_path]
     set drc [route_drc $route_path]
+    set ratio [cell_ratio $ratio_path]
     dict for {name corner} [dict get $report corners] {
-        puts [format "corner %s: setup slack %.3f ns, hold slack %.3f ns" $name \
-            [dict get $corner setup] [dict get $corner hold]]
+        puts [format "corner %s: setup slack %.3f ns, hold slack %.3f ns, TEND to outputs %.3f ns" $name \
+            [dict get $corner setup] [dict get $corner hold] [dict get $corner output]]
     }
     puts [format "route DRC %d, antenna nets %d, unrouted nets %d" $drc \
         [dict get $report antenna_nets] [dict get $report unrouted_nets]]
-    set result [summary $report $drc]
+    puts [format "kit cells at ss_cold over ss_hot: %.4f" $ratio]
+    set result [summary $report $drc $ratio]
     puts [format "setup_slack_ns = %.4f" [dict get $result setup_slack_ns]]
     puts [format "hold_slack_ns = %.4f" [dict get $result hold_slack_ns]]
     puts [format "violations = %d" [dict get $result violations]]
+    puts [format "tend_to_output_ns = %.4f" [dict get $result tend_to_output_ns]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "flow.tcl"} {

@@ -31,6 +31,16 @@ test decode-1 {every cycle is read with its input and outputs} -body {
         [format %.4f [dict get [lindex $cycles 1] dv]] [dict get [lindex $cycles 1] sign]
 } -result {2 7 1 -0.0030 0}
 
+test decode-3 {outputs are read at the CLK fall, before the latches clear} -body {
+    set cycles [decode cleared [list [synth::cycle 0.010 7 clear 5.3e-9] [synth::cycle -0.003 4 clear 5.3e-9]]]
+    list [dict get [lindex $cycles 0] mag] [dict get [lindex $cycles 0] sign] [dict get [lindex $cycles 1] mag]
+} -result {7 1 4}
+
+test decode-4 {outputs that clear before the CLK fall are read as cleared} -body {
+    set cycles [decode early_clear [list [synth::cycle 0.010 7 clear 4.5e-9] [synth::cycle -0.003 4]]]
+    list [dict get [lindex $cycles 0] mag] [dict get [lindex $cycles 0] sign]
+} -result {0 0}
+
 test decode-2 {MAG bits are weighted 8 4 2 1, not reversed} -body {
     dict get [lindex [decode bits [list [synth::cycle 0.010 1] [synth::cycle 0.010 1]]] 0] mag
 } -result 1
@@ -214,6 +224,29 @@ test latency-6 {a zero input with a nonzero MAG never gets ready, in either sign
 test latency-7 {a 1 mV cycle without a decision edge never gets ready} -body {
     dict get [latency_of lat_edge [list [synth::cycle 0.001 3] [synth::cycle -0.001 0 decide none]]] missed
 } -result 2
+
+test latency-8 {CLK to TEND is the latest first TEND, in either order} -body {
+    set first [latency_of tend_a [list [synth::cycle 0.001 3 tend 2.0e-9] [synth::cycle -0.001 3 tend 3.4e-9]]]
+    set second [latency_of tend_b [list [synth::cycle 0.001 3 tend 3.4e-9] [synth::cycle -0.001 3 tend 2.0e-9]]]
+    list [expr {abs([dict get $first tend_ns] - 3.4) < 0.02}] [expr {abs([dict get $second tend_ns] - 3.4) < 0.02}] \
+        [dict get $first untimed]
+} -result {1 1 {}}
+
+test latency-9 {a cycle without TEND leaves CLK to TEND undecided} -body {
+    dict get [latency_of tend_none [list [synth::cycle 0.001 3] [synth::cycle 0 0 tend none]]] untimed
+} -result 2
+
+test latency-10 {the bench prints its CLK to TEND} -body {
+    set path [file join $scratch tend_print.txt]
+    synth::write $path [list [synth::cycle 0.001 3 tend 2.5e-9] [synth::cycle 0 0]]
+    channel::main [list latency $path]
+} -match regexp -output {ready_ns = 2\.5\d*\ntend_ns = 2\.5\d*\n$}
+
+test latency-11 {the bench prints no CLK to TEND when a TEND is missing} -body {
+    set path [file join $scratch tend_lost.txt]
+    synth::write $path [list [synth::cycle 0.001 3] [synth::cycle 0 0 tend none]]
+    channel::main [list latency $path]
+} -match regexp -output {had no TEND, so tend_ns is not printed\n$}
 
 # BAD INPUT
 test input-1 {a missing trace is refused} -body {

@@ -5,10 +5,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. meas flow.tcl]
 set cases [file join $here .. cases flow]
 
-proc figures {report route} {
+proc figures {report route {ratio ratio_above.txt}} {
     global cases
     flow::summary [flow::corner_report [file join $cases $report]] \
-        [flow::route_drc [file join $cases $route]]
+        [flow::route_drc [file join $cases $route]] [flow::cell_ratio [file join $cases $ratio]]
 }
 
 # WORST OVER CORNERS
@@ -32,8 +32,38 @@ test flow-4 {only the router's final count is taken, never an iteration's} -body
 } -result 0
 
 test flow-5 {the printed figures} -body {
-    flow::main [list [file join $cases slow_worst.rpt] [file join $cases route_drc3.json]]
-} -match regexp -output {setup_slack_ns = -2\.2793\nhold_slack_ns = 0\.1389\nviolations = 6\n$}
+    flow::main [list [file join $cases slow_worst.rpt] [file join $cases route_drc3.json] \
+        [file join $cases ratio_above.txt]]
+} -match regexp -output {setup_slack_ns = -2\.2793\nhold_slack_ns = 0\.1389\nviolations = 6\ntend_to_output_ns = 1\.1174\n$}
+
+# TEND TO OUTPUTS
+test flow-12 {the slow corner's delay from TEND takes the ss_cold ratio above 1} -body {
+    format %.4f [dict get [figures slow_worst.rpt route_clean.json] tend_to_output_ns]
+} -result 1.1174
+
+test flow-13 {a ratio below 1 leaves the slow figure as it is} -body {
+    format %.4f [dict get [figures slow_worst.rpt route_clean.json ratio_below.txt] tend_to_output_ns]
+} -result 1.1050
+
+test flow-14 {the slow corner is taken even where the fast one is longer} -body {
+    format %.4f [dict get [figures fast_worst.rpt route_clean.json] tend_to_output_ns]
+} -result 0.9101
+
+test flow-15 {a corner line without its delay from TEND fails} -body {
+    figures no_output.rpt route_clean.json
+} -returnCodes error -match glob -result {*unreadable corner line*}
+
+test flow-16 {a ratio given twice fails} -body {
+    figures slow_worst.rpt route_clean.json ratio_twice.txt
+} -returnCodes error -match glob -result {*no single ratio line}
+
+test flow-17 {a garbled ratio fails} -body {
+    figures slow_worst.rpt route_clean.json ratio_garbled.txt
+} -returnCodes error -match glob -result {*ss_cold ratio is not a positive number*}
+
+test flow-18 {a missing ratio file fails} -body {
+    figures slow_worst.rpt route_clean.json no_ratio.txt
+} -returnCodes error -match glob -result {*missing or unreadable}
 
 # BROKEN INPUTS
 test flow-6 {a missing report fails} -body {

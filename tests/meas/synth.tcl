@@ -1,6 +1,7 @@
 # SYNTHETIC CHANNEL TRACES
 # Each cycle is a dict: dv (V), decide (seconds after the CLK rise, or "none"),
-# sign, mag, valid (outputs after TEND), tend (seconds after the rise, or "none").
+# sign, mag, valid (outputs after TEND), tend (seconds after the rise, or "none"),
+# clear (seconds after the rise at which SIGN_O and MAG return to 0, or "none").
 # The input steps at CLK fall, outputs change at TEND and VALID falls at the
 # next CLK rise, as in the channel.
 namespace eval synth {
@@ -54,6 +55,11 @@ proc synth::write {path cycles {columns {clk dvin done tend sign_o mag3 mag2 mag
                 dict set outputs mag [dict get $cycle mag]
                 dict set outputs valid [dict get $cycle valid]
             }
+            set clear [dict get $cycle clear]
+            if {$clear ne "none" && $phase >= $clear} {
+                dict set outputs sign_o 0
+                dict set outputs mag 0
+            }
         }
         set mag [dict get $outputs mag]
         dict set values sign_o [level [dict get $outputs sign_o]]
@@ -72,7 +78,7 @@ proc synth::write {path cycles {columns {clk dvin done tend sign_o mag3 mag2 mag
 
 # A cycle as a well-behaved channel would give it
 proc synth::cycle {dv mag args} {
-    set cycle [dict create dv $dv decide 0.4e-9 sign [expr {$dv > 0}] mag $mag valid 1 tend 2.3e-9]
+    set cycle [dict create dv $dv decide 0.4e-9 sign [expr {$dv > 0}] mag $mag valid 1 tend 2.3e-9 clear none]
     if {$dv == 0} {
         dict set cycle decide none
         dict set cycle sign 0
