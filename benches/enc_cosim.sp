@@ -30,7 +30,7 @@ VRSTN RSTN 0 PWL(0 0 3.2n 0 3.25n {vdd})
 *  1      1    0     Q1-Q8           -8
 *  2      0    1     Q1-Q16          zero bin
 *  3      1    1     Q1-Q5, Q7       +10 (bubble at Q6)
-*  4      1    0     Q1-Q4           none (no TEND), +10 held
+*  4      1    0     Q1-Q4           -12, no TEND
 *  5      1    0     none            -15
 *  6      1    1     Q1-Q16          +0
 *  7      1    0     Q1-Q12          -4
@@ -73,13 +73,13 @@ let word = 32*(v(sign_o) gt half) + 16*(v(mag3) gt half) + 8*(v(mag2) gt half)
 + + 4*(v(mag1) gt half) + 2*(v(mag0) gt half) + (v(valid) gt half)
 
 * CHECK POINTS
-* Before each TEND (1 ns after the CLK rise) VALID is low and the old code holds.
-* After it (1 ns after TEND) the new code is out with VALID high.
-* Where the fifth strobe is missing, VALID stays low and the fourth code holds.
+* The code follows the inputs, which stand in for the capture latches. Before each
+* TEND (1 ns after the CLK rise) VALID is low, and under reset too. After it (1 ns
+* after TEND) VALID is high. Where the fifth strobe is missing, VALID stays low.
 compose times values 2.6n 3.6n 5.3n 13n 15.3n 23n 25.3n 33n 35.3n
 + 43n 45.3n 53n 55.3n 63n 65.3n 73n 75.3n
-compose expect values 0 0 59 58 17 16 1 0 53
-+ 52 52 52 31 30 33 32 9
+compose expect values 58 58 59 16 17 0 1 52 53
++ 24 24 30 31 32 33 8 9
 
 let enc_errors = 0
 let index = 0
