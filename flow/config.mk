@@ -6,10 +6,6 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/nectime_enc.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 
-# The decode must settle within 1.2 ns of TEND although CLK's period is 10 ns, so ABC
-# maps it against a period of its own.
-export ABC_CLOCK_PERIOD_IN_PS = 800
-
 # TEND AFTER THE CLK RISE (ns)
 # Earliest: 2.38 ns at ff_cold (T_TEND of the model bench in model/parameters.txt, commit
 # 4690181, extracted line), taken as 2.3 ns. Latest: the 3.5 ns that the timing budget

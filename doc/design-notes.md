@@ -885,3 +885,5 @@ The kit has no Liberty at ss_cold (ss, 1.08 V, -40 C), so the flow's slow figure
 The ratio is 1.006, because 1.08 V is close to the point where the cells' drive hardly changes with temperature. The same deck through `signoff sim` at ss_hot and ss_cold (a scratch copy of signoff/nectime.toml with the deck as a bench) gave the same delays to the last printed digit, so the runner's header matches the sign-off tool's corners. Each run takes about 1.4 s of CPU.
 
 The chain averages over its stages, and single stages spread more. A scratch copy of the two run decks with a measure on every stage gave ss_cold over ss_hot from 0.959 (o21ai_1, output rising) to 1.042 (nand3_1, output falling through its three NMOS in series), and 1.032 for the falling output of the buf_2. A path made mostly of falling stacked NMOS stages can therefore be up to about 4 % slower at ss_cold, which is 50 ps on the 1.2 ns budget. Without the wire estimates the chain ratio was 1.0017.
+
+The first routed build of the decoding encoder (commit f740e72) used buf_1, buf_2, nor2b_1, o21ai_1, a21oi_1 and xor2_1 most, and its slowest path at the slow Liberty ran through an input buf_1, nor2b_1, a221oi_1, nand4_1, a21oi_1 and an output buf_2. The chain now follows that path, with o21ai_1 and xor2_1 put in before the output buffer. `tclsh benches/cell_ratio.tcl` on that tree gave 1718.9 and 1816.7 ps at ss_hot and 1738.1 and 1827.8 ps at ss_cold for a rising and a falling input, a ratio of 1.0112, in 3.4 s of CPU a corner.
