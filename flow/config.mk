@@ -25,6 +25,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA      = 0 0 120 120
 export CORE_AREA     = 17.5 17.5 102.5 102.5
 export PLACE_DENSITY = 0.6
+
+# PORT BUFFERS
+# Inputs only. Each capture latch output then drives one buffer, as the latch was sized
+# for, while an output buffer would cost 0.17 ns of the 1.2 ns from TEND at slow.
+export BUFFER_PORTS_ARGS = -inputs
 export MAKE_TRACKS      = $(PROJECT_DIR)/flow/make_tracks.tcl
 
 # CLOCK TREE
