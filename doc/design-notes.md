@@ -736,35 +736,30 @@ The power bench took 212 s of CI's CPU time at reltol 1e-4 for a figure that is 
 
 ## Encoder bench
 
-The encoder is checked in Icarus (`iverilog -g2012`) around the real-number model, with `make logic` (the `logic` command bench, `tclsh tb/run.tcl`). Both benches are built from source on every run. tb/nectime_enc_tb.sv drives the model with inputs taken from its own decision law and tap times, and checks the encoder's outputs in every cycle before TEND, after TEND and just before the next CLK rise, and the model's DONE and Q just before TEND. tb/nectime_enc_reset_tb.sv samples the outputs of three encoders every 250 ps under three reset schedules.
+The encoder is checked in Icarus (`iverilog -g2012`) around the real-number model, with `make logic` (the `logic` command bench, `tclsh tb/run.tcl`). Both benches are built from source on every run. tb/nectime_enc_tb.sv drives the model with inputs taken from its own decision law and tap times, and checks the encoder's outputs in every cycle 1 ns after the CLK rise (the zero bin with VALID low), at the CLK fall where a consumer samples them, and after the CLK fall once the model's latches have cleared (the zero bin with VALID held). It also checks the model's DONE and Q just before TEND. tb/nectime_enc_reset_tb.sv samples the outputs of three encoders every 250 ps under three reset schedules.
 
-The model runs with tau of 150 ps, t_sat and the launch at 2.3 ns, a 50 ps tap with no tap error, TEND at 3.9 ns and a trip point 0.4 mV off zero. Each input is set so that the decision falls halfway between two taps, 25 ps from either, and after tap 16 it falls halfway to the captured DONE's deadline before TEND.
+The model runs with tau of 150 ps, t_sat and the launch at 2.3 ns, a 50 ps tap with no tap error, TEND at 3.9 ns and a trip point 0.4 mV off zero. Each input is set so that the decision falls halfway between two taps, 25 ps from either, and after tap 16 it falls halfway to the deadline, where the captured DONE sets at TEND.
 
-| Cycles | Case | Expected |
+| Cycles | Case | Expected at the CLK fall |
 |---|---|---|
-| 34 | 0 to 16 taps fired, each sign | MAG = min(15, 16 - taps), every code 0 to 15 of both signs seen |
-| 6 | zero input, after each sign and with eight stray Q bits | SIGN_O 0, MAG 0, VALID high |
-| 10 | one bubble below, at and above the edge, in the first and last taps, two bubbles swapped, below, above and at the top | MAG = min(15, 16 - ones(Q)) |
-| 7 | TEND lost once and twice in a row | VALID low and the old code held, right at the next TEND |
-| 10 | reset from unknown, released at 0.2, 2 and 3.5 ns after the CLK rise (before TEND), and at 7 ns | outputs 0 during reset, code and VALID right from the next TEND, VALID never inverted |
+| 578 | 0 to 16 taps fired, each sign, clean and with each of the 16 bits flipped | clean: MAG = min(15, 16 - taps), every code 0 to 15 of both signs seen; one flipped bit: within one code of that |
+| 7 | zero input after each sign, eight stray Q bits without a captured DONE, a decision just past the deadline of each sign | the zero bin (SIGN_O 0, MAG 0) with VALID high |
+| 7 | TEND lost once and twice in a row | VALID low, right again at the next TEND |
+| 10 | reset from unknown, released at 0.2, 2 and 3.5 ns after the CLK rise (before TEND), and at 7 ns | VALID low during reset and in a cycle whose TEND came before the release, right from the next TEND, never inverted |
 
-The bench stops with a fatal error, and the command prints no figure and exits non-zero, unless it ran all 67 cycles and 781 planned checks. The same holds for a bench that fails to compile, stops or ends without `$finish`.
+The bench stops with a fatal error, and the command prints no figure and exits non-zero, unless it ran all 602 cycles and 6,666 planned checks. The same holds for a bench that fails to compile, stops or ends without `$finish`.
 
-Results, from `signoff sim signoff/nectime.toml logic --corner tt` on commit f672696 (RTL and model in Icarus):
+`signoff sim signoff/nectime.toml logic --corner tt` on the tree of commit f740e72 (RTL and model in Icarus) gave failures = 0 of 6,666 checks and unknowns = 0 (476, 372 and 472 samples under the three resets).
 
-| Figure | Value | Row |
-|---|---|---|
-| logic.failures | 0 of 781 checks | logic_bench, met |
-| logic.unknowns | 0 in 476 + 372 samples | logic_reset, met |
-| logic.unknowns_early_release | 528 in 472 samples | none (below) |
+The planted fault tests/faults/vote_term_dropped.patch drops the outer term of the bubble vote, so a low bit between two high neighbours is no longer mended. On a patched copy of that tree the bench gave failures = 56. We also ran the bench on copies with other slips: tap 8 in place of tap 9 for the top bit (35 failures), the last tap left out of the lowest bit (3), SIGN_O not gated by the captured DONE (1, the decisions past the deadline) and `loaded` set rather than toggled (1,215). A copy whose vote took a zero below the first tap passed, because one tap and no tap both read MAG 15 and a flipped first tap then costs at most one code, as the row allows.
 
-The planted fault tests/faults/tap_count_short.patch stops the tap count one tap short. On a patched copy of commit e0162f5 (build/faultcopy, the same command) the bench gave failures = 11, all of them a decision after tap 16 read as MAG 1. We also ran the bench of that commit by hand on copies with MAG taken as 15 - ones, VALID inverted, the zero bin loading the code, the first zero in place of the count of ones, `loaded` set rather than toggled, and `cleared` reset to 1. Each gave between 9 and 237 failures.
-
-## Open: VALID unknown after a reset that saw no edge
+## VALID unknown after a reset that saw no edge
 
 The reset test counts unknown outputs after two resets: rst_n driven from unknown to 0 at 1 ns and released at 17 ns, between a CLK rise and its TEND, and rst_n low from time 0 with no edge and released at 27 ns, after three CLK rises and two TENDs. Neither leaves an unknown output. In the second case the outputs stay unknown under reset until the first CLK rise (VALID, 5 ns) and the first TEND (SIGN_O and MAG, 8.9 ns), because the flops' reset branch only runs on a clock edge when rst_n never fell.
 
 A third encoder has rst_n low from time 0 and released at 2 ns, before any CLK rise or TEND. SIGN_O and MAG load at the first TEND, but VALID stays unknown to the end (528 unknown outputs in 472 samples, VALID in all of them). `loaded` takes the inverse of `cleared` and `cleared` takes `loaded`, so an unknown in the pair never clears in simulation. A real flop resets on the level of rst_n, and even without a reset the pair comes right after one TEND and one CLK rise, so this is a simulation effect, not a silicon fault. A testbench or system model must let rst_n fall, or run both clocks under reset, to see a defined VALID. The encoder is unchanged, and the figure is printed as logic.unknowns_early_release with no row.
+
+The encoder now passes rst_n to its two flops through `always_comb`, which SystemVerilog runs once at time zero after every `always` process has started to wait, so the reset net goes from unknown to 0 at time zero and the flops see the edge. The reset test counts the third encoder in logic.unknowns, which gives 0 in all three schedules (`make logic` on the tree of commit f740e72), and the separate figure is gone.
 
 ## Bench variable named after a keyword
 
@@ -887,3 +882,33 @@ The ratio is 1.006, because 1.08 V is close to the point where the cells' drive 
 The chain averages over its stages, and single stages spread more. A scratch copy of the two run decks with a measure on every stage gave ss_cold over ss_hot from 0.959 (o21ai_1, output rising) to 1.042 (nand3_1, output falling through its three NMOS in series), and 1.032 for the falling output of the buf_2. A path made mostly of falling stacked NMOS stages can therefore be up to about 4 % slower at ss_cold, which is 50 ps on the 1.2 ns budget. Without the wire estimates the chain ratio was 1.0017.
 
 The first routed build of the decoding encoder (commit f740e72) used buf_1, buf_2, nor2b_1, o21ai_1, a21oi_1 and xor2_1 most, and its slowest path at the slow Liberty ran through an input buf_1, nor2b_1, a221oi_1, nand4_1, a21oi_1 and an output buf_2. The chain now follows that path, with o21ai_1 and xor2_1 put in before the output buffer. `tclsh benches/cell_ratio.tcl` on that tree gave 1718.9 and 1816.7 ps at ss_hot and 1738.1 and 1827.8 ps at ss_cold for a rising and a falling input, a ratio of 1.0112, in 3.4 s of CPU a corner.
+
+## Encoder decoded from the capture latches
+
+The registered encoder ("Tap count after the code register") settled MAG 3.6 ns after TEND at the slow corner, and even a register with nothing behind it would cost about 0.6 ns of clock tree, clock-to-Q and output buffer. The output contract allows 1.2 ns from TEND, so the decode now comes straight from the capture latches, which hold from the decision until the line clears after the CLK fall, and TEND clocks VALID alone.
+
+- A 3-input majority vote per tap, with a zero above tap 16, turns a single flipped bit into a clean thermometer one tap longer or shorter.
+- The index of the last voted one is read off the thermometer bit by bit (bit 3 is tap 9, bit 2 is tap 5 without tap 9 or tap 13, and so on), so there is no priority chain. MAG is its complement, which gives min(15, 16 - taps).
+- The captured DONE gates SIGN_O and MAG, so a cycle without it is the zero bin.
+- The code is now also the zero bin before the decision and after the latches clear. The channel benches therefore read the outputs at the CLK fall, where the consumer samples them, instead of just before the next CLK rise, and the model's sweep prints its code at the CLK fall. The model captures a decision only when its captured DONE sets by TEND, as the strobe that TEND cuts does.
+
+`signoff sim signoff/nectime.toml latency --corner ss_hot,ss_cold` on the tree of commit 2ff4669 (extracted core, encoder in d_cosim) gave ready times of 4.95 and 4.63 ns. The 4.95 ns cycle is a zero input whose residue decided 0.17 ns before TEND at ss_hot. Its captured DONE rose 0.29 ns after TEND, so SIGN_O went high 4.95 ns after CLK, with MAG 0 either way.
+
+## Output contract in the flow
+
+flow/constraint.sdc now states the contract. TEND is a clock of CLK's period whose source latency runs from its earliest (2.3 ns, below the 2.38 ns of ff_cold in model/parameters.txt) to the 3.5 ns that the budget allows at the slow corners, both in flow/config.mk. Q, DONE and SIGN are inputs that settle by TEND. SIGN_O, MAG and VALID are due at the CLK fall less 0.2 ns for a consumer flip-flop's set-up, and must hold for 0.16 ns after it. The hold check takes the inputs' clearing as a launch from the CLK fall, 0.5 ns after it. SIGN falls first, 0.64 ns after the fall at ff_cold, in a copy of the latency deck with SIGN, Q and the detector output saved (tree of commit 09ed383, extracted core). The same run gave the Q and captured-DONE rise times at ss_hot (20 to 80 %, up to 0.26 ns), which the SDC takes as their input transition.
+
+Three things had to change on the way:
+
+- With TEND's waveform at 0 and its latency as source latency, OpenSTA timed the path from `cleared` (CLK) into `loaded` (TEND) against the next cycle's TEND. A multicycle of 0 from CLK to TEND puts it back on the same cycle's edge, 2.3 ns after the CLK rise.
+- The decode is about half the cells of the registered encoder, and the default 25 % utilisation gave a core too small for the platform's TopMetal straps (PDN-0185). The die is now fixed at 120 um by 120 um with an 85 um core.
+- With the port buffers of the stock flow, the slowest path (q input buffer, nor2b, a221oi, nand4, a21oi, output buf_2) missed set-up by 18 ps at the slow corner. The outputs now go unbuffered, because each output drives only the consumer's flip-flop, and the inputs keep their buffers, so that each capture latch output drives one buffer as it was sized for. Without any port buffer a Q pin drove six gates (20 fF), which the input transition from the channel would not describe.
+
+`signoff sim signoff/nectime.toml flow --corner tt` on commit 4bcf8e7 (routed encoder, 5 % derate):
+
+| Corner | Setup slack (ns) | Hold slack (ns) | TEND to outputs (ns) |
+|---|---|---|---|
+| slow (1.08 V, 125 C) | 0.124 | 0.567 | 1.076 |
+| fast (1.32 V, -40 C) | 0.742 | 0.310 | 0.458 |
+
+With the ss_cold ratio of 1.0112 (benches/cell_ratio.tcl), TEND to outputs is 1.088 ns, against 1.2 ns. Route DRC, antenna and unrouted nets are 0. The block has 91 cells and 1034 um^2 of standard cells.
