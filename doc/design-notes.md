@@ -869,3 +869,57 @@ To bring CI back within its budget:
 ## Low V_REF at ss_cold
 
 The ramp of the function rows with V_REF at 0.45 V (`signoff sim signoff/nectime.toml ramp --corner ss_cold --at vref=0.45`, tree of commit 426d5b9, extracted core) gave no TEND before the CLK fall in its first two cycles, and later cycles read codes well above those at 0.6 V (1 mV read MAG 5 and 6). At 0.5 V and up to 0.8 V the ramp gave no error at all four corners. The cause was not run down; the higher codes point to a slower launch replica at the low common mode. The datasheet therefore gives 0.5 to 0.8 V as the usable V_REF range.
+
+## Captured DONE sets last
+
+SIGN_O and MAG are now decoded straight from Q1 to Q16 and gated by the captured DONE (DONEQ), with no register between. A decision that lands on TEND cuts the strobe of all 17 latches at once. DONEQ came from a seventeenth copy of a Q latch on the same strobe, so with mismatch it could set while any number of Q latches had not, and the encoder would read a middle code (MAG 8 for an error of tens of uV). In the nominal schematic the 17 latches are identical, so the race shows only as DONEQ and every Q between levels together. A scratch run of an early version of the new bench on the tree of commit 38438d7 (tt, 3 ps steps) had about 15 such cycles.
+
+DONEQ now has its own latch (nectime_capture_last) and sets last:
+
+- It is set by STROBED, STROBE delayed by two minimum inverters, and only while TENDB is high. Its window starts two gates after STROBE and, when TEND cuts it, ends two gates before STROBE does.
+- Its set stack is the narrowest device. Its gates swing rail to rail, while STROBE peaks near 0.8 VDD (1.0 V at tt, 0.89 V at ss_cold), so the narrow stack keeps it from setting faster than a Q latch.
+- Its keeper and output are those of a Q latch, so once set it settles no faster than one.
+- A full strobe still gives it the whole width of STROBED.
+
+Two versions failed on the way, both in scratch copies of the deadline bench:
+
+- A Q latch with STROBED on its D input, so that it conducts only while STROBE and STROBED overlap. At ss_cold the minimum inverters delay STROBED so far that the overlap with the low STROBE never sets DONEQ, even uncut (its XB fell only to 0.79 V).
+- A fast latch (full-speed keeper with a DONE footer, 0.6 um stack, STROBED and TENDB). It resolved within one 6 ps step at tt, but at ss_cold it overtook Q latches that were still settling, 9 middle codes.
+
+### Deadline bench
+
+benches/capture_deadline.sp drives the capture cell alone through the detector's DONE buffer (20 fF DECIDED wire) and the line's TEND gates (5 fF and a flip-flop clock pin). Its 16 taps are held high by tap-pin inverters, and Q and DONEQ carry 5 fF and a kit inverter each. DONE walks across TEND in 6 ps steps in one transient, from a lead of 540 ps to -20 ps. Each cycle is read 250 ps after TEND, because the gate-only decode takes about 0.95 ns of the 1.2 ns from TEND at the slow Liberty corner with the derate. A cycle reads the zero bin (DONEQ below 0.3 VDD), MAG 0 (DONEQ and every Q above 0.7 VDD), a middle code (DONEQ above VDD/2 while a Q is below it) or unsettled. set_last_margin_ps is the lowest lead at which DONEQ reads high less the lowest at which every Q does.
+
+Runs of `signoff sim signoff/nectime.toml capture_deadline --corner X` on commit 23eb1aa (capture cell schematic, no mismatch):
+
+| Corner | Zero bin | MAG 0 | Unsettled | Middle codes | Set-last margin (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 34 | 59 | 2 | 0 | 102.3 | 76 |
+| ss_hot | 57 | 25 | 13 | 0 | 120.1 | 57 |
+| ss_cold | 60 | 18 | 11 | 6 | -36.0 | 66 |
+| ff_cold | 23 | 72 | 0 | 0 | 71.9 | 82 |
+
+The row capture_deadline holds tt and ss_hot. No mismatch run has been made yet.
+
+### Open: Q latches settle slowly at ss_cold
+
+At ss_cold a Q latch takes about 700 ps from DONE to 0.7 VDD even with a full strobe. STROBE peaks at 0.82 VDD, and after it the weak keeper finishes the set alone. A strobe cut some 370 ps after DONE leaves every Q near mid-rail 250 ps after TEND, and DONEQ, set less but from a cleaner state, already reads high in six cycles. The cure is a strobe that reaches the rail, which moves the capture point and so the launch delay. It stands in signoff/pending as capture_deadline_ss_cold.
+
+### Resolution of the race
+
+benches/capture_tau.sp finds the lead at which DONEQ stops setting by bisection, then times DONE to DONEQ 0.1 ps, 1e-3 ps, 1e-5 ps and 300 ps beyond it. tau comes from the 0.1 ps and 1e-5 ps points, T_0 from the 0.1 ps and 300 ps points, and law_error_ps is how far the 1e-3 ps point lies off that log law. Runs of `signoff sim signoff/nectime.toml capture_tau --corner X` on commit 23eb1aa:
+
+| Corner | Critical lead (ps) | tau (ps) | T_0 (ps) | DONE to DONEQ, 300 ps off (ps) | Law error (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 173.2 | 77.8 | 21.1 | 326 | 0.4 | 106 |
+| ss_hot | 294.2 | 160.2 | 41.7 | 545 | 5.0 | 106 |
+| ss_cold | 312.8 | not resolved | | | | 113 |
+| ff_cold | 110.9 | 43.9 | 15.5 | 210 | -5.4 | 115 |
+
+At ss_cold DONEQ did not set 0.1 ps beyond the critical lead that the bisection had found, so the outcome is not monotonic at that scale there. The cause was not run down. The datasheet's MTBF table still uses the register flip-flop and is not yet redone with these figures.
+
+The search was first written as one transient, pausing in each reset phase to alter the DONE source. The critical lead then moved by more than 1e-3 ps from cycle to cycle, so each step now is its own short transient from the reset state. Values passed through `$&` carry six digits, which limits alterparam to about 1e-15 s on a lead of 1e-10 s. The bench therefore splits the lead into a coarse and a small fine parameter. benches/flop_tau.sp passes its lead in one parameter, so its point 1e-5 ps from the critical lead is not resolved.
+
+### Power
+
+`signoff sim signoff/nectime.toml power --corner tt` (drawn comparator, detector and line, schematic capture) gave 231.61 uW on a copy of the tree of commit 38438d7 and 231.87 uW on commit 23eb1aa. The rise is the two inverters and the narrow stack, which switch in every captured cycle, and the extra gate on TENDB. It has not been paid back yet.
