@@ -884,7 +884,7 @@ DONEQ now has its own latch (nectime_capture_last) and sets last:
 Two versions failed on the way, both in scratch copies of the deadline bench:
 
 - A Q latch with STROBED on its D input, so that it conducts only while STROBE and STROBED overlap. At ss_cold the minimum inverters delay STROBED so far that the overlap with the low STROBE never sets DONEQ, even uncut (its XB fell only to 0.79 V).
-- A fast latch (full-speed keeper with a DONE footer, 0.6 um stack, STROBED and TENDB). It resolved within one 6 ps step at tt, but at ss_cold it overtook Q latches that were still settling, 9 middle codes.
+- A fast latch (full-speed keeper with a DONE footer, 0.6 um stack, STROBED and TENDB). It resolved sharply at tt (one unsettled cycle in 4 ps steps), but at ss_cold it overtook Q latches that were still settling, 9 middle codes.
 
 ### Deadline bench
 
