@@ -22,36 +22,14 @@ XMOP Q XB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ 5 fF of wire and the encode
 XMON Q XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends nectime_capture_bit
 
-* CAPTURED-DONE LATCH
-* A Q latch with the narrowest set stack. Its gates swing rail to rail, where STROBE peaks near
-* 0.8 VDD, so the narrow stack keeps it from setting faster than a Q latch. Its keeper and output
-* are those of a Q latch.
-.subckt nectime_capture_last STROBED TENDB DONE Q VDD VSS
-XMPC XB DONE VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ clear
-
-* set stack
-XMDN2 XB STROBED DN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ narrowest, against full-swing gates
-XMDN1 DN TENDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ narrowest, against full-swing gates
-
-* keeper
-XMIP QI XB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMIN QI XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMKP XB QI VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XMKN XB QI VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
-
-* output
-XMOP Q XB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMON Q XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends nectime_capture_last
-
 .subckt nectime_capture VDD VSS DONE TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 DONEQ
 
 * STROBE PULSE
 * STROBE = DONE and not DONE delayed and not TEND. Only the rising DONE makes a pulse, and none comes
-* after TEND, where the word must already hold. A zero-input cycle decides from its
-* residue after TEND, so without the TEND term every latch would be set and cleared again in each
-* such cycle. The latches take the taps about 75 ps before STROBE falls, five gates after DONE.
+* after TEND, the deadline. A zero-input cycle decides from its residue after TEND, so without the
+* TEND term every latch would be set and cleared again in each such cycle. The latches take the
+* taps about 75 ps before STROBE falls, five gates after DONE.
 XMTP TENDB TEND VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMTN TENDB TEND VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMD1P DEL1 DONE VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
@@ -71,17 +49,13 @@ XMSN STROBE PULSEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XWIRE_STROBE STROBE VSS cparasitic c=10f $ about 80 um along the 16 latches
 
 * CAPTURED DONE
-* The encoder takes DONEQ as its DONE, so a decision whose strobe is cut by TEND must read the
-* zero bin or MAG 0, never a middle code. DONEQ therefore sets last. Its latch is set by STROBE
-* delayed by two gates, and only while TENDB is high, which ends its window two gates before
-* STROBE ends. A cut strobe thus gives it some 70 ps (tt) less than every Q latch. A full strobe
-* still gives it the whole width of STROBED. With the detector's DONE at the encoder, a zero
-* input at ss_hot decided just before TEND and read MAG 15, because no Q had risen yet at TEND.
-XMSD1P STROBEB STROBE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, a light load on STROBE
-XMSD1N STROBEB STROBE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMSD2P STROBED STROBEB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, one latch input
-XMSD2N STROBED STROBEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XBD STROBED TENDB DONE DONEQ VDD VSS nectime_capture_last
+* The encoder takes DONEQ as its DONE, so a decision whose strobe TEND cuts must read the zero bin
+* or MAG 0, never a middle code. DONEQ is therefore a seventeenth latch whose tap is TENDB. TEND
+* ends its set two gates before it ends STROBE, so a cut strobe gives it less time than any Q latch
+* whose tap was high, and it sets last. An uncut strobe sets it with the others. With the detector's
+* DONE at the encoder, a zero input at ss_hot decided just before TEND and read MAG 15, because no
+* Q had risen yet at TEND.
+XBD TENDB DONE STROBE DONEQ VDD VSS nectime_capture_bit
 
 * LATCHES
 XB1 TAP1 DONE STROBE Q1 VDD VSS nectime_capture_bit
