@@ -917,14 +917,13 @@ With the ss_cold ratio of 1.0112 (benches/cell_ratio.tcl), TEND to outputs is 1.
 
 SIGN_O and MAG are now decoded straight from Q1 to Q16 and gated by the captured DONE (DONEQ), with no register between. A decision that lands on TEND cuts the strobe of all 17 latches at once. DONEQ came from a seventeenth copy of a Q latch on the same strobe, so with mismatch it could set while any number of Q latches had not, and the encoder would read a middle code (MAG 8 for an error of tens of uV). In the nominal schematic the 17 latches are identical, so the race shows only as DONEQ and every Q between levels together. A scratch run of an early version of the new bench on the tree of commit 38438d7 (tt, 3 ps steps) had about 15 such cycles.
 
-DONEQ now has its own latch (nectime_capture_last) and sets last:
+The first fix gave DONEQ a latch of its own (nectime_capture_last, commit 23eb1aa):
 
-- It is set by STROBED, STROBE delayed by two minimum inverters, and only while TENDB is high. Its window starts two gates after STROBE and, when TEND cuts it, ends two gates before STROBE does.
-- Its set stack is the narrowest device. Its gates swing rail to rail, while STROBE peaks near 0.8 VDD (1.0 V at tt, 0.89 V at ss_cold), so the narrow stack keeps it from setting faster than a Q latch.
-- Its keeper and output are those of a Q latch, so once set it settles no faster than one.
-- A full strobe still gives it the whole width of STROBED.
+- It was set by STROBED, STROBE delayed by two minimum inverters, and only while TENDB was high. Its window started two gates after STROBE and, when TEND cut it, ended two gates before STROBE did.
+- Its set stack was the narrowest device, because its gates swing rail to rail while STROBE peaks near 0.8 VDD (1.0 V at tt, 0.89 V at ss_cold).
+- Its keeper and output were those of a Q latch.
 
-Two versions failed on the way, both in scratch copies of the deadline bench:
+Two other versions failed before it, both in scratch copies of the deadline bench:
 
 - A Q latch with STROBED on its D input, so that it conducts only while STROBE and STROBED overlap. At ss_cold the minimum inverters delay STROBED so far that the overlap with the low STROBE never sets DONEQ, even uncut (its XB fell only to 0.79 V).
 - A fast latch (full-speed keeper with a DONE footer, 0.6 um stack, STROBED and TENDB). It resolved sharply at tt (one unsettled cycle in 4 ps steps), but at ss_cold it overtook Q latches that were still settling, 9 middle codes.
@@ -963,6 +962,46 @@ At ss_cold DONEQ did not set 0.1 ps beyond the critical lead that the bisection 
 
 The search was first written as one transient, pausing in each reset phase to alter the DONE source. The critical lead then moved by more than 1e-3 ps from cycle to cycle, so each step now is its own short transient from the reset state. Values passed through `$&` carry six digits, which limits alterparam to about 1e-15 s on a lead of 1e-10 s. The bench therefore splits the lead into a coarse and a small fine parameter. benches/flop_tau.sp passes its lead in one parameter, so its point 1e-5 ps from the critical lead is not resolved.
 
-### Power
+### Power of the first fix
 
-`signoff sim signoff/nectime.toml power --corner tt` (drawn comparator, detector and line, schematic capture) gave 231.61 uW on a copy of the tree of commit 38438d7 and 231.87 uW on commit 23eb1aa. The rise is the two inverters and the narrow stack, which switch in every captured cycle, and the extra gate on TENDB. It has not been paid back yet.
+`signoff sim signoff/nectime.toml power --corner tt` (drawn comparator, detector and line, schematic capture) gave 231.61 uW on a copy of the tree of commit 38438d7 and 231.87 uW on commit 23eb1aa, with the mixed input the larger of the two. The rise was the two inverters and the narrow stack, which switch in every captured cycle, and the extra gate on TENDB.
+
+### A latch whose tap is TENDB
+
+The two inverters are not needed for the order. DONEQ is now a seventeenth plain capture latch whose tap is TENDB (commit 6bc2571). TEND ends its set two gates before it ends STROBE (TENDB against TENDB, PULSEB and STROBE), so a cut strobe gives it less time than any Q latch whose tap was high, and an uncut strobe sets it exactly as it sets a Q latch. The only added load is one latch gate on TENDB. Two variants were run on the way, each a scratch edit of the same tree:
+
+- The narrow latch of commit 23eb1aa set by DEL2 (DONE delayed two gates) and TENDB, without the two inverters: no middle code at ss_cold either, but 233.02 uW, because DEL2's extra gate widens STROBE.
+- The narrow latch set by STROBE and TENDB: 231.68 uW, but at ss_cold the narrow stack under STROBE's 0.89 V never set DONEQ, so every cycle read the zero bin.
+
+Runs on commit 6bc2571 (`signoff sim signoff/nectime.toml capture_deadline --corner X`, then `power` and `capture_tau`):
+
+| Corner | Zero bin | MAG 0 | Unsettled | Middle codes | Set-last margin (ps) |
+|---|---|---|---|---|---|
+| tt | 27 | 66 | 2 | 0 | 66.7 |
+| ss_hot | 43 | 37 | 15 | 0 | 36.1 |
+| ss_cold | 54 | 17 | 22 | 2 | -36.5 |
+| ff_cold | 18 | 76 | 1 | 0 | 47.6 |
+
+The margin is smaller than with the narrow latch (102 and 120 ps at tt and ss_hot), because the window now starts with STROBE. With mismatch, a Q latch 36 ps slower than DONEQ at ss_hot would be needed for a middle code, and no mismatch run has been made yet. ss_cold still reads middle codes, for the reason in the next section.
+
+Power at tt is 231.80 uW (mixed input, 202.31 uW all zero), 0.19 uW above the 231.61 uW of commit 38438d7. That is the charge of the latch gate on TENDB, which toggles in every cycle. It has not been paid back elsewhere.
+
+| Corner | Critical lead (ps) | tau (ps) | T_0 (ps) | DONE to DONEQ, 300 ps off (ps) | Law error (ps) |
+|---|---|---|---|---|---|
+| tt | 130.2 | 80.7 | 25.8 | 293 | -0.8 |
+| ss_hot | 213.6 | 166.7 | 31.5 | 476 | 3.9 |
+| ss_cold | 256.0 | not resolved | | 623 | 25.2 |
+| ff_cold | 83.2 | 47.9 | 8.0 | 186 | 6.0 |
+
+At ss_cold the delay from DONE to DONEQ no longer grows near the critical lead (1375, 1426 and 1426 ps at 0.1, 1e-3 and 1e-5 ps beyond it), so the log law does not hold there and no tau is given. DONEQ settles within about 1.43 ns of DONE there, which is far slower than a consumer at the CLK fall can wait.
+
+### Consumer flip-flop
+
+benches/flop_tau.sp passed its lead in one parameter, so its points 1e-5 ps from the critical lead were rounded onto the critical lead itself, and the register's tau of 35 to 172 ps in the datasheet was not resolved. The bench now splits the lead into a coarse and a fine part, as benches/capture_tau.sp does, and times the kit's sg13g2_dfrbpq_1 as a consumer of the outputs. `signoff sim signoff/nectime.toml flop_tau --corner X` on the tree of commit 6bc2571:
+
+| Corner | Critical lead (ps) | tau (ps) | T_0 (ps) | Clock to Q, 300 ps off (ps) |
+|---|---|---|---|---|
+| tt | 136.1 | 61.3 | 11.1 | 155 |
+| ss_hot | 197.3 | 113.1 | 19.0 | 245 |
+| ss_cold | 201.1 | 183.7 | 123.2 | 252 |
+| ff_cold | 107.1 | 35.0 | 6.7 | 101 |
