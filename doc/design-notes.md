@@ -982,7 +982,7 @@ Runs on commit 6bc2571 (`signoff sim signoff/nectime.toml capture_deadline --cor
 | ss_cold | 54 | 17 | 22 | 2 | -36.5 |
 | ff_cold | 18 | 76 | 1 | 0 | 47.6 |
 
-The margin is smaller than with the narrow latch (102 and 120 ps at tt and ss_hot), because the window now starts with STROBE. With mismatch, a Q latch 36 ps slower than DONEQ at ss_hot would be needed for a middle code, and no mismatch run has been made yet. ss_cold still reads middle codes, for the reason in the next section.
+The margin is smaller than with the narrow latch (102 and 120 ps at tt and ss_hot), because the window now starts with STROBE. With mismatch, a Q latch 36 ps slower than DONEQ at ss_hot would be needed for a middle code, and no mismatch run has been made yet. ss_cold still reads middle codes, for the reason given above under "Open: Q latches settle slowly at ss_cold".
 
 Power at tt is 231.80 uW (mixed input, 202.31 uW all zero), 0.19 uW above the 231.61 uW of commit 38438d7. That is the charge of the latch gate on TENDB, which toggles in every cycle. It has not been paid back elsewhere.
 
