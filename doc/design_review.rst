@@ -274,3 +274,76 @@ comparator, done detector and delay line, unless the row says otherwise.
        mirror image of the lower (layout/nectime_comp.tcl).
      - LVS of the drawn comparator (signoff/nectime_comp.toml); DIP and DIN
        carry 16.5 and 16.3 fF of extracted wiring.
+
+Third review
+------------
+
+The drawn core, the model, the logic and the flow were read and run again, and
+the plan was revised a third time (T1 to T10 for the review, Q1 to Q5 for the
+reading of the revised plan). The rows below are the findings closed so far;
+the others wait on the comparator and line rework and on the power budget, and
+their rows stand in signoff/pending. Figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The latency row passed on an encoder with no gate delay. With the
+       routed encoder's 3.6 ns after TEND, the code settled about 8.3 ns
+       after CLK at ss_hot.
+     - high
+     - Output contract: everything settled at the CLK fall, 5 ns after the
+       rise. The encoder decodes straight from the capture latches, TEND
+       clocks only VALID, and the flow's constraints carry the contract.
+       An own row holds CLK to TEND at the slow corners to 3.5 ns.
+     - flow_setup and tend_to_output (1.088 ns against 1.2 ns at the slow
+       corner with the ss_cold ratio, ``signoff sim ... flow`` on commit
+       4bcf8e7). clk_to_tend is missed (4.82 ns at ss_hot) and stands in
+       signoff/pending until the comparator saturates sooner.
+   * - T7
+     - VALID rose at TEND while MAG was still settling, so a consumer that
+       trusted VALID read the old code.
+     - medium
+     - A consumer samples at the CLK fall, when SIGN_O, MAG and VALID are
+       all settled, and the flow times VALID against the same fall as the
+       code.
+     - flow_setup: every output, VALID included, is due 0.2 ns before the
+       CLK fall at the slow and fast corners.
+   * - T10
+     - A reset held low from time zero and released before any edge left
+       VALID unknown in RTL simulation.
+     - low
+     - The reset reaches the flops through ``always_comb``, which runs once
+       at time zero after the flops wait on it.
+     - logic_reset: 0 unknown outputs in the three schedules, the early
+       release among them (``make logic``, tree of commit f740e72).
+   * - Q4
+     - 1.2 ns from TEND cannot hold with a register at TEND and a decode
+       after it (about 1.6 ns at slow with the derate).
+     - high
+     - SIGN_O and MAG decoded straight from the capture latches: a
+       3-input majority vote, the thermometer read bit by bit, a gate with
+       the captured DONE. Inputs buffered, outputs not.
+     - tend_to_output, 1.076 ns at the slow Liberty corner and 1.088 ns
+       with the ss_cold ratio; logic_bench covers every level, clean and
+       with each single flipped bit, both signs and the zero bin (0 of
+       6,666 checks failed).
+   * - Q5
+     - A strobe cut by TEND could load a middle code, and ss_cold was never
+       timed.
+     - high
+     - The captured DONE is a seventeenth latch whose tap is TENDB, so a cut
+       strobe sets it last. ss_cold gets the ratio of the routed encoder's
+       own cells simulated at ss_cold and ss_hot. The datasheet gives the
+       MTBF of a decision on the deadline for a consumer at the CLK fall
+       and one a cycle later.
+     - capture_deadline: 0 middle codes at tt and ss_hot (commit 6bc2571).
+       ss_cold still reads 2 and stands in signoff/pending. The ss_cold
+       ratio is 1.0112 (benches/cell_ratio.tcl). The MTBF table in
+       doc/datasheet.md.

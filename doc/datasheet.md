@@ -4,8 +4,8 @@ nectime is a soft comparator for the error path of a buck converter's digital co
 IHP SG13G2 (sg13_lv devices, 1.2 V). Each cycle of a 100 MHz clock it gives the sign of
 V_FB - V_REF and a 4-bit logarithmic measure of its size. One double-tail latched comparator
 decides, and its decision time, which grows with ln(1/|dV|), is read by a 16-tap delay line that
-is frozen when the latch splits. A small registered encoder turns the frozen taps into SIGN_O,
-MAG[3:0] and VALID.
+is frozen when the latch splits. A small encoder decodes the frozen taps into SIGN_O, MAG[3:0]
+and VALID.
 
 Every figure below names its source (model, schematic or extracted layout) and the run that made
 it. "CI run 98dffb7" is the whole `signoff run` of every configuration inside `bash .ci/run` in a
@@ -23,12 +23,15 @@ The comparator decides at
 
 When its outputs split, the done detector fires and the capture latches freeze the taps that the
 wavefront has passed. Tap k rises about (k + 1) tap delays t_d after the launch, so an input
-freezes n = (tau / t_d) ln(V_knee / |dV - V_os|) - 1 taps. The encoder registers the frozen taps,
-DONE and SIGN at TEND, the rise of the fourth guard tap, and gives MAG = min(15, 16 - ones(Q)).
-A large error decides early and reads a high MAG, and a small one reads a low MAG. An error too
-small to decide before the deadline, zero among them, reads the zero bin (SIGN_O 0, MAG 0,
-VALID high). VALID rises when a code loads at TEND and falls at the next CLK rise, so a cycle
-without TEND leaves it low.
+freezes n = (tau / t_d) ln(V_knee / |dV - V_os|) - 1 taps. The encoder decodes the frozen taps
+straight from the capture latches, gated by the captured DONE (a seventeenth latch that sets after
+every Q of its strobe), and gives MAG = min(15, 16 - n). A 3-input majority vote in front of the
+decode limits a single flipped tap to one code. A large error decides early and reads a high
+MAG, and a small one reads a low MAG. An error too small to decide before the deadline, zero among
+them, reads the zero bin (SIGN_O 0, MAG 0). TEND, the rise of the line's guard output, clocks
+VALID. VALID rises at TEND and falls at the next CLK rise, so a cycle without TEND leaves it low.
+The code holds until the capture latches clear after the CLK fall, and a consumer samples SIGN_O,
+MAG and VALID at the CLK fall.
 
 ## Ports
 
@@ -39,10 +42,10 @@ without TEND leaves it low.
 | VFB | in | feedback voltage, through 1 kOhm with 0.5 pF at the pin |
 | VREF | in | reference voltage, 0.6 V nominal, through 1 kOhm with 0.5 pF at the pin |
 | IREF | in | 10 uA reference current into the line's bias diode, from an outside source |
-| rst_n | in | encoder reset, active low, released from a flip-flop on CLK within 1 ns of its rise |
+| rst_n | in | encoder reset, active low, clears VALID; released from a flip-flop on CLK within 1 ns of its rise |
 | SIGN_O | out | 1 when V_FB > V_REF, 0 in the zero bin |
 | MAG[3:0] | out | log-magnitude code, 15 for the largest errors, 0 in the zero bin |
-| VALID | out | a code has loaded since the last CLK rise |
+| VALID | out | TEND has come since the last CLK rise, so the code at the CLK fall is this cycle's |
 
 The channel's internal ports (DONE, SIGN, Q1 to Q16 and TEND, between the analog blocks and the
 encoder) are listed in README.md.
@@ -110,59 +113,91 @@ their reasons.
 
 ## Timing
 
-The analog part decides and strobes within the evaluation phase, and the encoder registers at
-TEND. The table gives the model bench's block runs (extracted comparator, detector and line,
-schematic capture latches; `signoff sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold`
-on commit c8ef6f7 of the model bench) and the routed encoder's static timing (`make flow`, commit
-bfc03c6, 5 % derate).
+A consumer samples SIGN_O, MAG and VALID at the CLK fall, 5 ns after the CLK rise, in a flip-flop
+of the kit, and they hold until the capture latches clear after the fall. The 5 ns are split at
+TEND. Every decision that captures tap 16 or fewer has its Q, captured DONE and SIGN settled by
+TEND (doc/design-notes.md, "Output contract in the flow"). A later decision reads MAG 0 with either
+sign, so only SIGN_O can still move after TEND, and that race is the subject of the next section.
+
+| Segment | Budget | Figure | Corner | Source |
+|---|---|---|---|---|
+| CLK to TEND | 3.5 ns | 4.82 ns (4.58 ns at ss_cold) | ss_hot | latency bench, extracted core, TREE_LATENCY |
+| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns | slow Liberty with the ss_cold ratio | routed encoder, RUN_FLOW |
+| Consumer set-up before the CLK fall | 0.2 ns | 0.19 ns | slow | sg13g2_dfrbp_1, kit Liberty |
+| Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
+| CLK to outputs in the channel bench (latency row) | 5 ns | 4.95 ns | ss_hot | extracted core, encoder in d_cosim, TREE_LATENCY |
+
+The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
+clock of CLK's period whose source latency runs from 2.3 ns to 3.5 ns after the CLK rise, the Q,
+DONE and SIGN inputs settle by it, and the outputs are due 0.2 ns before the CLK fall and held
+0.16 ns after it, at the slow and fast Liberty corners with a 5 % derate. ss_cold has no Liberty,
+so the slow figure is scaled by 1.0112, the ratio of a chain of the routed encoder's own cells
+simulated at ss_cold and ss_hot from the kit's cell netlists (benches/cell_ratio.tcl).
+
+The analog part does not meet its share yet. TEND comes 4.82 ns after CLK at ss_hot, so with the
+encoder's 1.09 ns the code of a decision near tap 16 settles about 5.9 ns after CLK there, after the
+CLK fall. The channel bench reads every cycle right at its CLK fall (the latency row, 4.95 ns), but
+its encoder runs in d_cosim without gate delays. The row clk_to_tend stands in signoff/pending until
+the comparator saturates sooner.
+
+Per corner, from the model bench's block runs (extracted comparator, detector and line, schematic
+capture latches; model/parameters.txt, commit 4690181):
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
 | CLK to decision far above the knee (t_sat) | 2.16 | 2.86 | 2.63 | 1.84 | ns |
-| CLK to TEND | 3.14 | 4.61 | 4.40 | 2.38 | ns |
-| TEND to MAG settled, routed encoder at the slow Liberty corner | | 3.60 | | | ns |
-| CLK to SIGN_O, MAG and VALID in the channel bench (latency row) | | 4.86 | 4.63 | | ns |
-
-The latency row's figures come from the channel with the encoder in d_cosim, which has no gate
-delays. The routed encoder registers the frozen taps at TEND and counts after the register, so in
-silicon MAG settles about 3.6 ns after TEND at the slow corner, 8.2 to 8.3 ns after CLK at ss_hot
-(TEND at 4.61 ns in the model bench, 4.69 ns in doc/corners.md). A
-consumer flip-flop on the next CLK rise still meets its set-up time with 0.6 ns to spare. A count
-in front of the register cannot work, because a decision just before the deadline leaves Q
-settled only about 0.2 ns before TEND.
+| CLK to TEND | 3.13 | 4.61 | 4.39 | 2.38 | ns |
+| DONE to the captured DONE | 0.24 | 0.41 | 0.44 | 0.15 | ns |
 
 ## Metastability
 
-A decision that lands on the deadline before TEND makes the captured DONE and the Q outputs
-change as the encoder's register samples them, so a register flip-flop can be left metastable.
-Its failure rate is
+A decision that lands on the deadline makes the strobe that TEND cuts too short to set the captured
+DONE cleanly, so its latch can be left between levels. It then settles later than a clean capture,
+with the delay growing by the latch's tau for each e-fold closer the decision came to the critical
+point. MAG is 0 either way, and SIGN_O is the sign or 0. A failure is a consumer flip-flop that
+samples SIGN_O while it is still moving and has not resolved by the time its output is used.
 
-    lambda = f_CLK * rho * T_0 * exp(-t_r / tau_ff),
+With the error near zero, as in regulation, the input is noise of some rms sigma around the trip
+point, and the decision time t = t_sat + tau ln(V_knee/|x|) gives a density of decisions in time of
+rho = 2 phi(x/sigma) (x/sigma) / tau at the input x that decides at the deadline. Its largest value,
+0.484 / tau, is used here whatever sigma is.
 
-with rho the probability density, per second, of a decision landing at the deadline, T_0 and
-tau_ff the flip-flop's window and resolution time constant, and t_r the time that it has to
-resolve before the consumer samples. With the error near zero, as in regulation, the input is
-noise of some rms sigma around the trip point, and the decision time t = t_sat + tau ln(V_knee/|x|)
-gives rho = 2 phi(x/sigma) (x/sigma) / tau at the input x that decides at the deadline. Its largest
-value, 0.484 / tau at x = sigma, is taken here whatever sigma and the deadline are.
+For a consumer at the CLK fall the captured DONE must have settled a decode time and a set-up time
+before the fall, D_max after DONE. It fails in the cycles whose decision lands within
+T_c exp(-(D_max - t_c) / tau_c) of the critical point, with tau_c and T_c the capture race's time
+constant and window and t_c its delay far from the critical point:
 
-tau_ff and T_0 come from benches/flop_tau.sp (`signoff sim signoff/nectime.toml flop_tau`, tree of
-commit 09d1984, sg13g2_dfrbpq_1 from the kit's netlists): a bisection on the set-up time, then the
-clock-to-Q delay 0.1 ps and 1e-5 ps from the critical point, and 300 ps from it. t_r assumes a
-consumer flip-flop on the next CLK rise: 10 ns less CLK to TEND, the 3.6 ns from TEND to MAG at the
-slow Liberty corner (taken at every corner) and 0.2 ns of set-up.
+    lambda_fall = f_CLK * rho * T_c * exp(-(D_max - t_c) / tau_c).
 
-| Corner | tau_ff (ps) | T_0 (ps) | Comparator tau (ps) | t_r (ns) | MTBF, consumer on the next CLK rise | MTBF, with a second flip-flop one cycle later |
-|---|---|---|---|---|---|---|
-| tt | 35.4 | 349 | 147.7 | 3.06 | 4e29 s | beyond 1e100 s |
-| ss_hot | 60.5 | 1793 | 223.9 | 1.59 | 660 s | 4e74 s |
-| ss_cold | 172.4 | 196 | 190.3 | 1.80 | 0.7 ms | 1e22 s |
-| ff_cold | 18.9 | 243 | 110.1 | 3.82 | 8e79 s | beyond 1e100 s |
+For a consumer a cycle later, SIGN_O is sampled at the CLK fall by a first flip-flop and used from a
+second one a cycle later. The first can be caught by a transition of SIGN_O within its own window
+T_ff, and has t_r of 10 ns less its set-up and clock-to-Q to resolve. The density of those
+transitions is taken as rho itself, an upper bound for a latch whose delay grows as the decision
+nears the critical point:
 
-The register's own flip-flop resolves slowly at ss_cold (1.08 V, -40 C), where its latch loop has
-little gain. A consumer on the next CLK rise is therefore not safe at the slow corners, and the
-system must take SIGN_O, MAG and VALID through a second flip-flop on CLK, a cycle later, which
-gives at least 1e22 s at every corner.
+    lambda_later = f_CLK * rho * T_ff * exp(-t_r / tau_ff).
+
+tau_c, T_c and t_c come from benches/capture_tau.sp and tau_ff and T_ff from benches/flop_tau.sp
+(kit sg13g2_dfrbpq_1), `signoff sim signoff/nectime.toml capture_tau` and `flop_tau` at each corner
+on the tree of commit 6bc2571, capture latches as a schematic. The comparator's tau is the model
+bench's (commit 4690181). D_max takes TEND at 3.5 ns at the slow corners (the contract's latest;
+the channel's TEND today is 1.1 ns later, which is worse) and the model bench's TEND at tt and
+ff_cold, the routed encoder's slow decode (1.09 ns) at tt, ss_hot and ss_cold and its fast one
+(0.46 ns) at ff_cold, and 0.2 ns of set-up. t_r is 9.5 ns.
+
+| Corner | Comparator tau (ps) | tau_c (ps) | T_c (ps) | t_c (ps) | D_max (ns) | MTBF, consumer at the CLK fall | tau_ff (ps) | T_ff (ps) | MTBF, consumer a cycle later |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 147.7 | 80.7 | 25.8 | 293 | 0.71 | 20 us | 61.3 | 11.1 | beyond 1e50 s |
+| ss_hot | 223.9 | 166.7 | 31.5 | 476 | 0.43 | 0.1 us | 113.1 | 19.0 | 7e29 s |
+| ss_cold | 190.3 | not resolved | | 623 | 0.47 | about 13 ns | 183.7 | 123.2 | 9e14 s |
+| ff_cold | 110.1 | 47.9 | 8.0 | 186 | 2.05 | 2e10 s | 35.0 | 6.7 | beyond 1e50 s |
+
+At ss_cold the capture race does not follow the log law (doc/design-notes.md, "Captured DONE sets
+last"), and the captured DONE settles more than D_max after DONE for every decision within 300 ps
+of the deadline, so the consumer at the CLK fall fails in every cycle that lands there (13 ns is
+rho times 300 ps at f_CLK). A consumer at the CLK fall is therefore not safe at any corner but ff_cold. The system must
+take SIGN_O, MAG and VALID through a second flip-flop a cycle later, which gives at least 9e14 s
+(about 3e7 years) at ss_cold and far more elsewhere.
 
 ## Stability and start-up
 
