@@ -72,12 +72,11 @@ channel, caught by function_tt), tests/faults/tail_half.patch (the comparator's 
 half its width, which moves the model's tau from 148 to 212 ps at tt, caught by comp_tail in
 signoff/nectime_comp.toml), tests/faults/short_ties.patch (rail ties drawn only at one end of a
 block, caught by the kit's DRC and by the project's own rule script) and
-tests/faults/tap_count_short.patch (the encoder's tap count one tap short, caught by logic_bench).
-Rows that are not met, and the project's own figures that are not met, are listed in
-`signoff/pending` with their reasons. The latency row runs the encoder in d_cosim without gate
-delays, and the routed encoder settles MAG 3.6 ns after TEND at the slow corner
-(latency_with_encoder_delay in `signoff/pending`, and doc/datasheet.md for the timing and the
-metastability argument). The corner table of
+tests/faults/vote_term_dropped.patch (the encoder's bubble vote without its outer term, caught by
+logic_bench). Rows that are not met, and the project's own figures that are not met, are listed in
+`signoff/pending` with their reasons. The output contract (SIGN_O, MAG and VALID settled at the
+CLK fall, split at TEND into 3.5 ns before it and 1.2 ns after it) and the MTBF of a decision on
+the deadline are in doc/datasheet.md. The corner table of
 the latch time constant against the tap delay is in `doc/corners.md`, and the crossing runs, made
 on the schematic before the blocks were drawn, are in `doc/crossings.md`.
 
@@ -94,9 +93,13 @@ on the schematic before the blocks were drawn, are in `doc/crossings.md`.
 | Model | model/nectime_model.sv | clk dv v_n, done sign q[15:0] tend t_decision |
 
 CLK high is evaluation and CLK low is reset. V_REF is 0.6 V and IREF is 10 uA. The encoder
-registers the frozen taps, DONE and SIGN at the rise of TEND and decodes the code from that register. Its DONE is the captured DONE, the output of a seventeenth capture latch with its tap tied high, so it is high at TEND only when the Q outputs are. With DONE high, MAG = min(15, 16 - ones(Q)) and SIGN_O = SIGN. With
-DONE low at TEND (no decision, as at zero error) it gives the zero bin, MAG 0 and SIGN_O 0. VALID
-rises when a code loads at TEND and falls at the next CLK rise, so a cycle without TEND leaves it low.
+decodes SIGN_O and MAG straight from the capture latches, which hold until they clear after the CLK
+fall. Its DONE is the captured DONE, the output of a seventeenth capture latch whose tap is the
+inverse of TEND, so a strobe that TEND cuts sets it after every Q latch. A 3-input majority vote
+mends a single flipped tap, and with DONE high MAG = min(15, 16 - taps) and SIGN_O = SIGN. With
+DONE low (no decision by the deadline, as at zero error) it gives the zero bin, MAG 0 and SIGN_O 0.
+TEND clocks VALID, which rises at TEND and falls at the next CLK rise, so a cycle without TEND
+leaves it low. A consumer samples the three outputs at the CLK fall.
 
 ## Sign-off
 

@@ -4,7 +4,7 @@ model/nectime_model.sv is an event-driven real-number model of the comparator, t
 
     t = T_SAT + TAU ln(V_KNEE / |x|)   for |x| < V_KNEE,   t = T_SAT above it,
 
-freezes tap k (1 to 16) if it rises no later than t, where tap k rises at T_LAUNCH + (k + 1) T_D, sets the sign at t, Q at t + T_CAPTURE and the captured DONE at t + T_DONEQ, raises TEND at T_TEND and clears everything at the CLK fall. All times are in ps after the CLK rise at VDD/2.
+freezes tap k (1 to 16) if it rises no later than t, where tap k rises at T_LAUNCH + (k + 1) T_D, sets the sign at t, Q at t + T_CAPTURE and the captured DONE at t + T_DONEQ when t + T_DONEQ is no later than T_TEND (a decision after that is not captured at all, as TEND cuts the capture strobe), raises TEND at T_TEND and clears everything at the CLK fall. The encoder's code is read at the CLK fall. All times are in ps after the CLK rise at VDD/2.
 
 ## Parameters from block runs
 
