@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. meas cell_ratio.tcl]
+source [file join [file dirname [info script]] .. meas ngspice.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -37,7 +38,7 @@ proc bench::run_deck {name corner} {
     variable options
     set kit [kit]
     set models [file join $kit libs.tech ngspice models]
-    set lines [split [string trimright [cell_ratio::read_file $deck]] \n]
+    set lines [split [string trimright [flow::read_file $deck]] \n]
     if {[string tolower [string trim [lindex $lines end]]] ne ".end"} {
         error "$deck does not end with .end"
     }
@@ -62,7 +63,7 @@ proc bench::spiceinit {} {
 }
 
 # RUN ONE CORNER
-# ngspice reads the .spiceinit of its working folder. The shell's own times give the child's CPU time.
+# ngspice reads the .spiceinit of its working folder.
 proc bench::simulate {name corner} {
     variable work
     variable cpu
@@ -70,18 +71,7 @@ proc bench::simulate {name corner} {
     file mkdir $dir
     spill [file join $dir .spiceinit] "[spiceinit]\n"
     spill [file join $dir run.sp] "[run_deck $name $corner]\n"
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1; status=\$?; times; exit \$status"} output]} {
-        error "ngspice failed at $name; see $dir/run.log"
-    }
-    set children [lindex [split [string trim $output] \n] end]
-    set seconds 0.0
-    foreach part [lrange $children 0 1] {
-        if {![regexp {^(\d+)m([\d.]+)s$} $part - minutes rest]} {
-            error "cannot read the CPU time at $name from '$children'"
-        }
-        set seconds [expr {$seconds + 60 * $minutes + $rest}]
-    }
-    dict set cpu $name $seconds
+    dict set cpu $name [ngspice::run $dir run.sp run.log]
     cell_ratio::delays [file join $dir run.log]
 }
 

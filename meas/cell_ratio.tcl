@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] flow.tcl]
+
 namespace eval cell_ratio {
     variable figures {delay_rise_ps delay_fall_ps}
     variable corner_names {ss_hot ss_cold}
@@ -12,23 +14,13 @@ namespace eval cell_ratio {
     }
 }
 
-proc cell_ratio::read_file {path} {
-    if {![file readable $path]} {
-        error "$path is missing or unreadable"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # CORNERS
 # The two slow corners as the locked limits give them: process, vdd, temp and the cap corner.
 proc cell_ratio::corners {path} {
     variable corner_names
     set found {}
     set inside 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [flow::read_file $path] \n] {
         set line [string trim [regsub {#.*$} $line {}]]
         if {$line eq ""} {
             continue
@@ -83,7 +75,7 @@ proc cell_ratio::corners {path} {
 proc cell_ratio::delays {path} {
     variable figures
     variable failures
-    set text [read_file $path]
+    set text [flow::read_file $path]
     foreach pattern $failures {
         if {[regexp -line -- $pattern $text found]} {
             error "$path: ngspice reported '[string trim $found]'"

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. .. meas model.tcl]
+source [file join [file dirname [info script]] .. .. meas ngspice.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -106,22 +107,10 @@ proc bench::channel_stimulus {errors} {
 }
 
 # RUN ONE DECK
-# ngspice's log is kept in the run folder. The shell's own times give the child's CPU time.
 proc bench::spice {name} {
     variable cpu
     set dir [environment SIGNOFF_DIR]
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.log 2>&1; status=\$?; times; exit \$status"} output]} {
-        error "ngspice failed on $name.sp; see $dir/$name.log"
-    }
-    set children [lindex [split [string trim $output] "\n"] end]
-    set seconds 0.0
-    foreach part [lrange $children 0 1] {
-        if {![regexp {^(\d+)m([\d.]+)s$} $part - minutes rest]} {
-            error "cannot read the CPU time of $name from '$children'"
-        }
-        set seconds [expr {$seconds + 60 * $minutes + $rest}]
-    }
-    dict set cpu $name $seconds
+    dict set cpu $name [ngspice::run $dir $name.sp $name.log]
     set log [slurp [file join $dir $name.log]]
     foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\M} {(?n)^error:} {Timestep too small} {simulation\(s\) aborted}
         {interrupted due to error} {Transient op finished}} {
