@@ -23,7 +23,7 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-The figures come from one run of `bash .ci/run` in a fresh clone of commit 98dffb7 with an empty
+The figures come from one run of `bash .ci/run` in a fresh clone of commit 713f62e with an empty
 HOME (every configuration in `signoff/`, whole). The channel's rows simulate the extracted
 comparator, done detector and delay line with its replica (Magic, capacitance only), with the
 capture latches as a schematic with estimated wire loads. The drawn blocks' own rows run on each
@@ -35,29 +35,33 @@ in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the 
 | function_tt, ramp through zero | 0 cycles | 0 cycles | tt | extracted core | met |
 | function_corners, the same ramp | 0 cycles | 0 cycles | all four | extracted core | met |
 | sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | extracted core | met |
-| code_monotonic | 0 steps | 10 steps (1 at tt, 0 at ss_hot and ss_cold) | ff_cold | extracted core | open, out of reach after three attempts |
+| code_monotonic | 0 steps | 9 steps (0 at tt, ss_hot and ss_cold) | ff_cold | extracted core | open |
 | code_count, 1 to 50 mV | at least 6 codes | 6 codes (10 to 12 elsewhere) | ff_cold | extracted core | met |
 | code_count_stretch | at least 8 codes | 6 codes | ff_cold | extracted core | missed (stretch) |
-| latency at 1 mV and zero | 5 ns | 4.86 ns (4.63 ns at ss_cold) | ss_hot | extracted core, encoder without gate delays | met |
+| latency at 1 mV and zero | 5 ns | 4.86 ns (4.62 ns at ss_cold) | ss_hot | extracted core, encoder in d_cosim without gate delays, read at the CLK fall | met |
 | offset_sigma, 30 samples | 2.5 mV | 1.52 mV (1.40 at tt, 1.19 at ss_cold) | ss_hot | extracted comparator with mismatch | met |
 | offset_sigma_stretch | 1.5 mV | 1.52 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
 | noise (estimate from .noise) | 1 mV rms | 0.37 mV rms | tt | extracted comparator | met |
-| power | 150 uW | 231.6 uW | tt | extracted core | open, out of reach after three attempts |
+| power | 150 uW | 231.8 uW | tt | extracted core | open |
 | model_agreement | 1 code | 1 code | all four | model against the extracted core | met |
-| logic_bench | 0 checks | 0 of 781 checks failed | tt | RTL and model, Icarus | met |
-| logic_reset | 0 outputs | 0 unknown outputs | tt | RTL, Icarus | met |
-| flow_setup | 0 ns or more | 0.111 ns | fast (0.117 ns at slow) | routed encoder | met |
-| flow_hold | 0 ns or more | 0.031 ns | slow | routed encoder | met |
+| logic_bench | 0 checks | 0 of 6,666 checks failed | tt | RTL and model, Icarus | met |
+| logic_reset | 0 outputs | 0 unknown outputs, three reset schedules | tt | RTL, Icarus | met |
+| flow_setup | 0 ns or more | 0.124 ns | slow (0.742 ns at fast) | routed encoder | met |
+| flow_hold | 0 ns or more | 0.311 ns | fast | routed encoder | met |
 | flow_violations | 0 | 0 | | routed encoder | met |
 | trip_mean (own row) | within 0.3 mV | 0.20 mV | ff_cold | extracted core | met |
-| overdrive_recovery (own row) | 0 cycles | 2 cycles (1 at tt) | ff_cold | extracted core | open, out of reach after three attempts |
+| overdrive_recovery (own row) | 0 cycles | 2 cycles (0 elsewhere) | ff_cold | extracted core | open |
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
+| clk_to_tend (own row) | 3.5 ns | 4.82 ns (4.58 ns at ss_cold) | ss_hot | extracted core | open |
+| tend_to_output (own row) | 1.2 ns | 1.088 ns | slow Liberty with the ss_cold ratio | routed encoder | met |
+| capture_deadline (own row) | 0 cycles | 0 cycles (2 at ss_cold, run by hand) | tt and ss_hot | capture latches, schematic | met |
 
-The misses at tt and ff_cold have one cause. The tap delay that the latency at ss_hot allows is
-short at the fast corners, so the smallest errors there decide after the deadline before TEND and
-read the zero bin (doc/corners.md). Three recorded attempts on the tap found none that tracks
-the comparator and still meets the latency at ss_hot, so code_monotonic and overdrive_recovery
-stay in `signoff/pending` (doc/design-notes.md, "Launch tracking: three attempts").
+The misses at ff_cold have one cause. The tap delay that the latency at ss_hot allows is short at
+the fast corners, so the smallest errors there decide after the deadline before TEND and read the
+zero bin (doc/corners.md). Three recorded attempts on the tap found none that tracks the
+comparator and still meets the latency at ss_hot. What closes them is a comparator that saturates
+sooner and a line that tracks it, which also brings TEND within the 3.5 ns of clk_to_tend, so
+these rows stay open in `signoff/pending` (doc/design-notes.md, "Launch tracking: three attempts").
 
 The drawn blocks each have a configuration of kind analog with their own rows, at the four corners (extracted, same run):
 

@@ -8,9 +8,10 @@ is frozen when the latch splits. A small encoder decodes the frozen taps into SI
 and VALID.
 
 Every figure below names its source (model, schematic or extracted layout) and the run that made
-it. "CI run 98dffb7" is the whole `signoff run` of every configuration inside `bash .ci/run` in a
-fresh clone of commit 98dffb7, with the comparator, done detector and delay line extracted
-(Magic, capacitance only) and the capture latches as a schematic with estimated wire loads.
+it. "CI run 98dffb7" and "CI run 713f62e" are the whole `signoff run` of every configuration inside
+`bash .ci/run` in a fresh clone of that commit, with the comparator, done detector and delay line
+extracted (Magic, capacitance only) and the capture latches as a schematic with estimated wire
+loads.
 
 ## Operation
 
@@ -81,35 +82,37 @@ which points to a slower launch replica at the low common mode. That case was no
 
 ## Results
 
-Each row of the specification with its margin, from the clean-clone CI run of commit 98dffb7
-(`bash .ci/run`, every configuration whole). "Extracted core" is the comparator, detector and
-line from their layouts with the capture latches as a schematic.
+Each row of the specification with its margin, from CI run 713f62e. "Extracted core" is the
+comparator, detector and line from their layouts with the capture latches as a schematic.
 
 | Row | Limit | Worst figure | Margin | Corner | Source |
 |---|---|---|---|---|---|
 | Offset sigma, 30 samples | 2.5 mV | 1.52 mV | 0.98 mV | ss_hot | extracted comparator with mismatch |
 | Sign at 5 mV and more, 100 cycles | 0 cycles | 0 | met | all four | extracted core |
-| Code monotonic, 1 to 50 mV | 0 steps | 10 steps (1 at tt) | missed | ff_cold | extracted core |
+| Code monotonic, 1 to 50 mV | 0 steps | 9 steps (0 elsewhere) | missed | ff_cold | extracted core |
 | Distinct codes, 1 to 50 mV | at least 6 | 6 (10 to 12 elsewhere) | 0 | ff_cold | extracted core |
-| Latency at 1 mV and zero | 5 ns | 4.86 ns | 0.14 ns | ss_hot | extracted core, encoder without gate delays |
+| Latency at 1 mV and zero | 5 ns | 4.86 ns | 0.14 ns | ss_hot | extracted core, encoder in d_cosim without gate delays |
 | Noise | 1 mV rms | 0.37 mV rms | 0.63 mV | tt | .noise estimate, extracted comparator |
-| Power | 150 uW | 231.6 uW | missed by 81.6 uW | tt | extracted core |
+| Power | 150 uW | 231.8 uW | missed by 81.8 uW | tt | extracted core |
 | Model agreement | 1 code | 1 code | 0 | all four | model against the extracted core |
 | Ramp through zero | 0 cycles | 0 | met | all four | extracted core |
-| Encoder bench | 0 failures | 0 of 781 checks | met | | RTL and model |
+| Encoder bench | 0 failures | 0 of 6,666 checks | met | | RTL and model |
 | Reset test | 0 unknown outputs | 0 | met | | RTL |
-| Set-up slack, routed encoder | 0 ns | 0.111 ns | 0.111 ns | fast | routed encoder, 5 % derate |
-| Hold slack, routed encoder | 0 ns | 0.031 ns | 0.031 ns | slow | routed encoder, 5 % derate |
+| Set-up slack, routed encoder | 0 ns | 0.124 ns | 0.124 ns | slow | routed encoder, 5 % derate |
+| Hold slack, routed encoder | 0 ns | 0.311 ns | 0.311 ns | fast | routed encoder, 5 % derate |
 | Routing violations | 0 | 0 | met | | routed encoder |
 | Trip point at nominal (own row) | within 0.3 mV | 0.20 mV | 0.10 mV | ff_cold | extracted core |
-| Recovery from 50 mV (own row) | 0 cycles | 2 (1 at tt) | missed | ff_cold | extracted core |
+| Recovery from 50 mV (own row) | 0 cycles | 2 (0 elsewhere) | missed | ff_cold | extracted core |
+| CLK to TEND (own row) | 3.5 ns | 4.82 ns | missed by 1.32 ns | ss_hot | extracted core |
+| TEND to outputs (own row) | 1.2 ns | 1.088 ns | 0.112 ns | slow Liberty with the ss_cold ratio | routed encoder, 5 % derate |
+| Capture deadline, middle codes (own row) | 0 cycles | 0 | met | tt and ss_hot | capture latches, schematic |
 
-The code rows and the recovery row miss at tt and ff_cold because the smallest errors there decide
+The code rows and the recovery row miss at ff_cold because the smallest errors there decide
 after the deadline before TEND and read the zero bin. The tap slows like a logic gate over
 corners while the latch does not, and three recorded attempts found no tap that tracks the latch
-and still meets the latency at ss_hot. The power row misses because the drawn line, its replica
-and the offset-sized comparator take more than their budget. Both stand in signoff/pending with
-their reasons.
+and still meets the latency at ss_hot. The same slow comparator puts TEND 4.82 ns after CLK at
+ss_hot. The power row misses because the drawn line, its replica and the offset-sized comparator
+take more than their budget. All four stand in signoff/pending with their reasons.
 
 ## Timing
 
@@ -121,11 +124,11 @@ sign, so only SIGN_O can still move after TEND, and that race is the subject of 
 
 | Segment | Budget | Figure | Corner | Source |
 |---|---|---|---|---|
-| CLK to TEND | 3.5 ns | 4.82 ns (4.58 ns at ss_cold) | ss_hot | latency bench, extracted core, TREE_LATENCY |
-| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns | slow Liberty with the ss_cold ratio | routed encoder, RUN_FLOW |
+| CLK to TEND | 3.5 ns | 4.82 ns (4.58 ns at ss_cold) | ss_hot | latency bench, extracted core, CI run 713f62e |
+| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run 713f62e |
 | Consumer set-up before the CLK fall | 0.2 ns | 0.19 ns | slow | sg13g2_dfrbp_1, kit Liberty |
 | Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
-| CLK to outputs in the channel bench (latency row) | 5 ns | 4.95 ns | ss_hot | extracted core, encoder in d_cosim, TREE_LATENCY |
+| CLK to outputs in the channel bench (latency row) | 5 ns | 4.86 ns | ss_hot | extracted core, encoder in d_cosim, CI run 713f62e |
 
 The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
 clock of CLK's period whose source latency runs from 2.3 ns to 3.5 ns after the CLK rise, the Q,
@@ -136,7 +139,7 @@ simulated at ss_cold and ss_hot from the kit's cell netlists (benches/cell_ratio
 
 The analog part does not meet its share yet. TEND comes 4.82 ns after CLK at ss_hot, so with the
 encoder's 1.09 ns the code of a decision near tap 16 settles about 5.9 ns after CLK there, after the
-CLK fall. The channel bench reads every cycle right at its CLK fall (the latency row, 4.95 ns), but
+CLK fall. The channel bench reads every cycle right at its CLK fall (the latency row, 4.86 ns), but
 its encoder runs in d_cosim without gate delays. The row clk_to_tend stands in signoff/pending until
 the comparator saturates sooner.
 
@@ -217,12 +220,12 @@ encodes its first cycle after the CLK rise at 5 ns in the function rows' ramp at
 | Done detector | 267 | drawn, layout/nectime_done.tcl |
 | Delay line with replica, bias and TEND | 11233 | drawn, layout/nectime_dline.tcl |
 | Capture latches | | schematic, not drawn |
-| Encoder, standard cells (187 cells) | 2642 | routed, `make flow` on commit bfc03c6 |
-| Encoder, core | 9117 | same run, 25 % core utilisation |
-| Encoder, die (132 um x 132 um) | 17429 | same run |
+| Encoder, standard cells (91 cells) | 1034 | routed, flow bench of CI run 713f62e |
+| Encoder, core (about 85 um x 83 um, snapped to the rows) | 7025 | same run |
+| Encoder, die (120 um x 120 um) | 14400 | same run |
 
 The drawn blocks' areas are the figures that the sign-off tool reports for their configurations in
-the clean-clone CI run of commit 98dffb7.
+CI run 713f62e. The encoder's die is set by the platform's power straps, not by its cells.
 
 ## Error budget
 
@@ -254,7 +257,7 @@ gives each source as one sigma at the corner where it is largest, at errors of 5
 ## Model
 
 model/nectime_model.sv is a real-number SystemVerilog model of the analog part, run in Icarus
-behind the unchanged encoder. Its parameters come from block runs at each corner inside the model
+behind the encoder. Its parameters come from block runs at each corner inside the model
 bench (doc/model.md). The bench also runs the channel's own sweep of 16 errors from 1 to 50 mV from
 the trip point, and the model agrees with it within one code at every corner. `make transfer` sweeps
 the model from -60 to +60 mV in 0.1 mV steps at each corner with 30 offset samples and noise, and
@@ -284,4 +287,4 @@ parameters of commit 4690181).
 ![Routed encoder](encoder_layout.png)
 
 The drawn blocks from `make layout-png` (commit 61a1290's layout scripts) and the routed encoder
-from `make flow-png` (commit bfc03c6).
+from `make flow-png` (the flow of CI run 713f62e).
