@@ -12,8 +12,8 @@ namespace eval channel {
 
 # DECODE EVERY CLOCK CYCLE
 # One dict per CLK rise that has a whole period after it: its time, the input
-# at the edge, whether DONE and TEND rose before the CLK fall, the first TEND
-# rise in the period, and the outputs read at the CLK fall. The capture latches
+# at the edge, whether DONE rose before the CLK fall, the first TEND rise in
+# the period, and the outputs read at the CLK fall. The capture latches
 # clear after the fall, and the code with them.
 proc channel::cycles {table} {
     variable sample_share
@@ -32,11 +32,10 @@ proc channel::cycles {table} {
         set mag [expr {8 * [dict get $bits mag3] + 4 * [dict get $bits mag2] + 2 * [dict get $bits mag1] + [dict get $bits mag0]}]
         set decided [llength [trace::crossings $times [dict get $table done] $level rise $start $sample]]
         set strobes [trace::crossings $times [dict get $table tend] $level rise $start [expr {$start + $period}]]
-        set strobed [llength [trace::crossings $times [dict get $table tend] $level rise $start $sample]]
         lappend found [dict create start $start sample $sample period $period \
             dv [trace::at $times [dict get $table dvin] $start] \
             sign [dict get $bits sign_o] mag $mag valid [dict get $bits valid] \
-            decided [expr {$decided > 0}] strobed [expr {$strobed > 0}] \
+            decided [expr {$decided > 0}] \
             tend [expr {[llength $strobes] ? [lindex $strobes 0] - $start : ""}]]
     }
     return $found
