@@ -13,12 +13,6 @@ VDDB VDDB 0 {vdd}
 * CLOCK
 VCLK CLK 0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)
 
-* VBL BRANCH AS IN THE DELAY LINE
-IREF VDDB IREF 10u
-XMB1 IREF IREF 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XMB2 VBL IREF 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XMB3 VBL VBL VDDB VDDB sg13_lv_pmos w=2u l=1u ng=1
-XCB VDDB VBL cap_cmim w=10u l=10u
 
 * INPUTS
 * V_FB steps at each CLK fall: a warm-up cycle, +-300 +-100 +-50 +-20 +-10 +-5
@@ -53,7 +47,7 @@ CFB INP 0 0.5p
 CREF INN 0 0.5p
 
 * DEVICES UNDER TEST
-XCOMP VDDC 0 CLK INP INN VBL OUTP OUTN nectime_comp
+XCOMP VDDC 0 CLK INP INN OUTP OUTN nectime_comp
 XDONE VDDD 0 OUTP OUTN DONE SIGN nectime_done
 
 * LOADS
@@ -66,7 +60,7 @@ XCSIGN SIGN 0 cparasitic c=5f $ estimated encoder input and wire
 
 .control
 set num_threads=1
-save v(vddc) v(vddd) v(clk) v(inp) v(inn) v(outp) v(outn) v(done) v(sign) v(vbl) i(vddc) i(vddd) i(vddb) v(xcomp.dip) v(xcomp.din) v(xcomp.lat)
+save v(vddc) v(vddd) v(clk) v(inp) v(inn) v(outp) v(outn) v(done) v(sign) i(vddc) i(vddd) v(xcomp.dip) v(xcomp.din) v(xcomp.lat)
 run
 
 let vh = 0.5*v(vddc)[0]
@@ -118,7 +112,8 @@ let tau = mean((x - xmean)*(tsmall - ymean))/mean((x - xmean)*(x - xmean))
 let t0 = ymean + tau*(ln(1/50m) - xmean)
 let t_sat = (tdec[0] + tdec[1])/2
 let vknee_mv = 50*exp((t0 - t_sat)/tau)
-print tau t0 t_sat vknee_mv
+let t_sat_ns = 1e9*t_sat
+print tau t0 t_sat t_sat_ns vknee_mv
 
 * POWER OVER WHOLE CYCLES
 * The twelve cycles from 50 mV down and the three zero cycles are averaged

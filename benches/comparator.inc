@@ -2,18 +2,10 @@
 .include ../cells/nectime_comp.spice
 .include ../cells/nectime_done.spice
 
-* SUPPLIES AND BIAS
-* VBL comes from a copy of the delay line's bias: the IREF diode, a 1:1 NMOS
-* copy and the PMOS diode of the latch tail, with the line's decoupling.
+* SUPPLIES
+* The comparator takes no bias: its latch tail is a switch.
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
-IBIAS BIASP 0 10u
-XMBIAS BIASP BIASP VDDB VDDB sg13_lv_pmos w=4u l=2u ng=1
-XMIREF IREF BIASP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMNREF IREF IREF 0 0 sg13_lv_nmos w=0.5u l=1u ng=1
-XMNL VBL IREF 0 0 sg13_lv_nmos w=0.5u l=1u ng=1
-XMPL VBL VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XCBL VBL VDD cap_cmim w=20u l=20u
 
 * CLOCK
 * CLK starts low, so the operating point is the reset state.
@@ -29,11 +21,10 @@ RFB FBSRC VFB 1k
 CFB VFB 0 0.5p
 
 * COMPARATOR AND ITS LOADS
-XCOMP VDD 0 CLK VFB VREF VBL OUTP OUTN nectime_comp
+XCOMP VDD 0 CLK VFB VREF OUTP OUTN nectime_comp
 XDETECT VDD 0 OUTP OUTN DONE SIGN nectime_done
 XWIRE_OUTP OUTP 0 cparasitic c=2f
 XWIRE_OUTN OUTN 0 cparasitic c=2f
-XWIRE_VBL VBL 0 cparasitic c=10f
 XLOAD_DONE DONE 0 cparasitic c=45f $ 16 capture-latch enables and the DONE wire
 XLOAD_SIGN SIGN 0 cparasitic c=5f
 

@@ -1,4 +1,4 @@
-.subckt nectime_comp VDD VSS CLK INP INN VBL OUTP OUTN
+.subckt nectime_comp VDD VSS CLK INP INN OUTP OUTN
 
 * CLOCK BUFFER
 XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ light load on the shared clock pin
@@ -42,20 +42,21 @@ XMIB10 DIN INN TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
 XMIA10 DIP INP TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
 
 * STAGE 2 TAIL
-* Each unit copies the delay line's VBL diode (10 uA), so tau follows t_d.
-XMS1 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
-XMS2 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
-XMS3 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
-XMS4 SRC VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ unit of the VBL mirror
-XMSW LAT CLKB SRC VDD sg13_lv_pmos w=6u l=0.13u ng=1 $ low drop, leaves the VBL units their headroom
+* A switch to VDD, not a current source. While the outputs are low the latch
+* PMOS see nearly all of VDD and charge them several times faster than the
+* 40 uA VBL tail did; at the metastable level they see little, so the climb
+* current is well above the regeneration current (the climb of the current
+* source took 1.6 of 2.15 ns at tt). t_sat at 300 mV: 0.84 ns at tt and
+* 1.33 ns at ss_hot on the schematic, against 1.67 and 2.17 ns before.
+XMSW LAT CLKB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 $ low drop, so the latch PMOS and not the switch set the climb
 
 * LATCH
-* The latch devices' own capacitance is the load (no MIM). The PMOS are wide
-* for a low VSG: at ss_hot and 1.08 V a 3 um PMOS at L = 0.5 um pushed the
-* tail units into triode at the metastable point, and inputs below 0.1 mV were
-* still undecided 4.8 ns after CLK.
-XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=6u l=0.35u ng=2 $ 2.1 um^2, 1.5 mV, L off minimum against the roll-off spread
-XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=6u l=0.35u ng=2 $ 2.1 um^2, 1.5 mV, L off minimum against the roll-off spread
+* The latch devices' own capacitance is the load (no MIM). With the switched
+* tail the PMOS width sets the crowbar current at the metastable level: at
+* 6 um the comparator took 68 uW at tt (mixed input) and 83 uW with a zero
+* input, at 3 um 61 and 72 uW, with t_sat 0.08 ns longer.
+XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=3u l=0.35u ng=2 $ 1.05 um^2, L off minimum against the roll-off spread
+XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=3u l=0.35u ng=2 $ 1.05 um^2, L off minimum against the roll-off spread
 XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=4u l=0.35u ng=1 $ 1.4 um^2, metastable point near 0.38 V at tt
 XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=4u l=0.35u ng=1 $ 1.4 um^2, metastable point near 0.38 V at tt
 

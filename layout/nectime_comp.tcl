@@ -32,21 +32,18 @@ set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 # The channel's tracks run DIP, OUTP, CLKD, CLKB, OUTN, DIN, so each output lies
 # between its own DI node and one clock track. With OUTP beside DIN and CLKD and
 # OUTN beside CLKB and TAIL, the drawn comparator tripped 0.36 mV from zero at
-# tt. SRC and VBL stay two tracks away from the outputs, because their
-# coupling to one output and not the other also gave a systematic offset.
+# tt. LAT stays off the output tracks, because a tail node (SRC and VBL
+# of the earlier current-source tail) coupled to one output and not the other
+# gave a systematic offset.
 set core {
     {XMPK1 XMNK1}
-    {XMS3 -}
-    {XMC1 -}
-    {XMS1 XMR1}
+    {XMC1 XMR1}
     {{XMLP1/1 flip} {XMLN1 flip}}
     {XMLP1/2 -}
     {XMSW XMT1}
     {{XMLP2/2 flip} -}
     {XMLP2/1 XMLN2}
-    {{XMS2 flip} {XMR2 flip}}
-    {{XMC2 flip} -}
-    {{XMS4 flip} -}
+    {{XMC2 flip} {XMR2 flip}}
     {{XMPK2 flip} {XMNK2 flip}}
 }
 
@@ -58,12 +55,12 @@ set lower [layout::build nectime_comp_pair_lower nectime_comp $spice [fingers $l
 set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $upper_pair] \
     [list devices $upper_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIN DIP}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
-    {devices {XMPK* XMNK* XMC* XMT* XMS* XML* XMR*} share {OUTP OUTN} alone TAIL
+    {devices {XMPK* XMNK* XMC* XMT* XMSW XML* XMR*} share {OUTP OUTN} alone TAIL
         first {DIP OUTP CLKD CLKB OUTN DIN TAIL}}]
 # INP and INN reach only the two pair rows, so their straps are set apart by hand.
 set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
-    {VDD VSS CLK INP INN VBL OUTP OUTN} [list INP [expr {$middle - 3.0}] INN [expr {$middle + 3.0}]]] width height
+    {VDD VSS CLK INP INN OUTP OUTN} [list INP [expr {$middle - 3.0}] INN [expr {$middle + 3.0}]]] width height
 puts [format "nectime_comp: %.2f um x %.2f um" $width $height]
 save nectime_comp
 gds write nectime_comp

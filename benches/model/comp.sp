@@ -5,19 +5,7 @@ nectime model fit: comparator and done detector, decision time against input
 
 * SUPPLIES
 VDD VDD 0 {vdd}
-VDDB VDDB 0 {vdd} $ bench clock driver and bias mirror
-
-* BIAS
-* The delay line's own IREF diode and VBL branch, so the latch tail sees the current it has in
-* the channel.
-IBIAS BIASP 0 10u
-XMBIAS BIASP BIASP VDDB VDDB sg13_lv_pmos w=4u l=2u ng=1
-XMIREF IREF BIASP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMNREF IREF IREF 0 0 sg13_lv_nmos w=0.5u l=1u ng=1
-XMNL VBL IREF 0 0 sg13_lv_nmos w=0.25u l=1u ng=1
-XMPL VBL VBL VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-XCBL VBL VDD cap_cmim w=20u l=20u
-XCBN IREF 0 cap_cmim w=20u l=20u
+VDDB VDDB 0 {vdd} $ bench clock driver
 
 * CLOCK
 * The channel's clock driver, so CLK has the edge that the channel sees.
@@ -43,7 +31,7 @@ CFB VFB 0 0.5p
 
 * BLOCKS
 * The capture latches are the detector's load, as in the channel, with their taps and TEND low.
-XCOMP VDD 0 CLK VFB VREF VBL OUTP OUTN nectime_comp
+XCOMP VDD 0 CLK VFB VREF OUTP OUTN nectime_comp
 XDETECT VDD 0 OUTP OUTN DECIDED SIGN nectime_done
 XCAPTURE VDD 0 DECIDED 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
 + Q13 Q14 Q15 Q16 DONEQ nectime_capture
@@ -52,7 +40,6 @@ XCAPTURE VDD 0 DECIDED 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
 * The channel's own estimates on the same routes.
 XWIRE_DECIDED DECIDED 0 cparasitic c=20f
 XWIRE_DONEQ DONEQ 0 cparasitic c=5f
-XWIRE_VBL VBL 0 cparasitic c=10f
 XWIRE_OUTP OUTP 0 cparasitic c=2f
 XWIRE_OUTN OUTN 0 cparasitic c=2f
 CSIGN SIGN 0 5f $ encoder input
