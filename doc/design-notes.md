@@ -1005,3 +1005,59 @@ benches/flop_tau.sp passed its lead in one parameter, so its points 1e-5 ps from
 | ss_hot | 197.3 | 113.1 | 19.0 | 245 |
 | ss_cold | 201.1 | 183.7 | 123.2 | 252 |
 | ff_cold | 107.1 | 35.0 | 6.7 | 101 |
+
+## Where t_sat went: the latch's climb
+
+We timed the comparator with its detector on the extracted comparator, with the comparator bench's loads (45 fF on DONE, 1 kOhm and 0.5 pF on each pin), for +300 mV and -300 mV after a warm-up cycle. The deck was a scratch copy of benches/comp_tau.sp with CLKD, DIP, DIN, LAT and the outputs saved, run with `signoff sim` on a scratch copy of signoff/nectime_comp.toml at commit cc3cea2 (current-source tail). Times are from the CLK rise at VDD/2, the winning side's nodes, in ns:
+
+| Event | tt +300 | tt -300 | ss_hot +300 | ss_hot -300 |
+|---|---|---|---|---|
+| CLKD at VDD/2 | 0.10 | 0.10 | 0.15 | 0.15 |
+| winning DI node at VDD/2 | 0.44 | 0.56 | 0.74 | 0.87 |
+| winning output at 0.3 V | 0.97 | 1.07 | 1.41 | 1.44 |
+| winning output at VDD/2 | 1.29 | 1.38 | 1.73 | 1.73 |
+| DONE at VDD/2 | 1.72 | 1.82 | 2.36 | 2.36 |
+
+LAT rose within 0.1 ns of the CLK rise, so the tail was on long before the reset devices let go. At ss_hot 0.67 ns went from the DI node at VDD/2 to the output at 0.3 V, and another 0.95 ns from there to DONE, with the winning output slewing at about 1 V/ns on the 40 uA tail into some 50 fF. The climb and the slew on the tail current were two thirds of t_sat, as the review found. This bench reads less than the channel did (2.15 and 2.98 ns), because the channel carries the capture latches and its own wiring on DONE.
+
+## Switched stage-2 tail
+
+We tried each lever for t_sat alone in one short schematic deck (scratch, build/levers), the comparator with its detector, 5 fF on each output and 45 fF on DONE, cycles at +300, -300, +1, -1, 0 and 0 mV, at the four corners. Comparator power is over the four decided cycles (mixed) and over the two zero cycles:
+
+| Lever | t_sat tt (ns) | t_sat ss_hot | t_sat ss_cold | t_sat ff_cold | t(1 mV) - t_sat, tt | Power tt, mixed / zero (uW) |
+|---|---|---|---|---|---|---|
+| current-source tail, 40 uA (as drawn) | 1.67 | 2.17 | 1.93 | 1.45 | 0.67 | 51.7 / 58.3 |
+| outputs reset to a shared NMOS diode | 1.59 | 2.17 | 2.03 | 1.35 | 0.41 | 49.2 / 55.1 |
+| the same with 0.15 pF on the diode | 1.47 | 2.01 | 1.81 | 1.27 | 0.58 | 49.0 / 55.2 |
+| current-source tail, 80 uA | 1.17 | 1.66 | 1.41 | 0.94 | 0.57 | 55.2 / 64.4 |
+| diode reset with 80 uA | 1.24 | 1.82 | 1.70 | 0.93 | 0.30 | 50.9 / 58.5 |
+| switch to VDD, latch PMOS 6 um | 0.77 | 1.19 | 0.99 | 0.54 | 0.42 | 68.2 / 83.3 |
+| switch to VDD, latch PMOS 3 um | 0.84 | 1.33 | 1.08 | 0.59 | 0.46 | 61.3 / 72.5 |
+| 2 um switch, latch PMOS 6 um | 0.87 | 1.36 | 1.14 | 0.60 | 0.48 | 59.4 / 71.8 |
+
+Resetting the outputs to a diode did little, because the shared diode node rose to 0.3 to 0.4 V with the tail current while both reset devices still conducted, and held the two outputs together through the handover. A larger current-source tail only scaled the slew. Only the switch reached the budget, because the latch PMOS see nearly all of VDD while the outputs are low and charge them at several times the regeneration current. Its cost is the crowbar current at the metastable level, which the PMOS width sets, so we took the 3 um PMOS. The offset search (`signoff sim` of benches/offset.sp on a scratch schematic configuration, 30 samples at tt) gave 2.09 mV for the current-source tail, 1.86 mV with the 6 um PMOS and 1.64 mV with the 3 um PMOS: the stronger latch took the handover no worse.
+
+The switch also removes the comparator's only use of VBL, so the comparator has no bias input now.
+
+On the extracted comparator (`signoff run signoff/nectime_comp.toml` at commit 7f94685, benches/comp_tau.sp):
+
+| Corner | t_sat (ns) | tau (ps) | Comparator power (uW, worse of mixed and zero) | Current at the metastable point (uA) |
+|---|---|---|---|---|
+| tt | 0.940 | 90.6 | 76.6 | 155 |
+| ss_hot | 1.482 | 146.8 | 61.6 | 123 |
+| ss_cold | 1.199 | 138.8 | 54.3 | 103 |
+| ff_cold | 0.656 | 59.4 | 98.5 | 152 |
+
+The chain deck above, rerun on commit 7f94685, now reads (ns):
+
+| Event | tt +300 | tt -300 | ss_hot +300 | ss_hot -300 |
+|---|---|---|---|---|
+| CLKD at VDD/2 | 0.09 | 0.09 | 0.14 | 0.14 |
+| winning DI node at VDD/2 | 0.44 | 0.56 | 0.73 | 0.86 |
+| winning output at 0.3 V | 0.51 | 0.62 | 0.83 | 0.94 |
+| winning output at VDD/2 | 0.61 | 0.72 | 0.98 | 1.08 |
+| DONE at VDD/2 | 0.88 | 1.00 | 1.44 | 1.53 |
+
+The climb is gone: the output reaches 0.3 V within 0.1 ns of its DI node at VDD/2. The largest parts left at ss_hot are stage 1's fall (0.59 ns from CLKD) and the detector (0.46 ns from the output at VDD/2 to DONE), which is the next lever if t_sat needs margin at ss_hot.
+
+The planted fault on the tail became the same kind of slip in the new tail: tests/faults/tail_narrow.patch draws the switch 1 um wide, so the switch limits the climb again (t_sat 1.66 ns at ss_hot on the schematic lever deck), and the new row comp_t_sat must catch it.
