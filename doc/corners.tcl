@@ -16,7 +16,7 @@ catch {exec {*}$command 2>@1} text
 set revision [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain -- cells benches meas]] ne "" ? ", with uncommitted changes" : ""}]
 
-set names {tau_ps t_d_ps ratio t_sat_ps v_knee_mv n_1mv tap_50mv tap_1mv tap16_tend_ns clk_tend_ns wrong_signs}
+set names {tau_ps t_d_ps ratio t_sat_ps lead_ps v_knee_mv n_1mv_launch tap_50mv tap_1mv tap16_tend_ns clk_tend_ns wrong_signs}
 set failed {}
 foreach corner $corners {
     if {![regexp -line "^track $corner: (.*)$" $text -> line]} {
@@ -43,14 +43,15 @@ puts ""
 puts "The comparator decides at t_sat + tau ln(V_knee / |dV|) below its knee. tau is fitted from the"
 puts "decision times (CLK to the captured DONE) over 1 to 10 mV of both polarities, t_sat is the later decision at"
 puts "300 mV, and V_knee is where the fitted law meets t_sat. t_d is the mean tap delay from tap 1 to"
-puts "tap 16. N_1mV = (tau / t_d) ln(V_knee / 1 mV) counts the tap delays from t_sat, where the launch"
-puts "replica starts the line, to the 1 mV decision, and must lie between 9 and 14. The landing taps are"
+puts "tap 16. The lead is LAUNCH, where the replica starts the line, less the comparator's DONE at 300 mV,"
+puts "both signs averaged, and must be the same at every corner within half a tap delay. N_1mV counts the"
+puts "tap delays from LAUNCH to the captured 1 mV decision and must lie between 9 and 14. The landing taps are"
 puts "the most taps passed at 50 mV and at 1 mV by either polarity. Every 1 mV cycle follows 50 mV of"
 puts "the other sign. CLK to TEND is the latest strobe after its clock edge, and the last column counts the cycles of"
 puts "1 mV or more read with the wrong sign."
 puts ""
-puts "| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | V_knee (mV) | N_1mV | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | CLK to TEND (ns) | wrong signs |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
+puts "| Corner | tau (ps) | t_d (ps) | tau/t_d | t_sat (ps) | lead (ps) | V_knee (mV) | N_1mV from LAUNCH | tap at 50 mV | tap at 1 mV | tap 16 to TEND (ns) | CLK to TEND (ns) | wrong signs |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set row "| $corner |"
     foreach name $names {
@@ -67,10 +68,18 @@ dict for {corner reason} $failed {
     puts "The measurement failed at $corner: $reason."
 }
 set measured [lmap corner $corners {expr {[dict exists $failed $corner] ? [continue] : $corner}}]
-set outside [lmap corner $measured {expr {$figure($corner,n_1mv) < 9 || $figure($corner,n_1mv) > 14 ? $corner : [continue]}}]
+set outside [lmap corner $measured {expr {$figure($corner,n_1mv_launch) < 9 || $figure($corner,n_1mv_launch) > 14 ? $corner : [continue]}}]
 set late [lmap corner $measured {expr {$figure($corner,tap_1mv) > 13 ? $corner : [continue]}}]
 set unread [lmap corner $measured {expr {$figure($corner,tap_1mv) == 0 ? $corner : [continue]}}]
-set short [lmap corner $measured {expr {$figure($corner,tap16_tend_ns) < 0.3 && $corner eq "ss_cold" ? $corner : [continue]}}]
+set short [lmap corner $measured {expr {$figure($corner,tap16_tend_ns) <= 0 ? $corner : [continue]}}]
+set slow [lmap corner $measured {expr {$figure($corner,clk_tend_ns) > 3.5 && $corner in {ss_hot ss_cold} ? $corner : [continue]}}]
+set spread 0
+if {[llength $measured] > 1} {
+    set leads [lmap corner $measured {set figure($corner,lead_ps)}]
+    set taps [lmap corner $measured {set figure($corner,t_d_ps)}]
+    set spread [expr {[tcl::mathfunc::max {*}$leads] - [tcl::mathfunc::min {*}$leads]}]
+    set half [expr {[tcl::mathfunc::min {*}$taps] / 2}]
+}
 if {[llength $outside]} {
     puts "N_1mV lies outside 9 to 14 at [join $outside {, }]."
 }
@@ -81,9 +90,17 @@ if {[llength $unread]} {
     puts "1 mV decides after TEND and reads the zero bin at [join $unread {, }]."
 }
 if {[llength $short]} {
-    puts "TEND comes less than 0.3 ns after tap 16 at ss_cold."
+    puts "TEND does not come after tap 16 at [join $short {, }]."
 }
-if {![dict size $failed] && ![llength $outside] && ![llength $late] && ![llength $unread] && ![llength $short]} {
-    puts "N_1mV lies between 9 and 14 and 1 mV lands by tap 13 at every corner, and TEND comes at least"
-    puts "0.3 ns after tap 16 at ss_cold."
+if {[llength $slow]} {
+    puts "CLK to TEND is over 3.5 ns at [join $slow {, }]."
+}
+set uneven [expr {[llength $measured] > 1 && $spread > $half}]
+if {$uneven} {
+    puts [format "The lead spreads over %.1f ps, more than half the shortest tap delay (%.1f ps)." $spread $half]
+}
+if {![dict size $failed] && ![llength $outside] && ![llength $late] && ![llength $unread] && ![llength $short]
+        && ![llength $slow] && !$uneven} {
+    puts [format "N_1mV lies between 9 and 14 and 1 mV lands by tap 13 at every corner, the lead spreads over %.1f ps" $spread]
+    puts "(at most half the shortest tap delay), TEND comes after tap 16, and CLK to TEND is at most 3.5 ns at ss."
 }
