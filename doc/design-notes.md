@@ -1061,3 +1061,20 @@ The chain deck above, rerun on commit 7f94685, now reads (ns):
 The climb is gone: the output reaches 0.3 V within 0.1 ns of its DI node at VDD/2. The largest parts left at ss_hot are stage 1's fall (0.59 ns from CLKD) and the detector (0.46 ns from the output at VDD/2 to DONE), which is the next lever if t_sat needs margin at ss_hot.
 
 The planted fault on the tail became the same kind of slip in the new tail: tests/faults/tail_narrow.patch draws the switch 1 um wide, so the switch limits the climb again (t_sat 1.66 ns at ss_hot on the schematic lever deck), and the new row comp_t_sat must catch it.
+
+### Offset of the switched-tail comparator
+
+A latch that climbs fast regenerates its own mismatch sooner, so the offset was run again. `signoff sim signoff/nectime.toml offset` on commit 7f94685 (extracted comparator, 30 mismatch samples) gave a sigma of 1.36 mV at tt, 1.60 mV at ss_hot and 1.29 mV at ss_cold, against 1.40, 1.52 and 1.19 mV for the current-source tail. For the breakdown, scratch schematic copies of the comparator and detector set mm_ok=0 on every device outside one group, and the same offset bench ran 30 samples at tt for each:
+
+| Group | Current-source tail (4 seeds, cell of 6fe45eb) | Switched tail (30 samples, cell of 7f94685) |
+|---|---|---|
+| Input pair | 0.74 mV | 1.00 mV |
+| Stage-1 tail, precharge and clock buffer | 0.02 mV | 0.02 mV |
+| Latch PMOS | 0.97 mV | 0.56 mV |
+| Latch NMOS | 0.18 mV | 0.10 mV |
+| Reset devices | 0.40 mV | 0.81 mV |
+| Stage-2 tail switch | 0.00 mV | 0.00 mV |
+| Done detector | 0.13 mV | 0.03 mV |
+| All devices, schematic | not run | 1.64 mV |
+
+The latch PMOS now matter less, because they see nearly all of VDD during the handover and their threshold mismatch is a smaller part of their current. The reset devices matter more: the outputs now rise within 0.1 ns of the DI nodes passing VDD/2, so the imbalance is made while the reset devices are still in their sensitive range. The root sum of the groups is 1.41 mV; the two columns come from different sample counts, so only their order of size compares.
