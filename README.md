@@ -10,9 +10,9 @@ well-matched comparator in place of a window flash.
 
 ```
 CLK --+--> nectime_comp --OUTP/OUTN--> nectime_done --DONE--> nectime_capture --Q[1..16]--+
-      |      ^ VFB, VREF     ^ VBL           | SIGN             ^ TAP[1..16]              |
-      |      |               |               v                  |                         v
-      +--> nectime_dline (launch replica, 16 taps, guard taps) --+----- TEND ------> rtl/nectime_enc.sv
+      |      ^ VFB, VREF                     | SIGN             ^ TAP[1..16]              |
+      |                                      v                  |                         v
+      +--> nectime_dline (launch replica, 16 taps, guard gates) --+----- TEND ------> rtl/nectime_enc.sv
              ^ IREF (10 uA)                                                  SIGN_O, MAG[3:0], VALID
 ```
 
@@ -88,9 +88,9 @@ on the schematic before the blocks were drawn, are in `doc/crossings.md`.
 
 | Block | File | Ports |
 |---|---|---|
-| Comparator | cells/nectime_comp.spice | VDD VSS CLK INP INN VBL OUTP OUTN |
+| Comparator | cells/nectime_comp.spice | VDD VSS CLK INP INN OUTP OUTN |
 | Done detector | cells/nectime_done.spice | VDD VSS OUTP OUTN DONE SIGN |
-| Delay line | cells/nectime_dline.spice | VDD VSS CLK VFB VREF IREF VBL TAP1..TAP16 TEND |
+| Delay line | cells/nectime_dline.spice | VDD VSS CLK VFB VREF IREF TAP1..TAP16 TEND |
 | Capture latches | cells/nectime_capture.spice | VDD VSS DONE TEND TAP1..TAP16 Q1..Q16 DONEQ |
 | Channel | cells/nectime_channel.spice | VDD VSS CLK VFB VREF IREF DONE SIGN Q1..Q16 TEND |
 | Encoder | rtl/nectime_enc.sv | clk tend rst_n done sign q[15:0], sign_o mag[3:0] valid |
