@@ -12,7 +12,7 @@ well-matched comparator in place of a window flash.
 CLK --+--> nectime_comp --OUTP/OUTN--> nectime_done --DONE--> nectime_capture --Q[1..16]--+
       |      ^ VFB, VREF                     | SIGN             ^ TAP[1..16]              |
       |                                      v                  |                         v
-      +--> nectime_dline (launch replica, 16 taps, guard gates) --+----- TEND ------> rtl/nectime_enc.sv
+      +--> nectime_dline (launch replica, 16 taps, guard gates) -+----- TEND ------> rtl/nectime_enc.sv
              ^ IREF (10 uA)                                                  SIGN_O, MAG[3:0], VALID
 ```
 
