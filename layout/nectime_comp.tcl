@@ -23,28 +23,26 @@ set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 
 # STAGE 2, CLOCK BUFFER, TAIL AND PRECHARGE
 # Mirrored about the middle column, the OUTP and DIP side on the left and the
-# OUTN and DIN side on the right, so that the two sides carry the same wiring.
-# PMOS stand over NMOS that share their gate or a drain net. The latch sits
-# next to the middle column to keep OUTP and OUTN short, and the two fingers
-# of each latch PMOS share a drain riser. The clock buffer stands at the two
-# ends, because next to a precharge device its CLK and CLKB risers coupled
-# to one DI node and not the other.
-# The channel's tracks run DIP, OUTP, CLKD, CLKB, OUTN, DIN, so each output lies
-# between its own DI node and one clock track. With OUTP beside DIN and CLKD and
-# OUTN beside CLKB and TAIL, the drawn comparator tripped 0.36 mV from zero at
-# tt. LAT stays off the output tracks, because a tail node (SRC and VBL
-# of the earlier current-source tail) coupled to one output and not the other
-# gave a systematic offset.
+# OUTN and DIN side on the right. Precharge and reset devices stand at the two
+# ends with their rail contacts outward, the latch next to them, and the clock
+# buffer and both tails in the middle, so CLKD and CLKB reach DIP and DIN only
+# through the symmetric CLKD track and the precharge gates. The first inverter
+# stands on the middle column, so the CLK riser lies on the axis. A clock
+# buffer at the two ends put CLK beside DIP and CLKD beside DIN, and the drawn
+# comparator tripped 0.22 mV from zero at tt.
+# The channel runs DIP, OUTP and DIN on one track, then CLKD, OUTN and CLKB, so
+# CLKD lies between the two outputs and couples to both alike. The short
+# middle nets get tracks of their own to keep them off the DI track.
 set core {
-    {XMPK1 XMNK1}
-    {XMC1 XMR1}
+    {XMC1 {XMR1 flip}}
     {{XMLP1/1 flip} {XMLN1 flip}}
     {XMLP1/2 -}
-    {XMSW XMT1}
+    {{XMPK2 flip} {XMNK2 flip}}
+    {XMPK1 XMNK1}
+    {{XMSW flip} XMT1}
     {{XMLP2/2 flip} -}
     {XMLP2/1 XMLN2}
-    {{XMC2 flip} {XMR2 flip}}
-    {{XMPK2 flip} {XMNK2 flip}}
+    {{XMC2 flip} XMR2}
 }
 
 set out [lindex $argv end]
@@ -55,8 +53,8 @@ set lower [layout::build nectime_comp_pair_lower nectime_comp $spice [fingers $l
 set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $upper_pair] \
     [list devices $upper_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIN DIP}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
-    {devices {XMPK* XMNK* XMC* XMT* XMSW XML* XMR*} share {OUTP OUTN} alone TAIL
-        first {DIP OUTP CLKD CLKB OUTN DIN TAIL}}]
+    {devices {XMPK* XMNK* XMC* XMT* XMSW XML* XMR*} share {OUTP OUTN} alone {CLK CLKB TAIL LAT}
+        first {DIP DIN OUTP CLKD OUTN CLKB CLK TAIL LAT}}]
 # INP and INN reach only the two pair rows, so their straps are set apart by hand.
 set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
