@@ -23,16 +23,17 @@ set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 
 # STAGE 2, CLOCK BUFFER, TAIL AND PRECHARGE
 # Mirrored about the middle column, the OUTP and DIP side on the left and the
-# OUTN and DIN side on the right. Precharge and reset devices stand at the two
-# ends with their rail contacts outward, the latch next to them, and the clock
-# buffer and both tails in the middle, so CLKD and CLKB reach DIP and DIN only
-# through the symmetric CLKD track and the precharge gates. The first inverter
-# stands on the middle column, so the CLK riser lies on the axis. A clock
-# buffer at the two ends put CLK beside DIP and CLKD beside DIN, and the drawn
-# comparator tripped 0.22 mV from zero at tt.
-# The channel runs DIP, OUTP and DIN on one track, then CLKD, OUTN and CLKB, so
-# CLKD lies between the two outputs and couples to both alike. The short
-# middle nets get tracks of their own to keep them off the DI track.
+# OUTN and DIN side on the right. The precharge and reset devices stand at the
+# two ends with their rail contacts outward, the latch next to them, and the
+# clock buffer and both tails in the middle, the first inverter on the middle
+# column. A clock buffer split over the two ends put CLK beside DIP and CLKD
+# beside DIN, and the drawn comparator tripped 0.22 mV from zero at tt.
+# The channel's tracks run DIP and DIN on one track, then OUTP, CLK, OUTN, TAIL,
+# LAT, CLKD and CLKB. The outputs lie on either side of the short CLK track and
+# the long clock tracks three or more tracks above them, so every clock couples
+# to DIP and DIN, and to OUTP and OUTN, alike. CLKD between the outputs did so
+# too but added 1.5 fF to each. Every other net gets a track of its own, which
+# keeps the middle of the DI track free.
 set core {
     {XMC1 {XMR1 flip}}
     {{XMLP1/1 flip} {XMLN1 flip}}
@@ -53,8 +54,8 @@ set lower [layout::build nectime_comp_pair_lower nectime_comp $spice [fingers $l
 set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $upper_pair] \
     [list devices $upper_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIN DIP}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
-    {devices {XMPK* XMNK* XMC* XMT* XMSW XML* XMR*} share {OUTP OUTN} alone {CLK CLKB TAIL LAT}
-        first {DIP DIN OUTP CLKD OUTN CLKB CLK TAIL LAT}}]
+    {devices {XMPK* XMNK* XMC* XMT* XMSW XML* XMR*} share {OUTP OUTN}
+        alone {OUTP OUTN CLK CLKB TAIL LAT} first {DIP DIN OUTP CLK OUTN TAIL CLKB LAT CLKD}}]
 # INP and INN reach only the two pair rows, so their straps are set apart by hand.
 set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
