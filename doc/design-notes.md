@@ -1078,3 +1078,68 @@ A latch that climbs fast regenerates its own mismatch sooner, so the offset was 
 | All devices, schematic | not run | 1.64 mV |
 
 The latch PMOS now matter less, because they see nearly all of VDD during the handover and their threshold mismatch is a smaller part of their current. The reset devices matter more: the outputs now rise within 0.1 ns of the DI nodes passing VDD/2, so the imbalance is made while the reset devices are still in their sensitive range. The root sum of the groups is 1.41 mV; the two columns come from different sample counts, so only their order of size compares.
+
+## Systematic offset of the mirrored comparator core
+
+Commit 7f94685 took the four VBL tail units and their columns out of the core. The drawn comparator then tripped off zero with no mismatch: the offset bench without mismatch (benches/offset.sp through a scratch configuration that takes the drawn comparator, detector and line from build/layout, `signoff sim build/offnom/c.toml offnom --corner CORNER`, extracted, tree of commit b9ed0a4) gave -0.219, -0.281, -0.199 and -0.184 mV at tt, ss_hot, ss_cold and ff_cold, against 0.00005 mV on the schematic at tt.
+
+The cause was the clock buffer, split over the two ends of the core. The CLK inverter stood on the left, so its CLK riser lay beside DIP and OUTP, and the CLKD inverter stood on the right. In the channel OUTP took the lowest track and OUTN the next, so DIN had to go one track above DIP, next to CLKD. Extracted, DIP carried 0.18 fF to CLK and DIN none, and DIN carried 0.58 fF to CLKD against 0.40 fF on DIP. Without the tail columns these couplings no longer cancelled. Scratch copies of extracted tt decks with single capacitors edited show how much each kind of asymmetry is worth:
+
+| Asymmetry | Trip shift |
+|---|---|
+| CLKD to one DI node | about 2.3 mV/fF |
+| Load on one DI node (to VSS) | about 0.85 mV/fF |
+| Load on one output (to VSS) | about 1.2 mV/fF |
+| LAT or CLKD to one output | 0.2 to 0.3 mV/fF |
+
+The DI numbers come from the drawing of commit b9ed0a4, the output numbers from an uncommitted trial drawing of the new core. The DI side must therefore match within a few hundredths of a femtofarad, and the outputs within about 0.1 fF.
+
+The core is now drawn as a mirror image about its middle column. XMC1 over XMR1 and XMC2 over XMR2 stand at the two ends with their rail contacts outward, the latch next to them, and the clock buffer and both tails in the middle, the CLK inverter on the middle column. The CLKD track then runs from one precharge gate to the other and reaches DIP and DIN alike. DIP and DIN share the lowest track, one at each end. The outputs lie on either side of the short CLK track, and CLKD and CLKB lie three and four tracks above OUTN. The builder's `alone` option gives every net but DIP, DIN and CLKD a track of its own, so no middle net lands on the DI track. lib.tcl is unchanged.
+
+Trip with no mismatch, same bench and configuration, extracted:
+
+| Corner | Before (b9ed0a4) | After (ea7d3d1) |
+|---|---|---|
+| tt | -0.219 mV | -0.039 mV |
+| ss_hot | -0.281 mV | -0.059 mV |
+| ss_cold | -0.199 mV | -0.039 mV |
+| ff_cold | -0.184 mV | -0.023 mV |
+
+Couplings that differ between the two sides, extracted at tt (Magic, capacitance only):
+
+| Pair of nets | Before (b9ed0a4) | After (ea7d3d1) |
+|---|---|---|
+| CLK to DIP / DIN | 0.18 / 0.00 fF | 0.00 / 0.00 fF |
+| CLKD to DIP / DIN | 0.40 / 0.58 fF | 0.22 / 0.22 fF |
+| CLKB to DIP / DIN | 0.08 / 0.16 fF | 0.00 / 0.00 fF |
+| CLK to OUTP / OUTN | 0.20 / 0.00 fF | 0.02 / 0.02 fF |
+| CLKD to OUTP / OUTN | 0.27 / 0.53 fF | 0.23 / 0.17 fF |
+| CLKB to OUTP / OUTN | 0.09 / 0.33 fF | 0.13 / 0.12 fF |
+| VSS to OUTP / OUTN | 1.77 / 1.61 fF | 2.02 / 1.80 fF |
+| LAT to OUTP / OUTN | 0.59 / 0.58 fF | 0.83 / 1.19 fF |
+| TAIL to OUTP / OUTN | 0.24 / 0.18 fF | 0.10 / 0.21 fF |
+| VSS to DIP / DIN | 3.41 / 3.38 fF | 3.71 / 3.63 fF |
+
+Wiring of each net, same extractions:
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| OUTP / OUTN | 6.68 / 6.81 | 6.58 / 6.79 |
+| DIP / DIN | 16.14 / 16.23 | 15.70 / 15.64 |
+| CLK | 2.05 | 2.40 |
+| CLKB | 7.30 | 6.52 |
+| CLKD | 7.44 | 8.58 |
+| LAT | 4.02 | 6.45 |
+| TAIL | 22.19 | 22.25 |
+| All nets | 85.6 | 86.8 |
+
+The block is 30.86 um x 36.33 um (1162.8 um^2 by LVS) against 30.86 um x 35.78 um (1145.5 um^2), one channel track taller. `signoff run signoff/nectime_comp.toml --only drc,lvs` passes at commit ea7d3d1. comp_tau (`signoff sim signoff/nectime_comp.toml comp_tau --corner ss_hot,tt -j 2`, extracted, tree of commit ea7d3d1) gives t_sat of 1.478 ns at ss_hot and 0.937 ns at tt, against 1.482 and 0.940 ns before, with no wrong sign.
+
+What is left is the outputs' vertical neighbours, which one channel of single tracks cannot make equal. OUTP lies nearer the NMOS row and carries 0.23 fF more to VSS, and OUTN lies nearer LAT and TAIL. DIP also carries 0.08 fF more to VSS than DIN. We did not find where: a trial that drew the stack's left-hand rail joins on both sides did not change it.
+
+Two other channels were drawn on the same columns (extracted, same bench):
+
+- CLKD between the outputs (commit 25cba85) gave -0.012, -0.023, -0.023 and 0.000 mV, but each output carried 1.5 fF to CLKD, and OUTP and OUTN grew to 7.06 and 7.33 fF.
+- The outputs on neighbouring tracks with the clocks above them (not committed) gave -0.004, -0.012, -0.012 and 0.004 mV, but their mutual coupling rose to 3.2 fF, and OUTP and OUTN grew to 7.20 and 7.31 fF.
+
+Both kept the clock couplings equal. We kept the drawing whose outputs carry no more wiring than before.
