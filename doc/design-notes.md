@@ -1112,7 +1112,7 @@ Couplings that differ between the two sides, extracted at tt (Magic, capacitance
 | CLK to DIP / DIN | 0.18 / 0.00 fF | 0.00 / 0.00 fF |
 | CLKD to DIP / DIN | 0.40 / 0.58 fF | 0.22 / 0.22 fF |
 | CLKB to DIP / DIN | 0.08 / 0.16 fF | 0.00 / 0.00 fF |
-| CLK to OUTP / OUTN | 0.20 / 0.00 fF | 0.02 / 0.02 fF |
+| CLK to OUTP / OUTN | 0.20 / 0.00 fF | 0.12 / 0.12 fF |
 | CLKD to OUTP / OUTN | 0.27 / 0.53 fF | 0.23 / 0.17 fF |
 | CLKB to OUTP / OUTN | 0.09 / 0.33 fF | 0.13 / 0.12 fF |
 | VSS to OUTP / OUTN | 1.77 / 1.61 fF | 2.02 / 1.80 fF |
