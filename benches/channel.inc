@@ -44,13 +44,12 @@ VRST RSTN 0 PWL(0 0 6n 0 6.05n {vdd})
 * gate with the cleared line and replica was the smallest set that converged
 * at every corner. A renamed node is only a warning in ngspice, so these names
 * must follow the cells.
-.nodeset v(vdd)={vdd} v(vddb)={vdd} v(biasp)={vdd-0.72} v(iref)={vdd/2+0.05} v(xch.vbl)={vdd/2-0.2}
+.nodeset v(vdd)={vdd} v(vddb)={vdd} v(biasp)={vdd-0.72} v(iref)={vdd/2+0.05}
 .nodeset v(clk)=0 v(done)=0 v(sign)=0 v(tend)=0 v(xch.outp)=0 v(xch.outn)=0
 .nodeset v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0
 .nodeset v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0
 .nodeset v(xch.xline.n0)=0 v(xch.xline.n1)=0 v(xch.xline.n2)=0 v(xch.xline.n3)=0 v(xch.xline.n4)=0
 .nodeset v(xch.xline.n5)=0 v(xch.xline.n6)=0 v(xch.xline.n7)=0 v(xch.xline.n8)=0 v(xch.xline.n9)=0
 .nodeset v(xch.xline.n10)=0 v(xch.xline.n11)=0 v(xch.xline.n12)=0 v(xch.xline.n13)=0 v(xch.xline.n14)=0
-.nodeset v(xch.xline.n15)=0 v(xch.xline.n16)=0 v(xch.xline.n17)=0 v(xch.xline.n18)=0 v(xch.xline.n19)=0
-.nodeset v(xch.xline.n20)=0
+.nodeset v(xch.xline.n15)=0 v(xch.xline.n16)=0
 .include channel_reset.inc

@@ -8,8 +8,7 @@
 + v(xch.xline.xt4_mid)={vdd} v(xch.xline.xt5_mid)={vdd} v(xch.xline.xt6_mid)={vdd} v(xch.xline.xt7_mid)={vdd}
 + v(xch.xline.xt8_mid)={vdd} v(xch.xline.xt9_mid)={vdd} v(xch.xline.xt10_mid)={vdd} v(xch.xline.xt11_mid)={vdd}
 + v(xch.xline.xt12_mid)={vdd} v(xch.xline.xt13_mid)={vdd} v(xch.xline.xt14_mid)={vdd} v(xch.xline.xt15_mid)={vdd}
-+ v(xch.xline.xt16_mid)={vdd} v(xch.xline.xg1_mid)={vdd} v(xch.xline.xg2_mid)={vdd} v(xch.xline.xg3_mid)={vdd}
-+ v(xch.xline.xg4_mid)={vdd} v(xch.xline.xtl_mid)={vdd}
++ v(xch.xline.xt16_mid)={vdd} v(xch.xline.g1)={vdd} v(xch.xline.g2)=0 v(xch.xline.g3)={vdd}
 + v(xch.xcapture.xb1.xb)={vdd} v(q1)=0 v(xch.xcapture.xb2.xb)={vdd} v(q2)=0 v(xch.xcapture.xb3.xb)={vdd} v(q3)=0 v(xch.xcapture.xb4.xb)={vdd} v(q4)=0
 + v(xch.xcapture.xb5.xb)={vdd} v(q5)=0 v(xch.xcapture.xb6.xb)={vdd} v(q6)=0 v(xch.xcapture.xb7.xb)={vdd} v(q7)=0 v(xch.xcapture.xb8.xb)={vdd} v(q8)=0
 + v(xch.xcapture.xb9.xb)={vdd} v(q9)=0 v(xch.xcapture.xb10.xb)={vdd} v(q10)=0 v(xch.xcapture.xb11.xb)={vdd} v(q11)=0 v(xch.xcapture.xb12.xb)={vdd} v(q12)=0

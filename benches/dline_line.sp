@@ -13,7 +13,7 @@ RFB VREFS VFB 1k
 CFB VFB 0 0.5p
 
 * DEVICE UNDER TEST
-XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
+XLINE VDD 0 CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 
 * LOADS
@@ -51,11 +51,6 @@ XCWT14 TAP14 0 cparasitic c=5f
 XCWT15 TAP15 0 cparasitic c=5f
 XCWT16 TAP16 0 cparasitic c=5f
 
-* comparator tail gate load on VBL, four unit devices
-XTAIL1 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL2 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL3 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL4 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 CTEND TEND 0 10f
 
 .control

@@ -20,17 +20,12 @@ CFB VFB 0 0.5p
 VDONE DONE 0 PWL(0 0 4.3n 0 4.35n {vdd} 8.0n {vdd} 8.05n 0 24.0n 0 24.05n {vdd} 28.0n {vdd} 28.05n 0)
 
 * DEVICE UNDER TEST
-XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
+XLINE VDD 0 CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 XCAP VDDC 0 DONE TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
 + TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 DONEQ nectime_capture
 
 * LOADS
-* comparator tail gate load on VBL, four unit devices
-XTAIL1 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL2 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL3 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL4 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * tap wire estimates
 XCWT1 TAP1 0 cparasitic c=5f
@@ -73,15 +68,13 @@ CTEND TEND 0 10f
 
 .control
 set num_threads=1
-save VDD CLK DONE TEND VBL IREF xline.launch xline.nload xcap.strobe i(VDD) i(VDDC) TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
+save VDD CLK DONE TEND IREF xline.launch xline.g2 xcap.strobe i(VDD) i(VDDC) TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
 
 * OPERATING POINT
 op
 let vbn_op = v(IREF)
-let vbl_op = v(VBL)
 let idle_ua = -1e6*i(VDD)
 echo "vbn = $&vbn_op"
-echo "vbl = $&vbl_op"
 echo "idle_ua = $&idle_ua"
 
 * TRANSIENT
@@ -120,7 +113,7 @@ let tap1_delays = (ta[0] - tlaunch)/t_d
 
 * strobe and return to zero
 meas tran ttend1 when v(TEND)=$&vh rise=1
-meas tran tlast_low when v(xline.nload)=$&vlo fall=1
+meas tran tlast_low when v(xline.g2)=$&vlo fall=1
 meas tran ttap_low when v(TAP16)=$&vlo fall=1
 meas tran ttend_low when v(TEND)=$&vlo fall=1
 let tend_margin = ttend1 - ta[15]

@@ -28,7 +28,7 @@ CFB VFB 0 0.5p
 * BLOCKS
 XCOMP VDD 0 CLK VFB VREF OUTP OUTN nectime_comp
 XDETECT VDD 0 OUTP OUTN DONE SIGN nectime_done
-XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
+XLINE VDD 0 CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 CLOAD DONE 0 70f
 
 * MID-INTEGRATION HOLD

@@ -20,11 +20,13 @@ VFBSRC FBSRC REFSRC PWL(
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk fbsrc refsrc done sign tend xch.tap1 xch.tap16 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
+save clk fbsrc refsrc done sign tend xch.decided xch.xline.launch xch.tap1 xch.tap16 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 tran 10p $&stop 0 100p
 linearize
 let dvin = fbsrc - refsrc
 let tap_first = xch.tap1
 let tap_last = xch.tap16
-wrdata track.txt clk dvin done sign tend tap_first tap_last q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
+let decided = xch.decided
+let launch = xch.xline.launch
+wrdata track.txt clk dvin done sign tend decided launch tap_first tap_last q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 .endc

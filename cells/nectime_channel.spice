@@ -6,14 +6,13 @@
 .subckt nectime_channel VDD VSS CLK VFB VREF IREF DONE SIGN Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 TEND
 XCOMP VDD VSS CLK VFB VREF OUTP OUTN nectime_comp
 XDETECT VDD VSS OUTP OUTN DECIDED SIGN nectime_done
-XLINE VDD VSS CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
+XLINE VDD VSS CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 XCAPTURE VDD VSS DECIDED TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 DONE nectime_capture
 
 * WIRE ESTIMATES
 * Parasitics of the routes until the channel is drawn, not designed parts.
 XWIRE_DECIDED DECIDED VSS cparasitic c=20f $ detector to the 16 latches and the strobe generator, about 150 um
 XWIRE_DONE DONE VSS cparasitic c=5f $ captured DONE to the encoder
-XWIRE_VBL VBL VSS cparasitic c=10f $ VBL from the line's mirror to the latch tail
 XWIRE_OUTP OUTP VSS cparasitic c=2f $ latch to detector
 XWIRE_OUTN OUTN VSS cparasitic c=2f $ latch to detector
 XWIRE_TAP1 TAP1 VSS cparasitic c=5f $ tap to its latch

@@ -4,13 +4,13 @@
 * the wire and the capture latch stay off the chain.
 .subckt nectime_dline_tap IN OUT TAP VDD VSS VBN RSTB
 XMPW MID IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds MID high until the wavefront arrives
-XMNW MID IN SW VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 $ in series with the reset switch
-XMNR SW RSTB SN VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 $ opens the pull-down during reset
+XMNW MID IN SW VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ in series with the reset switch
+XMNR SW RSTB SN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ opens the pull-down during reset
 XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the series switches and not VBN set the fall
 XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 $ charges MID alone, so its rise is short
-XMPO OUT MID VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ skewed high, next tap only, sets t_d
+XMPO OUT MID VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 $ skewed high, next tap only, sets t_d
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
-XMPT TAP MID VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ latch input and 5 fF of wire
+XMPT TAP MID VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ latch input and 5 fF of wire
 XMNT TAP MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
 .ends nectime_dline_tap
 
@@ -22,14 +22,14 @@ XMN VSS IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
 * LAUNCH REPLICA
 * The comparator at a quarter of its stage-2 devices, same lengths, with its own detector copy. As
-* in the comparator, the latch devices' own capacitance is the load. Drawn, the small latch carries
-* as much wiring as its own devices, so its tail has three VBL units and the detector copy is the
-* full nectime_done. At a quarter scale throughout, the drawn replica decided 1.7 ns later than its
-* schematic at tt and the line started after the CLK fall at the slow corners.
+* in the comparator, the latch devices' own capacitance is the load, and the stage-2 tail is a
+* switch to VDD. Drawn, the small latch carries as much wiring as its own devices, so the detector
+* copy is the full nectime_done. At a quarter scale throughout, the drawn replica decided 1.7 ns
+* later than its schematic at tt.
 * Side P has two pair units on, side N one unit on and three held off, so with equal gates DIP
 * falls four times faster than DIN and the replica decides as the comparator does far above its
 * knee. The off units only load DIN.
-.subckt nectime_dline_replica VDD VSS CLK AVG VBL DONE
+.subckt nectime_dline_replica VDD VSS CLK AVG DONE
 
 * clock buffer
 XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -39,7 +39,7 @@ XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * stage 1
 * The tail is 0.3 of the comparator's, so DIP falls at the comparator's rate for a large input.
-XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
+XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
 XMC1 DIP CLKD VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1
 XMC2 DIN CLKD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 XMIA1 DIP AVG TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
@@ -50,16 +50,15 @@ XMIB3 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
 XMIB4 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
 
 * stage 2 tail
-XMS1 SRC VBL VDD VDD sg13_lv_pmos w=6u l=1u ng=1 $ three VBL units against the latch wiring
-XMSW LAT CLKB SRC VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMSW LAT CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * latch
-XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=1.5u l=0.35u ng=2
-XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=1.5u l=0.35u ng=2
-XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=1u l=0.35u ng=1
-XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=1u l=0.35u ng=1
-XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
+XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=2.2u l=0.35u ng=2
+XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=2.2u l=0.35u ng=2
+XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=3u l=0.35u ng=1
+XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=3u l=0.35u ng=1
+XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * detector copy
 * The sizes of nectime_done, with the SIGN buffers kept as load, so it slows over corners as that does.
@@ -89,20 +88,13 @@ XMPG2 SIGNN HIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNG2 SIGNN HIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends nectime_dline_replica
 
-.subckt nectime_dline VDD VSS CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9
+.subckt nectime_dline VDD VSS CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9
 + TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND
 
 * BIAS
 * The IREF diode is also VBN for the tap pull-downs.
 XMNREF IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ VGS near 0.6 V at 10 uA for mirror accuracy
 XCBN IREF VSS cap_cmim w=20u l=20u $ 0.6 pF, holds VBN against the starvers' Cgd kick
-
-* VBL branch
-* Its own branch and decoupling, so the latch tail kick lands here and not on VBN. It runs at
-* 5 uA into a half-width diode, so each 2 um tail unit still carries 10 uA.
-XMNL VBL IREF VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1
-XMPL VBL VBL VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-XCBL VBL VDD cap_cmim w=20u l=20u $ 0.6 pF against the tail switch kick
 
 * REPLICA INPUT
 * Equal resistors from both pins, so the replica's kick reaches the pins as common mode and
@@ -111,20 +103,15 @@ XRFB VFB AVG VSS rppd w=0.5u l=120u b=0 $ about 62 kOhm, 1.6 % of the error lost
 XRREF VREF AVG VSS rppd w=0.5u l=120u b=0 $ about 62 kOhm, 1.6 % of the error lost in the 1 kOhm source
 XCAVG AVG VSS cap_cmim w=15u l=15u $ 0.34 pF, takes the kick locally
 
-XREPLICA VDD VSS CLK AVG VBL REPDONE nectime_dline_replica
+XREPLICA VDD VSS CLK AVG REPDONE nectime_dline_replica
 
-* LAUNCH DELAY
-* The capture latches take the taps about 190 ps after DONE at tt. Four gates between the
-* replica's DONE and the line, with the slow start of the dummy tap, stand in for that delay, so
-* the sample and the launch move alike over corners.
+* LAUNCH BUFFER
+* Two gates only, so LAUNCH follows the replica's DONE as the comparator's DONE follows the latch,
+* and the lead stays the same over corners. Logic delay here does not scale as t_sat does.
 XMA1P LD1 REPDONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMA1N LD1 REPDONE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMA2P LD2 LD1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XMA2N LD2 LD1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XMA3P LD3 LD2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ weak, stands in for the loaded strobe driver
-XMA3N LD3 LD2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMA4P LAUNCH LD3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMA4N LAUNCH LD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMA1N LD1 REPDONE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMA2P LAUNCH LD1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ dummy tap input
+XMA2N LAUNCH LD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * LINE RESET
 * The taps are cleared in parallel while CLK is low. Each tap opens its own pull-down, so the
@@ -154,20 +141,18 @@ XT14 N13 N14 TAP14 VDD VSS IREF RSTB nectime_dline_tap
 XT15 N14 N15 TAP15 VDD VSS IREF RSTB nectime_dline_tap
 XT16 N15 N16 TAP16 VDD VSS IREF RSTB nectime_dline_tap
 
-* guard taps
-XG1 N16 N17 S17 VDD VSS IREF RSTB nectime_dline_tap
-XD17 S17 VDD VSS nectime_dline_dummy
-XG2 N17 N18 S18 VDD VSS IREF RSTB nectime_dline_tap
-XD18 S18 VDD VSS nectime_dline_dummy
-XG3 N18 N19 S19 VDD VSS IREF RSTB nectime_dline_tap
-XD19 S19 VDD VSS nectime_dline_dummy
-XG4 N19 N20 S20 VDD VSS IREF RSTB nectime_dline_tap
-XTL N20 NLOAD SLOAD VDD VSS IREF RSTB nectime_dline_tap $ load dummy after the strobe tap
+* GUARD
+* Gates in the order of the capture path, each standing in for one stage of it: the strobe
+* NAND, the strobe driver and a latch's set stack. TEND thus comes after tap 16 by at least the
+* time a strobe takes to set a latch, and slows with it over corners.
+XMG1P G1 N16 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMG1N G1 N16 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 $ a third of the strobe NAND's three-high stack
+XMG2P G2 G1 VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1 $ strobe driver, scaled to the one gate it drives here
+XMG2N G2 G1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMG3P G3 G2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak, as the latch keeper
+XMG3N G3 G2 VSS VSS sg13_lv_nmos w=0.4u l=0.26u ng=1 $ two-high set stack
 
 * TEND
-* The first inverter stands in for the latch input on the strobe tap.
-XMEP1 TENDB S20 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMEN1 TENDB S20 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMEP2 TEND TENDB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 10 fF of flip-flop clock pins
-XMEN2 TEND TENDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMEP TEND G3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 10 fF of flip-flop clock pins
+XMEN TEND G3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends nectime_dline

@@ -80,7 +80,7 @@ proc row::geometry {spice} {
     foreach name {XMPW XMPR XMPO XMPT} {
         set p_width [expr {max($p_width, [lindex [size $tap $name] 1])}]
     }
-    foreach name {XMA1P XMA2P XMA3P XMA4P XMEP1 XMEP2} {
+    foreach name {XMA1P XMA2P XMG1P XMG2P XMG3P XMEP} {
         set p_width [expr {max($p_width, [lindex [size $top $name] 1])}]
     }
     set rail_bottom [expr {$p_bottom + $p_width + 0.5}]
@@ -201,8 +201,8 @@ proc row::lines {geometry width {start 0.0}} {
 }
 
 # ONE TAP
-# kind: pin (the pin on Metal3 over the PMOS row), dummy (with a load dummy
-# under it as well) or bare (no Metal3, for the load dummy tap that S20 passes).
+# kind: pin (the pin on Metal3 over the PMOS row) or dummy (with a load dummy
+# under it as well).
 proc row::tap_cell {name geometry kind} {
     variable pitch
     variable first
@@ -318,9 +318,7 @@ proc row::tap_cell {name geometry kind} {
     layout::via 1 [dict get $mnt right] $y
     rect metal2 [expr {min($tap_x, [dict get $mnt right]) - 0.105}] [dict get $mnt y] \
         [expr {max($tap_x, [dict get $mnt right]) + 0.105}] $tap_y
-    if {$kind ne "bare"} {
-        layout::via 2 $tap_x $tap_y
-    }
+    layout::via 2 $tap_x $tap_y
 
     # tap load dummy, gate on the pin from the NMOS drain
     if {$kind eq "dummy"} {
@@ -387,8 +385,8 @@ proc row::place {cell x} {
     identify [dict get $cell name]_[string map {. _} [layout::snap $x]]
 }
 
-# Draws the line as one part for layout::stack: launch delay, the taps, the load
-# dummy tap and the TEND buffer, left to right.
+# Draws the line as one part for layout::stack: launch buffer, the taps, the guard
+# gates and the TEND driver, left to right.
 proc row::line_part {name spice} {
     variable first
     set row::current $name
@@ -399,19 +397,17 @@ proc row::line_part {name spice} {
 
     set pin [tap_cell nectime_dline_tap $geometry pin]
     set with_dummy [tap_cell nectime_dline_tap_dummy $geometry dummy]
-    set bare [tap_cell nectime_dline_tap_bare $geometry bare]
     set tap_y [lindex [dict get $pin tap] 1]
     set cells [list [inverter_cell nectime_dline_a1 $geometry XMA1P XMA1N $contact_y 0 0.4]]
-    foreach k {2 3 4} {
-        lappend cells [inverter_cell nectime_dline_a$k $geometry XMA${k}P XMA${k}N edge 0]
-    }
+    lappend cells [inverter_cell nectime_dline_a2 $geometry XMA2P XMA2N edge 0]
     lappend cells $with_dummy
     for {set k 1} {$k <= 16} {incr k} {
         lappend cells $pin
     }
-    lappend cells $with_dummy $with_dummy $with_dummy $pin $bare
-    lappend cells [inverter_cell nectime_dline_e1 $geometry XMEP1 XMEN1 $tap_y 0]
-    lappend cells [inverter_cell nectime_dline_e2 $geometry XMEP2 XMEN2 edge 1]
+    foreach k {1 2 3} {
+        lappend cells [inverter_cell nectime_dline_g$k $geometry XMG${k}P XMG${k}N edge 0]
+    }
+    lappend cells [inverter_cell nectime_dline_e $geometry XMEP XMEN edge 1]
 
     load $name
     set row::current $name
@@ -434,7 +430,7 @@ proc row::line_part {name spice} {
     dict set tracks REPDONE [list $contact_y [expr {$x - 0.155}] [expr {$x + 0.645}]]
     set tap_x [lindex [dict get $pin tap] 0]
     for {set k 1} {$k <= 16} {incr k} {
-        set x [expr {[lindex $at [expr {4 + $k}]] + $tap_x}]
+        set x [expr {[lindex $at [expr {2 + $k}]] + $tap_x}]
         dict set tracks TAP$k [list $tap_y [expr {$x - 0.155}] [expr {$x + 0.645}]]
     }
     set x [expr {[lindex $at end] + [dict get [lindex $cells end] out]}]
@@ -444,15 +440,9 @@ proc row::line_part {name spice} {
         rect metal3 $from [expr {$y - 0.105}] $to [expr {$y + 0.105}]
     }
 
-    # S20 from the last guard tap over the load dummy tap to the TEND buffer,
-    # and the same Metal3 on the pins that no latch takes
-    set from [expr {[lindex $at end-3] + $tap_x - 0.155}]
-    set to [expr {[lindex $at end-1] + [dict get [lindex $cells end-1] in] + 0.155}]
-    rect metal3 $from [expr {$tap_y - 0.105}] $to [expr {$tap_y + 0.105}]
-    foreach k {4 21 22 23} {
-        set x [expr {[lindex $at $k] + $tap_x}]
-        rect metal3 [expr {$x - 0.155}] [expr {$tap_y - 0.105}] [expr {$x + 0.645}] [expr {$tap_y + 0.105}]
-    }
+    # the same Metal3 on the dummy tap's pin, which no latch takes
+    set x [expr {[lindex $at 2] + $tap_x}]
+    rect metal3 [expr {$x - 0.155}] [expr {$tap_y - 0.105}] [expr {$x + 0.645}] [expr {$tap_y + 0.105}]
 
     select top cell
     save $name
@@ -460,7 +450,7 @@ proc row::line_part {name spice} {
 }
 
 # RESET DRIVERS AND BIAS
-set bias {{XMSP1 XMSN1} {XMSP2 XMSN2} {- XMNREF} {XMPL XMNL}}
+set bias {{XMSP1 XMSN1} {XMSP2 XMSN2} {- XMNREF}}
 
 # REPLICA INPUT PAIR
 # Both rows NMOS, each finger over its twin. The units held off stand at the
@@ -474,7 +464,7 @@ set pair [lmap unit {XMIB2 XMIA1 XMIB1 XMIA2 XMIB3 XMIB4} {
 set core [replica {
     {XMPK1 XMNK1}
     {XMC1 -}
-    {XMS1 XMR1}
+    {- XMR1}
     {XMLP1/1 XMLN1}
     {XMLP1/2 -}
     {XMSW XMT1}
@@ -513,8 +503,8 @@ set parts {}
 # The decoupling and the AVG capacitor lie under the replica, AVG in the middle.
 # The input resistors lie one over the other above the line, as wide as it, their AVG
 # ends on the left over the replica.
-set caps [layout::passives nectime_dline_caps nectime_dline $spice {XCBN XCAVG {XCBL flip}} \
-    {rail VSS devices XC* alone {IREF AVG VDD VBL}}]
+set caps [layout::passives nectime_dline_caps nectime_dline $spice {XCBN XCAVG} \
+    {rail VSS devices XC* alone {IREF AVG}}]
 set feedback [layout::passives nectime_dline_feedback nectime_dline $spice \
     {{XRFB flip}} {rail VSS devices XRFB ports VFB}]
 set reference [layout::passives nectime_dline_reference nectime_dline $spice \
@@ -527,7 +517,7 @@ set core_part [layout::build nectime_dline_core nectime_dline $spice $core \
 set detector_part [layout::build nectime_dline_detector nectime_dline $spice $detector \
     {devices {XREPLICA/XMPD* XREPLICA/XMND* XREPLICA/XMPG* XREPLICA/XMNG* XREPLICA/XMPH* XREPLICA/XMNH* XREPLICA/XMPS* XREPLICA/XMNS*}}]
 set bias_part [layout::build nectime_dline_bias nectime_dline $spice $bias \
-    {devices {XMS?1 XMS?2 XMNREF XMNL XMPL}}]
+    {devices {XMS?1 XMS?2 XMNREF}}]
 set line_part [row::line_part nectime_dline_line $spice]
 
 # STACK
@@ -558,7 +548,6 @@ set straps [dict create \
     XREPLICA/DIP [middle $core_part XREPLICA/DIP $shift(core_part)] \
     XREPLICA/DIN [middle $core_part XREPLICA/DIN $shift(core_part)] \
     VDD [middle $core_part VDD $shift(core_part)] \
-    VBL [middle $core_part VBL $shift(core_part)] \
     IREF [expr {$shift(bias_part) + 6.0}] \
     CLK [middle $bias_part CLK $shift(bias_part)] \
     RSTB [middle $bias_part RSTB $shift(bias_part)] \
@@ -570,7 +559,7 @@ lassign [layout::stack nectime_dline [list \
     [list $caps mirror left] [list $pair_part at $shift(pair_part)] [list $core_part at $shift(core_part)] \
     [list $detector_part mirror at $shift(detector_part)] [list $bias_part at $shift(bias_part)] \
     [list $line_part mirror left] [list $feedback at 0.3] [list $reference at 0.3]] \
-    {VDD VSS CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
+    {VDD VSS CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
      TAP13 TAP14 TAP15 TAP16 TEND} $straps] width height
 puts [format "nectime_dline: %.2f um x %.2f um" $width $height]
 save nectime_dline

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] trace.tcl]
 
 namespace eval track {
-    variable columns {clk dvin done sign tend tap_first tap_last q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16}
+    variable columns {clk dvin done sign tend decided launch tap_first tap_last q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16}
 }
 
 # FIRST RISE IN A WINDOW, OR EMPTY
@@ -10,7 +10,8 @@ proc track::first_rise {times values level from to} {
 }
 
 # PER-CYCLE TIMES AND TAPS
-# Decision time is CLK rise to DONE rise. Taps passed are the Q outputs high
+# Decision time is CLK rise to the captured DONE rise, and the detector's own DONE (decided) is
+# kept beside it for the replica's lead. Taps passed are the Q outputs high
 # just before TEND, which is when the encoder loads them. The Q16 margin counts
 # only a cycle that decided before TEND, because a later DONE is ignored.
 proc track::cycles {table} {
@@ -25,18 +26,21 @@ proc track::cycles {table} {
         set tend [first_rise $times [dict get $table tend] $level $start $stop]
         set first [first_rise $times [dict get $table tap_first] $level $start $stop]
         set last [first_rise $times [dict get $table tap_last] $level $start $stop]
-        if {$tend eq "" || $first eq "" || $last eq ""} {
-            error [format "cycle at %.2f ns has no TEND, tap 1 or tap 16 edge" [expr {1e9 * $start}]]
+        set launch [first_rise $times [dict get $table launch] $level $start $stop]
+        if {$tend eq "" || $first eq "" || $last eq "" || $launch eq ""} {
+            error [format "cycle at %.2f ns has no TEND, LAUNCH, tap 1 or tap 16 edge" [expr {1e9 * $start}]]
         }
         set taps 0
         foreach index {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
             incr taps [expr {[trace::at $times [dict get $table q$index] [expr {$tend - 10e-12}]] > $level}]
         }
         set done [first_rise $times [dict get $table done] $level $start $stop]
+        set decided [first_rise $times [dict get $table decided] $level $start $stop]
         set q16 [first_rise $times [dict get $table q16] $level $start $stop]
         set positive [expr {[trace::at $times [dict get $table sign] [expr {$tend - 10e-12}]] > $level}]
         lappend found [dict create dv [trace::at $times [dict get $table dvin] $start] \
             decision [expr {$done eq "" ? "" : $done - $start}] taps $taps positive $positive \
+            decided [expr {$decided eq "" ? "" : $decided - $start}] start_line [expr {$launch - $start}] \
             launch [expr {$first - $start}] tap_delay [expr {($last - $first) / 15.0}] \
             tap16_margin [expr {$tend - $last}] strobe [expr {$tend - $start}] \
             q16_margin [expr {$q16 eq "" || $done eq "" || $done > $tend ? "" : $tend - $q16}]]
@@ -79,7 +83,9 @@ proc track::fit {cycles} {
 # SUMMARY
 # t_sat is the later decision of the two polarities at 300 mV, far above the knee. V_knee is where
 # the fitted law meets t_sat, and N_1mV counts the tap delays from t_sat to the fitted 1 mV
-# decision. tap_50mv and tap_1mv are the most taps passed by either polarity. The strobe margin is
+# decision. The replica's lead is LAUNCH less the detector's DONE at 300 mV, both polarities
+# averaged, and n_1mv_launch counts the tap delays from LAUNCH to the fitted 1 mV decision.
+# tap_50mv and tap_1mv are the most taps passed by either polarity. The strobe margin is
 # taken from tap 16 in every cycle, and from Q16 where a decided cycle set it. clk_tend_ns is the
 # latest TEND after its CLK rise. wrong_signs counts the
 # cycles of 1 mV and more whose SIGN at TEND is not that of the error.
@@ -87,6 +93,8 @@ proc track::summary {cycles} {
     lassign [fit $cycles] tau intercept
     set delays {}
     set launches {}
+    set starts {}
+    set leads {}
     set margins {}
     set tap_margins {}
     set strobes {}
@@ -99,6 +107,7 @@ proc track::summary {cycles} {
         }
         lappend delays [dict get $cycle tap_delay]
         lappend launches [dict get $cycle launch]
+        lappend starts [dict get $cycle start_line]
         lappend tap_margins [dict get $cycle tap16_margin]
         lappend strobes [dict get $cycle strobe]
         if {[dict get $cycle q16_margin] ne ""} {
@@ -116,6 +125,12 @@ proc track::summary {cycles} {
                     error [format "decision edge missing at %+.1f mV" [expr {1000 * [dict get $cycle dv]}]]
                 }
                 dict lappend decisions $mv [dict get $cycle decision]
+                if {$mv == 300} {
+                    if {[dict get $cycle decided] eq ""} {
+                        error [format "detector DONE missing at %+.1f mV" [expr {1000 * [dict get $cycle dv]}]]
+                    }
+                    lappend leads [expr {[dict get $cycle start_line] - [dict get $cycle decided]}]
+                }
             }
         }
     }
@@ -129,8 +144,11 @@ proc track::summary {cycles} {
     set tap_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
     set knee [expr {exp(($intercept - $t_sat) / $tau)}]
     set count_1mv [expr {($intercept - $tau * log(1e-3) - $t_sat) / $tap_delay}]
+    set start_line [expr {[tcl::mathop::+ {*}$starts] / [llength $starts]}]
+    set count_launch [expr {($intercept - $tau * log(1e-3) - $start_line) / $tap_delay}]
     set result [dict create tau_ps [expr {1e12 * $tau}] t_d_ps [expr {1e12 * $tap_delay}] ratio [expr {$tau / $tap_delay}] \
         t_sat_ps [expr {1e12 * $t_sat}] v_knee_mv [expr {1e3 * $knee}] n_1mv $count_1mv \
+        lead_ps [expr {1e12 * [tcl::mathop::+ {*}$leads] / [llength $leads]}] n_1mv_launch $count_launch \
         tdec50_ps [expr {1e12 * [tcl::mathfunc::min {*}[dict get $decisions 50]]}] \
         launch_ps [expr {1e12 * [tcl::mathop::+ {*}$launches] / [llength $launches]}] \
         tap_50mv [dict get $taps 50] tap_1mv [dict get $taps 1] \

@@ -16,9 +16,8 @@ VCLKSRC CLKSRC 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
 XCLKDRIVE CLK CLKSRC VDDB 0 sg13g2_buf_4
 
 * INPUTS
-* The comparator is the line's load on VBL and CLK, so it decides as it does in the channel,
-* here at 10 mV of alternating sign. Without it the taps came about 40 ps later than in the
-* channel, because the latch tail's kick on VBL was missing.
+* The comparator is the line's load on CLK, so it decides as it does in the channel, here at
+* 10 mV of alternating sign.
 VREFSRC REFSRC 0 0.6
 VERR FBSRC REFSRC PULSE(-0.01 0.01 10.05n 50p 50p 9.95n 20n)
 RREF REFSRC VREF 1k
@@ -37,16 +36,16 @@ BDONE DONESRC 0 V = {vdd} / (1 + exp(-100 * (v(ramp) - v(delay)))) / (1 + exp(10
 XDONEDRIVE DECIDED DONESRC VDDB 0 sg13g2_buf_4
 
 * BLOCKS
-XCOMP VDD 0 CLK VFB VREF VBL OUTP OUTN nectime_comp
+XCOMP VDD 0 CLK VFB VREF OUTP OUTN nectime_comp
 XDETECT VDD 0 OUTP OUTN OWNDONE SIGN nectime_done
-XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
+XLINE VDD 0 CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 XCAPTURE VDD 0 DECIDED TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
 + TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 DONEQ nectime_capture
 
 * RESET STATE
 * The channel's reset nodesets under this deck's names, written by the bench's script.
-.nodeset v(iref)={vdd/2+0.05} v(vbl)={vdd/2-0.2} v(clk)=0
+.nodeset v(iref)={vdd/2+0.05} v(clk)=0
 .include "line_reset.inc"
 
 * LOADS
@@ -55,7 +54,6 @@ XWIRE_OWNDONE OWNDONE 0 cparasitic c=45f
 XWIRE_OUTP OUTP 0 cparasitic c=2f
 XWIRE_OUTN OUTN 0 cparasitic c=2f
 CSIGN SIGN 0 5f
-XWIRE_VBL VBL 0 cparasitic c=10f
 XWIRE_DECIDED DECIDED 0 cparasitic c=20f
 XWIRE_DONEQ DONEQ 0 cparasitic c=5f
 XWIRE_TEND TEND 0 cparasitic c=5f

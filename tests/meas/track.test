@@ -6,7 +6,8 @@ source [file join $here .. .. meas track.tcl]
 set scratch [makeDirectory track_scratch]
 
 # A channel with t_dec = t_sat + tau ln(knee / |dV|) below the knee and t_sat above it, taps every
-# tap_delay after launch, and TEND a fixed time after the clock. The error steps at CLK fall.
+# tap_delay after launch, and TEND a fixed time after the clock. The detector's DONE comes capture
+# before the captured DONE, and LAUNCH at start_line. The error steps at CLK fall.
 # Cycles listed in flip read the wrong sign, and negative cycles decide late_negative later.
 # A rising edge two samples long, so that interpolation puts its mid-level exactly at rise.
 proc edge {phase rise} {
@@ -14,7 +15,8 @@ proc edge {phase rise} {
 }
 
 proc write_track {path errors tau tap_delay args} {
-    set options [dict merge {t_sat 300e-12 knee 0.05 launch 250e-12 tend 2.3e-9 drop {} flip {} late_negative 0 late_tend {}} $args]
+    set options [dict merge {t_sat 300e-12 knee 0.05 launch 250e-12 start_line 170e-12 capture 100e-12 tend 2.3e-9
+        drop {} flip {} late_negative 0 late_tend {} no_launch {}} $args]
     set period 10e-9
     set start 5e-9
     set step 10e-12
@@ -45,6 +47,8 @@ proc write_track {path errors tau tap_delay args} {
         lappend row [expr {$high * [edge $phase $decision]}] [expr {$high * $positive * [edge $phase $decision]}]
         set tend [expr {[dict exists [dict get $options late_tend] $index] ? [dict get [dict get $options late_tend] $index] : [dict get $options tend]}]
         lappend row [expr {$high * [edge $phase $tend]}]
+        lappend row [expr {$high * [edge $phase [expr {$decision - [dict get $options capture]}]]}]
+        lappend row [expr {$high * ($index in [dict get $options no_launch] ? 0 : [edge $phase [dict get $options start_line]])}]
         foreach tap {1 16} {
             lappend row [expr {$high * [edge $phase [expr {[dict get $options launch] + ($tap - 1) * $tap_delay}]]}]
         }
@@ -97,6 +101,24 @@ test track-3d {a 1 mV cycle read with the wrong sign is counted} -body {
         [dict get [summary_of flipped $errors 100e-12 40e-12 flip 9] wrong_signs]
 } -result {0 1}
 
+test track-3e {the replica's lead is LAUNCH less the detector's DONE at 300 mV} -body {
+    set result [summary_of lead $errors 100e-12 40e-12]
+    list [format %.1f [dict get $result lead_ps]] [format %.2f [dict get $result n_1mv_launch]]
+} -result {-30.0 13.03}
+
+test track-3f {the lead averages both polarities, in either order} -body {
+    set first [summary_of lead_a $errors 100e-12 40e-12 late_negative 50e-12 start_line 260e-12]
+    set second [summary_of lead_b [lreplace $errors 0 1 -0.3 0.3] 100e-12 40e-12 late_negative 50e-12 start_line 260e-12]
+    list [format %.1f [dict get $first lead_ps]] [format %.1f [dict get $second lead_ps]]
+} -result {35.0 35.0}
+
+test track-3g {n_1mv_launch counts from LAUNCH, not from t_sat} -body {
+    set early [summary_of from_early $errors 100e-12 40e-12 start_line 100e-12]
+    set late [summary_of from_late $errors 100e-12 40e-12 start_line 500e-12]
+    list [format %.2f [dict get $early n_1mv_launch]] [format %.2f [dict get $late n_1mv_launch]] \
+        [format %.2f [expr {[dict get $early n_1mv] - [dict get $late n_1mv]}]]
+} -result {14.78 4.78 0.00}
+
 test track-4 {the strobe margin is TEND after Q16 in a cycle that decides past tap 16} -body {
     format %.2f [dict get [summary_of margin [linsert $errors end 0.0001] 100e-12 40e-12] q16_tend_ns]
 } -result 1.45
@@ -122,6 +144,10 @@ test track-5 {a missing decision edge inside the fit is refused} -body {
 test track-5b {a missing 300 mV decision is refused} -body {
     summary_of dropped_sat $errors 100e-12 40e-12 drop 1
 } -returnCodes error -match glob -result {decision edge missing at -300.0 mV}
+
+test track-5c {a cycle without a LAUNCH edge is refused} -body {
+    summary_of no_launch $errors 100e-12 40e-12 no_launch 3
+} -returnCodes error -match glob -result {cycle at 35.00 ns has no TEND, LAUNCH, tap 1 or tap 16 edge}
 
 test track-6 {a missing trace is refused} -body {
     trace::read [file join $scratch absent.txt] $::track::columns
