@@ -3,7 +3,7 @@
 .nodeset v(xch.xcomp.dip)={vdd} v(xch.xcomp.din)={vdd} v(xch.outp)=0 v(xch.outn)=0 v(done)=0
 + v(xch.xcomp.clkb)={vdd} v(xch.xcomp.clkd)=0
 + v(xch.xline.xreplica_dip)={vdd} v(xch.xline.xreplica_din)={vdd} v(xch.xline.xreplica_outp)=0
-+ v(xch.xline.xreplica_outn)=0 v(xch.xline.repdone)=0 v(xch.xline.launch)=0 v(xch.xline.rstb)=0
++ v(xch.xline.xreplica_outn)=0 v(xch.xline.repsplit)=0 v(xch.xline.launch)=0 v(xch.xline.rstb)=0
 + v(xch.xline.xt0_mid)={vdd} v(xch.xline.xt1_mid)={vdd} v(xch.xline.xt2_mid)={vdd} v(xch.xline.xt3_mid)={vdd}
 + v(xch.xline.xt4_mid)={vdd} v(xch.xline.xt5_mid)={vdd} v(xch.xline.xt6_mid)={vdd} v(xch.xline.xt7_mid)={vdd}
 + v(xch.xline.xt8_mid)={vdd} v(xch.xline.xt9_mid)={vdd} v(xch.xline.xt10_mid)={vdd} v(xch.xline.xt11_mid)={vdd}

@@ -55,12 +55,12 @@ CTEND TEND 0 10f
 
 .control
 set num_threads=1
-save CLK XLINE.REPDONE TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
+save CLK XLINE.LAUNCH TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
 tran 2p 18n
 let vh = 0.5*vecmax(v(CLK))
 meas tran tclk2 when v(CLK)=$&vh rise=2
-meas tran trep trig v(CLK) val=$&vh rise=1 targ v(XLINE.REPDONE) val=$&vh rise=1
-let repdone_ps = 1e12*trep
+meas tran tlaunch trig v(CLK) val=$&vh rise=1 targ v(XLINE.LAUNCH) val=$&vh rise=1
+let launch_ps = 1e12*tlaunch
 
 * RISE TIMES OF BOTH CYCLES
 * A missing edge fails its measure and voids the run.
@@ -100,6 +100,6 @@ echo "t_d_ps = $&t_d_ps"
 echo "t_d_min_ps = $&t_d_min_ps"
 echo "t_d_max_ps = $&t_d_max_ps"
 echo "tend_margin_ps = $&tend_margin_ps"
-echo "repdone_ps = $&repdone_ps"
+echo "launch_ps = $&launch_ps"
 .endc
 .end

@@ -29,7 +29,7 @@ XMN VSS IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 * Side P has two pair units on, side N one unit on and three held off, so with equal gates DIP
 * falls four times faster than DIN and the replica decides as the comparator does far above its
 * knee. The off units only load DIN.
-.subckt nectime_dline_replica VDD VSS CLK AVG DONE
+.subckt nectime_dline_replica VDD VSS CLK AVG SPLIT
 
 * clock buffer
 XMPK1 CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -78,10 +78,6 @@ XMNS5 SPLIT HIN MIDB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNS6 SPLIT OUTP MIDB VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
 XMNS7 MIDB HIP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNS8 MIDB OUTN VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
-XMPD1 DONEB SPLIT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMND1 DONEB SPLIT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMPD2 DONE DONEB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMND2 DONE DONEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPG1 SIGNP HIP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNG1 SIGNP HIP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPG2 SIGNN HIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -103,15 +99,15 @@ XRFB VFB AVG VSS rppd w=0.5u l=120u b=0 $ about 62 kOhm, 1.6 % of the error lost
 XRREF VREF AVG VSS rppd w=0.5u l=120u b=0 $ about 62 kOhm, 1.6 % of the error lost in the 1 kOhm source
 XCAVG AVG VSS cap_cmim w=15u l=15u $ 0.34 pF, takes the kick locally
 
-XREPLICA VDD VSS CLK AVG REPDONE nectime_dline_replica
+XREPLICA VDD VSS CLK AVG REPSPLIT nectime_dline_replica
 
-* LAUNCH BUFFER
-* Two gates only, so LAUNCH follows the replica's DONE as the comparator's DONE follows the latch,
-* and the lead stays the same over corners. Logic delay here does not scale as t_sat does.
-XMA1P LD1 REPDONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMA1N LD1 REPDONE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMA2P LAUNCH LD1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ dummy tap input
-XMA2N LAUNCH LD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* LAUNCH
+* The detector copy's two output inverters, at the detector's sizes, drive the line directly,
+* so no logic delay of its own lies between the replica's decision and LAUNCH.
+XMA1P LD1 REPSPLIT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMA1N LD1 REPSPLIT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMA2P LAUNCH LD1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMA2N LAUNCH LD1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * LINE RESET
 * The taps are cleared in parallel while CLK is low. Each tap opens its own pull-down, so the

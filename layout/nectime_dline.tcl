@@ -340,7 +340,7 @@ proc row::tap_cell {name geometry kind} {
     dict create name $name width $width tap [list $tap_x $tap_y]
 }
 
-# One inverter of the launch delay or the TEND buffer. input: edge or a Metal3
+# One inverter of the launch buffer, the guard or the TEND driver. input: edge or a Metal3
 # height. The first cell of the row keeps its Metal2 lines off the left edge,
 # where the stack joins the rails on Metal2.
 proc row::inverter_cell {name geometry p_name n_name input metal3 {start 0.0}} {
@@ -427,7 +427,7 @@ proc row::line_part {name spice} {
     dict set tracks IREF [list $vbn_y 0.0 $width]
     dict set tracks RSTB [list [dict get $geometry rstb_y] 0.0 $width]
     set x [expr {[lindex $at 0] + [dict get [lindex $cells 0] in]}]
-    dict set tracks REPDONE [list $contact_y [expr {$x - 0.155}] [expr {$x + 0.645}]]
+    dict set tracks REPSPLIT [list $contact_y [expr {$x - 0.155}] [expr {$x + 0.645}]]
     set tap_x [lindex [dict get $pin tap] 0]
     for {set k 1} {$k <= 16} {incr k} {
         set x [expr {[lindex $at [expr {2 + $k}]] + $tap_x}]
@@ -478,8 +478,6 @@ set core [replica {
 # REPLICA DETECTOR
 # The columns of nectime_done, with one finger on DONE.
 set detector [replica {
-    {XMPD2 XMND2}
-    {XMPD1 XMND1}
     {XMPG2 XMNG2}
     {XMPH2 XMNH2}
     {- XMNS3}
@@ -500,7 +498,7 @@ cd $out
 set parts {}
 
 # PASSIVES
-# The decoupling and the AVG capacitor lie under the replica, AVG in the middle.
+# The VBN decoupling and the AVG capacitor lie under the replica.
 # The input resistors lie one over the other above the line, as wide as it, their AVG
 # ends on the left over the replica.
 set caps [layout::passives nectime_dline_caps nectime_dline $spice {XCBN XCAVG} \
@@ -515,15 +513,15 @@ set pair_part [layout::build nectime_dline_pair nectime_dline $spice $pair \
 set core_part [layout::build nectime_dline_core nectime_dline $spice $core \
     {devices {XREPLICA/XMPK* XREPLICA/XMNK* XREPLICA/XMC* XREPLICA/XMT* XREPLICA/XMS* XREPLICA/XML* XREPLICA/XMR*} ties VDD}]
 set detector_part [layout::build nectime_dline_detector nectime_dline $spice $detector \
-    {devices {XREPLICA/XMPD* XREPLICA/XMND* XREPLICA/XMPG* XREPLICA/XMNG* XREPLICA/XMPH* XREPLICA/XMNH* XREPLICA/XMPS* XREPLICA/XMNS*}}]
+    {devices {XREPLICA/XMPG* XREPLICA/XMNG* XREPLICA/XMPH* XREPLICA/XMNH* XREPLICA/XMPS* XREPLICA/XMNS*}}]
 set bias_part [layout::build nectime_dline_bias nectime_dline $spice $bias \
     {devices {XMS?1 XMS?2 XMNREF}}]
 set line_part [row::line_part nectime_dline_line $spice]
 
 # STACK
 # The replica's parts share the axis of the capacitors under them, and the
-# bias stands beside the replica's clock and VBL gates. The line is drawn from
-# the left edge, so REPDONE runs left to the launch delay.
+# bias stands beside the replica's clock gates. The line is drawn from the left
+# edge, so REPSPLIT runs left to the launch buffer.
 proc middle {part net shift} {
     lassign [dict get $part tracks $net] - from to
     layout::snap [expr {$shift + ($from + $to) / 2}]
@@ -551,7 +549,7 @@ set straps [dict create \
     IREF [expr {$shift(bias_part) + 6.0}] \
     CLK [middle $bias_part CLK $shift(bias_part)] \
     RSTB [middle $bias_part RSTB $shift(bias_part)] \
-    REPDONE [middle $line_part REPDONE 0.0]]
+    REPSPLIT [middle $line_part REPSPLIT 0.0]]
 foreach net {XREPLICA/OUTP XREPLICA/OUTN} {
     dict set straps $net [common $net $core_part $shift(core_part) $detector_part $shift(detector_part)]
 }
