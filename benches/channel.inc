@@ -9,7 +9,7 @@ VDDB VDDB 0 {vdd} $ bench clock driver and bias diode, kept out of the analog po
 * REFERENCE CURRENT
 * A PMOS mirror from VDD, so IREF is counted in the analog power and has a
 * real compliance (about VDD - 0.2 V) where an ideal source would have none.
-IBIAS BIASP 0 10u
+IBIAS BIASP 0 5u
 XMBIAS BIASP BIASP VDDB VDDB sg13_lv_pmos w=4u l=2u ng=1
 XMIREF IREF BIASP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 

@@ -4,7 +4,7 @@ nectime delay line alone: tap order, reset and tap delay over two cycles
 
 * SUPPLY AND SOURCES
 VDD VDD 0 {vdd}
-IREF VDD IREF 10u
+IREF VDD IREF 5u
 VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)
 VREFS VREFS 0 0.6
 RREF VREFS VREF 1k

@@ -7,7 +7,7 @@ nectime delay line and capture latches: tap delay, launch, strobe margin, captur
 * The capture latches have their own supply so the line's power is read alone.
 VDD VDD 0 {vdd}
 VDDC VDDC 0 {vdd}
-IREF VDD IREF 10u
+IREF VDD IREF 5u
 VCLK CLK 0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)
 VREFS VREFS 0 0.6
 RREF VREFS VREF 1k

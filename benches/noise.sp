@@ -10,7 +10,7 @@ nectime input-referred noise of the first stage, an estimate from .noise
 * from 6 ns.
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
-IBIAS BIASP 0 10u
+IBIAS BIASP 0 5u
 XMBIAS BIASP BIASP VDDB VDDB sg13_lv_pmos w=4u l=2u ng=1
 XMIREF IREF BIASP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 VCLK CLK 0 PULSE({vdd} 0 1n 50p 50p 4.95n 10n)

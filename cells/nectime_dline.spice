@@ -89,7 +89,7 @@ XMNG2 SIGNN HIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * BIAS
 * The IREF diode is also VBN for the tap pull-downs.
-XMNREF IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ VGS near 0.6 V at 10 uA for mirror accuracy
+XMNREF IREF IREF VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 $ VGS near 0.6 V at 5 uA for mirror accuracy
 XCBN IREF VSS cap_cmim w=20u l=20u $ 0.6 pF, holds VBN against the starvers' Cgd kick
 
 * REPLICA INPUT

@@ -9,7 +9,7 @@ VDDB VDDB 0 {vdd} $ bench clock and DONE driver
 
 * IREF comes from a current source. The channel benches' PMOS mirror stopped this run with
 * 'timestep too small' on its gate at reltol 1e-3, before trtol was set to 1.
-IREF VDD IREF 10u
+IREF VDD IREF 5u
 
 * CLOCK
 VCLKSRC CLKSRC 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
