@@ -4,7 +4,7 @@ nectime delay line alone: tap order, reset and tap delay over two cycles
 
 * SUPPLY AND SOURCES
 VDD VDD 0 {vdd}
-IREF VDD IREF 10u
+IREF VDD IREF 5u
 VCLK CLK 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)
 VREFS VREFS 0 0.6
 RREF VREFS VREF 1k
@@ -13,7 +13,7 @@ RFB VREFS VFB 1k
 CFB VFB 0 0.5p
 
 * DEVICE UNDER TEST
-XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
+XLINE VDD 0 CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 
 * LOADS
@@ -51,21 +51,16 @@ XCWT14 TAP14 0 cparasitic c=5f
 XCWT15 TAP15 0 cparasitic c=5f
 XCWT16 TAP16 0 cparasitic c=5f
 
-* comparator tail gate load on VBL, four unit devices
-XTAIL1 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL2 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL3 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XTAIL4 VDD VBL VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 CTEND TEND 0 10f
 
 .control
 set num_threads=1
-save CLK XLINE.REPDONE TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
+save CLK XLINE.LAUNCH TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
 tran 2p 18n
 let vh = 0.5*vecmax(v(CLK))
 meas tran tclk2 when v(CLK)=$&vh rise=2
-meas tran trep trig v(CLK) val=$&vh rise=1 targ v(XLINE.REPDONE) val=$&vh rise=1
-let repdone_ps = 1e12*trep
+meas tran tlaunch trig v(CLK) val=$&vh rise=1 targ v(XLINE.LAUNCH) val=$&vh rise=1
+let launch_ps = 1e12*tlaunch
 
 * RISE TIMES OF BOTH CYCLES
 * A missing edge fails its measure and voids the run.
@@ -105,6 +100,6 @@ echo "t_d_ps = $&t_d_ps"
 echo "t_d_min_ps = $&t_d_min_ps"
 echo "t_d_max_ps = $&t_d_max_ps"
 echo "tend_margin_ps = $&tend_margin_ps"
-echo "repdone_ps = $&repdone_ps"
+echo "launch_ps = $&launch_ps"
 .endc
 .end

@@ -10,7 +10,7 @@ nectime input-referred noise of the first stage, an estimate from .noise
 * from 6 ns.
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
-IBIAS BIASP 0 10u
+IBIAS BIASP 0 5u
 XMBIAS BIASP BIASP VDDB VDDB sg13_lv_pmos w=4u l=2u ng=1
 XMIREF IREF BIASP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 VCLK CLK 0 PULSE({vdd} 0 1n 50p 50p 4.95n 10n)
@@ -28,7 +28,7 @@ CFB VFB 0 0.5p
 * BLOCKS
 XCOMP VDD 0 CLK VFB VREF OUTP OUTN nectime_comp
 XDETECT VDD 0 OUTP OUTN DONE SIGN nectime_done
-XLINE VDD 0 CLK VFB VREF IREF VBL TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
+XLINE VDD 0 CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
 CLOAD DONE 0 70f
 
 * MID-INTEGRATION HOLD
