@@ -28,12 +28,12 @@ set upper_pair {XMIB6 XMIA6 XMIA7 XMIB7 XMIB8 XMIA8 XMIA9 XMIB9 XMIB10 XMIA10}
 # clock buffer and both tails in the middle, the first inverter on the middle
 # column. A clock buffer split over the two ends put CLK beside DIP and CLKD
 # beside DIN, and the drawn comparator tripped 0.22 mV from zero at tt.
-# The channel's tracks run DIP and DIN on one track, then OUTP, CLK, OUTN, TAIL,
-# LAT, CLKD and CLKB. The outputs lie on either side of the short CLK track and
-# the long clock tracks three or more tracks above them, so every clock couples
-# to DIP and DIN, and to OUTP and OUTN, alike. CLKD between the outputs did so
-# too but added 1.5 fF to each. Every other net gets a track of its own, which
-# keeps the middle of the DI track free.
+# The channel's tracks run DIP and DIN on one track, then OUTP and OUTN side by
+# side, then CLK, TAIL, CLKB, LAT and CLKD. Every clock lies two or more tracks
+# above the outputs and couples to DIP and DIN, and to OUTP and OUTN, alike.
+# With CLK between the outputs they carried 0.4 fF less each, but the tracks
+# above and below them differed, and the trip was 0.04 to 0.06 mV from zero,
+# enough to move a zero input's decision to tap 15 at ss_hot.
 set core {
     {XMC1 {XMR1 flip}}
     {{XMLP1/1 flip} {XMLN1 flip}}
@@ -55,7 +55,7 @@ set upper [layout::build nectime_comp_pair_upper nectime_comp $spice [fingers $u
     [list devices $upper_pair share {DIP DIN TAIL} bar TAIL pitch 1.0 first {DIN DIP}]]
 set stage [layout::build nectime_comp_core nectime_comp $spice $core \
     {devices {XMPK* XMNK* XMC* XMT* XMSW XML* XMR*} share {OUTP OUTN}
-        alone {OUTP OUTN CLK CLKB TAIL LAT} first {DIP DIN OUTP CLK OUTN TAIL CLKB LAT CLKD}}]
+        alone {OUTP OUTN CLK CLKB TAIL LAT} first {DIP DIN OUTP OUTN CLK TAIL CLKB LAT CLKD}}]
 # INP and INN reach only the two pair rows, so their straps are set apart by hand.
 set middle [expr {max([dict get $lower width], [dict get $stage width]) / 2}]
 lassign [layout::stack nectime_comp [list [list $lower] [list $upper mirror] [list $stage]] \
