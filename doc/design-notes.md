@@ -1143,3 +1143,7 @@ Two other channels were drawn on the same columns (extracted, same bench):
 - The outputs on neighbouring tracks with the clocks above them (not committed) gave -0.004, -0.012, -0.012 and 0.004 mV, but their mutual coupling rose to 3.2 fF, and OUTP and OUTN grew to 7.20 and 7.31 fF.
 
 Both kept the clock couplings equal. We kept the drawing whose outputs carry no more wiring than before.
+
+### A zero input on tap 15
+
+With the mirrored core of commit ea7d3d1 and the line of commit 8e1c6ac, the latency bench (`signoff sim signoff/nectime.toml latency --corner ss_hot`, tree of commit 832aea2 with that line merged) read a zero input as MAG 1: the trip of -0.059 mV at ss_hot put its decision about 2.5 tau after a 1 mV error, at tap 15, where MAG 0 is due. The outputs' own neighbours were the last asymmetry, so OUTP and OUTN now lie side by side with every clock track above them. The offset bench without mismatch (scratch configuration, extracted comparator) gives a trip of 0.00005, -0.0039, -0.0039 and 0.0118 mV at tt, ss_hot, ss_cold and ff_cold. OUTP and OUTN carry 7.2 and 7.3 fF of wiring (6.6 and 6.8 fF before), and `signoff run signoff/nectime_comp.toml` passes with t_sat 0.940, 1.483, 1.200 and 0.655 ns.
