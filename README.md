@@ -10,10 +10,10 @@ well-matched comparator in place of a window flash.
 
 ```
 CLK --+--> nectime_comp --OUTP/OUTN--> nectime_done --DONE--> nectime_capture --Q[1..16]--+
-      |      ^ VFB, VREF     ^ VBL           | SIGN             ^ TAP[1..16]              |
-      |      |               |               v                  |                         v
-      +--> nectime_dline (launch replica, 16 taps, guard taps) --+----- TEND ------> rtl/nectime_enc.sv
-             ^ IREF (10 uA)                                                  SIGN_O, MAG[3:0], VALID
+      |      ^ VFB, VREF                     | SIGN             ^ TAP[1..16]              |
+      |                                      v                  |                         v
+      +--> nectime_dline (launch replica, 16 taps, guard gates) -+----- TEND ------> rtl/nectime_enc.sv
+             ^ IREF (5 uA)                                                   SIGN_O, MAG[3:0], VALID
 ```
 
 The circuits are hand-written SPICE subcircuits on sg13_lv devices in `cells/`, one block a file.
@@ -88,15 +88,15 @@ on the schematic before the blocks were drawn, are in `doc/crossings.md`.
 
 | Block | File | Ports |
 |---|---|---|
-| Comparator | cells/nectime_comp.spice | VDD VSS CLK INP INN VBL OUTP OUTN |
+| Comparator | cells/nectime_comp.spice | VDD VSS CLK INP INN OUTP OUTN |
 | Done detector | cells/nectime_done.spice | VDD VSS OUTP OUTN DONE SIGN |
-| Delay line | cells/nectime_dline.spice | VDD VSS CLK VFB VREF IREF VBL TAP1..TAP16 TEND |
+| Delay line | cells/nectime_dline.spice | VDD VSS CLK VFB VREF IREF TAP1..TAP16 TEND |
 | Capture latches | cells/nectime_capture.spice | VDD VSS DONE TEND TAP1..TAP16 Q1..Q16 DONEQ |
 | Channel | cells/nectime_channel.spice | VDD VSS CLK VFB VREF IREF DONE SIGN Q1..Q16 TEND |
 | Encoder | rtl/nectime_enc.sv | clk tend rst_n done sign q[15:0], sign_o mag[3:0] valid |
 | Model | model/nectime_model.sv | clk dv v_n, done sign q[15:0] tend t_decision |
 
-CLK high is evaluation and CLK low is reset. V_REF is 0.6 V and IREF is 10 uA. The encoder
+CLK high is evaluation and CLK low is reset. V_REF is 0.6 V and IREF is 5 uA. The encoder
 decodes SIGN_O and MAG straight from the capture latches, which hold until they clear after the CLK
 fall. Its DONE is the captured DONE, the output of a seventeenth capture latch whose tap is the
 inverse of TEND, so a strobe that TEND cuts sets it after every Q latch. A 3-input majority vote

@@ -42,7 +42,7 @@ MAG and VALID at the CLK fall.
 | CLK | in | 100 MHz clock from the system, high for evaluation |
 | VFB | in | feedback voltage, through 1 kOhm with 0.5 pF at the pin |
 | VREF | in | reference voltage, 0.6 V nominal, through 1 kOhm with 0.5 pF at the pin |
-| IREF | in | 10 uA reference current into the line's bias diode, from an outside source |
+| IREF | in | 5 uA reference current into the line's bias diode, from an outside source |
 | rst_n | in | encoder reset, active low, clears VALID; released from a flip-flop on CLK within 1 ns of its rise |
 | SIGN_O | out | 1 when V_FB > V_REF, 0 in the zero bin |
 | MAG[3:0] | out | log-magnitude code, 15 for the largest errors, 0 in the zero bin |
@@ -205,8 +205,7 @@ take SIGN_O, MAG and VALID through a second flip-flop a cycle later, which gives
 ## Stability and start-up
 
 The IP has no feedback amplifier and no self-biased block. Its only bias is the line's NMOS diode,
-which takes IREF from an outside source, and the PMOS diode of the VBL branch mirrored from it.
-Neither has a loop that could oscillate or a second stable state to start in, so no start-up
+which takes IREF from an outside source. It has no loop that could oscillate or a second stable state to start in, so no start-up
 circuit is needed. The comparator, the replica and the line are clocked and reset every cycle,
 and every bench starts from the reset state (CLK low, latch outputs low, line cleared) with
 nodesets on those nodes, so each operating point converges on its own. The channel decides and
@@ -218,7 +217,7 @@ encodes its first cycle after the CLK rise at 5 ns in the function rows' ramp at
 |---|---|---|
 | Comparator | 1163 | drawn, layout/nectime_comp.tcl |
 | Done detector | 267 | drawn, layout/nectime_done.tcl |
-| Delay line with replica, bias and TEND | 11233 | drawn, layout/nectime_dline.tcl |
+| Delay line with replica, bias and TEND | 10704 | drawn, layout/nectime_dline.tcl (tree of commit 8e1c6ac) |
 | Capture latches | | schematic, not drawn |
 | Encoder, standard cells (91 cells) | 1034 | routed, flow bench of CI run 713f62e |
 | Encoder, core (about 85 um x 83 um, snapped to the rows) | 7025 | same run |

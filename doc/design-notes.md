@@ -1005,3 +1005,77 @@ benches/flop_tau.sp passed its lead in one parameter, so its points 1e-5 ps from
 | ss_hot | 197.3 | 113.1 | 19.0 | 245 |
 | ss_cold | 201.1 | 183.7 | 123.2 | 252 |
 | ff_cold | 107.1 | 35.0 | 6.7 | 101 |
+
+## Line for the switched-tail comparator
+
+The comparator's stage-2 tail became a switch to VDD in commit 7f94685, and the line of that commit no longer fitted it. `signoff sim signoff/nectime.toml track --corner tt` on that commit (extracted core) put t_sat at 1343 ps but tap 1 at 2217 ps, because the replica still climbed on its VBL current source, and every error of 1 to 50 mV read the zero bin. The power row was 223.72 uW (all-zero input, 221.64 uW mixed) in `signoff sim signoff/nectime.toml power --corner tt` on the same commit. Both are the reference for the changes below.
+
+The line now has no VBL branch or port. Its bias is the IREF diode alone, at 5 uA with the diode at half width, so VBN and the taps are where they were at 10 uA and the reference costs 6 uW less.
+
+Unless a run is named, the figures below come from a scratch copy of the track deck with eight cycles (+300, -300, +50, -10, +5, -2, +1 and -1 mV), run by `signoff sim` on the extracted line at each corner, on uncommitted trees between commits 7f94685 and 08d4471.
+
+### Replica lead
+
+The lead is LAUNCH less the detector's DONE at 300 mV in the channel, both polarities averaged. The replica first took the comparator's new scheme at a quarter scale (switch 1.5 um, latch PMOS 0.75 um in two fingers), behind the four launch gates.
+
+| Replica | tt (ps) | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Quarter scale, four launch gates | 367 | 603 | 552 | 237 |
+| Switch 3 um, two launch gates | 285 | 473 | 423 | 185 |
+| Latch at 0.35 of the comparator, tail 0.45 um | 141 | 227 | 234 | 89 |
+| Latch at 0.55, tail 0.5 um | 87 | 126 | 150 | 59 |
+| Latch at 0.73, switch 4 um, tail 0.6 um | 45 | 46 | 82 | 37 |
+| The same with DIN's last pair unit held off as well | -31 | -72 | 0 | -21 |
+| Latch at 0.73, detector copy ends in the launch inverters (commit 1462bea) | -14 | -49 | -10 | -1 |
+| Stage 1 at half width | 205 | 267 | 239 | 172 |
+
+- The drawn replica at a quarter scale decided about 27 % later than the comparator at every corner. Timing its nodes against the comparator's showed that stage 1 and the latch both carried the extra delay, because their wiring does not shrink with the devices.
+- The logic gates between the replica and LAUNCH slow 1.7 times from tt to ss_cold, while the comparator slows 1.34 times there, so each gate added lead at ss_cold. The detector copy now ends in the two launch inverters, at the detector's own sizes, and nothing else lies between the replica and the line.
+- Holding DIN fully off moved ss_hot more than the other corners, and a half-width stage 1 was slower than the comparator by 200 ps, again through its wiring. Neither was kept.
+
+The lead is within 14 ps at tt, ss_cold and ff_cold, but 35 ps earlier at ss_hot, against half a tap of 18 to 42 ps. Of the replica's parts, stage 1 is the one that varies, at 0.91 of the comparator's stage 1 at ss_hot and 0.98 at ff_cold.
+
+### Tap
+
+N_1mV is counted from LAUNCH to the captured 1 mV decision. We took the time it covers, t_1mV - t_LAUNCH, from the replica at a latch of 0.73 with the tap of commit 7f94685, and compared its corner ratios with those of two taps measured earlier ("Tap delay shared with a VBN device"):
+
+| Ratio to tt | ss_hot | ss_cold | ff_cold | Spread of N_1mV |
+|---|---|---|---|---|
+| t_1mV - t_LAUNCH (678 ps at tt) | 1.66 | 1.46 | 0.66 | |
+| Logic-like tap (XMNS 12 um in two fingers) | 1.59 | 1.59 | 0.67 | 1.13 |
+| Tap set by its VBN device (XMNS 2/0.5 um) | 1.38 | 1.49 | 0.78 | 1.42 |
+
+The time to the captured decision slows more at ss_hot than at ss_cold, because it holds the capture latches and the detector as well as the latch. A tap set by its IREF device is slower at ss_cold than at ss_hot and gains little at ff_cold, so every share of it widens the spread. The tap therefore stays logic-like, with the VBN device wide enough not to set the fall.
+
+Its switching devices were made smaller: XMNW and XMNR 1.0 um (from 1.3 um), XMPO 1.3 um (from 1.6 um). The pin inverter's PMOS grew from 0.3 to 0.45 um, which halved the lag of the tap pin behind the chain node (76 to 52 ps at tt). The track bench on commit 8e1c6ac (extracted core) gives:
+
+| Corner | t_d (ps) | Lead (ps) | N_1mV from LAUNCH | N_1mV from t_sat | Tap at 50 mV | Tap at 1 mV | CLK to TEND (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 52.84 | -14.0 | 13.87 | 9.16 | 3 | 10 | 2.13 |
+| ss_hot | 84.61 | -48.7 | 14.34 | 8.75 | 3 | 11 | 3.36 |
+| ss_cold | 84.60 | -10.2 | 12.77 | 7.77 | 1 | 8 | 3.12 |
+| ff_cold | 35.30 | -0.6 | 13.62 | 9.16 | 4 | 11 | 1.46 |
+
+### Guard
+
+The four guard taps and the load tap after tap 16 are now three gates, one for each stage of the capture path (the strobe NAND, the strobe driver and a latch's set stack), and the TEND driver. TEND comes 82, 136, 129 and 52 ps after the pin of tap 16 at tt, ss_hot, ss_cold and ff_cold, and 133, 223, 210 and 84 ps after its chain node. The capture path itself is longer: STROBE rises 113, 185, 187 and 74 ps after the detector's DONE, and DONEQ 247, 412, 436 and 156 ps after it. The guard gates are smaller than the capture gates and drive one gate each.
+
+### What does not close
+
+The output contract and the landing rule meet at ss_hot. TEND comes after the chain node of tap 16 by the guard, and that node comes about 16.9 tap delays after LAUNCH, so TEND - t_1mV = (16.9 - N_1mV) t_d + guard. At ss_hot t_1mV is 3.04 ns after CLK (the captured DONE, 412 ps after the detector's). With N_1mV at 14, t_d at 80 ps and the capture path as guard, TEND would come about 3.63 ns after CLK, and the latency bench's first cycle adds about 0.1 ns to that. We kept CLK to TEND within 3.5 ns (3.498 ns at ss_hot in the latency bench) and left the guard shorter than the capture path and N_1mV at 14.34 at ss_hot. Closing both would need a faster captured DONE at ss_hot, or a line that starts at its first tap without the dummy.
+
+A zero input reads MAG 4 at ss_hot and MAG 6 or 7 at ss_cold in the latency bench, where the row wants MAG 0. The trip lies 0.28 and 0.20 mV from zero there (sweep bench, commit 08d4471), so a zero input decides 1.3 to 1.6 tau after a 1 mV error, two or three taps later, and well before tap 16. Only a trip within about 30 uV of zero, or a deadline before that decision, would read MAG 0, and the landing rule puts 1 mV three taps before tap 16.
+
+The sweep bench on commit 8e1c6ac read 8, 7, 7 and 8 codes at tt, ss_hot, ss_cold and ff_cold, with the trip 0.22, 0.28, 0.20 and 0.19 mV below zero and no recovery error at any corner. At ss_cold 50 mV decides before tap 1 and reads MAG 15, and at ss_hot the negative side spans one code less than the positive. Eight codes at ss_cold would need the line to start about one tap earlier there against the others, which is the lead's spread again.
+
+The power row is 231.03 uW with an all-zero input and 220.06 uW mixed (`signoff sim` of the power bench at tt on commit 8e1c6ac, extracted core), 7.3 uW above the reference with a zero input and 1.6 uW below it mixed. A scratch copy of the power deck with an ammeter on each block (commit 1462bea, IREF still 10 uA) gave the comparator 77.3 uW, the detector 13.2 uW, the line 100.2 uW and the capture latches 34.6 uW with an all-zero input. Zero inputs now decide inside the line at tt, so most capture latches set and clear in every such cycle. The replica's latch at 0.73 of the comparator, which its lead needs, also costs more than the quarter-scale one did.
+
+### First cycle after the operating point
+
+The ramp at tt read -60 mV as MAG 13 in its first cycle and -56 mV as MAG 14 in its second (`signoff sim` of the ramp bench at tt, tree of commit 8e1c6ac), so function_tt and function_corners miss there by that one cycle. A deck of three cycles at -56 mV showed the comparator's DIN reaching VDD/2 90 ps later in the first cycle than in the next two, and the replica's DIP 60 ps later, while the clock buffers and the latch timed alike in every cycle. Stage 1's tail node starts the first evaluation from its DC level and later ones from the lower level that 5 ns of reset leave, and the comparator's pair carries more tail capacitance for its tail current than the replica's. The first decision therefore lands about 20 ps later against the line than the others, one code at an error near a code edge. The replica's stage 1 was not changed for it.
+
+## Encoder outputs lost in d_cosim
+
+In the sweep of commit 08d4471 one error read a code far too low at tt (-13.6 mV, MAG 3 between MAG 11 and 12) and one at ss_hot (+6.2 mV, MAG 2), and on commit 8e1c6ac three errors at tt, one at ss_hot and one at ff_cold did the same. The ramp at ff_cold read +40 mV as SIGN_O 0 and MAG 0. A copy of the tt sweep deck that also saves the latches showed a clean thermometer of five ones from the strobe to the end of the cycle, while MAG3, which has to rise with DONE, stayed low. DONEQ is the seventeenth capture latch, so DONE and the first Q outputs reach the encoder within a few ps of each other in every decided cycle, and the d_cosim instance's output delay is 20 ps. The bit lost was always one that had to rise with DONE.
+
+A copy of the sweep deck with the d_cosim output delay at 1 ps read every error in order at tt, but stopped at ss_cold with "timestep too small" at 272.6 ns. At 5 ps it ran at all four corners and still lost one bit at tt and one at ff_cold (`signoff sim` of the sweep bench with each delay in benches/encoder.inc, tree of commit 8e1c6ac). The bench keeps 20 ps, and code_monotonic stays open on these cycles until the encoder's bridges take DONE and the latches without losing an edge.

@@ -12,8 +12,8 @@ The model bench (`tclsh benches/model/run.tcl`, bench `model` in signoff/nectime
 
 | Parameter | Block run | How it is read |
 |---|---|---|
-| TAU, T_SAT, V_KNEE | comparator and detector (benches/model/comp.sp), with the line's bias branch on VBL and the capture latches on DONE | CLK to DONE at 300 mV and 50 mV down to 1 mV, both polarities. The law is fitted as a hinge: a least-squares line in ln\|x\| below the knee and the mean above it, over every split of the magnitudes, together with the comparator's own trip point |
-| T_D | line with its replica and the capture latches (benches/model/line.sp), with the comparator as its load on VBL and CLK | least-squares line through the 16 tap times |
+| TAU, T_SAT, V_KNEE | comparator and detector (benches/model/comp.sp), with the capture latches on DONE | CLK to DONE at 300 mV and 50 mV down to 1 mV, both polarities. The law is fitted as a hinge: a least-squares line in ln\|x\| below the knee and the mean above it, over every split of the magnitudes, together with the comparator's own trip point |
+| T_D | line with its replica and the capture latches (benches/model/line.sp), with the comparator as its load on CLK | least-squares line through the 16 tap times |
 | T_LAUNCH | same | the line's intercept less one T_D less the capture point (below) |
 | T_TEND, T_DONEQ, T_CAPTURE | same | CLK to TEND, and DONE to the captured DONE and to Q1 |
 | V_OS | the whole channel (benches/model/channel.sp) | the trip point in continuous operation, three successive-approximation steps over +-0.3 mV around the comparator run's own trip point (benches/model/search.inc) |
