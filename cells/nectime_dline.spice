@@ -4,13 +4,13 @@
 * the wire and the capture latch stay off the chain.
 .subckt nectime_dline_tap IN OUT TAP VDD VSS VBN RSTB
 XMPW MID IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ holds MID high until the wavefront arrives
-XMNW MID IN SW VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ in series with the reset switch
-XMNR SW RSTB SN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ opens the pull-down during reset
-XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the series switches and not VBN set the fall
+XMNW MID IN SW VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ in series with the reset switch, small gate on the previous OUT
+XMNR SW RSTB SN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ opens the pull-down during reset, 17 of them on RSTB
+XMNS SN VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ wide, so the switches set the fall; an IREF-set tap slows more at ss_cold than the latch does
 XMPR MID RSTB VDD VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 $ charges MID alone, so its rise is short
-XMPO OUT MID VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 $ skewed high, next tap only, sets t_d
+XMPO OUT MID VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 $ skewed high, next tap only, sets t_d with XMNW
 XMNO OUT MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
-XMPT TAP MID VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ latch input and 5 fF of wire
+XMPT TAP MID VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ latch input and 5 fF of wire, pin within a tap of OUT
 XMNT TAP MID VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak, only for the reset edge
 .ends nectime_dline_tap
 
@@ -21,11 +21,11 @@ XMN VSS IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 .ends nectime_dline_dummy
 
 * LAUNCH REPLICA
-* The comparator at a quarter of its stage-2 devices, same lengths, with its own detector copy. As
-* in the comparator, the latch devices' own capacitance is the load, and the stage-2 tail is a
-* switch to VDD. Drawn, the small latch carries as much wiring as its own devices, so the detector
-* copy is the full nectime_done. At a quarter scale throughout, the drawn replica decided 1.7 ns
-* later than its schematic at tt.
+* The comparator's scheme with the same lengths, a switch to VDD as its stage-2 tail and the latch
+* devices' own capacitance as the load, and its own detector copy at the detector's sizes. Drawn,
+* a small replica carries as much wiring as its own devices: at a quarter of the comparator's
+* stage 2 it decided 27 % later than the comparator at every corner, so stage 2 is at about 0.73
+* of the comparator's and stage 1 at 0.6 of its tail.
 * Side P has two pair units on, side N one unit on and three held off, so with equal gates DIP
 * falls four times faster than DIN and the replica decides as the comparator does far above its
 * knee. The off units only load DIN.
@@ -38,8 +38,7 @@ XMPK2 CLKD CLKB VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
 XMNK2 CLKD CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * stage 1
-* The tail is 0.3 of the comparator's, so DIP falls at the comparator's rate for a large input.
-XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
+XMT1 TAIL CLKD VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1 $ DIP falls at the comparator's rate against the drawn DI wiring
 XMC1 DIP CLKD VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1
 XMC2 DIN CLKD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 XMIA1 DIP AVG TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2
@@ -50,14 +49,14 @@ XMIB3 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
 XMIB4 DIN VSS TAIL VSS sg13_lv_nmos w=4.4u l=0.5u ng=2 $ held off
 
 * stage 2 tail
-XMSW LAT CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMSW LAT CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ two thirds of the comparator's switch, in the latch PMOS ratio
 
 * latch
-XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=2.2u l=0.35u ng=2
+XMLP1 OUTN OUTP LAT VDD sg13_lv_pmos w=2.2u l=0.35u ng=2 $ 0.73 of the comparator's, so the latch outweighs its wiring
 XMLP2 OUTP OUTN LAT VDD sg13_lv_pmos w=2.2u l=0.35u ng=2
-XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=3u l=0.35u ng=1
+XMLN1 OUTN OUTP VSS VSS sg13_lv_nmos w=3u l=0.35u ng=1 $ 0.75 of the comparator's
 XMLN2 OUTP OUTN VSS VSS sg13_lv_nmos w=3u l=0.35u ng=1
-XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMR1 OUTP DIP VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ 0.67 of the comparator's
 XMR2 OUTN DIN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * detector copy
