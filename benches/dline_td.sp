@@ -17,7 +17,7 @@ CFB VFB 0 0.5p
 
 * DONE rises mid-line in the first cycle, stays low in the second, and rises early in the third.
 * It falls 1 ns after CLK, as the comparator resets, which clears the latches.
-VDONE DONE 0 PWL(0 0 4.3n 0 4.35n {vdd} 8.0n {vdd} 8.05n 0 24.0n 0 24.05n {vdd} 28.0n {vdd} 28.05n 0)
+VDONE DONE 0 PWL(0 0 3.7n 0 3.75n {vdd} 8.0n {vdd} 8.05n 0 23.4n 0 23.45n {vdd} 28.0n {vdd} 28.05n 0)
 
 * DEVICE UNDER TEST
 XLINE VDD 0 CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12

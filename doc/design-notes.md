@@ -1056,6 +1056,8 @@ Its switching devices were made smaller: XMNW and XMNR 1.0 um (from 1.3 um), XMP
 | ss_cold | 84.60 | -10.2 | 12.77 | 7.77 | 1 | 8 | 3.12 |
 | ff_cold | 35.30 | -0.6 | 13.62 | 9.16 | 4 | 11 | 1.46 |
 
+`signoff sim signoff/nectime.toml dline_td --corner tt` (extracted line, tree of commit d1fa387) gives t_d of 52.5 ps, VBN at 0.599 V with 5 uA, TEND 94 ps after tap 16, the line cleared 1.08 ns after the CLK fall and no capture error. Its DONE edges were moved 0.6 ns earlier, so that they fall inside the line again.
+
 ### Guard
 
 The four guard taps and the load tap after tap 16 are now three gates, one for each stage of the capture path (the strobe NAND, the strobe driver and a latch's set stack), and the TEND driver. TEND comes 82, 136, 129 and 52 ps after the pin of tap 16 at tt, ss_hot, ss_cold and ff_cold, and 133, 223, 210 and 84 ps after its chain node. The capture path itself is longer: STROBE rises 113, 185, 187 and 74 ps after the detector's DONE, and DONEQ 247, 412, 436 and 156 ps after it. The guard gates are smaller than the capture gates and drive one gate each.
