@@ -116,6 +116,39 @@ proc model::hinge {points v0} {
     return $best
 }
 
+# LAW WITH NO KNEE IN THE RECORD
+# A comparator that still follows the law at its largest input has no knee to fit. The law is
+# then fitted over every input, and the knee is put at the largest one, with t_sat the law's
+# value there. Returns {residual tau t_sat knee v0} at the best v0, or {}.
+proc model::unbent {points steps smallest} {
+    variable offset_step
+    set best {}
+    for {set i -$steps} {$i <= $steps} {incr i} {
+        set v0 [expr {$i * $offset_step}]
+        if {abs($v0) >= 0.9 * $smallest} {
+            continue
+        }
+        set xs {}
+        set ys {}
+        foreach point $points {
+            lassign $point dv time
+            lappend xs [expr {log(abs($dv - $v0))}]
+            lappend ys $time
+        }
+        lassign [line_fit $xs $ys] intercept slope residual
+        set tau [expr {-$slope}]
+        if {$tau <= 0} {
+            continue
+        }
+        set knee [expr {exp([tcl::mathfunc::max {*}$xs])}]
+        set t_sat [expr {$intercept - $tau * log($knee)}]
+        if {$best eq "" || $residual < [lindex $best 0]} {
+            set best [list $residual $tau $t_sat $knee $v0]
+        }
+    }
+    return $best
+}
+
 # DECISION LAW
 # The comparator's own trip point v0 is taken on a grid within offset_span of zero, where the
 # hinge fits best. Returns tau, t_sat, knee and v0 (s and V) and the rms residual.
@@ -136,7 +169,10 @@ proc model::fit_law {points} {
         }
     }
     if {$best eq ""} {
-        error "no decision law with a knee between two measured inputs fits the comparator record"
+        set best [unbent $points $steps $smallest]
+    }
+    if {$best eq ""} {
+        error "no decision law fits the comparator record"
     }
     lassign $best residual tau t_sat knee v0
     if {abs($v0) > $offset_span - 1.5 * $offset_step} {

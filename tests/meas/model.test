@@ -121,6 +121,13 @@ test model-1c {the comparator's own trip point is taken out, on either side} -bo
         [expr {abs([dict get $below v0] + 0.2e-3) < 5e-6}] [near [dict get $below tau] 150e-12 0.01]
 } -result {1 1 1 1}
 
+test model-1h {a law that holds up to the largest input puts the knee there} -body {
+    set fit [comp_fit unbent 150e-12 2.2e-9 0.6 0.0]
+    set largest [tcl::mathfunc::max {*}[lmap error $::errors {expr {abs($error)}}]]
+    list [near [dict get $fit tau] 150e-12 0.01] [near [dict get $fit v_knee] $largest 0.001] \
+        [near [dict get $fit t_sat] [law $largest 150e-12 2.2e-9 0.6] 0.01]
+} -result {1 1 1}
+
 test model-1d {a decision of the other sign is refused} -body {
     comp_fit swapped 150e-12 2.2e-9 0.08 0.0 flip 15
 } -returnCodes error -match glob -result {cycle 15 at +1.000 mV decided with the other sign}
