@@ -22,7 +22,12 @@ Aencoder [clk_bit tend_bit rstn_bit done_bit sign_bit
 + q16_bit q15_bit q14_bit q13_bit q12_bit q11_bit q10_bit q9_bit
 + q8_bit q7_bit q6_bit q5_bit q4_bit q3_bit q2_bit q1_bit]
 + [sign_o_bit mag3_bit mag2_bit mag1_bit mag0_bit valid_bit] encoder_logic
-.model encoder_logic d_cosim simulation="$ROOT/build/cosim/nectime_cosim.so" delay=20p
+* d_cosim posts every batch of encoder outputs in the call that made it, and a second batch
+* in the same call marks the ports it did not change as unchanged, which dropped the first
+* batch's change (MAG3 or SIGN_O low over a clean thermometer). A delay shorter than a time
+* step makes it cut the step at each batch, so no call carries two. 1 ps stopped the ss_cold
+* sweep with 'timestep too small', and 20 ps and 100 ps both lost changes.
+.model encoder_logic d_cosim simulation="$ROOT/build/cosim/nectime_cosim.so" delay=2p
 
 * OUTPUT BRIDGES
 Aoutputs [sign_o_bit mag3_bit mag2_bit mag1_bit mag0_bit valid_bit]

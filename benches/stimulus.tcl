@@ -47,8 +47,10 @@ proc write_stimulus {name errors comment {plus FBSRC} {minus REFSRC} {extra {}}}
 file mkdir [file join [file dirname [info script]] stimulus]
 
 # RAMP
-# -60 to +60 mV in 4 mV steps, with -1 and +1 mV beside zero.
-set ramp {}
+# -60 to +60 mV in 4 mV steps, with -1 and +1 mV beside zero. The first step is held for a
+# warm-up cycle: after the operating point the comparator's stage-1 tail node starts from its
+# DC level, and that first cycle decides about 90 ps late at tt.
+set ramp {-0.06}
 for {set mv -60} {$mv <= 60} {incr mv 4} {
     if {$mv == 0} {
         lappend ramp -0.001 0 0.001

@@ -1222,3 +1222,15 @@ The ramp at tt read -60 mV as MAG 13 in its first cycle and -56 mV as MAG 14 in 
 In the sweep of commit 08d4471 one error read a code far too low at tt (-13.6 mV, MAG 3 between MAG 11 and 12) and one at ss_hot (+6.2 mV, MAG 2), and on commit 8e1c6ac three errors at tt, one at ss_hot and one at ff_cold did the same. The ramp at ff_cold read +40 mV as SIGN_O 0 and MAG 0. A copy of the tt sweep deck that also saves the latches showed a clean thermometer of five ones from the strobe to the end of the cycle, while MAG3, which has to rise with DONE, stayed low. DONEQ is the seventeenth capture latch, so DONE and the first Q outputs reach the encoder within a few ps of each other in every decided cycle, and the d_cosim instance's output delay is 20 ps. The bit lost was always one that had to rise with DONE.
 
 A copy of the sweep deck with the d_cosim output delay at 1 ps read every error in order at tt, but stopped at ss_cold with "timestep too small" at 272.6 ns. At 5 ps it ran at all four corners and still lost one bit at tt and one at ff_cold (`signoff sim` of the sweep bench with each delay in benches/encoder.inc, tree of commit 8e1c6ac). The bench keeps 20 ps, and code_monotonic stays open on these cycles until the encoder's bridges take DONE and the latches without losing an edge.
+
+## Model fit with no knee in the record
+
+With the switched tail the comparator follows the log law up to 300 mV. The model bench's comparator record at tt (`signoff sim signoff/nectime.toml model --corner tt`, tree of commit f96f5b0) decided at 1040 ps at 300 mV (mean of both signs), 1185 ps at 50 mV and 1518 ps at 1 mV: 81 ps per e-fold above 50 mV and 85 ps below it. No split of the record gave a knee between two measured inputs, and the fit stopped with an error. meas/model.tcl now fits the law over every input when no knee lies inside the record, and puts the knee at the largest input with t_sat the law's value there (tests/meas/model.test, model-1h). The model then agrees with the channel within one code at tt and ff_cold (model_agreement 1, same command on the tree of commit b56b4b0, V_knee 300 mV at both).
+
+## Ramp's first cycle after the operating point
+
+The ramp of the merged tree read -60 mV as MAG 13 in its first cycle and -56 mV as MAG 14 in its second, a code out of order at tt (`signoff sim signoff/nectime.toml ramp --corner tt`). In the first cycle after the operating point the comparator's stage 1 started about 90 ps late and the replica about 60 ps late, so that cycle landed later on the line than the same error does in continuous operation. The ramp now holds -60 mV for one more cycle before the staircase, so every step of it follows a cycle of operation. Equal errors in a row are not judged for order, and every cycle is still judged for VALID and sign. At tt the ramp then reads no error.
+
+## Encoder outputs lost in d_cosim
+
+In the sweep and the ramp a few cycles read a code far too low (MAG 0 for -40 mV at ff_cold, MAG 1 or 2 where 9 or 10 was due at tt), and one read +60 mV with SIGN_O low, while the capture latches held a clean thermometer. In the tt cycle that was saved with the latches, DONE and the first latches reached the encoder within the d_cosim instance's 20 ps output delay. By its source (src/xspice/icm/digital/d_cosim/cfunc.mod of ngspice), d_cosim posts each batch of output changes in the call that produced it, and a second batch in the same call sets OUTPUT_CHANGED false for every port it did not change itself, which cancels a change that the first batch had posted. With a 100 ps delay, the channel benches' largest time step, outputs are always posted directly, and the ramp at ff_cold lost seven changes in place of two. A delay shorter than a time step makes d_cosim cut the step at each batch instead. At 1 ps the ss_cold sweep stopped with 'timestep too small', and at 5 ps one change was still lost at tt and at ff_cold. At 2 ps the ramp reads no error at any of the four corners (`signoff sim signoff/nectime.toml ramp --corner ff_cold,ss_cold,tt,ss_hot`, tree of commit b56b4b0 with the new delay), so the delay is 2 ps.
