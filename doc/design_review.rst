@@ -280,9 +280,11 @@ Third review
 
 The drawn core, the model, the logic and the flow were read and run again, and
 the plan was revised a third time (T1 to T10 for the review, Q1 to Q5 for the
-reading of the revised plan). The rows below are the findings closed so far;
-the others wait on the comparator and line rework and on the power budget, and
-their rows stand in signoff/pending. Figures name their runs.
+reading of the revised plan). The rows below are the findings worked on so far,
+with what shows each; what is still open stands in signoff/pending. T4, T8, T9
+and Q3 wait on the power and V_REF work. Figures name their runs ("CI run
+ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
+``make corners`` on it).
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +349,62 @@ their rows stand in signoff/pending. Figures name their runs.
        ss_cold still reads 2 and stands in signoff/pending. The ss_cold
        ratio is 1.0112 (benches/cell_ratio.tcl). The MTBF table in
        doc/datasheet.md.
+   * - T2
+     - The comparator's dead time ate the half period: DONE at 300 mV came
+       2.15 ns (tt) and 2.98 ns (ss_hot) after CLK, most of it the latch
+       outputs climbing on a 40 uA current-source tail.
+     - high
+     - The stage-2 tail is a 6 um switch to VDD, so the latch PMOS charge
+       the outputs at several times the regeneration current. Four levers
+       were run side by side at the four corners with their power
+       (doc/design-notes.md, "Switched stage-2 tail"); the diode reset and
+       a larger current source did not reach the budget.
+     - comp_t_sat 1.483 ns at ss_hot and 0.940 ns at tt on the comparator
+       bench (CI run ce292db), caught fault tail_narrow at 1.825 ns. With
+       the capture latches on DONE the model bench's T_SAT is 1.66 ns at
+       ss_hot, so the budget is not met in the channel (t_sat_loaded in
+       signoff/pending). Offset 1.38 to 1.75 mV, noise 0.37 mV, trip within
+       0.0002 mV (same run).
+   * - T3
+     - The line was logic-like and did not track the latch; 1 mV decided
+       after TEND at ff_cold and code_monotonic read 10 steps.
+     - high
+     - A replica of the switched-tail comparator launches the line, its
+       detector copy ending in the launch inverters. An IREF-set tap was
+       measured and tracks the new latch worse than a logic-like one
+       (ratios in doc/design-notes.md, "Tap"), so the tap stays logic-like
+       with smaller switches.
+     - code_monotonic 0 steps and overdrive_recovery 0 cycles at all four
+       corners (CI run ce292db); N_1mV from LAUNCH 12.86 to 14.37 (corners
+       ce292db), over 14 at ss_hot (dline_n1mv_ss_hot in signoff/pending).
+   * - T5
+     - No margin on the code count (6 at ff_cold).
+     - medium
+     - The tracking line of T3.
+     - code_count 7 at ss_hot and ff_cold and 8 at tt and ss_cold (CI run
+       ce292db); the 8 that the stretch row asks for is missed at two
+       corners (code_count_eight in signoff/pending).
+   * - T6
+     - The drawn line was ten times the comparator and mostly empty.
+     - medium
+     - The line was redrawn for the new netlist; the area was not the aim
+       of that drawing.
+     - 122.6 um x 88.6 um, 10,704 um^2 by LVS (CI run ce292db); the way to
+       4,000 um^2 is in signoff/pending (dline_area).
+   * - Q1
+     - A larger current-source tail with a larger load cannot shorten the
+       climb.
+     - high
+     - Confirmed on the lever deck: 80 uA gave 1.66 ns at ss_hot on the
+       schematic, the switch 1.33 ns. The offset table was redone for the
+       switched tail, by device group.
+     - The lever table and the offset breakdown in doc/design-notes.md.
+   * - Q2
+     - The launch did not cancel t_sat at every corner, and the landing
+       rule was counted from t_sat.
+     - high
+     - N_1mV is counted from LAUNCH, and the track bench and the corner
+       table give the replica's lead and N_1mV from LAUNCH.
+     - Lead -13.8, -49.0, -11.0 and -0.1 ps (corners ce292db): a spread of
+       48.9 ps against half a tap of 17.6 ps, not met (dline_lead in
+       signoff/pending).

@@ -7,10 +7,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 
 # TEND AFTER THE CLK RISE (ns)
-# Earliest: 2.38 ns at ff_cold (T_TEND of the model bench in model/parameters.txt, commit
-# 4690181, extracted line), taken as 2.3 ns. Latest: the 3.5 ns that the timing budget
-# allows at the slow corners. constraint.sdc and final.tcl read both.
-export TEND_EARLIEST = 2.3
+# Earliest: 1.46 ns at ff_cold (T_TEND of the model bench in model/parameters.txt, CI run
+# of commit ce292db, extracted line), taken as 1.4 ns. Latest: the 3.5 ns that the timing
+# budget allows at the slow corners. constraint.sdc and final.tcl read both.
+export TEND_EARLIEST = 1.4
 export TEND_LATEST   = 3.5
 
 # CORNERS

@@ -47,9 +47,9 @@ set_input_delay -clock tend -max 0.0 $analog_inputs
 set_input_delay -clock clk -clock_fall -min $clear_min -add_delay $analog_inputs
 
 # RESET
-# rst_n must be released from a flop on CLK within 1.0 ns of its rise, so that
-# recovery holds at the earliest TEND.
-set_input_delay -clock clk -max 1.0 [get_ports rst_n]
+# rst_n must be released from a flop on CLK within 0.8 ns of its rise, so that
+# recovery holds at the earliest TEND (1.4 ns). At 1.0 ns it failed by 0.02 ns.
+set_input_delay -clock clk -max 0.8 [get_ports rst_n]
 set_input_delay -clock clk -min 0.0 [get_ports rst_n]
 
 # CODE AND VALID

@@ -23,7 +23,7 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-The figures come from one run of `bash .ci/run` in a fresh clone of commit 713f62e with an empty
+The figures come from one run of `bash .ci/run` in a fresh clone of commit ce292db with an empty
 HOME (every configuration in `signoff/`, whole). The channel's rows simulate the extracted
 comparator, done detector and delay line with its replica (Magic, capacitance only), with the
 capture latches as a schematic with estimated wire loads. The drawn blocks' own rows run on each
@@ -35,54 +35,58 @@ in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the 
 | function_tt, ramp through zero | 0 cycles | 0 cycles | tt | extracted core | met |
 | function_corners, the same ramp | 0 cycles | 0 cycles | all four | extracted core | met |
 | sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | extracted core | met |
-| code_monotonic | 0 steps | 9 steps (0 at tt, ss_hot and ss_cold) | ff_cold | extracted core | open |
-| code_count, 1 to 50 mV | at least 6 codes | 6 codes (10 to 12 elsewhere) | ff_cold | extracted core | met |
-| code_count_stretch | at least 8 codes | 6 codes | ff_cold | extracted core | missed (stretch) |
-| latency at 1 mV and zero | 5 ns | 4.86 ns (4.62 ns at ss_cold) | ss_hot | extracted core, encoder in d_cosim without gate delays, read at the CLK fall | met |
-| offset_sigma, 30 samples | 2.5 mV | 1.52 mV (1.40 at tt, 1.19 at ss_cold) | ss_hot | extracted comparator with mismatch | met |
-| offset_sigma_stretch | 1.5 mV | 1.52 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
+| code_monotonic | 0 steps | 0 steps | all four | extracted core | met |
+| code_count, 1 to 50 mV | at least 6 codes | 7 codes (8 at tt and ss_cold) | ss_hot, ff_cold | extracted core | met |
+| code_count_stretch | at least 8 codes | 7 codes | ss_hot, ff_cold | extracted core | missed (stretch) |
+| latency at 1 mV and zero | 5 ns | 3.53 ns at ss_hot; at ss_cold a zero input reads MAG 1 | ss_cold | extracted core, encoder in d_cosim, read at the CLK fall | open |
+| offset_sigma, 30 samples | 2.5 mV | 1.75 mV (1.38 to 1.75) | ss_hot | extracted comparator with mismatch | met |
+| offset_sigma_stretch | 1.5 mV | 1.75 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
 | noise (estimate from .noise) | 1 mV rms | 0.37 mV rms | tt | extracted comparator | met |
-| power | 150 uW | 231.8 uW | tt | extracted core | open |
-| model_agreement | 1 code | 1 code | all four | model against the extracted core | met |
+| power | 150 uW | 220.6 uW | tt | extracted core | open |
+| model_agreement | 1 code | 1 code | tt | model against the extracted core | met |
 | logic_bench | 0 checks | 0 of 6,666 checks failed | tt | RTL and model, Icarus | met |
 | logic_reset | 0 outputs | 0 unknown outputs, three reset schedules | tt | RTL, Icarus | met |
-| flow_setup | 0 ns or more | 0.124 ns | slow (0.742 ns at fast) | routed encoder | met |
-| flow_hold | 0 ns or more | 0.311 ns | fast | routed encoder | met |
+| flow_setup | 0 ns or more | 0.124 ns | slow | routed encoder | met |
+| flow_hold | 0 ns or more | 0.304 ns | fast | routed encoder | met |
 | flow_violations | 0 | 0 | | routed encoder | met |
-| trip_mean (own row) | within 0.3 mV | 0.20 mV | ff_cold | extracted core | met |
-| overdrive_recovery (own row) | 0 cycles | 2 cycles (0 elsewhere) | ff_cold | extracted core | open |
+| trip_mean (own row) | within 0.3 mV | 0.0002 mV | all four | extracted core | met |
+| overdrive_recovery (own row) | 0 cycles | 0 cycles | all four | extracted core | met |
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
-| clk_to_tend (own row) | 3.5 ns | 4.82 ns (4.58 ns at ss_cold) | ss_hot | extracted core | open |
+| clk_to_tend (own row) | 3.5 ns | 3.497 ns (3.258 ns at ss_cold) | ss_hot | extracted core | met |
 | tend_to_output (own row) | 1.2 ns | 1.088 ns | slow Liberty with the ss_cold ratio | routed encoder | met |
-| capture_deadline (own row) | 0 cycles | 0 cycles (2 at ss_cold, run by hand) | tt and ss_hot | capture latches, schematic | met |
+| capture_deadline (own row) | 0 cycles | 0 cycles | tt and ss_hot | capture latches, schematic | met |
 
-The misses at ff_cold have one cause. The tap delay that the latency at ss_hot allows is short at
-the fast corners, so the smallest errors there decide after the deadline before TEND and read the
-zero bin (doc/corners.md). Three recorded attempts on the tap found none that tracks the
-comparator and still meets the latency at ss_hot. What closes them is a comparator that saturates
-sooner and a line that tracks it, which also brings TEND within the 3.5 ns of clk_to_tend, so
-these rows stay open in `signoff/pending` (doc/design-notes.md, "Launch tracking: three attempts").
+The comparator's stage-2 tail is now a switch, so the latch saturates within 1.5 ns of CLK at
+ss_hot, and the delay line, launched by a replica of the same scheme, tracks it closely enough
+that 1 mV lands on tap 8 to 10 at every corner (doc/corners.md). Two rows stay open. At ss_cold a
+zero input that follows +1 mV reads MAG 1, because about 20 uV of memory of the previous decision
+remains while the channel trips within 0.0002 mV of zero in continuous operation. Power is
+220.6 uW against 150 uW, with the levers that would close it not yet built. Both stand in
+`signoff/pending`, with the line's own figures that are not met (the replica's lead over corners,
+N_1mV at ss_hot, the guard and the drawn area).
 
 The drawn blocks each have a configuration of kind analog with their own rows, at the four corners (extracted, same run):
 
-| Block | Configuration | DRC, LVS | Own row on the extracted block | Area |
+| Block | Configuration | DRC, LVS | Own rows on the extracted block | Area |
 |---|---|---|---|---|
-| Comparator | signoff/nectime_comp.toml | clean, match | comp_sign: 0 wrong signs from 300 mV to 1 mV; comp_tail: latch tail 38.7 uA at ss_cold (at least 30 uA) | 30.9 um x 36.3 um |
+| Comparator | signoff/nectime_comp.toml | clean, match | comp_sign: 0 wrong signs from 300 mV to 1 mV; comp_t_sat: 1.483 ns at ss_hot (at most 1.5 ns) and 0.940 ns at tt (at most 1.1 ns); comp_tail: 101 uA at the metastable point at ss_cold (at least 30 uA) | 30.9 um x 36.3 um |
 | Done detector | signoff/nectime_done.toml | clean, match | done_delay 507 ps at ss_cold (at most 700 ps), no false firing | 23.6 um x 10.1 um |
-| Delay line | signoff/nectime_dline.toml | clean, match | dline_order: no tap or TEND out of order | 125.4 um x 90.9 um |
+| Delay line | signoff/nectime_dline.toml | clean, match | dline_order: no tap or TEND out of order | 122.6 um x 88.6 um |
 
 The planted faults are tests/faults/iref_open.patch (the line's IREF pin wired apart in the
-channel, caught by function_tt), tests/faults/tail_half.patch (the comparator's latch tail drawn at
-half its width, which moves the model's tau from 148 to 212 ps at tt, caught by comp_tail in
-signoff/nectime_comp.toml), tests/faults/short_ties.patch (rail ties drawn only at one end of a
+channel, caught by function_tt), tests/faults/tail_narrow.patch (the comparator's tail switch
+drawn 1 um wide in place of 6 um, which moves the model's tau from 85 to 109 ps and its T_SAT from
+1.04 to 1.27 ns at tt, by the model bench on a patched copy of commit ce292db, and is caught by
+comp_t_sat in signoff/nectime_comp.toml at 1.825 ns), tests/faults/short_ties.patch (rail ties drawn only at one end of a
 block, caught by the kit's DRC and by the project's own rule script) and
 tests/faults/vote_term_dropped.patch (the encoder's bubble vote without its outer term, caught by
 logic_bench). Rows that are not met, and the project's own figures that are not met, are listed in
 `signoff/pending` with their reasons. The output contract (SIGN_O, MAG and VALID settled at the
 CLK fall, split at TEND into 3.5 ns before it and 1.2 ns after it) and the MTBF of a decision on
-the deadline are in doc/datasheet.md. The corner table of
-the latch time constant against the tap delay is in `doc/corners.md`, and the crossing runs, made
-on the schematic before the blocks were drawn, are in `doc/crossings.md`.
+the deadline are in doc/datasheet.md. The timing chain with measured figures is in
+`doc/timing.md`, the corner table of the latch time constant against the tap delay is in
+`doc/corners.md`, and the crossing runs, made on the schematic before the blocks were drawn, are
+in `doc/crossings.md`.
 
 ## Blocks
 

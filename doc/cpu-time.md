@@ -2,56 +2,56 @@
 
 Each bench run is one single-threaded ngspice process, so its wall time is its CPU time. The
 figures come from the run folders of the whole `signoff run signoff/nectime.toml` inside
-`bash .ci/run` in a fresh clone of commit 713f62e with an empty HOME, on this machine (8 cores),
-to the second. The comparator, done detector and delay line are their extracted netlists. Rows with
-samples give the slowest sample and the sum. The model bench is one command that runs three
-ngspice decks and Icarus one after another, so its wall time is its CPU time too. The flow runs
-OpenROAD on two threads, so its CPU time can be up to twice its wall time (98 CPU-seconds for
-80 s of wall time when it was built).
+`bash .ci/run` in a fresh clone of commit ce292db with an empty HOME, on this machine (8 cores),
+to the second, as `tclsh doc/cpu_time.tcl` prints them there. The comparator, done detector and
+delay line are their extracted netlists. Rows with samples give the slowest sample and the sum.
+The model bench is one command that runs three ngspice decks and Icarus one after another, so its
+wall time is its CPU time too. The flow runs OpenROAD on two threads, so its CPU time can be up to
+twice its wall time.
 
 | Bench | Corner | Runs | Slowest run (s) | Sum (s) |
 |---|---|---|---|---|
-| capture_deadline | ss_hot | 1 | 58 | 58 |
-| capture_deadline | tt | 1 | 76 | 76 |
+| capture_deadline | ss_hot | 1 | 54 | 54 |
+| capture_deadline | tt | 1 | 67 | 67 |
 | enc_cosim | tt | 1 | 0 | 0 |
-| flow | tt | 1 | 65 | 65 |
-| latency | ss_cold | 1 | 33 | 33 |
-| latency | ss_hot | 1 | 28 | 28 |
+| flow | tt | 1 | 56 | 56 |
+| latency | ss_cold | 1 | 35 | 35 |
+| latency | ss_hot | 1 | 31 | 31 |
 | logic | tt | 1 | 0 | 0 |
-| model | ff_cold | 1 | 147 | 147 |
-| model | ss_cold | 1 | 158 | 158 |
-| model | ss_hot | 1 | 140 | 140 |
-| model | tt | 1 | 150 | 150 |
-| noise | tt | 1 | 16 | 16 |
-| offset | ss_cold | 30 | 12 | 238 |
-| offset | ss_hot | 30 | 9 | 209 |
-| offset | tt | 30 | 12 | 228 |
-| power | tt | 1 | 103 | 103 |
-| ramp | ff_cold | 1 | 166 | 166 |
-| ramp | ss_cold | 1 | 174 | 174 |
-| ramp | ss_hot | 1 | 153 | 153 |
-| ramp | tt | 1 | 164 | 164 |
-| sign | ff_cold | 1 | 493 | 493 |
-| sign | ss_cold | 1 | 552 | 552 |
-| sign | ss_hot | 1 | 464 | 464 |
-| sign | tt | 1 | 519 | 519 |
-| sweep | ff_cold | 1 | 558 | 558 |
-| sweep | ss_cold | 1 | 572 | 572 |
-| sweep | ss_hot | 1 | 509 | 509 |
-| sweep | tt | 1 | 528 | 528 |
+| model | ff_cold | 1 | 127 | 127 |
+| model | ss_cold | 1 | 146 | 146 |
+| model | ss_hot | 1 | 123 | 123 |
+| model | tt | 1 | 135 | 135 |
+| noise | tt | 1 | 14 | 14 |
+| offset | ss_cold | 30 | 8 | 195 |
+| offset | ss_hot | 30 | 7 | 183 |
+| offset | tt | 30 | 8 | 207 |
+| power | tt | 1 | 89 | 89 |
+| ramp | ff_cold | 1 | 122 | 122 |
+| ramp | ss_cold | 1 | 146 | 146 |
+| ramp | ss_hot | 1 | 125 | 125 |
+| ramp | tt | 1 | 138 | 138 |
+| sign | ff_cold | 1 | 413 | 413 |
+| sign | ss_cold | 1 | 434 | 434 |
+| sign | ss_hot | 1 | 368 | 368 |
+| sign | tt | 1 | 393 | 393 |
+| sweep | ff_cold | 1 | 380 | 380 |
+| sweep | ss_cold | 1 | 426 | 426 |
+| sweep | ss_hot | 1 | 390 | 390 |
+| sweep | tt | 1 | 384 | 384 |
 
-The whole CI run (.ci/run) took 21 min 58 s of wall time on this machine and 123 CPU-minutes
-(7,348 s user and 44 s system time of all its processes, from `/usr/bin/time -v`), within the
+The whole CI run (.ci/run) took 16 min 19 s of wall time on this machine and 86 CPU-minutes
+(5,110 s user and 33 s system time of all its processes, from `/usr/bin/time -v`), within the
 150 CPU-minutes that a 2-core CI machine can give in its 120 minutes. The channel benches above add
-up to about 85 CPU-minutes, the model bench to 10, the 90 offset samples to 11, the capture
-deadline bench to 2 and the flow to about 2 (its run also times the kit cells at ss_cold and
-ss_hot, 7 s). The rest is the layout builds, the configurations of the drawn blocks (DRC, LVS,
-extraction and their rows), the planted faults (the iref_open ramp at tt, the tail_half comparator
-rows, the short_ties layout, the vote_term_dropped logic bench), the offset case and the Tcl tests.
-The block benches that no row uses (comp_tau, dline_td, flop_tau, capture_tau and track in
-signoff/nectime.toml) are not run by CI. The slowest single run was the sweep at ss_cold (572 s),
-within the 15-minute budget. The clean-clone run of commit 98dffb7 took 22 min 7 s and 127
-CPU-minutes on the same machine, before the encoder decoded from the capture latches.
+up to about 65 CPU-minutes, the model bench to 9, the 90 offset samples to 10, the capture
+deadline bench to 2 and the flow to about 1. The rest is the layout builds, the configurations of
+the drawn blocks (DRC, LVS, extraction and their rows), the planted faults (the iref_open ramp at
+tt, the tail_narrow comparator rows, the short_ties layout, the vote_term_dropped logic bench), the
+offset case and the Tcl tests. The block benches that no row uses (comp_tau, dline_td, flop_tau,
+capture_tau and track in signoff/nectime.toml) are not run by CI. The slowest single run was the
+sign bench at ss_cold (434 s), within the 15-minute budget. The clean-clone run of commit 713f62e
+took 21 min 58 s and 123 CPU-minutes on the same machine, with the slower current-source comparator
+and the longer line.
 
 The same machine is not always as fast. The clean-clone run of commit 8d10a04, a few commits
 earlier, took 174 CPU-minutes with the ramp at reltol 1e-4 and the longer sweep and offset searches,

@@ -8,7 +8,7 @@ is frozen when the latch splits. A small encoder decodes the frozen taps into SI
 and VALID.
 
 Every figure below names its source (model, schematic or extracted layout) and the run that made
-it. "CI run 98dffb7" and "CI run 713f62e" are the whole `signoff run` of every configuration inside
+it. "CI run 98dffb7", "CI run 713f62e" and "CI run ce292db" are the whole `signoff run` of every configuration inside
 `bash .ci/run` in a fresh clone of that commit, with the comparator, done detector and delay line
 extracted (Magic, capacitance only) and the capture latches as a schematic with estimated wire
 loads.
@@ -17,7 +17,7 @@ loads.
 
 CLK high is evaluation and CLK low is reset. At the CLK rise the comparator and a saturated
 replica of it start together. The replica decides at t_sat, the comparator's decision time far
-above its knee, and launches the line through a delay that matches the capture latches' own.
+above its knee, and its detector copy's last two inverters launch the line.
 The comparator decides at
 
     t = t_sat + tau ln(V_knee / |dV - V_os|)    for |dV - V_os| < V_knee, t_sat above it.
@@ -43,7 +43,7 @@ MAG and VALID at the CLK fall.
 | VFB | in | feedback voltage, through 1 kOhm with 0.5 pF at the pin |
 | VREF | in | reference voltage, 0.6 V nominal, through 1 kOhm with 0.5 pF at the pin |
 | IREF | in | 5 uA reference current into the line's bias diode, from an outside source |
-| rst_n | in | encoder reset, active low, clears VALID; released from a flip-flop on CLK within 1 ns of its rise |
+| rst_n | in | encoder reset, active low, clears VALID; released from a flip-flop on CLK within 0.8 ns of its rise |
 | SIGN_O | out | 1 when V_FB > V_REF, 0 in the zero bin |
 | MAG[3:0] | out | log-magnitude code, 15 for the largest errors, 0 in the zero bin |
 | VALID | out | TEND has come since the last CLK rise, so the code at the CLK fall is this cycle's |
@@ -59,7 +59,7 @@ encoder) are listed in README.md.
 | Temperature | -40 | 27 | 125 | C |
 | CLK frequency | | 100 | | MHz |
 | CLK duty cycle | | 50 | | % |
-| IREF | | 10 | | uA |
+| IREF | | 5 | | uA |
 | V_REF (see below) | 0.5 | 0.6 | 0.8 | V |
 | Source impedance at VFB and VREF | | 1 | | kOhm |
 
@@ -82,37 +82,37 @@ which points to a slower launch replica at the low common mode. That case was no
 
 ## Results
 
-Each row of the specification with its margin, from CI run 713f62e. "Extracted core" is the
+Each row of the specification with its margin, from CI run ce292db. "Extracted core" is the
 comparator, detector and line from their layouts with the capture latches as a schematic.
 
 | Row | Limit | Worst figure | Margin | Corner | Source |
 |---|---|---|---|---|---|
-| Offset sigma, 30 samples | 2.5 mV | 1.52 mV | 0.98 mV | ss_hot | extracted comparator with mismatch |
+| Offset sigma, 30 samples | 2.5 mV | 1.75 mV (1.38 to 1.75) | 0.75 mV | ss_hot | extracted comparator with mismatch |
 | Sign at 5 mV and more, 100 cycles | 0 cycles | 0 | met | all four | extracted core |
-| Code monotonic, 1 to 50 mV | 0 steps | 9 steps (0 elsewhere) | missed | ff_cold | extracted core |
-| Distinct codes, 1 to 50 mV | at least 6 | 6 (10 to 12 elsewhere) | 0 | ff_cold | extracted core |
-| Latency at 1 mV and zero | 5 ns | 4.86 ns | 0.14 ns | ss_hot | extracted core, encoder in d_cosim without gate delays |
+| Code monotonic, 1 to 50 mV | 0 steps | 0 | met | all four | extracted core |
+| Distinct codes, 1 to 50 mV | at least 6 | 7 (8 at tt and ss_cold) | 1 | ss_hot, ff_cold | extracted core |
+| Latency at 1 mV and zero | 5 ns | 3.53 ns at ss_hot; a zero input reads MAG 1 at ss_cold | missed | ss_cold | extracted core, encoder in d_cosim |
 | Noise | 1 mV rms | 0.37 mV rms | 0.63 mV | tt | .noise estimate, extracted comparator |
-| Power | 150 uW | 231.8 uW | missed by 81.8 uW | tt | extracted core |
-| Model agreement | 1 code | 1 code | 0 | all four | model against the extracted core |
+| Power | 150 uW | 220.6 uW | missed by 70.6 uW | tt | extracted core |
+| Model agreement | 1 code | 1 code | 0 | tt, ss_cold, ff_cold | model against the extracted core |
 | Ramp through zero | 0 cycles | 0 | met | all four | extracted core |
 | Encoder bench | 0 failures | 0 of 6,666 checks | met | | RTL and model |
 | Reset test | 0 unknown outputs | 0 | met | | RTL |
 | Set-up slack, routed encoder | 0 ns | 0.124 ns | 0.124 ns | slow | routed encoder, 5 % derate |
-| Hold slack, routed encoder | 0 ns | 0.311 ns | 0.311 ns | fast | routed encoder, 5 % derate |
+| Hold slack, routed encoder | 0 ns | 0.304 ns | 0.304 ns | fast | routed encoder, 5 % derate |
 | Routing violations | 0 | 0 | met | | routed encoder |
-| Trip point at nominal (own row) | within 0.3 mV | 0.20 mV | 0.10 mV | ff_cold | extracted core |
-| Recovery from 50 mV (own row) | 0 cycles | 2 (0 elsewhere) | missed | ff_cold | extracted core |
-| CLK to TEND (own row) | 3.5 ns | 4.82 ns | missed by 1.32 ns | ss_hot | extracted core |
+| Trip point at nominal (own row) | within 0.3 mV | 0.0002 mV | 0.30 mV | all four | extracted core |
+| Recovery from 50 mV (own row) | 0 cycles | 0 | met | all four | extracted core |
+| CLK to TEND (own row) | 3.5 ns | 3.497 ns | 0.003 ns | ss_hot | extracted core |
 | TEND to outputs (own row) | 1.2 ns | 1.088 ns | 0.112 ns | slow Liberty with the ss_cold ratio | routed encoder, 5 % derate |
 | Capture deadline, middle codes (own row) | 0 cycles | 0 | met | tt and ss_hot | capture latches, schematic |
+| CLK to DONE at 300 mV, comparator bench (own row) | 1.5 ns (1.1 ns at tt) | 1.483 ns (0.940 ns at tt) | 0.017 ns | ss_hot | extracted comparator and detector, 45 fF on DONE |
 
-The code rows and the recovery row miss at ff_cold because the smallest errors there decide
-after the deadline before TEND and read the zero bin. The tap slows like a logic gate over
-corners while the latch does not, and three recorded attempts found no tap that tracks the latch
-and still meets the latency at ss_hot. The same slow comparator puts TEND 4.82 ns after CLK at
-ss_hot. The power row misses because the drawn line, its replica and the offset-sized comparator
-take more than their budget. All four stand in signoff/pending with their reasons.
+The latency row misses at ss_cold only. A zero input there follows a +1 mV cycle and reads MAG 1,
+as an input of about 20 uV would, although the channel trips within 0.0002 mV of zero in
+continuous operation, so a small memory of the previous decision remains. The power row misses
+because the line, its replica, the comparator and the capture latches all take more than their
+budgets. Both stand in signoff/pending with their reasons.
 
 ## Timing
 
@@ -124,33 +124,35 @@ sign, so only SIGN_O can still move after TEND, and that race is the subject of 
 
 | Segment | Budget | Figure | Corner | Source |
 |---|---|---|---|---|
-| CLK to TEND | 3.5 ns | 4.82 ns (4.58 ns at ss_cold) | ss_hot | latency bench, extracted core, CI run 713f62e |
-| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run 713f62e |
+| CLK to TEND | 3.5 ns | 3.497 ns (3.258 ns at ss_cold) | ss_hot | latency bench, extracted core, CI run ce292db |
+| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run ce292db |
 | Consumer set-up before the CLK fall | 0.2 ns | 0.19 ns | slow | sg13g2_dfrbp_1, kit Liberty |
 | Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
-| CLK to outputs in the channel bench (latency row) | 5 ns | 4.86 ns | ss_hot | extracted core, encoder in d_cosim, CI run 713f62e |
+| CLK to outputs in the channel bench (latency row) | 5 ns | 3.53 ns | ss_hot | extracted core, encoder in d_cosim, CI run ce292db |
 
 The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
-clock of CLK's period whose source latency runs from 2.3 ns to 3.5 ns after the CLK rise, the Q,
+clock of CLK's period whose source latency runs from 1.4 ns to 3.5 ns after the CLK rise, the Q,
 DONE and SIGN inputs settle by it, and the outputs are due 0.2 ns before the CLK fall and held
 0.16 ns after it, at the slow and fast Liberty corners with a 5 % derate. ss_cold has no Liberty,
 so the slow figure is scaled by 1.0112, the ratio of a chain of the routed encoder's own cells
 simulated at ss_cold and ss_hot from the kit's cell netlists (benches/cell_ratio.tcl).
 
-The analog part does not meet its share yet. TEND comes 4.82 ns after CLK at ss_hot, so with the
-encoder's 1.09 ns the code of a decision near tap 16 settles about 5.9 ns after CLK there, after the
-CLK fall. The channel bench reads every cycle right at its CLK fall (the latency row, 4.86 ns), but
-its encoder runs in d_cosim without gate delays. The row clk_to_tend stands in signoff/pending until
-the comparator saturates sooner.
+The analog part meets its share at the slow corners. TEND comes 3.497 ns after CLK at ss_hot and
+3.258 ns at ss_cold, so with the encoder's 1.09 ns the code of a decision near tap 16 settles
+4.59 ns after CLK at ss_hot, 0.41 ns before the CLK fall. The chain segment by segment is in
+doc/timing.md.
 
 Per corner, from the model bench's block runs (extracted comparator, detector and line, schematic
-capture latches; model/parameters.txt, commit 4690181):
+capture latches; model/parameters.txt, CI run ce292db):
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| CLK to decision far above the knee (t_sat) | 2.16 | 2.86 | 2.63 | 1.84 | ns |
-| CLK to TEND | 3.13 | 4.61 | 4.39 | 2.38 | ns |
-| DONE to the captured DONE | 0.24 | 0.41 | 0.44 | 0.15 | ns |
+| CLK to decision far above the knee (t_sat) | 1.04 | 1.66 | 1.37 | 0.73 | ns |
+| CLK to TEND | 2.15 | 3.39 | 3.17 | 1.46 | ns |
+| DONE to the captured DONE | 0.25 | 0.41 | 0.44 | 0.16 | ns |
+
+At tt and ff_cold the comparator follows the log law up to 300 mV, so the model puts its knee at
+300 mV and t_sat is the law's value there.
 
 ## Metastability
 
@@ -180,11 +182,14 @@ nears the critical point:
 
     lambda_later = f_CLK * rho * T_ff * exp(-t_r / tau_ff).
 
+The table below was made for the comparator with the current-source tail and has not been redone
+for the switched tail, whose tau is 85 to 146 ps (model bench, CI run ce292db) and whose TEND
+comes 2.15 ns after CLK at tt and 1.46 ns at ff_cold.
+
 tau_c, T_c and t_c come from benches/capture_tau.sp and tau_ff and T_ff from benches/flop_tau.sp
 (kit sg13g2_dfrbpq_1), `signoff sim signoff/nectime.toml capture_tau` and `flop_tau` at each corner
 on the tree of commit 6bc2571, capture latches as a schematic. The comparator's tau is the model
-bench's (commit 4690181). D_max takes TEND at 3.5 ns at the slow corners (the contract's latest;
-the channel's TEND today is 1.1 ns later, which is worse) and the model bench's TEND at tt and
+bench's (commit 4690181). D_max takes TEND at 3.5 ns at the slow corners (the contract's latest) and the model bench's TEND at tt and
 ff_cold, the routed encoder's slow decode (1.09 ns) at tt, ss_hot and ss_cold and its fast one
 (0.46 ns) at ff_cold, and 0.2 ns of set-up. t_r is 9.5 ns.
 
@@ -217,14 +222,14 @@ encodes its first cycle after the CLK rise at 5 ns in the function rows' ramp at
 |---|---|---|
 | Comparator | 1163 | drawn, layout/nectime_comp.tcl |
 | Done detector | 267 | drawn, layout/nectime_done.tcl |
-| Delay line with replica, bias and TEND | 10704 | drawn, layout/nectime_dline.tcl (tree of commit 8e1c6ac) |
+| Delay line with replica, bias and TEND | 10704 | drawn, layout/nectime_dline.tcl |
 | Capture latches | | schematic, not drawn |
 | Encoder, standard cells (91 cells) | 1034 | routed, flow bench of CI run 713f62e |
 | Encoder, core (about 85 um x 83 um, snapped to the rows) | 7025 | same run |
 | Encoder, die (120 um x 120 um) | 14400 | same run |
 
 The drawn blocks' areas are the figures that the sign-off tool reports for their configurations in
-CI run 713f62e. The encoder's die is set by the platform's power straps, not by its cells.
+CI run ce292db, and the encoder's come from the flow of CI run 713f62e. The encoder's die is set by the platform's power straps, not by its cells.
 
 ## Error budget
 
@@ -264,6 +269,10 @@ doc/model.md gives the code transfer, its edge widths and its misses.
 
 ## Curves
 
+The three curves below were drawn before the switched-tail comparator and name their runs. They
+have not been redrawn, because gnuplot, which `make curves` and `make transfer` call, is not
+installed on this machine; the corner table of doc/corners.md has the current figures.
+
 ![Decision time against input at the four corners](decision_time.png)
 
 Decision time against input, comparator and detector extracted, from the track bench at the four
@@ -285,5 +294,5 @@ parameters of commit 4690181).
 ![Delay line layout](nectime_dline_layout.png)
 ![Routed encoder](encoder_layout.png)
 
-The drawn blocks from `make layout-png` (commit 61a1290's layout scripts) and the routed encoder
+The drawn blocks from `make layout-png` (the layout scripts of commit ce292db) and the routed encoder
 from `make flow-png` (the flow of CI run 713f62e).

@@ -1234,3 +1234,7 @@ The ramp of the merged tree read -60 mV as MAG 13 in its first cycle and -56 mV 
 ## Encoder outputs lost in d_cosim
 
 In the sweep and the ramp a few cycles read a code far too low (MAG 0 for -40 mV at ff_cold, MAG 1 or 2 where 9 or 10 was due at tt), and one read +60 mV with SIGN_O low, while the capture latches held a clean thermometer. In the tt cycle that was saved with the latches, DONE and the first latches reached the encoder within the d_cosim instance's 20 ps output delay. By its source (src/xspice/icm/digital/d_cosim/cfunc.mod of ngspice), d_cosim posts each batch of output changes in the call that produced it, and a second batch in the same call sets OUTPUT_CHANGED false for every port it did not change itself, which cancels a change that the first batch had posted. With a 100 ps delay, the channel benches' largest time step, outputs are always posted directly, and the ramp at ff_cold lost seven changes in place of two. A delay shorter than a time step makes d_cosim cut the step at each batch instead. At 1 ps the ss_cold sweep stopped with 'timestep too small', and at 5 ps one change was still lost at tt and at ff_cold. At 2 ps the ramp reads no error at any of the four corners (`signoff sim signoff/nectime.toml ramp --corner ff_cold,ss_cold,tt,ss_hot`, tree of commit b56b4b0 with the new delay), so the delay is 2 ps.
+
+## Earliest TEND in the flow
+
+With the faster comparator and line, TEND comes 1.46 ns after CLK at ff_cold (the model bench's T_TEND, CI run of commit ce292db), where the flow's contract still took 2.3 ns as its earliest. flow/config.mk now takes 1.4 ns. The flow (`signoff sim signoff/nectime.toml flow`) then failed set-up by 0.02 ns on the recovery of `loaded` against the earliest TEND, with rst_n released up to 1.0 ns after the CLK rise. The datasheet's reset release is now within 0.8 ns of the CLK rise (flow/constraint.sdc), which a flip-flop on CLK meets easily, and the flow gives flow_setup 0.124 ns, flow_hold 0.304 ns and tend_to_output 1.088 ns.

@@ -74,9 +74,11 @@ The channel takes 19 cycles (3 for the search, 16 for the sweep) at 4.8 to 6.6 s
 
 ## The tail fault
 
-tests/faults/tail_half.patch draws the comparator's four stage-2 tail units at the width of the line's VBL diode, so the latch tail carries half its current. Its [[fault]] in signoff/nectime_comp.toml rebuilds the layout (`make layout`) and is caught by the row comp_tail there: the tail current with the latch held at its metastable point, at least 30 uA. Without the fault comp_tail reads 42.9, 42.7, 38.7 and 46.7 uA at tt, ss_hot, ss_cold and ff_cold, and with it 23.7 uA at tt (`signoff sim signoff/nectime_comp.toml comp_tau`, extracted comparator of commit c8ef6f7 and the same patched). `signoff run signoff/nectime_comp.toml --only faults` on the tree of commit c8ef6f7 passed its faults check, so the sign-off tool plants the fault, rebuilds the layout and sees the row fail.
+tests/faults/tail_narrow.patch draws the comparator's stage-2 tail switch 1 um wide in place of 6 um, so the switch and not the latch PMOS limits the climb. Its [[fault]] in signoff/nectime_comp.toml rebuilds the layout (`make layout`) and is caught by the row comp_t_sat there: CLK to the detector's DONE at 300 mV on the comparator bench, at most 1.5 ns at ss_hot and ss_cold. Without the fault comp_t_sat reads 1.483 ns at ss_hot, and with it 1.825 ns (clean-clone CI run of commit ce292db, whose sign-off planted the fault, rebuilt the layout and saw the row fail).
 
-The model bench at tt on a copy of commit c8ef6f7 with the patch and its layout rebuilt fitted TAU 211.5 ps (147.7 ps without), T_SAT 3222 ps (2159 ps) and V_OS 0.476 mV (0.077 mV). The comparator run and its fit are the same on commit 4690181. The channel then decides after TEND at every error of the sweep, so code_error is 16, while reading_error is 0: the model reads the same zero bins.
+The model bench at tt and ss_hot on a copy of commit ce292db with the patch and its layout rebuilt (`signoff sim signoff/nectime.toml model --corner tt,ss_hot`) fitted TAU 108.6 and 188.2 ps (85.2 and 145.6 ps without) and T_SAT 1268 and 2048 ps (1042 and 1662 ps). code_error read 1 at both corners, so the model with the fault's parameters still follows the faulted channel; the row that catches the fault is comp_t_sat.
+
+The earlier fault, tests/faults/tail_half.patch, halved the current-source tail that the switch replaced.
 
 ## Code transfer
 

@@ -1,0 +1,44 @@
+# Timing chain
+
+The channel's half period is shared out from the CLK rise to the settled code. The comparator
+decides, a replica of it launches the line, the line runs to TEND, and the encoder decodes the
+frozen taps by the CLK fall. Every figure below is from the extracted comparator, done detector and
+delay line with the capture latches as a schematic, and names its run. "CI run ce292db" is the
+whole `signoff run` of every configuration inside `bash .ci/run` in a fresh clone of commit
+ce292db. "Corners ce292db" is `make corners` (the track bench at the four corners) on the same
+commit, and "model ce292db" is the model bench's block runs inside that CI run.
+
+## Chain at the four corners
+
+| Segment | tt | ss_hot | ss_cold | ff_cold | Budget | Source |
+|---|---|---|---|---|---|---|
+| CLK to the detector's DONE at 300 mV, comparator bench (45 fF on DONE) | 0.940 ns | 1.483 ns | 1.200 ns | 0.655 ns | 1.1 ns (tt), 1.5 ns | comp_t_sat rows, CI run ce292db; ff_cold from `signoff run signoff/nectime_comp.toml` on commit 194b774 |
+| The same with the capture latches on DONE and the kit's clock driver | 1.04 ns | 1.66 ns | 1.37 ns | 0.73 ns | 1.1 ns (tt), 1.5 ns | model ce292db, T_SAT of the comparator record |
+| The replica's lead, LAUNCH less the detector's DONE at 300 mV | -13.8 ps | -49.0 ps | -11.0 ps | -0.1 ps | equal within half a tap (17.6 ps) | corners ce292db |
+| Tap delay t_d | 52.8 ps | 84.6 ps | 84.6 ps | 35.3 ps | | corners ce292db |
+| N_1mV, tap delays from LAUNCH to the captured 1 mV decision | 13.88 | 14.37 | 12.86 | 13.60 | 9 to 14 | corners ce292db |
+| DONE to the captured DONE | 246 ps | 410 ps | 439 ps | 155 ps | | model ce292db |
+| Tap 16 to TEND | 82 ps | 138 ps | 129 ps | 53 ps | at least the capture path | corners ce292db |
+| CLK to TEND, latest cycle of the latency bench | | 3.497 ns | 3.258 ns | | 3.5 ns | clk_to_tend row, CI run ce292db |
+| CLK to TEND, track bench | 2.133 ns | 3.359 ns | 3.121 ns | 1.458 ns | | corners ce292db |
+| TEND to SIGN_O, MAG and VALID settled, routed encoder | | 1.088 ns at the slow Liberty corner with the ss_cold ratio | | | 1.2 ns | tend_to_output row, CI run ce292db |
+| CLK to outputs settled | | 4.59 ns | 4.35 ns | | 4.7 ns | sum of the two rows above |
+
+The comparator meets its budget on its own bench but not in the channel at ss_hot, where the 16
+capture-latch enables and the wire load DONE more than the bench's 45 fF and the clock comes
+through the kit's driver. The detector's last stages take 0.46 ns of t_sat at ss_hot, and they
+are the next lever. From tap 1 to TEND the line takes 15 tap delays and the guard, 0.89 ns at tt
+and 1.42 ns at ss_hot (corners ce292db). CLK to TEND holds 3.5 ns at ss_hot with 3 ps to spare, and
+with the encoder's 1.09 ns the code settles 4.59 ns after the CLK rise there, within the 5 ns of
+the output contract.
+
+## Where the time went before
+
+The previous comparator climbed on a 40 uA current-source tail. In the review's deck of the
+channel (extracted core, CI of commit 38438d7) its DONE at 300 mV came 2.15 ns after CLK at tt
+and 2.98 ns at ss_hot, TEND 3.15 and 4.74 ns. doc/design-notes.md ("Where t_sat went: the latch's
+climb" and "Switched stage-2 tail") has the chain of both comparators node by node and the levers
+that were tried.
+
+The lead, N_1mV at ss_hot, the guard and t_sat with the channel's load are not yet within their
+budgets, and stand in signoff/pending.
