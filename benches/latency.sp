@@ -3,10 +3,8 @@ nectime latency at +1, 0 and -1 mV
 .include stimulus/latency.inc
 
 * ACCURACY
-* The default reltol of 1e-3 replaces the project's 1e-4 here, because this
-* bench judges signs, the zero bin and a ready time against 5 ns. A run at tt
-* gave the same outputs at either value for half the CPU time.
-.options reltol=1e-3
+* The project's reltol of 1e-4 holds here. At 1e-3 a zero input at ss_cold
+* decided as an input of about 20 uV would, on tap 15, and read MAG 1.
 
 .control
 set num_threads=1

@@ -306,8 +306,9 @@ ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
        An own row holds CLK to TEND at the slow corners to 3.5 ns.
      - flow_setup and tend_to_output (1.088 ns against 1.2 ns at the slow
        corner with the ss_cold ratio, ``signoff sim ... flow`` on commit
-       4bcf8e7). clk_to_tend is missed (4.82 ns at ss_hot) and stands in
-       signoff/pending until the comparator saturates sooner.
+       4bcf8e7). clk_to_tend, missed at 4.82 ns at ss_hot before the
+       switched tail, reads 3.458 ns at ss_hot and 3.216 ns at ss_cold
+       (latency bench, commit 33e4750 with reltol 1e-4).
    * - T7
      - VALID rose at TEND while MAG was still settling, so a consumer that
        trusted VALID read the old code.

@@ -24,7 +24,10 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 ## Results
 
 The figures come from one run of `bash .ci/run` in a fresh clone of commit ce292db with an empty
-HOME (every configuration in `signoff/`, whole). The channel's rows simulate the extracted
+HOME (every configuration in `signoff/`, whole), except the latency and clk_to_tend rows, which
+come from the latency bench at the project's reltol of 1e-4 (commit 33e4750 with that change,
+`signoff sim signoff/nectime.toml latency --corner ss_hot,ss_cold`), and the flow_hold figure,
+from the flow with the earliest TEND at 1.4 ns on commit 33e4750. The channel's rows simulate the extracted
 comparator, done detector and delay line with its replica (Magic, capacitance only), with the
 capture latches as a schematic with estimated wire loads. The drawn blocks' own rows run on each
 block alone, extracted. The model, logic and flow rows run the real-number model and the encoder
@@ -38,7 +41,7 @@ in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the 
 | code_monotonic | 0 steps | 0 steps | all four | extracted core | met |
 | code_count, 1 to 50 mV | at least 6 codes | 7 codes (8 at tt and ss_cold) | ss_hot, ff_cold | extracted core | met |
 | code_count_stretch | at least 8 codes | 7 codes | ss_hot, ff_cold | extracted core | missed (stretch) |
-| latency at 1 mV and zero | 5 ns | 3.53 ns at ss_hot; at ss_cold a zero input reads MAG 1 | ss_cold | extracted core, encoder in d_cosim, read at the CLK fall | open |
+| latency at 1 mV and zero | 5 ns | 3.483 ns (3.477 ns at ss_cold) | ss_hot | extracted core, encoder in d_cosim, read at the CLK fall | met |
 | offset_sigma, 30 samples | 2.5 mV | 1.75 mV (1.38 to 1.75) | ss_hot | extracted comparator with mismatch | met |
 | offset_sigma_stretch | 1.5 mV | 1.75 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
 | noise (estimate from .noise) | 1 mV rms | 0.37 mV rms | tt | extracted comparator | met |
@@ -52,18 +55,17 @@ in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the 
 | trip_mean (own row) | within 0.3 mV | 0.0002 mV | all four | extracted core | met |
 | overdrive_recovery (own row) | 0 cycles | 0 cycles | all four | extracted core | met |
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
-| clk_to_tend (own row) | 3.5 ns | 3.497 ns (3.258 ns at ss_cold) | ss_hot | extracted core | met |
+| clk_to_tend (own row) | 3.5 ns | 3.458 ns (3.216 ns at ss_cold) | ss_hot | extracted core | met |
 | tend_to_output (own row) | 1.2 ns | 1.088 ns | slow Liberty with the ss_cold ratio | routed encoder | met |
 | capture_deadline (own row) | 0 cycles | 0 cycles | tt and ss_hot | capture latches, schematic | met |
 
 The comparator's stage-2 tail is now a switch, so the latch saturates within 1.5 ns of CLK at
 ss_hot, and the delay line, launched by a replica of the same scheme, tracks it closely enough
-that 1 mV lands on tap 8 to 10 at every corner (doc/corners.md). Two rows stay open. At ss_cold a
-zero input that follows +1 mV reads MAG 1, because about 20 uV of memory of the previous decision
-remains while the channel trips within 0.0002 mV of zero in continuous operation. Power is
-220.6 uW against 150 uW, with the levers that would close it not yet built. Both stand in
-`signoff/pending`, with the line's own figures that are not met (the replica's lead over corners,
-N_1mV at ss_hot, the guard and the drawn area).
+that 1 mV lands on tap 8 to 10 at every corner (doc/corners.md). One row stays open: power is
+220.6 uW against 150 uW, with the levers that would close it not yet built. It stands in
+`signoff/pending` with the project's own figures that are not met (t_sat with the channel's load
+on DONE, the replica's lead over corners, N_1mV at ss_hot, the guard, the code count of 8 and the
+drawn line's area).
 
 The drawn blocks each have a configuration of kind analog with their own rows, at the four corners (extracted, same run):
 

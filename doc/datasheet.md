@@ -91,7 +91,7 @@ comparator, detector and line from their layouts with the capture latches as a s
 | Sign at 5 mV and more, 100 cycles | 0 cycles | 0 | met | all four | extracted core |
 | Code monotonic, 1 to 50 mV | 0 steps | 0 | met | all four | extracted core |
 | Distinct codes, 1 to 50 mV | at least 6 | 7 (8 at tt and ss_cold) | 1 | ss_hot, ff_cold | extracted core |
-| Latency at 1 mV and zero | 5 ns | 3.53 ns at ss_hot; a zero input reads MAG 1 at ss_cold | missed | ss_cold | extracted core, encoder in d_cosim |
+| Latency at 1 mV and zero | 5 ns | 3.483 ns (3.477 ns at ss_cold) | 1.52 ns | ss_hot | extracted core, encoder in d_cosim, reltol 1e-4, commit 33e4750 |
 | Noise | 1 mV rms | 0.37 mV rms | 0.63 mV | tt | .noise estimate, extracted comparator |
 | Power | 150 uW | 220.6 uW | missed by 70.6 uW | tt | extracted core |
 | Model agreement | 1 code | 1 code | 0 | tt, ss_cold, ff_cold | model against the extracted core |
@@ -103,16 +103,13 @@ comparator, detector and line from their layouts with the capture latches as a s
 | Routing violations | 0 | 0 | met | | routed encoder |
 | Trip point at nominal (own row) | within 0.3 mV | 0.0002 mV | 0.30 mV | all four | extracted core |
 | Recovery from 50 mV (own row) | 0 cycles | 0 | met | all four | extracted core |
-| CLK to TEND (own row) | 3.5 ns | 3.497 ns | 0.003 ns | ss_hot | extracted core |
+| CLK to TEND (own row) | 3.5 ns | 3.458 ns | 0.042 ns | ss_hot | extracted core, reltol 1e-4, commit 33e4750 |
 | TEND to outputs (own row) | 1.2 ns | 1.088 ns | 0.112 ns | slow Liberty with the ss_cold ratio | routed encoder, 5 % derate |
 | Capture deadline, middle codes (own row) | 0 cycles | 0 | met | tt and ss_hot | capture latches, schematic |
 | CLK to DONE at 300 mV, comparator bench (own row) | 1.5 ns (1.1 ns at tt) | 1.483 ns (0.940 ns at tt) | 0.017 ns | ss_hot | extracted comparator and detector, 45 fF on DONE |
 
-The latency row misses at ss_cold only. A zero input there follows a +1 mV cycle and reads MAG 1,
-as an input of about 20 uV would, although the channel trips within 0.0002 mV of zero in
-continuous operation, so a small memory of the previous decision remains. The power row misses
-because the line, its replica, the comparator and the capture latches all take more than their
-budgets. Both stand in signoff/pending with their reasons.
+The power row misses because the line, its replica, the comparator and the capture latches all
+take more than their budgets. It stands in signoff/pending with its reason.
 
 ## Timing
 
@@ -124,11 +121,11 @@ sign, so only SIGN_O can still move after TEND, and that race is the subject of 
 
 | Segment | Budget | Figure | Corner | Source |
 |---|---|---|---|---|
-| CLK to TEND | 3.5 ns | 3.497 ns (3.258 ns at ss_cold) | ss_hot | latency bench, extracted core, CI run ce292db |
+| CLK to TEND | 3.5 ns | 3.458 ns (3.216 ns at ss_cold) | ss_hot | latency bench, extracted core, reltol 1e-4, commit 33e4750 |
 | TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run ce292db |
 | Consumer set-up before the CLK fall | 0.2 ns | 0.19 ns | slow | sg13g2_dfrbp_1, kit Liberty |
 | Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
-| CLK to outputs in the channel bench (latency row) | 5 ns | 3.53 ns | ss_hot | extracted core, encoder in d_cosim, CI run ce292db |
+| CLK to outputs in the channel bench (latency row) | 5 ns | 3.48 ns | ss_hot | extracted core, encoder in d_cosim, commit 33e4750 |
 
 The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
 clock of CLK's period whose source latency runs from 1.4 ns to 3.5 ns after the CLK rise, the Q,
@@ -137,9 +134,9 @@ DONE and SIGN inputs settle by it, and the outputs are due 0.2 ns before the CLK
 so the slow figure is scaled by 1.0112, the ratio of a chain of the routed encoder's own cells
 simulated at ss_cold and ss_hot from the kit's cell netlists (benches/cell_ratio.tcl).
 
-The analog part meets its share at the slow corners. TEND comes 3.497 ns after CLK at ss_hot and
-3.258 ns at ss_cold, so with the encoder's 1.09 ns the code of a decision near tap 16 settles
-4.59 ns after CLK at ss_hot, 0.41 ns before the CLK fall. The chain segment by segment is in
+The analog part meets its share at the slow corners. TEND comes 3.458 ns after CLK at ss_hot and
+3.216 ns at ss_cold, so with the encoder's 1.09 ns the code of a decision near tap 16 settles
+4.55 ns after CLK at ss_hot, 0.45 ns before the CLK fall. The chain segment by segment is in
 doc/timing.md.
 
 Per corner, from the model bench's block runs (extracted comparator, detector and line, schematic

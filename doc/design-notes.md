@@ -1238,3 +1238,7 @@ In the sweep and the ramp a few cycles read a code far too low (MAG 0 for -40 mV
 ## Earliest TEND in the flow
 
 With the faster comparator and line, TEND comes 1.46 ns after CLK at ff_cold (the model bench's T_TEND, CI run of commit ce292db), where the flow's contract still took 2.3 ns as its earliest. flow/config.mk now takes 1.4 ns. The flow (`signoff sim signoff/nectime.toml flow`) then failed set-up by 0.02 ns on the recovery of `loaded` against the earliest TEND, with rst_n released up to 1.0 ns after the CLK rise. The datasheet's reset release is now within 0.8 ns of the CLK rise (flow/constraint.sdc), which a flip-flop on CLK meets easily, and the flow gives flow_setup 0.124 ns, flow_hold 0.304 ns and tend_to_output 1.088 ns.
+
+## Zero bin at ss_cold and the latency bench's reltol
+
+In the clean-clone CI run of commit ce292db the latency bench read a zero input at ss_cold as MAG 1 and SIGN_O 1, twice, while the sweep found the channel's trip within 0.0002 mV of zero at every corner. The zero cycles follow +1 mV there, so a memory of the previous decision was the first suspect. A scratch copy of the bench with the order reversed, so that each zero cycle follows -1 mV, read MAG 1 and SIGN_O 1 again, so it was not memory. The latency bench ran at reltol 1e-3, set there for speed when the zero bin was wide. A scratch copy at the project's reltol of 1e-4 read both zero cycles as the zero bin, and the bench now runs at 1e-4: `signoff sim signoff/nectime.toml latency --corner ss_hot,ss_cold` on commit 33e4750 with that change gives a ready time of 3.483 and 3.477 ns and CLK to TEND of 3.458 and 3.216 ns. With the zero bin now some 10 to 20 uV wide at ss_cold, a relative tolerance of 1e-3 on nodes near 0.6 V was too coarse for it.

@@ -19,18 +19,18 @@ commit, and "model ce292db" is the model bench's block runs inside that CI run.
 | N_1mV, tap delays from LAUNCH to the captured 1 mV decision | 13.88 | 14.37 | 12.86 | 13.60 | 9 to 14 | corners ce292db |
 | DONE to the captured DONE | 246 ps | 410 ps | 439 ps | 155 ps | | model ce292db |
 | Tap 16 to TEND | 82 ps | 138 ps | 129 ps | 53 ps | at least the capture path | corners ce292db |
-| CLK to TEND, latest cycle of the latency bench | | 3.497 ns | 3.258 ns | | 3.5 ns | clk_to_tend row, CI run ce292db |
+| CLK to TEND, latest cycle of the latency bench | | 3.458 ns | 3.216 ns | | 3.5 ns | clk_to_tend row, latency bench at reltol 1e-4 on commit 33e4750 |
 | CLK to TEND, track bench | 2.133 ns | 3.359 ns | 3.121 ns | 1.458 ns | | corners ce292db |
 | TEND to SIGN_O, MAG and VALID settled, routed encoder | | 1.088 ns at the slow Liberty corner with the ss_cold ratio | | | 1.2 ns | tend_to_output row, CI run ce292db |
-| CLK to outputs settled | | 4.59 ns | 4.35 ns | | 4.7 ns | sum of the two rows above |
+| CLK to outputs settled | | 4.55 ns | 4.30 ns | | 4.7 ns | sum of the two rows above |
 
 The comparator meets its budget on its own bench but not in the channel at ss_hot, where the 16
 capture-latch enables and the wire load DONE more than the bench's 45 fF and the clock comes
 through the kit's driver. The detector's last stages take 0.46 ns of t_sat at ss_hot, and they
 are the next lever. From tap 1 to TEND the line takes 15 tap delays and the guard, 0.89 ns at tt
-and 1.42 ns at ss_hot (corners ce292db). CLK to TEND holds 3.5 ns at ss_hot with 3 ps to spare, and
-with the encoder's 1.09 ns the code settles 4.59 ns after the CLK rise there, within the 5 ns of
-the output contract.
+and 1.42 ns at ss_hot (corners ce292db). CLK to TEND holds 3.5 ns at ss_hot with 42 ps to spare,
+and with the encoder's 1.09 ns the code settles 4.55 ns after the CLK rise there, within the 5 ns
+of the output contract.
 
 ## Where the time went before
 
