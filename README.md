@@ -23,11 +23,8 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-The figures come from one run of `bash .ci/run` in a fresh clone of commit ce292db with an empty
-HOME (every configuration in `signoff/`, whole), except the latency and clk_to_tend rows, which
-come from the latency bench at the project's reltol of 1e-4 (commit 33e4750 with that change,
-`signoff sim signoff/nectime.toml latency --corner ss_hot,ss_cold`), and the flow_hold figure,
-from the flow with the earliest TEND at 1.4 ns on commit 33e4750. The channel's rows simulate the extracted
+The figures come from one run of `bash .ci/run` in a fresh clone of commit 4940eed with an empty
+HOME (every configuration in `signoff/`, whole). The channel's rows simulate the extracted
 comparator, done detector and delay line with its replica (Magic, capacitance only), with the
 capture latches as a schematic with estimated wire loads. The drawn blocks' own rows run on each
 block alone, extracted. The model, logic and flow rows run the real-number model and the encoder

@@ -2,7 +2,7 @@
 
 Each bench run is one single-threaded ngspice process, so its wall time is its CPU time. The
 figures come from the run folders of the whole `signoff run signoff/nectime.toml` inside
-`bash .ci/run` in a fresh clone of commit ce292db with an empty HOME, on this machine (8 cores),
+`bash .ci/run` in a fresh clone of commit 4940eed with an empty HOME, on this machine (8 cores),
 to the second, as `tclsh doc/cpu_time.tcl` prints them there. The comparator, done detector and
 delay line are their extracted netlists. Rows with samples give the slowest sample and the sum.
 The model bench is one command that runs three ngspice decks and Icarus one after another, so its
@@ -12,46 +12,47 @@ twice its wall time.
 | Bench | Corner | Runs | Slowest run (s) | Sum (s) |
 |---|---|---|---|---|
 | capture_deadline | ss_hot | 1 | 54 | 54 |
-| capture_deadline | tt | 1 | 67 | 67 |
-| enc_cosim | tt | 1 | 0 | 0 |
-| flow | tt | 1 | 56 | 56 |
-| latency | ss_cold | 1 | 35 | 35 |
-| latency | ss_hot | 1 | 31 | 31 |
+| capture_deadline | tt | 1 | 65 | 65 |
+| enc_cosim | tt | 1 | 1 | 1 |
+| flow | tt | 1 | 57 | 57 |
+| latency | ss_cold | 1 | 47 | 47 |
+| latency | ss_hot | 1 | 38 | 38 |
 | logic | tt | 1 | 0 | 0 |
-| model | ff_cold | 1 | 127 | 127 |
-| model | ss_cold | 1 | 146 | 146 |
-| model | ss_hot | 1 | 123 | 123 |
-| model | tt | 1 | 135 | 135 |
-| noise | tt | 1 | 14 | 14 |
-| offset | ss_cold | 30 | 8 | 195 |
-| offset | ss_hot | 30 | 7 | 183 |
-| offset | tt | 30 | 8 | 207 |
-| power | tt | 1 | 89 | 89 |
-| ramp | ff_cold | 1 | 122 | 122 |
-| ramp | ss_cold | 1 | 146 | 146 |
-| ramp | ss_hot | 1 | 125 | 125 |
-| ramp | tt | 1 | 138 | 138 |
-| sign | ff_cold | 1 | 413 | 413 |
-| sign | ss_cold | 1 | 434 | 434 |
-| sign | ss_hot | 1 | 368 | 368 |
-| sign | tt | 1 | 393 | 393 |
-| sweep | ff_cold | 1 | 380 | 380 |
-| sweep | ss_cold | 1 | 426 | 426 |
-| sweep | ss_hot | 1 | 390 | 390 |
-| sweep | tt | 1 | 384 | 384 |
+| model | ff_cold | 1 | 101 | 101 |
+| model | ss_cold | 1 | 109 | 109 |
+| model | ss_hot | 1 | 92 | 92 |
+| model | tt | 1 | 99 | 99 |
+| noise | tt | 1 | 10 | 10 |
+| offset | ss_cold | 30 | 10 | 218 |
+| offset | ss_hot | 30 | 7 | 179 |
+| offset | tt | 30 | 8 | 204 |
+| power | tt | 1 | 67 | 67 |
+| ramp | ff_cold | 1 | 114 | 114 |
+| ramp | ss_cold | 1 | 125 | 125 |
+| ramp | ss_hot | 1 | 106 | 106 |
+| ramp | tt | 1 | 111 | 111 |
+| sign | ff_cold | 1 | 339 | 339 |
+| sign | ss_cold | 1 | 363 | 363 |
+| sign | ss_hot | 1 | 310 | 310 |
+| sign | tt | 1 | 328 | 328 |
+| sweep | ff_cold | 1 | 320 | 320 |
+| sweep | ss_cold | 1 | 355 | 355 |
+| sweep | ss_hot | 1 | 303 | 303 |
+| sweep | tt | 1 | 315 | 315 |
 
-The whole CI run (.ci/run) took 16 min 19 s of wall time on this machine and 86 CPU-minutes
-(5,110 s user and 33 s system time of all its processes, from `/usr/bin/time -v`), within the
+The whole CI run (.ci/run) took 14 min 43 s of wall time on this machine and 82 CPU-minutes
+(4,906 s user and 32 s system time of all its processes, from `/usr/bin/time -v`), within the
 150 CPU-minutes that a 2-core CI machine can give in its 120 minutes. The channel benches above add
-up to about 65 CPU-minutes, the model bench to 9, the 90 offset samples to 10, the capture
+up to about 54 CPU-minutes, the model bench to 7, the 90 offset samples to 10, the capture
 deadline bench to 2 and the flow to about 1. The rest is the layout builds, the configurations of
 the drawn blocks (DRC, LVS, extraction and their rows), the planted faults (the iref_open ramp at
 tt, the tail_narrow comparator rows, the short_ties layout, the vote_term_dropped logic bench), the
 offset case and the Tcl tests. The block benches that no row uses (comp_tau, dline_td, flop_tau,
 capture_tau and track in signoff/nectime.toml) are not run by CI. The slowest single run was the
-sign bench at ss_cold (434 s), within the 15-minute budget. The clean-clone run of commit 713f62e
-took 21 min 58 s and 123 CPU-minutes on the same machine, with the slower current-source comparator
-and the longer line.
+sign bench at ss_cold (363 s), within the 15-minute budget. The clean-clone run of commit ce292db
+took 16 min 19 s and 86 CPU-minutes, with the latency bench at reltol 1e-3, and that of commit
+713f62e 21 min 58 s and 123 CPU-minutes, with the slower current-source comparator and the longer
+line.
 
 The same machine is not always as fast. The clean-clone run of commit 8d10a04, a few commits
 earlier, took 174 CPU-minutes with the ramp at reltol 1e-4 and the longer sweep and offset searches,

@@ -8,7 +8,7 @@ is frozen when the latch splits. A small encoder decodes the frozen taps into SI
 and VALID.
 
 Every figure below names its source (model, schematic or extracted layout) and the run that made
-it. "CI run 98dffb7", "CI run 713f62e" and "CI run ce292db" are the whole `signoff run` of every configuration inside
+it. "CI run 98dffb7", "CI run 713f62e", "CI run ce292db" and "CI run 4940eed" are the whole `signoff run` of every configuration inside
 `bash .ci/run` in a fresh clone of that commit, with the comparator, done detector and delay line
 extracted (Magic, capacitance only) and the capture latches as a schematic with estimated wire
 loads.
@@ -82,7 +82,7 @@ which points to a slower launch replica at the low common mode. That case was no
 
 ## Results
 
-Each row of the specification with its margin, from CI run ce292db. "Extracted core" is the
+Each row of the specification with its margin, from CI run 4940eed. "Extracted core" is the
 comparator, detector and line from their layouts with the capture latches as a schematic.
 
 | Row | Limit | Worst figure | Margin | Corner | Source |
@@ -91,7 +91,7 @@ comparator, detector and line from their layouts with the capture latches as a s
 | Sign at 5 mV and more, 100 cycles | 0 cycles | 0 | met | all four | extracted core |
 | Code monotonic, 1 to 50 mV | 0 steps | 0 | met | all four | extracted core |
 | Distinct codes, 1 to 50 mV | at least 6 | 7 (8 at tt and ss_cold) | 1 | ss_hot, ff_cold | extracted core |
-| Latency at 1 mV and zero | 5 ns | 3.483 ns (3.477 ns at ss_cold) | 1.52 ns | ss_hot | extracted core, encoder in d_cosim, reltol 1e-4, commit 33e4750 |
+| Latency at 1 mV and zero | 5 ns | 3.483 ns (3.477 ns at ss_cold) | 1.52 ns | ss_hot | extracted core, encoder in d_cosim |
 | Noise | 1 mV rms | 0.37 mV rms | 0.63 mV | tt | .noise estimate, extracted comparator |
 | Power | 150 uW | 220.6 uW | missed by 70.6 uW | tt | extracted core |
 | Model agreement | 1 code | 1 code | 0 | tt, ss_cold, ff_cold | model against the extracted core |
@@ -103,7 +103,7 @@ comparator, detector and line from their layouts with the capture latches as a s
 | Routing violations | 0 | 0 | met | | routed encoder |
 | Trip point at nominal (own row) | within 0.3 mV | 0.0002 mV | 0.30 mV | all four | extracted core |
 | Recovery from 50 mV (own row) | 0 cycles | 0 | met | all four | extracted core |
-| CLK to TEND (own row) | 3.5 ns | 3.458 ns | 0.042 ns | ss_hot | extracted core, reltol 1e-4, commit 33e4750 |
+| CLK to TEND (own row) | 3.5 ns | 3.458 ns | 0.042 ns | ss_hot | extracted core |
 | TEND to outputs (own row) | 1.2 ns | 1.088 ns | 0.112 ns | slow Liberty with the ss_cold ratio | routed encoder, 5 % derate |
 | Capture deadline, middle codes (own row) | 0 cycles | 0 | met | tt and ss_hot | capture latches, schematic |
 | CLK to DONE at 300 mV, comparator bench (own row) | 1.5 ns (1.1 ns at tt) | 1.483 ns (0.940 ns at tt) | 0.017 ns | ss_hot | extracted comparator and detector, 45 fF on DONE |
@@ -121,11 +121,11 @@ sign, so only SIGN_O can still move after TEND, and that race is the subject of 
 
 | Segment | Budget | Figure | Corner | Source |
 |---|---|---|---|---|
-| CLK to TEND | 3.5 ns | 3.458 ns (3.216 ns at ss_cold) | ss_hot | latency bench, extracted core, reltol 1e-4, commit 33e4750 |
-| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run ce292db |
+| CLK to TEND | 3.5 ns | 3.458 ns (3.216 ns at ss_cold) | ss_hot | latency bench, extracted core, CI run 4940eed |
+| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run 4940eed |
 | Consumer set-up before the CLK fall | 0.2 ns | 0.19 ns | slow | sg13g2_dfrbp_1, kit Liberty |
 | Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
-| CLK to outputs in the channel bench (latency row) | 5 ns | 3.48 ns | ss_hot | extracted core, encoder in d_cosim, commit 33e4750 |
+| CLK to outputs in the channel bench (latency row) | 5 ns | 3.48 ns | ss_hot | extracted core, encoder in d_cosim, CI run 4940eed |
 
 The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
 clock of CLK's period whose source latency runs from 1.4 ns to 3.5 ns after the CLK rise, the Q,

@@ -5,7 +5,8 @@ decides, a replica of it launches the line, the line runs to TEND, and the encod
 frozen taps by the CLK fall. Every figure below is from the extracted comparator, done detector and
 delay line with the capture latches as a schematic, and names its run. "CI run ce292db" is the
 whole `signoff run` of every configuration inside `bash .ci/run` in a fresh clone of commit
-ce292db. "Corners ce292db" is `make corners` (the track bench at the four corners) on the same
+ce292db, and "CI run 4940eed" that of commit 4940eed, whose channel differs only in the latency
+bench's reltol. "Corners ce292db" is `make corners` (the track bench at the four corners) on the same
 commit, and "model ce292db" is the model bench's block runs inside that CI run.
 
 ## Chain at the four corners
@@ -19,9 +20,9 @@ commit, and "model ce292db" is the model bench's block runs inside that CI run.
 | N_1mV, tap delays from LAUNCH to the captured 1 mV decision | 13.88 | 14.37 | 12.86 | 13.60 | 9 to 14 | corners ce292db |
 | DONE to the captured DONE | 246 ps | 410 ps | 439 ps | 155 ps | | model ce292db |
 | Tap 16 to TEND | 82 ps | 138 ps | 129 ps | 53 ps | at least the capture path | corners ce292db |
-| CLK to TEND, latest cycle of the latency bench | | 3.458 ns | 3.216 ns | | 3.5 ns | clk_to_tend row, latency bench at reltol 1e-4 on commit 33e4750 |
+| CLK to TEND, latest cycle of the latency bench | | 3.458 ns | 3.216 ns | | 3.5 ns | clk_to_tend row, CI run 4940eed |
 | CLK to TEND, track bench | 2.133 ns | 3.359 ns | 3.121 ns | 1.458 ns | | corners ce292db |
-| TEND to SIGN_O, MAG and VALID settled, routed encoder | | 1.088 ns at the slow Liberty corner with the ss_cold ratio | | | 1.2 ns | tend_to_output row, CI run ce292db |
+| TEND to SIGN_O, MAG and VALID settled, routed encoder | | 1.088 ns at the slow Liberty corner with the ss_cold ratio | | | 1.2 ns | tend_to_output row, CI run 4940eed |
 | CLK to outputs settled | | 4.55 ns | 4.30 ns | | 4.7 ns | sum of the two rows above |
 
 The comparator meets its budget on its own bench but not in the channel at ss_hot, where the 16
