@@ -119,40 +119,28 @@ proc model::hinge {points v0} {
 # LAW WITH NO KNEE IN THE RECORD
 # A comparator that still follows the law at its largest input has no knee to fit. The law is
 # then fitted over every input, and the knee is put at the largest one, with t_sat the law's
-# value there. Returns {residual tau t_sat knee v0} at the best v0, or {}.
-proc model::unbent {points steps smallest} {
-    variable offset_step
-    set best {}
-    for {set i -$steps} {$i <= $steps} {incr i} {
-        set v0 [expr {$i * $offset_step}]
-        if {abs($v0) >= 0.9 * $smallest} {
-            continue
-        }
-        set xs {}
-        set ys {}
-        foreach point $points {
-            lassign $point dv time
-            lappend xs [expr {log(abs($dv - $v0))}]
-            lappend ys $time
-        }
-        lassign [line_fit $xs $ys] intercept slope residual
-        set tau [expr {-$slope}]
-        if {$tau <= 0} {
-            continue
-        }
-        set knee [expr {exp([tcl::mathfunc::max {*}$xs])}]
-        set t_sat [expr {$intercept - $tau * log($knee)}]
-        if {$best eq "" || $residual < [lindex $best 0]} {
-            set best [list $residual $tau $t_sat $knee $v0]
-        }
+# value there. Returns {residual tau t_sat knee} or {}.
+proc model::unbent {points v0} {
+    set xs {}
+    set ys {}
+    foreach point $points {
+        lassign $point dv time
+        lappend xs [expr {log(abs($dv - $v0))}]
+        lappend ys $time
     }
-    return $best
+    lassign [line_fit $xs $ys] intercept slope residual
+    set tau [expr {-$slope}]
+    if {$tau <= 0} {
+        return {}
+    }
+    set knee [expr {exp([tcl::mathfunc::max {*}$xs])}]
+    return [list $residual $tau [expr {$intercept - $tau * log($knee)}] $knee]
 }
 
-# DECISION LAW
-# The comparator's own trip point v0 is taken on a grid within offset_span of zero, where the
-# hinge fits best. Returns tau, t_sat, knee and v0 (s and V) and the rms residual.
-proc model::fit_law {points} {
+# BEST FIT OVER THE TRIP POINT
+# Runs the fit named by law (hinge or unbent) at every v0 of the grid within offset_span of
+# zero, short of the smallest input. Returns {residual tau t_sat knee v0} of the best, or {}.
+proc model::best_over_trip {law points} {
     variable offset_span
     variable offset_step
     set best {}
@@ -163,13 +151,24 @@ proc model::fit_law {points} {
         if {abs($v0) >= 0.9 * $smallest} {
             continue
         }
-        set fit [hinge $points $v0]
+        set fit [$law $points $v0]
         if {$fit ne "" && ($best eq "" || [lindex $fit 0] < [lindex $best 0])} {
             set best [list {*}$fit $v0]
         }
     }
+    return $best
+}
+
+# DECISION LAW
+# The comparator's own trip point v0 is taken on a grid within offset_span of zero, where the
+# hinge fits best, or the unbent law where no hinge fits. Returns tau, t_sat, knee and v0 (s and
+# V) and the rms residual.
+proc model::fit_law {points} {
+    variable offset_span
+    variable offset_step
+    set best [best_over_trip hinge $points]
     if {$best eq ""} {
-        set best [unbent $points $steps $smallest]
+        set best [best_over_trip unbent $points]
     }
     if {$best eq ""} {
         error "no decision law fits the comparator record"
