@@ -409,3 +409,8 @@ ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
      - Lead -13.8, -49.0, -11.0 and -0.1 ps (corners ce292db): a spread of
        48.9 ps against half a tap of 17.6 ps, not met (dline_lead in
        signoff/pending).
+   * - L1
+     - The latency figure was TEND, read through a decoder with no delay.
+     - medium
+     - Latency is given as TEND plus the routed decode, 4.55 ns.
+     - README, datasheet Results and Timing; zero-band misses stated.

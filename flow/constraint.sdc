@@ -31,16 +31,12 @@ set_input_transition 0.10 [get_ports sign]
 set_load 0.010 [all_outputs]
 
 # CAPTURE LATCHES
-# Q, the captured DONE and SIGN are settled by TEND for every decision that captures
-# tap 16 or fewer: at ss_cold the last of them settles 0.10 ns before TEND (capture
-# point 0.18 ns and Q 0.44 ns after DONE in model/parameters.txt and doc/model.md,
-# commit 4690181; tap 16 to TEND 0.36 ns in doc/corners.md, commit 62edb84), at
-# ss_hot 0.23 ns before it. A later decision reads MAG 0, with its captured DONE high
-# or low, so only SIGN_O can change after TEND, between two right readings, and the
-# MTBF of the deadline covers that race. They hold until the comparator and the
-# latches clear after the CLK fall, SIGN first, 0.64 ns after it at ff_cold (a copy of
-# the latency deck with SIGN saved, extracted core, tree of commit 09ed383), taken as
-# 0.5 ns.
+# The input delays below take Q, the captured DONE and SIGN as settled by TEND. At the
+# slow corners the captured DONE and the Q latches of a decision shortly before TEND can
+# settle after TEND, so MAG can change after it too, and that arrival is not covered
+# here. They hold until the comparator and the latches clear after the CLK fall, SIGN
+# first, 0.64 ns after it at ff_cold (a copy of the latency deck with SIGN saved,
+# extracted core, tree of commit 09ed383), taken as 0.5 ns.
 set clear_min 0.5
 set analog_inputs [get_ports {q[*] done sign}]
 set_input_delay -clock tend -max 0.0 $analog_inputs

@@ -38,7 +38,7 @@ in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the 
 | code_monotonic | 0 steps | 0 steps | all four | extracted core | met |
 | code_count, 1 to 50 mV | at least 6 codes | 7 codes (8 at tt and ss_cold) | ss_hot, ff_cold | extracted core | met |
 | code_count_stretch | at least 8 codes | 7 codes | ss_hot, ff_cold | extracted core | missed (stretch) |
-| latency at 1 mV and zero | 5 ns | 3.483 ns (3.477 ns at ss_cold) | ss_hot | extracted core, encoder in d_cosim, read at the CLK fall | met |
+| latency at 1 mV and zero | 5 ns | 4.55 ns settled (4.30 ns at ss_cold): CLK to TEND 3.458 ns plus the routed decode's 1.088 ns | ss_hot | extracted core to TEND, routed encoder after it | met at 1 mV and exact zero; errors inside the zero band miss (below) |
 | offset_sigma, 30 samples | 2.5 mV | 1.75 mV (1.38 to 1.75) | ss_hot | extracted comparator with mismatch | met |
 | offset_sigma_stretch | 1.5 mV | 1.75 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
 | noise (estimate from .noise) | 1 mV rms | 0.37 mV rms | tt | extracted comparator | met |
@@ -55,6 +55,14 @@ in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the 
 | clk_to_tend (own row) | 3.5 ns | 3.458 ns (3.216 ns at ss_cold) | ss_hot | extracted core | met |
 | tend_to_output (own row) | 1.2 ns | 1.088 ns | slow Liberty with the ss_cold ratio | routed encoder | met |
 | capture_deadline (own row) | 0 cycles | 0 cycles | tt and ss_hot | capture latches, schematic | met |
+
+The latency bench reads the encoder in d_cosim with no gate delay, so its 3.483 ns (3.477 ns at
+ss_cold) is the time of TEND, not of SIGN_O, MAG and VALID settled. The settled figure is TEND plus
+the routed encoder's slowest path, 4.55 ns at ss_hot and 4.30 ns at ss_cold, 0.45 ns inside the
+5 ns (doc/timing.md). Errors inside the zero band that decide just before the deadline, at ss_cold
+and at ss_hot with V_REF 0.5 V, leave capture latches settling after TEND, and their outputs settle
+after 5 ns and fail, until the capture latch fault is mended (capture_deadline_ss_cold in
+`signoff/pending`).
 
 The comparator's stage-2 tail is now a switch, so the latch saturates within 1.5 ns of CLK at
 ss_hot, and the delay line, launched by a replica of the same scheme, tracks it closely enough

@@ -91,7 +91,7 @@ comparator, detector and line from their layouts with the capture latches as a s
 | Sign at 5 mV and more, 100 cycles | 0 cycles | 0 | met | all four | extracted core |
 | Code monotonic, 1 to 50 mV | 0 steps | 0 | met | all four | extracted core |
 | Distinct codes, 1 to 50 mV | at least 6 | 7 (8 at tt and ss_cold) | 1 | ss_hot, ff_cold | extracted core |
-| Latency at 1 mV and zero | 5 ns | 3.483 ns (3.477 ns at ss_cold) | 1.52 ns | ss_hot | extracted core, encoder in d_cosim |
+| Latency at 1 mV and zero, settled | 5 ns | 4.55 ns (4.30 ns at ss_cold) | 0.45 ns | ss_hot | CLK to TEND on the extracted core plus the routed encoder's 1.088 ns; errors inside the zero band near the deadline miss (Timing) |
 | Noise | 1 mV rms | 0.37 mV rms | 0.63 mV | tt | .noise estimate, extracted comparator |
 | Power | 150 uW | 220.6 uW | missed by 70.6 uW | tt | extracted core |
 | Model agreement | 1 code | 1 code | 0 | tt, ss_cold, ff_cold | model against the extracted core |
@@ -115,9 +115,10 @@ take more than their budgets. It stands in signoff/pending with its reason.
 
 A consumer samples SIGN_O, MAG and VALID at the CLK fall, 5 ns after the CLK rise, in a flip-flop
 of the kit, and they hold until the capture latches clear after the fall. The 5 ns are split at
-TEND. Every decision that captures tap 16 or fewer has its Q, captured DONE and SIGN settled by
-TEND (doc/design-notes.md, "Output contract in the flow"). A later decision reads MAG 0 with either
-sign, so only SIGN_O can still move after TEND, and that race is the subject of the next section.
+TEND: the routed encoder's constraints take Q, the captured DONE and SIGN as settled by TEND. At the
+slow corners the captured DONE and the Q latches of a decision shortly before TEND can settle after
+TEND, so MAG can change after it too, and SIGN_O with it. The race at the deadline is the subject of
+the next section.
 
 | Segment | Budget | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -125,7 +126,7 @@ sign, so only SIGN_O can still move after TEND, and that race is the subject of 
 | TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run 4940eed |
 | Consumer set-up before the CLK fall | 0.2 ns | 0.19 ns | slow | sg13g2_dfrbp_1, kit Liberty |
 | Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
-| CLK to outputs in the channel bench (latency row) | 5 ns | 3.48 ns | ss_hot | extracted core, encoder in d_cosim, CI run 4940eed |
+| CLK to SIGN_O, MAG and VALID settled (latency row) | 5 ns | 4.55 ns (4.30 ns at ss_cold) | ss_hot | the two rows above summed, CI run 4940eed |
 
 The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
 clock of CLK's period whose source latency runs from 1.4 ns to 3.5 ns after the CLK rise, the Q,
@@ -137,7 +138,11 @@ simulated at ss_cold and ss_hot from the kit's cell netlists (benches/cell_ratio
 The analog part meets its share at the slow corners. TEND comes 3.458 ns after CLK at ss_hot and
 3.216 ns at ss_cold, so with the encoder's 1.09 ns the code of a decision near tap 16 settles
 4.55 ns after CLK at ss_hot, 0.45 ns before the CLK fall. The chain segment by segment is in
-doc/timing.md.
+doc/timing.md. The latency bench itself reads 3.483 ns (3.477 ns at ss_cold): it decodes in d_cosim
+with no gate delay, so its figure is TEND. The 4.55 ns holds for 1 mV and an exact zero. Errors
+inside the zero band that decide just before the deadline, at ss_cold and at ss_hot with V_REF
+0.5 V, leave capture latches settling after TEND, and their outputs settle after 5 ns and fail,
+until the capture latch fault is mended (capture_deadline_ss_cold in signoff/pending).
 
 Per corner, from the model bench's block runs (extracted comparator, detector and line, schematic
 capture latches; model/parameters.txt, CI run ce292db):
@@ -156,7 +161,8 @@ At tt and ff_cold the comparator follows the log law up to 300 mV, so the model 
 A decision that lands on the deadline makes the strobe that TEND cuts too short to set the captured
 DONE cleanly, so its latch can be left between levels. It then settles later than a clean capture,
 with the delay growing by the latch's tau for each e-fold closer the decision came to the critical
-point. MAG is 0 either way, and SIGN_O is the sign or 0. A failure is a consumer flip-flop that
+point. At the slow corners the captured DONE and the Q latches of such a decision can settle after
+TEND, so MAG can change after it too, as well as SIGN_O. A failure is a consumer flip-flop that
 samples SIGN_O while it is still moving and has not resolved by the time its output is used.
 
 With the error near zero, as in regulation, the input is noise of some rms sigma around the trip
@@ -211,7 +217,9 @@ which takes IREF from an outside source. It has no loop that could oscillate or 
 circuit is needed. The comparator, the replica and the line are clocked and reset every cycle,
 and every bench starts from the reset state (CLK low, latch outputs low, line cleared) with
 nodesets on those nodes, so each operating point converges on its own. The channel decides and
-encodes its first cycle after the CLK rise at 5 ns in the function rows' ramp at every corner.
+encodes its first cycle after the CLK rise at 5 ns in the function rows' ramp at every corner; that
+ramp starts from the operating point, with the line's bias already settled. After power-up the codes
+are right only once the line's bias has settled from IREF, and VALID does not show this.
 
 ## Area
 
