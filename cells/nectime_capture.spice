@@ -6,20 +6,23 @@
 XMPC XB DONE VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ clear
 
 * set stack
-XMDN2 XB STROBE DN VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XMDN1 DN D VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+* The tap on top, so the strobe device switches from ground with the strobe's whole swing.
+XMDN1 XB D DN VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMDN2 DN STROBE VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
 * keeper
-* Driven from its own small inverter, not from Q, so the loop closes inside the pulse whatever
-* load Q carries. The long PMOS lets the set stack win at once.
-XMIP QI XB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+* Its pull-down is cut while DONE is low and its pull-up while STROBE is high, so neither the clear
+* nor the set fights a keeper that is on. A ratioed keeper lost both fights to mismatch at ss_cold.
+XMIP QI XB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 XMIN QI XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMKP XB QI VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XMKN XB QI VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMKPS XB STROBE KP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMKP KP QI VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMKN XB QI KN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMKND KN DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * output
-XMOP Q XB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ 5 fF of wire and the encoder input
-XMON Q XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMOP Q XB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ 5 fF of wire and the encoder input
+XMON Q XB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends nectime_capture_bit
 
 .subckt nectime_capture VDD VSS DONE TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
@@ -28,14 +31,15 @@ XMON Q XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * STROBE PULSE
 * STROBE = DONE and not DONE delayed and not TEND. Only the rising DONE makes a pulse, and none comes
 * after TEND, the deadline. A zero-input cycle decides from its residue after TEND, so without the
-* TEND term every latch would be set and cleared again in each such cycle. The latches take the
-* taps about 75 ps before STROBE falls, five gates after DONE.
+* TEND term every latch would be set and cleared again in each such cycle. The first two delay
+* inverters are long so that the pulse reaches the rail at ss_cold. With 0.2 um devices it peaked
+* near 0.8 VDD there, and with mismatch it left latches unset.
 XMTP TENDB TEND VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMTN TENDB TEND VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMD1P DEL1 DONE VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
-XMD1N DEL1 DONE VSS VSS sg13_lv_nmos w=0.15u l=0.2u ng=1
-XMD2P DEL2 DEL1 VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
-XMD2N DEL2 DEL1 VSS VSS sg13_lv_nmos w=0.15u l=0.2u ng=1
+XMD1P DEL1 DONE VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
+XMD1N DEL1 DONE VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMD2P DEL2 DEL1 VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
+XMD2N DEL2 DEL1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1
 XMD3P DEL3 DEL2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMD3N DEL3 DEL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMAP1 PULSEB DONE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ NAND of DONE, DEL3 and TENDB
