@@ -1242,3 +1242,24 @@ With the faster comparator and line, TEND comes 1.46 ns after CLK at ff_cold (th
 ## Zero bin at ss_cold and the latency bench's reltol
 
 In the clean-clone CI run of commit ce292db the latency bench read a zero input at ss_cold as MAG 1 and SIGN_O 1, twice, while the sweep found the channel's trip within 0.0002 mV of zero at every corner. The zero cycles follow +1 mV there, so a memory of the previous decision was the first suspect. A scratch copy of the bench with the order reversed, so that each zero cycle follows -1 mV, read MAG 1 and SIGN_O 1 again, so it was not memory. The latency bench ran at reltol 1e-3, set there for speed when the zero bin was wide. A scratch copy at the project's reltol of 1e-4 read both zero cycles as the zero bin, and the bench now runs at 1e-4: `signoff sim signoff/nectime.toml latency --corner ss_hot,ss_cold` on commit 33e4750 with that change gives a ready time of 3.483 and 3.477 ns and CLK to TEND of 3.458 and 3.216 ns. With the zero bin now some 10 to 20 uV wide at ss_cold, a relative tolerance of 1e-3 on nodes near 0.6 V was too coarse for it.
+
+## Capture latch under mismatch
+
+The capture cell alone (benches/capture_clear.sp: DONE high 4 ns of every 10 ns, every tap high, TEND low, three cycles) with the kit's mismatch, 30 samples at tt and at ss_cold, both at 1.08 V and -40 C (`signoff run` of a scratch configuration with the capture_clear row, commit c535109), showed two faults of the old latch. In 5 of 30 samples at tt and 20 of 30 at ss_cold a latch stayed set through the clear. In 16 and 20 samples a full strobe left a latch unset.
+
+- Clear. XMPC (PMOS 0.2 um) pulled XB up against the keeper's XMKN (NMOS 0.15/0.5 um), which stays on while the latch is set. That ratioed fight had some 80 mV to spare at ss_cold without mismatch, and the threshold mismatch of these small devices overturned it.
+- Set. At ss_cold the strobe peaked at 0.78 to 0.85 V for about 150 ps. The strobe device sat on top of the set stack, so its source rose with DN and its drive fell further. XB came down to 0.34 to 0.54 V, where the loop inverter's PMOS is barely on at ss_cold, and the long keeper PMOS then pulled XB back up.
+
+We tried five things, each judged by the same 60 samples.
+
+- Keepers switched by DONE and STROBE with the old stack and strobe: no latch stuck, but 29 of 30 samples at ss_cold had an unset latch. The keeper's own node had to be discharged with XB, and the added gates on STROBE lowered its peak to 0.77 V.
+- Switch devices next to XB, so the keeper's node is cut off during the set: 17 of 30 samples at each corner with an unset latch.
+- A wider loop with a weak loop NMOS (0.15/0.3 um), to raise the loop's trip: 30 of 30 unset at both. The trip could not rise, because the loop PMOS is near its threshold at ss_cold, and the wider devices loaded the strobe.
+- Tap device on top of the stack, so the strobe device's source stays at ground: 26 and 21 of 30 unset. XB now falls below 0.25 V without mismatch, with little to spare.
+- First two strobe delay inverters at 0.3 um length in place of 0.2 um: the strobe reaches the rail at ss_cold (1.02 V), and no sample at either corner has an unset or a stuck latch.
+
+The output stage was then widened (PMOS 0.8 um, NMOS 0.3 um), because Q took about 350 ps to rise through the 5 fF and the encoder input at ss_cold. With it, the capture_deadline bench at ss_cold reads no middle code, and DONEQ lands 108 ps after the last Q in the cut-strobe sweep (set_last_margin_ps, 48 ps with the narrower output stage). The old latch read 2 middle codes there (commit 6bc2571). The model bench at ss_cold (`signoff sim signoff/nectime.toml model --corner ss_cold`, before the output stage was widened) read code_error 1, with the capture delay at 446 ps against 440 ps of the old latch (model/parameters.txt), so the wider strobe did not move the capture point by more than a few ps. Power at tt (`signoff sim signoff/nectime.toml power --corner tt`, commit a9c8de6) is 219.0 uW mixed and 207.2 uW at zero input, against 220.6 and 213.6 uW, because the fights no longer draw current.
+
+From DONE to Q at ss_cold the chain is now 424 ps (scratch copy of the capture_clear deck, mismatch sample 1): DONE to PULSEB 94 ps, to STROBE 107 ps, to XB 117 ps and to Q 105 ps, and DONEQ 455 ps. A stronger strobe driver (3 um) made the cell's operating point fail to converge in that bench, and was left out.
+
+The loop's regeneration is slow at ss_cold whatever its size. With a small charge put on XB at the loop's metastable point (XB 0.55 V, DONE high, STROBE low), the time to Q at mid-rail grows by 270 ps for each e-fold less charge with the present sizes, and by 200 to 268 ps with keepers and loop inverter two to three times wider. At 1.08 V and -40 C the metastable point sits near both thresholds, so gm and capacitance both scale with width. benches/capture_tau.sp gives 262 ps for the race of a cut strobe with this latch, with a window of 10 ps. A latch that regenerates on an NMOS pair from a precharged pair of nodes, as in a sense amplifier, would have overdrive at its metastable point. That is a change of structure and was not built.
