@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic flow flow-png cell-ratio transfer model-parameters curves clean
+.PHONY: all test tcltest signoff stimulus offset-case sim corners crossings logic flow decode-table flow-png cell-ratio transfer model-parameters curves clean
 
 all: cosim layout
 
@@ -52,6 +52,12 @@ flow:
 # SS_COLD MARGIN OF THE ENCODER CELLS
 cell-ratio:
 	tclsh benches/cell_ratio.tcl
+
+# DECODE DELAYS FOR THE BAND BENCH
+# From the last `make flow`, into meas/decode_delay.txt, which is committed.
+FLOW_REPORT := build/flow/reports/ihp-sg13g2/nectime_enc/base/6_corners.rpt
+decode-table:
+	tclsh meas/flow.tcl table $(FLOW_REPORT) build/flow/cell_ratio.txt build/flow/source.txt meas/decode_delay.txt
 
 flow-png:
 	$(PYTHON_EXE) doc/layout_png.py build/flow/results/ihp-sg13g2/nectime_enc/base/6_final.gds doc/encoder_layout.png

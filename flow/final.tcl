@@ -4,22 +4,36 @@ set report [open $::env(REPORTS_DIR)/6_corners.rpt w]
 
 # TEND to outputs is the latest arrival at an output of a path launched by TEND, or by an
 # input that settles by it, less TEND's latest source latency.
-foreach name $::env(CORNERS) {
-  set scene [sta::find_scene $name]
-  set paths [find_timing_paths -from [get_clocks tend] -to [all_outputs] -path_delay max \
-    -scenes $name -group_path_count 100 -endpoint_path_count 1]
+proc latest_output {from what scene} {
+  set paths [find_timing_paths -from $from -to [all_outputs] -path_delay max \
+    -scenes $scene -group_path_count 100 -endpoint_path_count 1]
   if {[llength $paths] == 0} {
-    error "no path from TEND to an output at corner $name"
+    error "no path from $what to an output at corner $scene"
   }
   set latest 0.0
   foreach path $paths {
     set latest [expr {max($latest, [sta::time_sta_ui [$path data_arrival_time]])}]
   }
+  return [expr {$latest - $::env(TEND_LATEST)}]
+}
+
+foreach name $::env(CORNERS) {
+  set scene [sta::find_scene $name]
   puts $report [format "corner %s setup_slack_ns %.4f hold_slack_ns %.4f tend_to_output_ns %.4f" $name \
     [sta::time_sta_ui [sta::worst_slack_scene $scene max]] \
     [sta::time_sta_ui [sta::worst_slack_scene $scene min]] \
-    [expr {$latest - $::env(TEND_LATEST)}]]
+    [latest_output [get_clocks tend] TEND $name]]
 }
+
+# DECODE BY INPUT GROUP
+# The channel's band bench adds these to the last move of each input. Q, DONE and SIGN
+# arrive at TEND's latest latency by their input delay, so each figure is the decode from
+# that pin; VALID's is TEND's network, clock to Q and the XOR.
+puts $report [format "decode slow q_ns %.4f done_ns %.4f sign_ns %.4f tend_valid_ns %.4f" \
+  [latest_output [get_ports {q[*]}] Q slow] \
+  [latest_output [get_ports done] DONE slow] \
+  [latest_output [get_ports sign] SIGN slow] \
+  [latest_output [all_registers -clock tend -clock_pins] "the flops on TEND" slow]]
 
 # A signal net with two or more pins and no wire was left unrouted.
 set unrouted 0

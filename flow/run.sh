@@ -8,6 +8,16 @@ work="$root/build/flow"
 # Every run starts clean, so a report can never come from an earlier run.
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
 
+# The run is named in the decode table that `make decode-table` writes from it.
+if commit=$(git -C "$root" rev-parse --short HEAD 2>/dev/null); then
+  git -C "$root" diff --quiet HEAD -- rtl flow || commit="$commit with changes to rtl/ or flow/"
+  source="sh flow/run.sh on commit $commit"
+else
+  source="sh flow/run.sh on a tree outside git"
+fi
+mkdir -p "$work"
+echo "$source" > "$work/source.txt"
+
 # The flow's tools may write under HOME, which stays inside the clone.
 export HOME="$work/home"
 mkdir -p "$HOME"
@@ -28,4 +38,4 @@ tclsh "$root/benches/cell_ratio.tcl" > "$work/cell_ratio.txt"
 
 variant=ihp-sg13g2/nectime_enc/base
 tclsh "$root/meas/flow.tcl" "$work/reports/$variant/6_corners.rpt" "$work/logs/$variant/5_2_route.json" \
-  "$work/cell_ratio.txt"
+  "$work/cell_ratio.txt" "$root/meas/decode_delay.txt"

@@ -1,5 +1,8 @@
+source [file join [file dirname [info script]] decode_table.tcl]
+
 namespace eval flow {
     variable corners {slow fast}
+    variable decode_keys {q_ns done_ns sign_ns tend_valid_ns}
 }
 
 proc flow::read_file {path} {
@@ -35,9 +38,11 @@ proc flow::count {text what} {
 
 # CORNER REPORT
 # Every corner exactly once with its slacks and its delay from TEND to the latest
-# output, then the unrouted and antenna counts.
+# output, the slow corner's decode by input group once, then the unrouted and antenna
+# counts.
 proc flow::corner_report {path} {
     variable corners
+    variable decode_keys
     set result [dict create corners {}]
     foreach line [split [read_file $path] \n] {
         set line [string trim $line]
@@ -59,6 +64,22 @@ proc flow::corner_report {path} {
                     setup [number $setup "$name setup slack"] hold [number $hold "$name hold slack"] \
                     output [positive $output "$name delay from TEND to the outputs"]]
             }
+            decode {
+                if {[llength $fields] != 2 + 2 * [llength $decode_keys] || [lindex $fields 1] ne "slow"} {
+                    error "$path: unreadable decode line '$line'"
+                }
+                if {[dict exists $result decode]} {
+                    error "$path: the decode line is given twice"
+                }
+                set decode [dict create]
+                foreach {key value} [lrange $fields 2 end] expected $decode_keys {
+                    if {$key ne $expected} {
+                        error "$path: unreadable decode line '$line'"
+                    }
+                    dict set decode [string range $key 0 end-3] [positive $value "decode delay $key"]
+                }
+                dict set result decode $decode
+            }
             unrouted_nets - antenna_nets {
                 if {[llength $fields] != 2} {
                     error "$path: unreadable line '$line'"
@@ -75,10 +96,18 @@ proc flow::corner_report {path} {
             error "$path: corner $name is missing"
         }
     }
-    foreach key {unrouted_nets antenna_nets} {
+    foreach key {decode unrouted_nets antenna_nets} {
         if {![dict exists $result $key]} {
             error "$path: $key is missing"
         }
+    }
+
+    # The groups are every start of a path from TEND, so the slowest of them must be the
+    # slow corner's delay from TEND to the outputs.
+    set slowest [tcl::mathfunc::max {*}[dict values [dict get $result decode]]]
+    if {abs($slowest - [dict get $result corners slow output]) > 0.00015} {
+        error [format "%s: the slowest decode group, %.4f ns, is not the delay from TEND, %.4f ns" \
+            $path $slowest [dict get $result corners slow output]]
     }
     return $result
 }
@@ -114,25 +143,76 @@ proc flow::summary {report drc ratio} {
         lappend hold [dict get $corner hold]
     }
     set slow [dict get $report corners slow output]
+    set decode [dict create]
+    dict for {name delay} [dict get $report decode] {
+        dict set decode $name [expr {$delay * max(1.0, $ratio)}]
+    }
     dict create \
         setup_slack_ns [tcl::mathfunc::min {*}$setup] \
         hold_slack_ns [tcl::mathfunc::min {*}$hold] \
         violations [expr {$drc + [dict get $report unrouted_nets] + [dict get $report antenna_nets]}] \
-        tend_to_output_ns [expr {$slow * max(1.0, $ratio)}]
+        tend_to_output_ns [expr {$slow * max(1.0, $ratio)}] \
+        decode_ns $decode
+}
+
+# AGAINST THE COMMITTED TABLE
+# The largest amount in ps by which a delay of this run exceeds the table's, 0 when none does.
+proc flow::table_short {decode table} {
+    set short 0.0
+    dict for {name delay} $decode {
+        set short [expr {max($short, 1e3 * $delay - 1e12 * [dict get $table $name])}]
+    }
+    return $short
+}
+
+# The table in seconds, as decode_table reads and writes it.
+proc flow::seconds {decode} {
+    set delays [dict create]
+    dict for {name delay} $decode {
+        dict set delays $name [expr {1e-9 * $delay}]
+    }
+    return $delays
+}
+
+# Writes the decode table from a flow run: its corner report, cell ratio and source line.
+proc flow::write_table {arguments} {
+    if {[llength $arguments] != 4} {
+        error "usage: flow.tcl table CORNER_REPORT CELL_RATIO SOURCE TABLE"
+    }
+    lassign $arguments corner_path ratio_path source_path table_path
+    set report [corner_report $corner_path]
+    set ratio [cell_ratio $ratio_path]
+    set source [string trim [read_file $source_path]]
+    if {$source eq "" || [string first \n $source] >= 0} {
+        error "$source_path does not hold one line naming the run"
+    }
+    set decode [dict get [summary $report 0 $ratio] decode_ns]
+    set text [decode_table::text [seconds $decode] $source]
+    set handle [open $table_path w]
+    puts -nonewline $handle $text
+    close $handle
 }
 
 proc flow::main {arguments} {
-    if {[llength $arguments] != 3} {
-        error "usage: flow.tcl CORNER_REPORT ROUTE_METRICS CELL_RATIO"
+    if {[lindex $arguments 0] eq "table"} {
+        write_table [lrange $arguments 1 end]
+        return
     }
-    lassign $arguments corner_path route_path ratio_path
+    if {[llength $arguments] != 4} {
+        error "usage: flow.tcl CORNER_REPORT ROUTE_METRICS CELL_RATIO DECODE_TABLE"
+    }
+    lassign $arguments corner_path route_path ratio_path table_path
     set report [corner_report $corner_path]
     set drc [route_drc $route_path]
     set ratio [cell_ratio $ratio_path]
+    set table [decode_table::read $table_path]
     dict for {name corner} [dict get $report corners] {
         puts [format "corner %s: setup slack %.3f ns, hold slack %.3f ns, TEND to outputs %.3f ns" $name \
             [dict get $corner setup] [dict get $corner hold] [dict get $corner output]]
     }
+    set decode [dict get $report decode]
+    puts [format "decode at slow: Q %.3f ns, DONE %.3f ns, SIGN %.3f ns, TEND to VALID %.3f ns" \
+        [dict get $decode q] [dict get $decode done] [dict get $decode sign] [dict get $decode tend_valid]]
     puts [format "route DRC %d, antenna nets %d, unrouted nets %d" $drc \
         [dict get $report antenna_nets] [dict get $report unrouted_nets]]
     puts [format "kit cells at ss_cold over ss_hot: %.4f" $ratio]
@@ -141,6 +221,13 @@ proc flow::main {arguments} {
     puts [format "hold_slack_ns = %.4f" [dict get $result hold_slack_ns]]
     puts [format "violations = %d" [dict get $result violations]]
     puts [format "tend_to_output_ns = %.4f" [dict get $result tend_to_output_ns]]
+    dict for {name delay} [dict get $result decode_ns] {
+        puts [format "decode_%s_ns = %.4f" $name $delay]
+    }
+    dict for {name delay} $table {
+        puts [format "committed %s: %.0f ps" $name [expr {1e12 * $delay}]]
+    }
+    puts [format "decode_table_short_ps = %.1f" [table_short [dict get $result decode_ns] $table]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "flow.tcl"} {
