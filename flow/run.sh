@@ -10,10 +10,10 @@ rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
 
 # The run is named in the decode table that `make decode-table` writes from it.
 if commit=$(git -C "$root" rev-parse --short HEAD 2>/dev/null); then
-  git -C "$root" diff --quiet HEAD -- rtl flow || commit="$commit with changes to rtl/ or flow/"
-  source="sh flow/run.sh on commit $commit"
+  source="commit $commit"
+  git -C "$root" diff --quiet HEAD -- rtl flow || source="$source with changes to rtl/ or flow/"
 else
-  source="sh flow/run.sh on a tree outside git"
+  source="a tree outside git"
 fi
 mkdir -p "$work"
 echo "$source" > "$work/source.txt"
