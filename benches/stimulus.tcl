@@ -92,6 +92,19 @@ write_stimulus sweep $sweep "Search, then errors from the trip point, then recov
 # LATENCY
 write_stimulus latency {0.001 0 -0.001 0.001 0 -0.001} "+1, 0 and -1 mV in turn, 6 cycles."
 
+# LATENCY OVER THE ZERO BAND
+# -40 to +40 uV in 2.5 uV steps, then +-1 mV, +-100 uV, +-10 uV, +-1 uV and +-0.1 uV, each
+# after a +5 mV cycle, so every judged cycle starts from the same decision before it. The
+# first +5 mV cycle takes the warm-up after the operating point.
+set band {}
+for {set step -16} {$step <= 16} {incr step} {
+    lappend band 0.005 [format %.7f [expr {$step * 2.5e-6}]]
+}
+foreach size {1e-3 1e-4 1e-5 1e-6 1e-7} {
+    lappend band 0.005 $size 0.005 [expr {-$size}]
+}
+write_stimulus latency_band $band "Zero band and small errors, each after +5 mV, [llength $band] cycles."
+
 # POWER
 # Ten cycles through zero, then ten at zero.
 write_stimulus power {-0.02 -0.01 -0.005 -0.002 -0.001 0 0.001 0.002 0.005 0.01 0 0 0 0 0 0 0 0 0 0} \

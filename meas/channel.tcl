@@ -8,6 +8,9 @@ namespace eval channel {
     variable zero_band 0.0001    ;# a latency input smaller than this is a zero input, in V
     variable sign_cycles 100     ;# cycles of the sign bench
     variable recovery_errors {-0.05 0.001 0.05 -0.001} ;# last cycles of the sweep, from the nominal trip point, in V
+    variable band_cycles 86      ;# cycles of the band bench, a +5 mV lead before each judged one
+    variable band_lead 0.005     ;# error of every lead cycle, in V
+    variable band_inputs {q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 done sign}
 }
 
 # DECODE EVERY CLOCK CYCLE
@@ -286,13 +289,220 @@ proc channel::latency {table cycles} {
         tend_ns [expr {1e9 * $latest_tend}] untimed $untimed]
 }
 
+# BAND CLOCK
+# Every CLK rise with its fall and the next rise (or the end of the trace). Rises must come
+# one period apart, each with a fall inside its period, so no lost edge can shift a cycle.
+proc channel::band_clock {table} {
+    set times [dict get $table time]
+    lassign [trace::clock $table] level rises period
+    set falls [trace::crossings $times [dict get $table clk] $level fall]
+    set found {}
+    set count [llength $rises]
+    for {set k 0} {$k < $count} {incr k} {
+        set start [lindex $rises $k]
+        if {$k + 1 < $count} {
+            set next [lindex $rises [expr {$k + 1}]]
+            if {abs($next - $start - $period) > 0.01 * $period} {
+                error [format "CLK rises at %.3f and %.3f ns are not one period apart" \
+                    [expr {1e9 * $start}] [expr {1e9 * $next}]]
+            }
+        } else {
+            set next [lindex $times end]
+        }
+        set fall ""
+        foreach time $falls {
+            if {$time > $start} {
+                set fall $time
+                break
+            }
+        }
+        if {$fall eq "" || $fall >= $next} {
+            error [format "CLK rise at %.3f ns has no fall before the next rise" [expr {1e9 * $start}]]
+        }
+        lappend found [list $start $fall $next]
+    }
+    return [list $level $found]
+}
+
+# INPUT MOVES
+# Every crossing of level as a time and a direction, in one pass over the column.
+proc channel::moves {times values level} {
+    set found {}
+    foreach direction {rise fall} {
+        foreach time [trace::crossings $times $values $level $direction] {
+            lappend found [list $time $direction]
+        }
+    }
+    return [lsort -real -index 0 $found]
+}
+
+# READY TIME OVER THE ZERO BAND
+# Each judged cycle follows a +5 mV lead. Its ready time is the latest of each encoder
+# input's last move plus that input's routed decode delay (delays, in s) and of TEND plus
+# its delay to VALID, less the CLK rise. A cycle at 1 mV must read its sign with the
+# captured DONE high, and every judged cycle must end with VALID high, or no ready time is
+# given.
+proc channel::band {table delays} {
+    variable band_lead
+    variable band_inputs
+    set times [dict get $table time]
+    lassign [band_clock $table] level clock
+    if {[llength $clock] < 2 || [llength $clock] % 2} {
+        error "band trace holds [llength $clock] cycles, not pairs of a lead and a judged cycle"
+    }
+    set tend_rises [trace::crossings $times [dict get $table tend] $level rise]
+    set done_rises [trace::crossings $times [dict get $table done] $level rise]
+    foreach name $band_inputs {
+        set moved($name) [moves $times [dict get $table $name] $level]
+    }
+
+    set worst 0.0
+    set after_tend 0
+    set latest_after ""
+    set report {}
+    set missed {}
+    set number 0
+    foreach {lead judged} $clock {
+        incr number 2
+        lassign $lead lead_start
+        lassign $judged start fall next
+        set lead_dv [trace::at $times [dict get $table dvin] $lead_start]
+        set dv [trace::at $times [dict get $table dvin] $start]
+        if {abs($lead_dv - $band_lead) > 1e-7 || abs($dv) >= $band_lead / 2} {
+            error [format "cycles %d and %d hold %+.4f and %+.4f mV, not a +%.0f mV lead and a judged error" \
+                [expr {$number - 1}] $number [expr {1e3 * $lead_dv}] [expr {1e3 * $dv}] [expr {1e3 * $band_lead}]]
+        }
+
+        # TEND
+        set tend ""
+        foreach time $tend_rises {
+            if {$time >= $start && $time <= $fall} {
+                set tend $time
+                break
+            }
+        }
+        if {$tend eq ""} {
+            error [format "cycle %d at %+.1f uV has no TEND before the CLK fall" $number [expr {1e6 * $dv}]]
+        }
+
+        # CODE AT THE CLK FALL
+        set read {}
+        foreach name {sign_o mag3 mag2 mag1 mag0 valid done} {
+            dict set read $name [expr {[trace::at $times [dict get $table $name] $fall] > $level}]
+        }
+        set mag [expr {8 * [dict get $read mag3] + 4 * [dict get $read mag2] + 2 * [dict get $read mag1] + [dict get $read mag0]}]
+        set found {}
+        if {![dict get $read valid]} {
+            lappend found "VALID low"
+        }
+        if {abs($dv) >= 1e-3 - 1e-9} {
+            if {![dict get $read done]} {
+                lappend found "captured DONE low at 1 mV"
+            } elseif {[dict get $read sign_o] != ($dv > 0)} {
+                lappend found "wrong sign"
+            }
+        }
+
+        # LAST MOVES
+        # A move is a crossing of VDD/2 between the CLK rise and the CLK fall. A rise after
+        # the fall counts too, because a latch sets only from its strobe and every move of
+        # the reset phase is a clear, which falls. SIGN reaches the outputs only as
+        # done & sign, so it counts only in a cycle whose captured DONE is high at some
+        # point after the CLK rise.
+        set done_high [expr {[trace::at $times [dict get $table done] $start] > $level}]
+        foreach time $done_rises {
+            if {$time > $start && $time <= $fall} {
+                set done_high 1
+            }
+        }
+        set ready [expr {$tend + [dict get $delays tend_valid]}]
+        set binding TEND
+        set late {}
+        set latest_move ""
+        foreach name $band_inputs {
+            if {$name eq "sign" && !$done_high} {
+                continue
+            }
+            set last ""
+            foreach move $moved($name) {
+                lassign $move time direction
+                if {($time >= $start && $time <= $fall) || ($direction eq "rise" && $time > $fall && $time < $next)} {
+                    set last $time
+                }
+            }
+            if {$last eq ""} {
+                continue
+            }
+            set group [expr {[string match q* $name] ? "q" : $name}]
+            set arrival [expr {$last + [dict get $delays $group]}]
+            if {$arrival > $ready} {
+                set ready $arrival
+                set binding $name
+            }
+            if {$last > $tend} {
+                lappend late [format "%s %+.0f ps" $name [expr {1e12 * ($last - $tend)}]]
+            }
+            if {$latest_move eq "" || $last > $latest_move} {
+                set latest_move $last
+            }
+        }
+        if {[llength $late]} {
+            incr after_tend
+        }
+        if {$latest_move ne ""} {
+            set margin [expr {$latest_move - $tend}]
+            if {$latest_after eq "" || $margin > $latest_after} {
+                set latest_after $margin
+            }
+        }
+        set ready [expr {$ready - $start}]
+        if {[llength $found]} {
+            lappend missed $number
+        } else {
+            set worst [expr {max($worst, $ready)}]
+        }
+        lappend report [format "cycle %d dV %+.1f uV: TEND %.3f ns, SIGN_O %d MAG %d VALID %d, after TEND %s, ready %.3f ns by %s%s" \
+            $number [expr {1e6 * $dv}] [expr {1e9 * ($tend - $start)}] [dict get $read sign_o] $mag \
+            [dict get $read valid] [expr {[llength $late] ? [join $late {, }] : "none"}] \
+            [expr {1e9 * $ready}] $binding [expr {[llength $found] ? ": [join $found {, }]" : ""}]]
+    }
+    return [dict create ready_ns [expr {1e9 * $worst}] after_tend $after_tend missed $missed \
+        judged [expr {[llength $clock] / 2}] report $report \
+        latest_after_ps [expr {$latest_after eq "" ? "" : 1e12 * $latest_after}]]
+}
+
 # TRIP POINT FROM A SEARCH RECORD
 source [file join [file dirname [info script]] search.tcl]
+
+# DECODE DELAYS OF THE ROUTED ENCODER
+source [file join [file dirname [info script]] decode_table.tcl]
 
 proc channel::main {arguments} {
     variable columns
     variable sign_cycles
+    variable band_cycles
+    variable band_inputs
     lassign $arguments mode path record
+    if {$mode eq "band"} {
+        set delays [decode_table::read $record]
+        set result [band [trace::read $path [concat $columns $band_inputs]] $delays]
+        if {2 * [dict get $result judged] != $band_cycles} {
+            error "band trace holds [expr {2 * [dict get $result judged]}] cycles, not $band_cycles"
+        }
+        puts [join [dict get $result report] "\n"]
+        if {[llength [dict get $result missed]]} {
+            puts "cycles [join [dict get $result missed] {, }] did not read their expected outputs, so no figure is printed"
+            return
+        }
+        puts [format "ready_ns = %.4f" [dict get $result ready_ns]]
+        puts "after_tend = [dict get $result after_tend]"
+        if {[dict get $result latest_after_ps] eq ""} {
+            puts "no counted input moved in a judged cycle"
+        } else {
+            puts [format "latest_after_tend_ps = %.1f" [dict get $result latest_after_ps]]
+        }
+        return
+    }
     set table [trace::read $path $columns]
     set cycles [cycles $table]
     switch -- $mode {
@@ -338,7 +548,7 @@ proc channel::main {arguments} {
             }
         }
         default {
-            error "unknown mode '$mode'; use ramp, sign, sweep or latency"
+            error "unknown mode '$mode'; use ramp, sign, sweep, latency or band"
         }
     }
 }

@@ -248,6 +248,91 @@ test latency-11 {the bench prints no CLK to TEND when a TEND is missing} -body {
     channel::main [list latency $path]
 } -match regexp -output {had no TEND, so tend_ns is not printed\n$}
 
+# LATENCY OVER THE ZERO BAND
+# Records of two +5 mV leads and two judged cycles, read with decode delays of 1000 ps from
+# Q, 900 ps from DONE, 350 ps from SIGN and 600 ps from TEND to VALID.
+set band_cases [file join $here .. cases band]
+
+proc band_of {name} {
+    global band_cases
+    channel::band [trace::read [file join $band_cases $name.txt] [concat $channel::columns $channel::band_inputs]] \
+        [decode_table::read [file join $band_cases decode_delay.txt]]
+}
+
+proc band_ready {result} {
+    lmap line [dict get $result report] {regexp -inline {ready \S+ ns by \S+} $line}
+}
+
+test band-1 {the latest input plus its decode sets the ready time, TEND plus VALID's when earlier} -body {
+    set result [band_of late]
+    list [format %.3f [dict get $result ready_ns]] [band_ready $result] [dict get $result missed]
+} -result {4.500 {{{ready 3.800 ns by TEND}} {{ready 4.500 ns by done}}} {}}
+
+test band-2 {cycles with a counted move after TEND, and the latest such move} -body {
+    set result [band_of late]
+    list [dict get $result after_tend] [format %.1f [dict get $result latest_after_ps]]
+} -result {1 400.0}
+
+test band-3 {each late input is printed with its time after TEND} -body {
+    lindex [dict get [band_of late] report] 1
+} -match glob -result {cycle 4 dV +2.5 uV: TEND 3.200 ns, SIGN_O 1 MAG 0 VALID 1, after TEND q1 +100 ps, *, q15 +100 ps, q16 +200 ps, done +400 ps, ready 4.500 ns by done}
+
+test band-4 {SIGN counts only in a cycle whose captured DONE rises} -body {
+    set result [band_of masked]
+    list [band_ready $result] [dict get $result after_tend] [format %.1f [dict get $result latest_after_ps]]
+} -result {{{{ready 3.800 ns by TEND}} {{ready 4.250 ns by sign}}} 1 700.0}
+
+test band-5 {a latch that sets after the CLK fall counts, its clear does not} -body {
+    set result [band_of after_fall]
+    list [format %.3f [dict get $result ready_ns]] [lindex [band_ready $result] 1]
+} -result {6.300 {{ready 6.300 ns by q16}}}
+
+test band-6 {a missing CLK pulse fails} -body {
+    band_of no_clock
+} -returnCodes error -match glob -result {CLK rises at 15.000 and 35.000 ns are not one period apart}
+
+test band-7 {a judged cycle without TEND fails} -body {
+    band_of no_tend
+} -returnCodes error -result {cycle 4 at +2.5 uV has no TEND before the CLK fall}
+
+test band-8 {a trace that does not start with a +5 mV lead fails} -body {
+    band_of shifted
+} -returnCodes error -match glob -result {cycles 1 and 2 hold -1.0000 and +5.0000 mV, not a +5 mV lead*}
+
+test band-9 {a wrong sign at 1 mV withholds every figure} -setup {
+    set saved $channel::band_cycles
+    set channel::band_cycles 4
+} -body {
+    channel::main [list band [file join $band_cases wrong_sign.txt] [file join $band_cases decode_delay.txt]]
+} -cleanup {
+    set channel::band_cycles $saved
+} -match regexp -output {ready 3\.800 ns by TEND: wrong sign\n.*cycles 2 did not read their expected outputs, so no figure is printed\n$}
+
+test band-10 {the bench prints its figures} -setup {
+    set saved $channel::band_cycles
+    set channel::band_cycles 4
+} -body {
+    channel::main [list band [file join $band_cases late.txt] [file join $band_cases decode_delay.txt]]
+} -cleanup {
+    set channel::band_cycles $saved
+} -match regexp -output {\nready_ns = 4\.5000\nafter_tend = 1\nlatest_after_tend_ps = 400\.0\n$}
+
+test band-11 {a trace that does not hold the bench's cycles fails} -body {
+    channel::main [list band [file join $band_cases late.txt] [file join $band_cases decode_delay.txt]]
+} -returnCodes error -result {band trace holds 4 cycles, not 86}
+
+test band-12 {a record without the SIGN column fails} -body {
+    band_of no_sign
+} -returnCodes error -match glob -result {*has no column sign}
+
+test band-13 {a garbled record fails} -body {
+    band_of garbled
+} -returnCodes error -match glob -result {*holds '0.6.1' in column*}
+
+test band-14 {a missing decode table fails} -body {
+    channel::main [list band [file join $band_cases late.txt] [file join $band_cases no_table.txt]]
+} -returnCodes error -match glob -result {decode table * is missing}
+
 # BAD INPUT
 test input-1 {a missing trace is refused} -body {
     trace::read [file join $scratch absent.txt] $channel::columns
