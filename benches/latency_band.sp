@@ -5,7 +5,8 @@ nectime latency over the zero band, from the encoder inputs and the routed decod
 * TIME STEP
 * The largest step equals the 10 ps print step, so every crossing of VDD/2 lies between
 * two computed points at most 10 ps apart. With the 100 ps of the other benches a latch
-* that settles slowly after a late strobe is drawn as a chord up to 100 ps long.
+* that settles slowly after a late strobe is drawn as a chord up to 100 ps long. A
+* six-cycle copy at ss_cold took 93 s with the short step and 76 s with 100 ps.
 
 .control
 set num_threads=1

@@ -1242,3 +1242,36 @@ With the faster comparator and line, TEND comes 1.46 ns after CLK at ff_cold (th
 ## Zero bin at ss_cold and the latency bench's reltol
 
 In the clean-clone CI run of commit ce292db the latency bench read a zero input at ss_cold as MAG 1 and SIGN_O 1, twice, while the sweep found the channel's trip within 0.0002 mV of zero at every corner. The zero cycles follow +1 mV there, so a memory of the previous decision was the first suspect. A scratch copy of the bench with the order reversed, so that each zero cycle follows -1 mV, read MAG 1 and SIGN_O 1 again, so it was not memory. The latency bench ran at reltol 1e-3, set there for speed when the zero bin was wide. A scratch copy at the project's reltol of 1e-4 read both zero cycles as the zero bin, and the bench now runs at 1e-4: `signoff sim signoff/nectime.toml latency --corner ss_hot,ss_cold` on commit 33e4750 with that change gives a ready time of 3.483 and 3.477 ns and CLK to TEND of 3.458 and 3.216 ns. With the zero bin now some 10 to 20 uV wide at ss_cold, a relative tolerance of 1e-3 on nodes near 0.6 V was too coarse for it.
+
+## Ready time over the zero band
+
+The latency bench decodes in d_cosim with no gate delay, so its ready time is TEND. benches/latency_band.sp runs the channel through -40 to +40 uV in 2.5 uV steps and then +-1 mV, +-100 uV, +-10 uV, +-1 uV and +-0.1 uV, each after a +5 mV cycle, and saves the encoder's inputs. `tclsh meas/channel.tcl band` times each judged cycle from them:
+
+- The last move of Q1 to Q16, the captured DONE and SIGN is its last crossing of VDD/2 between the CLK rise and the CLK fall. A rise after the fall counts too, because a latch sets only from its strobe and a clear falls.
+- SIGN counts only in a cycle whose captured DONE is high at some point after the CLK rise, because the decode passes it as done & sign. Q counts in every cycle.
+- Each last move gets its group's delay through the routed encoder, and TEND gets its delay to VALID. The latest of these, less the CLK rise, is the ready time. A cycle in which a counted input moves after TEND counts in after_tend.
+- A lost CLK edge, a missing TEND, a lead cycle that is not +5 mV or an unreadable trace or table stops the measurement. A 1 mV cycle that does not read its sign with the captured DONE high, or any cycle without VALID, withholds the figures.
+
+The flow's corner report now also gives the latest arrival at an output from the q ports, from done, from sign and from the flops on TEND, at the slow Liberty corner less TEND's latest source latency. meas/flow.tcl scales them by the ss_cold cell ratio. CI runs the benches in no fixed order, so `make decode-table` writes them, rounded up to the picosecond, into meas/decode_delay.txt for the bench, and the row decode_table fails when a fresh flow run gives a longer one. From `sh flow/run.sh` on commit 1983246:
+
+| Input group | Delay to the outputs |
+|---|---|
+| Q1 to Q16 | 1088 ps |
+| Captured DONE | 957 ps |
+| SIGN | 337 ps |
+| TEND through the VALID flop | 583 ps |
+
+The bench's largest time step is its 10 ps print step, so every crossing lies between two computed points at most 10 ps apart. In a six-cycle copy at ss_cold, the 100 ps step of the other benches timed the late latches of a +2.5 uV cycle within 3 to 11 ps of it, but the last latch of the zero cycle moved 584 ps after TEND against 741 ps, because near the deadline the outcome itself follows the step.
+
+The rows run at V_REF 0.5 and 0.6 V through their `at`. signoff puts its `.param vref` after the one in channel.inc, and the later one holds: a channel deck run that way with vref=0.5 read 0.5 V at REFSRC. Runs of `signoff sim signoff/nectime.toml latency_band --corner X --at vref=0.6` on commit 60ec881 (extracted comparator, detector and line, schematic capture latches):
+
+| Corner | ready_ns | after_tend | Latest move after TEND | Binding cycle | CPU |
+|---|---|---|---|---|---|
+| ss_cold | 5.831 ns | 35 of 43 | 1635 ps | -12.5 uV, Q16, zero bin | 1128 s |
+| ss_hot | 5.296 ns | 31 of 43 | 858 ps | +1 mV, Q11, MAG 5 | 1035 s |
+
+Both rows fail at both corners. V_REF 0.5 V was not run.
+
+- Almost every error from 12.5 to 40 uV of either sign sets its capture latches after TEND, from 50 to 950 ps at ss_cold and from 70 to 480 ps at ss_hot. A cycle that does not decide by TEND moves nothing. This is the slow set of "Open: Q latches settle slowly at ss_cold", at ss_hot as well.
+- The worst cycle at ss_cold reads the zero bin. The strobe was cut, the captured DONE stayed low, and Q16 crossed VDD/2 1635 ps after TEND. The decode gives MAG 0 there whatever Q holds. Counting Q only where the captured DONE rises (a scratch copy of the measurement on the same traces) gives 4.840 ns and 28 cycles at ss_cold (-22.5 uV, Q15 644 ps after TEND) and leaves ss_hot at 5.296 ns with 22 cycles. Q stays counted in every cycle, because nobody has checked that the routed gates hold MAG at 0 without a glitch while DONE is low and Q moves.
+- The worst cycle at ss_hot is +1 mV. Tap 11 rose as the strobe ended, and Q11 climbed from 0.16 V to VDD/2 on its keeper alone, 858 ps after TEND. A tap edge can fall there at any error, so the latch's slow set also binds the latency outside the zero band.
