@@ -1274,4 +1274,4 @@ Both rows fail at both corners. V_REF 0.5 V was not run.
 
 - In every cycle from 12.5 to 40 uV of either sign (24 at each corner), a capture latch or the captured DONE crosses VDD/2 after TEND, the latest of them 1635 ps after it at ss_cold and 652 ps at ss_hot. A cycle that does not decide by TEND moves nothing. This is the slow set of "Open: Q latches settle slowly at ss_cold", at ss_hot as well.
 - The worst cycle at ss_cold reads the zero bin. The strobe was cut, the captured DONE stayed low, and Q16 crossed VDD/2 1635 ps after TEND. The decode gives MAG 0 there whatever Q holds. Counting Q only where the captured DONE rises (a scratch copy of the measurement on the same traces) gives 4.840 ns and 28 cycles at ss_cold (-22.5 uV, Q15 644 ps after TEND) and leaves ss_hot at 5.296 ns with 22 cycles. Q stays counted in every cycle, because nobody has checked that the routed gates hold MAG at 0 without a glitch while DONE is low and Q moves.
-- The worst cycle at ss_hot is +1 mV. Tap 11 rose as the strobe ended, and Q11 climbed from 0.16 V to VDD/2 on its keeper alone, 858 ps after TEND. A tap edge can fall there at any error, so the latch's slow set also binds the latency outside the zero band.
+- The worst cycle at ss_hot is +1 mV. Q11 stood at 0.16 V when Q10 had set, crept up over about 1 ns and crossed VDD/2 858 ps after TEND. That points to tap 11 rising just as the strobe ended, which STROBE and the taps were not saved to confirm. A tap edge can fall there at any error, so the latch's slow set also binds the latency outside the zero band.
