@@ -92,6 +92,18 @@ write_stimulus sweep $sweep "Search, then errors from the trip point, then recov
 # LATENCY
 write_stimulus latency {0.001 0 -0.001 0.001 0 -0.001} "+1, 0 and -1 mV in turn, 6 cycles."
 
+# LATENCY OVER THE ZERO BAND
+# Exact zero, then 10 to 25 uV in 2.5 uV steps and 30 to 40 uV in 5 uV steps of either sign,
+# where the decision lands in the last half nanosecond before TEND, then +-1 mV, +-100 uV,
+# +-1 uV and +-0.1 uV. Each follows a +5 mV cycle, so every judged cycle starts from the same
+# decision before it, and the first +5 mV cycle takes the warm-up after the operating point.
+# Errors from 2.5 to 7.5 uV decide after TEND like the zero cycle, and are left out for CPU time.
+set band {0.005 0}
+foreach size {1e-5 1.25e-5 1.5e-5 1.75e-5 2e-5 2.25e-5 2.5e-5 3e-5 3.5e-5 4e-5 1e-3 1e-4 1e-6 1e-7} {
+    lappend band 0.005 $size 0.005 [expr {-$size}]
+}
+write_stimulus latency_band $band "Zero band and small errors, each after +5 mV, [llength $band] cycles."
+
 # POWER
 # Ten cycles through zero, then ten at zero.
 write_stimulus power {-0.02 -0.01 -0.005 -0.002 -0.001 0 0.001 0.002 0.005 0.01 0 0 0 0 0 0 0 0 0 0} \

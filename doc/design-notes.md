@@ -1263,3 +1263,35 @@ The output stage was then widened (PMOS 0.8 um, NMOS 0.3 um), because Q took abo
 From DONE to Q at ss_cold the chain is now 424 ps (scratch copy of the capture_clear deck, mismatch sample 1): DONE to PULSEB 94 ps, to STROBE 107 ps, to XB 117 ps and to Q 105 ps, and DONEQ 455 ps. A stronger strobe driver (3 um) made the cell's operating point fail to converge in that bench, and was left out.
 
 The loop's regeneration is slow at ss_cold whatever its size. With a small charge put on XB at the loop's metastable point (XB 0.55 V, DONE high, STROBE low), the time to Q at mid-rail grows by 270 ps for each e-fold less charge with the present sizes, and by 200 to 268 ps with keepers and loop inverter two to three times wider. At 1.08 V and -40 C the metastable point sits near both thresholds, so gm and capacitance both scale with width. benches/capture_tau.sp gives 262 ps for the race of a cut strobe with this latch, with a window of 10 ps. A latch that regenerates on an NMOS pair from a precharged pair of nodes, as in a sense amplifier, would have overdrive at its metastable point. That is a change of structure and was not built.
+## Ready time over the zero band
+
+The latency bench decodes in d_cosim with no gate delay, so its ready time is TEND. benches/latency_band.sp runs the channel through errors near zero and a few small ones, each after a +5 mV cycle, and saves the encoder's inputs. Its first cut ran -40 to +40 uV in 2.5 uV steps and then +-1 mV, +-100 uV, +-10 uV, +-1 uV and +-0.1 uV, 86 cycles. `tclsh meas/channel.tcl band` times each judged cycle from them:
+
+- The last move of Q1 to Q16, the captured DONE and SIGN is its last crossing of VDD/2 between the CLK rise and the CLK fall. A rise after the fall counts too, because a latch sets only from its strobe and a clear falls.
+- SIGN counts only in a cycle whose captured DONE is high at some point after the CLK rise, because the decode passes it as done & sign. Q counts in every cycle.
+- Each last move gets its group's delay through the routed encoder, and TEND gets its delay to VALID. The latest of these, less the CLK rise, is the ready time. A cycle in which a counted input moves after TEND counts in after_tend.
+- A lost CLK edge, a missing TEND, a lead cycle that is not +5 mV or an unreadable trace or table stops the measurement. A 1 mV cycle that does not read its sign with the captured DONE high, or any cycle without VALID, withholds the figures.
+
+The flow's corner report now also gives the latest arrival at an output from the q ports, from done, from sign and from the flops on TEND, at the slow Liberty corner less TEND's latest source latency. meas/flow.tcl scales them by the ss_cold cell ratio. CI runs the benches in no fixed order, so `make decode-table` writes them, rounded up to the picosecond, into meas/decode_delay.txt for the bench, and the row decode_table fails when a fresh flow run gives a longer one. From `sh flow/run.sh` on commit 1983246:
+
+| Input group | Delay to the outputs |
+|---|---|
+| Q1 to Q16 | 1088 ps |
+| Captured DONE | 957 ps |
+| SIGN | 337 ps |
+| TEND through the VALID flop | 583 ps |
+
+The bench's largest time step is its 10 ps print step, so every crossing lies between two computed points at most 10 ps apart. In a six-cycle copy at ss_cold, the 100 ps step of the other benches timed the late latches of a +2.5 uV cycle within 3 to 11 ps of it, but the last latch of the zero cycle moved 584 ps after TEND against 741 ps, because near the deadline the outcome itself follows the step.
+
+The rows run at V_REF 0.5 and 0.6 V through their `at`. signoff puts its `.param vref` after the one in channel.inc, and the later one holds: a channel deck run that way with vref=0.5 read 0.5 V at REFSRC. Runs of `signoff sim signoff/nectime.toml latency_band --corner X --at vref=0.6` on commit 60ec881 (extracted comparator, detector and line, schematic capture latches):
+
+| Corner | ready_ns | after_tend | Latest move after TEND | Binding cycle | CPU |
+|---|---|---|---|---|---|
+| ss_cold | 5.831 ns | 35 of 43 | 1635 ps | -12.5 uV, Q16, zero bin | 1128 s |
+| ss_hot | 5.296 ns | 31 of 43 | 858 ps | +1 mV, Q11, MAG 5 | 1035 s |
+
+Both rows fail at both corners. V_REF 0.5 V was not run.
+
+- In every cycle from 12.5 to 40 uV of either sign (24 at each corner), a capture latch or the captured DONE crosses VDD/2 after TEND, the latest of them 1635 ps after it at ss_cold and 652 ps at ss_hot. A cycle that does not decide by TEND moves nothing. This is the slow set of "Open: Q latches settle slowly at ss_cold", at ss_hot as well.
+- The worst cycle at ss_cold reads the zero bin. The strobe was cut, the captured DONE stayed low, and Q16 crossed VDD/2 1635 ps after TEND. The decode gives MAG 0 there whatever Q holds. Counting Q only where the captured DONE rises (a scratch copy of the measurement on the same traces) gives 4.840 ns and 28 cycles at ss_cold (-22.5 uV, Q15 644 ps after TEND) and leaves ss_hot at 5.296 ns with 22 cycles. Q stays counted in every cycle, because it was not checked that the routed gates hold MAG at 0 without a glitch while DONE is low and Q moves.
+- The worst cycle at ss_hot is +1 mV. Q11 stood at 0.16 V when Q10 had set, crept up over about 1 ns and crossed VDD/2 858 ps after TEND. That points to tap 11 rising just as the strobe ended, which STROBE and the taps were not saved to confirm. A tap edge can fall there at any error, so the latch's slow set also binds the latency outside the zero band.
