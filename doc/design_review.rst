@@ -414,3 +414,9 @@ ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
      - medium
      - Latency is given as TEND plus the routed decode, 4.55 ns.
      - README, datasheet Results and Timing; zero-band misses stated.
+   * - L3
+     - With mismatch at ss_cold, capture latches stayed set through the clear or stayed clear under a
+       full strobe.
+     - high
+     - Keeper switched off by DONE and by STROBE; a strobe that reaches the rail.
+     - Rows capture_clear and capture_set; fault keeper_on.

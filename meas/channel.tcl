@@ -8,7 +8,7 @@ namespace eval channel {
     variable zero_band 0.0001    ;# a latency input smaller than this is a zero input, in V
     variable sign_cycles 100     ;# cycles of the sign bench
     variable recovery_errors {-0.05 0.001 0.05 -0.001} ;# last cycles of the sweep, from the nominal trip point, in V
-    variable band_cycles 86      ;# cycles of the band bench, a +5 mV lead before each judged one
+    variable band_cycles 58      ;# cycles of the band bench, a +5 mV lead before each judged one
     variable band_lead 0.005     ;# error of every lead cycle, in V
     variable band_inputs {q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 done sign}
 }

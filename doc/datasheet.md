@@ -185,30 +185,28 @@ nears the critical point:
 
     lambda_later = f_CLK * rho * T_ff * exp(-t_r / tau_ff).
 
-The table below was made for the comparator with the current-source tail and has not been redone
-for the switched tail, whose tau is 85 to 146 ps (model bench, CI run ce292db) and whose TEND
-comes 2.15 ns after CLK at tt and 1.46 ns at ff_cold.
-
-tau_c, T_c and t_c come from benches/capture_tau.sp and tau_ff and T_ff from benches/flop_tau.sp
-(kit sg13g2_dfrbpq_1), `signoff sim signoff/nectime.toml capture_tau` and `flop_tau` at each corner
-on the tree of commit 6bc2571, capture latches as a schematic. The comparator's tau is the model
-bench's (commit 4690181). D_max takes TEND at 3.5 ns at the slow corners (the contract's latest) and the model bench's TEND at tt and
-ff_cold, the routed encoder's slow decode (1.09 ns) at tt, ss_hot and ss_cold and its fast one
-(0.46 ns) at ff_cold, and 0.2 ns of set-up. t_r is 9.5 ns.
+At the slow corners the figures below are for the present comparator and capture latch. tau_c,
+T_c and t_c come from benches/capture_tau.sp (`signoff sim signoff/nectime.toml capture_tau` at
+ss_hot and ss_cold on commit f1f9d2b, capture latches as a schematic), the comparator's tau from
+the model bench (model/parameters.txt), and tau_ff and T_ff from benches/flop_tau.sp (kit
+sg13g2_dfrbpq_1, tree of commit 6bc2571). D_max takes TEND at 3.5 ns (the contract's latest), the
+critical decision that lead before it (critical_lead_ps of the same runs, 281 and 294 ps), the
+routed decode from the captured DONE (957 ps, meas/decode_delay.txt) and 0.2 ns of set-up. t_r is
+9.5 ns.
 
 | Corner | Comparator tau (ps) | tau_c (ps) | T_c (ps) | t_c (ps) | D_max (ns) | MTBF, consumer at the CLK fall | tau_ff (ps) | T_ff (ps) | MTBF, consumer a cycle later |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 147.7 | 80.7 | 25.8 | 293 | 0.71 | 20 us | 61.3 | 11.1 | beyond 1e50 s |
-| ss_hot | 223.9 | 166.7 | 31.5 | 476 | 0.43 | 0.1 us | 113.1 | 19.0 | 7e29 s |
-| ss_cold | 190.3 | not resolved | | 623 | 0.47 | about 13 ns | 183.7 | 123.2 | 9e14 s |
-| ff_cold | 110.1 | 47.9 | 8.0 | 186 | 2.05 | 2e10 s | 35.0 | 6.7 | beyond 1e50 s |
+| ss_hot | 145.6 | 70.8 | 101 | 438 | 0.62 | 0.4 us | 113.1 | 19.0 | 5e29 s |
+| ss_cold | 139.0 | 262 | 10.3 | 448 | 0.64 | 0.6 us | 183.7 | 123.2 | 7e14 s |
 
-At ss_cold the capture race does not follow the log law (doc/design-notes.md, "Captured DONE sets
-last"), and the captured DONE settles more than D_max after DONE for every decision within 300 ps
-of the deadline, so the consumer at the CLK fall fails in every cycle that lands there (13 ns is
-rho times 300 ps at f_CLK). A consumer at the CLK fall is therefore not safe at any corner but ff_cold. The system must
-take SIGN_O, MAG and VALID through a second flip-flop a cycle later, which gives at least 9e14 s
-(about 3e7 years) at ss_cold and far more elsewhere.
+At tt and ff_cold the same bench does not resolve the race of this latch: the point 1e-3 ps from
+the critical lead misses the log law through the points at 0.1 and 1e-5 ps by more than the tau
+they give. The figures that this table gave there before were made for the current-source
+comparator and the earlier latch, so they are left out.
+
+A consumer at the CLK fall is therefore not safe at the slow corners. The system must take
+SIGN_O, MAG and VALID through a second flip-flop a cycle later, which gives at least 7e14 s
+(about 2e7 years) at ss_cold.
 
 ## Stability and start-up
 
