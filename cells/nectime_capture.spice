@@ -2,13 +2,13 @@
 * Cleared while DONE is low and set during STROBE, a short pulse from the rise of DONE, by a tap that
 * is already high. In a cycle that does not decide, no Q moves. Setting only, the latch takes its
 * tap at the same point whatever it held before.
-.subckt nectime_capture_bit D DONE STROBE Q VDD VSS
+.subckt nectime_capture_bit D DONE STROBE Q VDD VSS set_width=0.4u
 XMPC XB DONE VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 $ clear
 
 * set stack
 * The tap on top, so the strobe device switches from ground with the strobe's whole swing.
-XMDN1 XB D DN VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XMDN2 DN STROBE VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMDN1 XB D DN VSS sg13_lv_nmos w={set_width} l=0.13u ng=1
+XMDN2 DN STROBE VSS VSS sg13_lv_nmos w={set_width} l=0.13u ng=1
 
 * keeper
 * Its pull-down is cut while DONE is low and its pull-up while STROBE is high, so neither the clear
@@ -56,10 +56,11 @@ XWIRE_STROBE STROBE VSS cparasitic c=10f $ about 80 um along the 16 latches
 * The encoder takes DONEQ as its DONE, so a decision whose strobe TEND cuts must read the zero bin
 * or MAG 0, never a middle code. DONEQ is therefore a seventeenth latch whose tap is TENDB. TEND
 * ends its set two gates before it ends STROBE, so a cut strobe gives it less time than any Q latch
-* whose tap was high, and it sets last. An uncut strobe sets it with the others. With the detector's
-* DONE at the encoder, a zero input at ss_hot decided just before TEND and read MAG 15, because no
-* Q had risen yet at TEND.
-XBD TENDB DONE STROBE DONEQ VDD VSS nectime_capture_bit
+* whose tap was high, and it sets last. Its set stack is narrower than the others', so it needs
+* more of a cut strobe still. An uncut strobe sets it with the others. With the detector's DONE at
+* the encoder, a zero input at ss_hot decided just before TEND and read MAG 15, because no Q had
+* risen yet at TEND.
+XBD TENDB DONE STROBE DONEQ VDD VSS nectime_capture_bit set_width=0.15u
 
 * LATCHES
 XB1 TAP1 DONE STROBE Q1 VDD VSS nectime_capture_bit

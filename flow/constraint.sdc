@@ -33,8 +33,9 @@ set_load 0.010 [all_outputs]
 # CAPTURE LATCHES
 # The input delays below take Q, the captured DONE and SIGN as settled by TEND. At the
 # slow corners the captured DONE and the Q latches of a decision shortly before TEND can
-# settle after TEND, so MAG can change after it too, and that arrival is not covered
-# here. They hold until the comparator and the latches clear after the CLK fall, SIGN
+# settle after TEND, so MAG can change after it too. Those arrivals are not covered here.
+# The channel's latency_band bench adds each input's routed decode delay to its last move
+# instead. They hold until the comparator and the latches clear after the CLK fall, SIGN
 # first, 0.64 ns after it at ff_cold (a copy of the latency deck with SIGN saved,
 # extracted core, tree of commit 09ed383), taken as 0.5 ns.
 set clear_min 0.5
