@@ -319,7 +319,7 @@ test band-10 {the bench prints its figures} -setup {
 
 test band-11 {a trace that does not hold the bench's cycles fails} -body {
     channel::main [list band [file join $band_cases late.txt] [file join $band_cases decode_delay.txt]]
-} -returnCodes error -result {band trace holds 4 cycles, not 86}
+} -returnCodes error -result {band trace holds 4 cycles, not 58}
 
 test band-12 {a record without the SIGN column fails} -body {
     band_of no_sign
