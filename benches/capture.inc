@@ -110,3 +110,12 @@ XIN14 QB14 Q14 VDD 0 sg13g2_inv_1
 XIN15 QB15 Q15 VDD 0 sg13g2_inv_1
 XIN16 QB16 Q16 VDD 0 sg13g2_inv_1
 XINDONE DONEQB DONEQ VDD 0 sg13g2_inv_1
+
+* OPERATING POINT
+* With DONE low and the latch clear, the node between the keeper's two pull-down devices has
+* both of them off, and the operating point failed to converge in 2 of 60 mismatch samples.
+.nodeset v(xcapture.xbd.kn)=0 v(xcapture.xb1.kn)=0 v(xcapture.xb2.kn)=0 v(xcapture.xb3.kn)=0
+.nodeset v(xcapture.xb4.kn)=0 v(xcapture.xb5.kn)=0 v(xcapture.xb6.kn)=0 v(xcapture.xb7.kn)=0
+.nodeset v(xcapture.xb8.kn)=0 v(xcapture.xb9.kn)=0 v(xcapture.xb10.kn)=0 v(xcapture.xb11.kn)=0
+.nodeset v(xcapture.xb12.kn)=0 v(xcapture.xb13.kn)=0 v(xcapture.xb14.kn)=0 v(xcapture.xb15.kn)=0
+.nodeset v(xcapture.xb16.kn)=0

@@ -187,24 +187,28 @@ nears the critical point:
 
 At the slow corners the figures below are for the present comparator and capture latch. tau_c,
 T_c and t_c come from benches/capture_tau.sp (`signoff sim signoff/nectime.toml capture_tau` at
-ss_hot and ss_cold on commit f1f9d2b, capture latches as a schematic), the comparator's tau from
+ss_hot and ss_cold on commit e0ba797, capture latches as a schematic), the comparator's tau from
 the model bench (model/parameters.txt), and tau_ff and T_ff from benches/flop_tau.sp (kit
 sg13g2_dfrbpq_1, tree of commit 6bc2571). D_max takes TEND at 3.5 ns (the contract's latest), the
-critical decision that lead before it (critical_lead_ps of the same runs, 281 and 294 ps), the
+critical decision that lead before it (critical_lead_ps of the same runs, 300 and 308 ps), the
 routed decode from the captured DONE (957 ps, meas/decode_delay.txt) and 0.2 ns of set-up. t_r is
 9.5 ns.
 
 | Corner | Comparator tau (ps) | tau_c (ps) | T_c (ps) | t_c (ps) | D_max (ns) | MTBF, consumer at the CLK fall | tau_ff (ps) | T_ff (ps) | MTBF, consumer a cycle later |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 145.6 | 70.8 | 101 | 438 | 0.62 | 0.4 us | 113.1 | 19.0 | 5e29 s |
-| ss_cold | 139.0 | 262 | 10.3 | 448 | 0.64 | 0.6 us | 183.7 | 123.2 | 7e14 s |
+| ss_hot | 145.6 | 67.4 | 103 | 466 | 0.64 | 0.4 us | 113.1 | 19.0 | 5e29 s |
+| ss_cold | 139.0 | 257 | 11.9 | 475 | 0.65 | 0.5 us | 183.7 | 123.2 | 7e14 s |
 
-At tt and ff_cold the same bench does not resolve the race of this latch: the point 1e-3 ps from
+At tt and ff_cold the same bench (runs on commit f1f9d2b, before the captured DONE's set stack was
+narrowed) does not resolve the race of this latch: the point 1e-3 ps from
 the critical lead misses the log law through the points at 0.1 and 1e-5 ps by more than the tau
 they give. The figures that this table gave there before were made for the current-source
 comparator and the earlier latch, so they are left out.
 
-A consumer at the CLK fall is therefore not safe at the slow corners. The system must take
+In the channel a zero input decides at much the same point in every cycle, some 230 to 300 ps
+before TEND at ss_cold, close to the race's critical lead (doc/design-notes.md, "Ready time over
+the zero band"), so the race is met far more often than the density above suggests. A consumer at
+the CLK fall is therefore not safe at the slow corners. The system must take
 SIGN_O, MAG and VALID through a second flip-flop a cycle later, which gives at least 7e14 s
 (about 2e7 years) at ss_cold.
 

@@ -1295,3 +1295,17 @@ Both rows fail at both corners. V_REF 0.5 V was not run.
 - In every cycle from 12.5 to 40 uV of either sign (24 at each corner), a capture latch or the captured DONE crosses VDD/2 after TEND, the latest of them 1635 ps after it at ss_cold and 652 ps at ss_hot. A cycle that does not decide by TEND moves nothing. This is the slow set of "Open: Q latches settle slowly at ss_cold", at ss_hot as well.
 - The worst cycle at ss_cold reads the zero bin. The strobe was cut, the captured DONE stayed low, and Q16 crossed VDD/2 1635 ps after TEND. The decode gives MAG 0 there whatever Q holds. Counting Q only where the captured DONE rises (a scratch copy of the measurement on the same traces) gives 4.840 ns and 28 cycles at ss_cold (-22.5 uV, Q15 644 ps after TEND) and leaves ss_hot at 5.296 ns with 22 cycles. Q stays counted in every cycle, because it was not checked that the routed gates hold MAG at 0 without a glitch while DONE is low and Q moves.
 - The worst cycle at ss_hot is +1 mV. Q11 stood at 0.16 V when Q10 had set, crept up over about 1 ns and crossed VDD/2 858 ps after TEND. That points to tap 11 rising just as the strobe ended, which STROBE and the taps were not saved to confirm. A tap edge can fall there at any error, so the latch's slow set also binds the latency outside the zero band.
+
+The runs above were made on the latch before "Capture latch under mismatch". The band was then cut to 58 cycles for CPU time (exact zero, 10 to 25 uV in 2.5 uV steps and 30 to 40 uV in 5 uV steps of either sign, and +-1 mV, +-100 uV, +-1 uV and +-0.1 uV, each after +5 mV), and run on the present latch with `signoff sim signoff/nectime.toml latency_band --corner ss_cold` and `--corner ss_hot`, which run V_REF 0.6 and 0.5 V each:
+
+| Corner, V_REF | Latch as on commit 09c868a | With the narrower captured-DONE stack (commit e0ba797) |
+|---|---|---|
+| ss_cold, 0.6 V | no figure: cycle 38 (-35 uV) ended with VALID low | 5.005 ns, 25 cycles late, Q16 809 ps after TEND at -40 uV (zero bin) |
+| ss_cold, 0.5 V | 5.324 ns, 25 cycles late, the captured DONE 1012 ps after TEND at -1 uV | 4.726 ns, 24 cycles late |
+| ss_hot, 0.6 V | 4.709 ns, 20 cycles late | 4.708 ns, 20 cycles late |
+| ss_hot, 0.5 V | 5.252 ns, 23 cycles late, the captured DONE 796 ps after TEND at -17.5 uV | 4.994 ns, 23 cycles late |
+
+- Near zero the channel decides at much the same point in every cycle, some 230 to 300 ps before TEND at ss_cold, judged from its Q latches, which all cross VDD/2 100 to 190 ps after TEND there. That is where the captured DONE's race sits (critical lead 294 ps at ss_cold in benches/capture_tau.sp), so cycles of -1 and -17.5 uV left it between levels for 0.8 to 1 ns. The narrower set stack of the captured DONE moves its critical lead to 308 ps at ss_cold (the same bench), and no band cycle then lands on it. This is a margin of some 15 ps, not a cure.
+- The ss_cold figure at V_REF 0.6 V is now a Q latch whose tap rose as the strobe ended. Its cycle reads the zero bin, so the decode holds MAG at 0 in logic, but the routed encoder has done deep inside its gates for some MAG bits (6_final.v of the flow run of commit 1983246), so Q stays counted.
+- VALID low in cycle 38 of the first ss_cold run was not seen again and its trace was not kept, so its cause is not known.
+- In 20 to 25 of the 29 judged cycles an input crosses VDD/2 after TEND. From DONE to Q the capture takes 424 ps at ss_cold, and TEND comes 129 ps after tap 16, so every decision in the last few hundred ps before TEND sets its latches after TEND.
