@@ -23,12 +23,12 @@ waveforms are Tcl in `meas/`, tested with tcltest in `tests/`.
 
 ## Results
 
-The figures come from one run of `bash .ci/run` in a fresh clone of commit 4940eed with an empty
-HOME (every configuration in `signoff/`, whole). The channel's rows simulate the extracted
-comparator, done detector and delay line with its replica (Magic, capacitance only), with the
-capture latches as a schematic with estimated wire loads. The drawn blocks' own rows run on each
-block alone, extracted. The model, logic and flow rows run the real-number model and the encoder
-in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the channel.
+The channel's figures come from one run of `bash .ci/run` in a fresh clone of commit 7d31d8e with
+an empty HOME (every configuration in `signoff/`, whole), except where a row names another run.
+The channel's rows simulate the extracted comparator, done detector and delay line with its
+replica (Magic, capacitance only), with the capture latches as a schematic with estimated wire
+loads. The drawn blocks' own rows run on each block alone, extracted. The model, logic and flow
+rows run the real-number model and the encoder in Icarus and the encoder through OpenROAD.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -36,14 +36,14 @@ in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the 
 | function_corners, the same ramp | 0 cycles | 0 cycles | all four | extracted core | met |
 | sign_5mv, 100 cycles | 0 cycles | 0 cycles | all four | extracted core | met |
 | code_monotonic | 0 steps | 0 steps | all four | extracted core | met |
-| code_count, 1 to 50 mV | at least 6 codes | 7 codes (8 at tt and ss_cold) | ss_hot, ff_cold | extracted core | met |
-| code_count_stretch | at least 8 codes | 7 codes | ss_hot, ff_cold | extracted core | missed (stretch) |
-| latency at 1 mV and zero | 5 ns | 4.55 ns settled (4.30 ns at ss_cold): CLK to TEND 3.458 ns plus the routed decode's 1.088 ns | ss_hot | extracted core to TEND, routed encoder after it | met at 1 mV and exact zero; errors inside the zero band miss (below) |
+| code_count, 1 to 50 mV | at least 6 codes | 7 codes (8 at tt, ss_hot and ff_cold) | ss_cold | extracted core | met |
+| code_count_stretch | at least 8 codes | 7 codes | ss_cold | extracted core | missed (stretch) |
+| latency at 1 mV and zero | 5 ns | 4.55 ns settled (4.30 ns at ss_cold): CLK to TEND 3.459 ns plus the routed decode's 1.088 ns | ss_hot | extracted core to TEND, routed encoder after it | met |
 | offset_sigma, 30 samples | 2.5 mV | 1.75 mV (1.38 to 1.75) | ss_hot | extracted comparator with mismatch | met |
 | offset_sigma_stretch | 1.5 mV | 1.75 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
 | noise (estimate from .noise) | 1 mV rms | 0.37 mV rms | tt | extracted comparator | met |
-| power | 150 uW | 220.6 uW | tt | extracted core | open |
-| model_agreement | 1 code | 1 code | tt | model against the extracted core | met |
+| power | 150 uW | 218.6 uW | tt | extracted core | open |
+| model_agreement | 1 code | 2 codes (1 at tt, ss_hot and ss_cold) | ff_cold | model against the extracted core | open |
 | logic_bench | 0 checks | 0 of 6,666 checks failed | tt | RTL and model, Icarus | met |
 | logic_reset | 0 outputs | 0 unknown outputs, three reset schedules | tt | RTL, Icarus | met |
 | flow_setup | 0 ns or more | 0.124 ns | slow | routed encoder | met |
@@ -52,25 +52,41 @@ in Icarus and the encoder through OpenROAD. That run ended SIGNOFF OPEN for the 
 | trip_mean (own row) | within 0.3 mV | 0.0002 mV | all four | extracted core | met |
 | overdrive_recovery (own row) | 0 cycles | 0 cycles | all four | extracted core | met |
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
-| clk_to_tend (own row) | 3.5 ns | 3.458 ns (3.216 ns at ss_cold) | ss_hot | extracted core | met |
+| clk_to_tend (own row) | 3.5 ns | 3.459 ns (3.216 ns at ss_cold) | ss_hot | extracted core | met |
 | tend_to_output (own row) | 1.2 ns | 1.088 ns | slow Liberty with the ss_cold ratio | routed encoder | met |
-| capture_deadline (own row) | 0 cycles | 0 cycles | tt and ss_hot | capture latches, schematic | met |
+| latency_band (own row) | 5 ns | 5.005 ns (4.708 ns at ss_hot) | ss_cold | extracted core, routed decode per input | open |
+| latency_band_low_ref (own row) | 5 ns | 4.994 ns | ss_hot, V_REF 0.5 V | extracted core, routed decode per input | met |
+| inputs_by_tend (own row) | 0 cycles | 25 cycles of 29 (20 at ss_hot) | ss_cold | extracted core | open |
+| inputs_by_tend_low_ref (own row) | 0 cycles | 23 cycles of 29 | ss_hot, V_REF 0.5 V | extracted core | open |
+| decode_table (own row) | 0 ps | 0 ps | slow Liberty with the ss_cold ratio | routed encoder | met |
+| capture_deadline (own row) | 0 cycles | 0 cycles | tt, ss_hot and ss_cold | capture latches, schematic | met |
+| capture_clear (own row) | 0 latches | 0 latches in 30 samples | tt and ss_cold, both at 1.08 V and -40 C | capture latches with mismatch, schematic | met |
+| capture_set (own row) | 0 latches | 0 latches in 30 samples | tt and ss_cold, both at 1.08 V and -40 C | capture latches with mismatch, schematic | met |
 
-The latency bench reads the encoder in d_cosim with no gate delay, so its 3.483 ns (3.477 ns at
-ss_cold) is the time of TEND, not of SIGN_O, MAG and VALID settled. The settled figure is TEND plus
-the routed encoder's slowest path, 4.55 ns at ss_hot and 4.30 ns at ss_cold, 0.45 ns inside the
-5 ns (doc/timing.md). Errors inside the zero band that decide just before the deadline, at ss_cold
-and at ss_hot with V_REF 0.5 V, leave capture latches settling after TEND, and their outputs settle
-after 5 ns and fail, until the capture latch fault is mended (capture_deadline_ss_cold in
-`signoff/pending`).
+The capture_clear and capture_set figures come from `signoff run` of a scratch configuration with
+those two rows on the tree of commit 8304b5f. In the CI run of commit 7d31d8e the operating point
+of 2 of their 60 samples failed to converge, and the capture benches now set the node that held
+it.
 
-The comparator's stage-2 tail is now a switch, so the latch saturates within 1.5 ns of CLK at
-ss_hot, and the delay line, launched by a replica of the same scheme, tracks it closely enough
-that 1 mV lands on tap 8 to 10 at every corner (doc/corners.md). One row stays open: power is
-220.6 uW against 150 uW, with the levers that would close it not yet built. It stands in
-`signoff/pending` with the project's own figures that are not met (t_sat with the channel's load
-on DONE, the replica's lead over corners, N_1mV at ss_hot, the guard, the code count of 8 and the
-drawn line's area).
+The latency bench reads the encoder in d_cosim with no gate delay, so its 3.480 ns (3.244 ns at
+ss_cold) is the time of TEND, not of SIGN_O, MAG and VALID settled. The settled figure for 1 mV
+and an exact zero is TEND plus the routed encoder's slowest path, 4.55 ns at ss_hot and 4.30 ns at
+ss_cold, 0.45 ns inside the 5 ns (doc/timing.md). The band bench (benches/latency_band.sp) runs
+errors near zero, where the decision comes just before TEND, and adds each encoder input's own
+routed decode delay to its last move. It settles within 5 ns at ss_hot at both ends of V_REF and
+at 5.005 ns at ss_cold, where a Q latch whose tap rose as the strobe ended took 809 ps after TEND
+to settle, in a cycle that reads the zero bin. In 20 to 25 of its 29 cycles an encoder input
+moves after TEND, which the flow's constraints do not cover.
+
+The capture latch's keeper is switched off by DONE during the clear and by STROBE during the set,
+so neither fights it, and its strobe reaches the rail at ss_cold. With the kit's mismatch no
+latch stays set or stays clear at 1.08 V and -40 C. The comparator's stage-2 tail is a switch, so
+the latch saturates within 1.5 ns of CLK at ss_hot, and the delay line, launched by a replica of
+the same scheme, tracks it closely enough that 1 mV lands on tap 8 to 10 at every corner
+(doc/corners.md). Power is 218.6 uW against 150 uW, with the levers that would close it not yet
+built. The open rows stand in `signoff/pending` with the project's own figures that are not met
+(t_sat with the channel's load on DONE, the replica's lead over corners, N_1mV at ss_hot, the
+guard, the code count of 8 and the drawn line's area).
 
 The drawn blocks each have a configuration of kind analog with their own rows, at the four corners (extracted, same run):
 
@@ -136,6 +152,7 @@ means that everything that failed is on the list in `signoff/pending`.
 | `make cosim` | builds the encoder's d_cosim library with Verilator |
 | `make logic` | the encoder's self-checking bench around the model and its reset test, in Icarus |
 | `make flow` | the encoder through the stock OpenROAD flow at 100 MHz (build/flow) |
+| `make decode-table` | the routed decode delay of each encoder input group from build/flow, into meas/decode_delay.txt |
 | `make cell-ratio` | the delay of a chain of the encoder's kit cells at ss_cold over ss_hot, from the kit's cell netlists (build/cell_ratio) |
 | `make flow-png` | the picture of the routed encoder in doc/ |
 | `make model-parameters RUN=...` | the model bench at the four corners, into model/parameters.txt (RUN names the run) |

@@ -8,7 +8,7 @@ is frozen when the latch splits. A small encoder decodes the frozen taps into SI
 and VALID.
 
 Every figure below names its source (model, schematic or extracted layout) and the run that made
-it. "CI run 98dffb7", "CI run 713f62e", "CI run ce292db" and "CI run 4940eed" are the whole `signoff run` of every configuration inside
+it. "CI run 98dffb7", "CI run 713f62e", "CI run ce292db", "CI run 4940eed" and "CI run 7d31d8e" are the whole `signoff run` of every configuration inside
 `bash .ci/run` in a fresh clone of that commit, with the comparator, done detector and delay line
 extracted (Magic, capacitance only) and the capture latches as a schematic with estimated wire
 loads.
@@ -82,19 +82,20 @@ which points to a slower launch replica at the low common mode. That case was no
 
 ## Results
 
-Each row of the specification with its margin, from CI run 4940eed. "Extracted core" is the
-comparator, detector and line from their layouts with the capture latches as a schematic.
+Each row of the specification with its margin, from CI run 7d31d8e unless the row names another
+run. "Extracted core" is the comparator, detector and line from their layouts with the capture
+latches as a schematic.
 
 | Row | Limit | Worst figure | Margin | Corner | Source |
 |---|---|---|---|---|---|
 | Offset sigma, 30 samples | 2.5 mV | 1.75 mV (1.38 to 1.75) | 0.75 mV | ss_hot | extracted comparator with mismatch |
 | Sign at 5 mV and more, 100 cycles | 0 cycles | 0 | met | all four | extracted core |
 | Code monotonic, 1 to 50 mV | 0 steps | 0 | met | all four | extracted core |
-| Distinct codes, 1 to 50 mV | at least 6 | 7 (8 at tt and ss_cold) | 1 | ss_hot, ff_cold | extracted core |
-| Latency at 1 mV and zero, settled | 5 ns | 4.55 ns (4.30 ns at ss_cold) | 0.45 ns | ss_hot | CLK to TEND on the extracted core plus the routed encoder's 1.088 ns; errors inside the zero band near the deadline miss (Timing) |
+| Distinct codes, 1 to 50 mV | at least 6 | 7 (8 at tt, ss_hot and ff_cold) | 1 | ss_cold | extracted core |
+| Latency at 1 mV and zero, settled | 5 ns | 4.55 ns (4.30 ns at ss_cold) | 0.45 ns | ss_hot | CLK to TEND on the extracted core plus the routed encoder's 1.088 ns |
 | Noise | 1 mV rms | 0.37 mV rms | 0.63 mV | tt | .noise estimate, extracted comparator |
-| Power | 150 uW | 220.6 uW | missed by 70.6 uW | tt | extracted core |
-| Model agreement | 1 code | 1 code | 0 | tt, ss_cold, ff_cold | model against the extracted core |
+| Power | 150 uW | 218.6 uW | missed by 68.6 uW | tt | extracted core |
+| Model agreement | 1 code | 2 codes (1 at tt, ss_hot and ss_cold) | missed by 1 code | ff_cold | model against the extracted core |
 | Ramp through zero | 0 cycles | 0 | met | all four | extracted core |
 | Encoder bench | 0 failures | 0 of 6,666 checks | met | | RTL and model |
 | Reset test | 0 unknown outputs | 0 | met | | RTL |
@@ -103,13 +104,18 @@ comparator, detector and line from their layouts with the capture latches as a s
 | Routing violations | 0 | 0 | met | | routed encoder |
 | Trip point at nominal (own row) | within 0.3 mV | 0.0002 mV | 0.30 mV | all four | extracted core |
 | Recovery from 50 mV (own row) | 0 cycles | 0 | met | all four | extracted core |
-| CLK to TEND (own row) | 3.5 ns | 3.458 ns | 0.042 ns | ss_hot | extracted core |
+| CLK to TEND (own row) | 3.5 ns | 3.459 ns | 0.041 ns | ss_hot | extracted core |
 | TEND to outputs (own row) | 1.2 ns | 1.088 ns | 0.112 ns | slow Liberty with the ss_cold ratio | routed encoder, 5 % derate |
-| Capture deadline, middle codes (own row) | 0 cycles | 0 | met | tt and ss_hot | capture latches, schematic |
+| Settled over the zero band (own row) | 5 ns | 5.005 ns (4.708 ns at ss_hot) | missed by 0.005 ns | ss_cold | extracted core, routed decode per input |
+| The same at V_REF 0.5 V (own row) | 5 ns | 4.994 ns | 0.006 ns | ss_hot | extracted core, routed decode per input |
+| Encoder inputs settled by TEND (own row) | 0 cycles | 25 of 29 (20 at ss_hot, 23 at ss_hot with V_REF 0.5 V) | missed | ss_cold | extracted core |
+| Decode table against the flow (own row) | 0 ps | 0 ps | met | slow Liberty with the ss_cold ratio | routed encoder |
+| Capture deadline, middle codes (own row) | 0 cycles | 0 | met | tt, ss_hot and ss_cold | capture latches, schematic |
+| Capture latches stuck set or left clear, 30 samples (own rows) | 0 latches | 0 | met | tt and ss_cold at 1.08 V and -40 C | capture latches with mismatch, schematic, tree of commit 8304b5f |
 | CLK to DONE at 300 mV, comparator bench (own row) | 1.5 ns (1.1 ns at tt) | 1.483 ns (0.940 ns at tt) | 0.017 ns | ss_hot | extracted comparator and detector, 45 fF on DONE |
 
 The power row misses because the line, its replica, the comparator and the capture latches all
-take more than their budgets. It stands in signoff/pending with its reason.
+take more than their budgets. It stands in signoff/pending with its reason, with the band rows.
 
 ## Timing
 
@@ -122,11 +128,11 @@ the next section.
 
 | Segment | Budget | Figure | Corner | Source |
 |---|---|---|---|---|
-| CLK to TEND | 3.5 ns | 3.458 ns (3.216 ns at ss_cold) | ss_hot | latency bench, extracted core, CI run 4940eed |
-| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run 4940eed |
+| CLK to TEND | 3.5 ns | 3.459 ns (3.216 ns at ss_cold) | ss_hot | latency bench, extracted core, CI run 7d31d8e |
+| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run 7d31d8e |
 | Consumer set-up before the CLK fall | 0.2 ns | 0.19 ns | slow | sg13g2_dfrbp_1, kit Liberty |
 | Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
-| CLK to SIGN_O, MAG and VALID settled (latency row) | 5 ns | 4.55 ns (4.30 ns at ss_cold) | ss_hot | the two rows above summed, CI run 4940eed |
+| CLK to SIGN_O, MAG and VALID settled (latency row) | 5 ns | 4.55 ns (4.30 ns at ss_cold) | ss_hot | the two rows above summed, CI run 7d31d8e |
 
 The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
 clock of CLK's period whose source latency runs from 1.4 ns to 3.5 ns after the CLK rise, the Q,
@@ -135,14 +141,15 @@ DONE and SIGN inputs settle by it, and the outputs are due 0.2 ns before the CLK
 so the slow figure is scaled by 1.0112, the ratio of a chain of the routed encoder's own cells
 simulated at ss_cold and ss_hot from the kit's cell netlists (benches/cell_ratio.tcl).
 
-The analog part meets its share at the slow corners. TEND comes 3.458 ns after CLK at ss_hot and
+The analog part meets its share at the slow corners. TEND comes 3.459 ns after CLK at ss_hot and
 3.216 ns at ss_cold, so with the encoder's 1.09 ns the code of a decision near tap 16 settles
 4.55 ns after CLK at ss_hot, 0.45 ns before the CLK fall. The chain segment by segment is in
-doc/timing.md. The latency bench itself reads 3.483 ns (3.477 ns at ss_cold): it decodes in d_cosim
-with no gate delay, so its figure is TEND. The 4.55 ns holds for 1 mV and an exact zero. Errors
-inside the zero band that decide just before the deadline, at ss_cold and at ss_hot with V_REF
-0.5 V, leave capture latches settling after TEND, and their outputs settle after 5 ns and fail,
-until the capture latch fault is mended (capture_deadline_ss_cold in signoff/pending).
+doc/timing.md. The latency bench itself reads 3.480 ns (3.244 ns at ss_cold, CI run 7d31d8e): it
+decodes in d_cosim with no gate delay, so its figure is TEND. The 4.55 ns holds for 1 mV and an
+exact zero. The band bench, which adds each encoder input's routed decode delay to its last move,
+settles errors near zero within 4.708 ns at ss_hot and 4.994 ns at ss_hot with V_REF 0.5 V, and
+within 5.005 ns at ss_cold, where a Q latch whose tap rose as the strobe ended settled 809 ps after
+TEND in a cycle that reads the zero bin. That row stands in signoff/pending.
 
 Per corner, from the model bench's block runs (extracted comparator, detector and line, schematic
 capture latches; model/parameters.txt, CI run ce292db):

@@ -5,8 +5,8 @@ decides, a replica of it launches the line, the line runs to TEND, and the encod
 frozen taps by the CLK fall. Every figure below is from the extracted comparator, done detector and
 delay line with the capture latches as a schematic, and names its run. "CI run ce292db" is the
 whole `signoff run` of every configuration inside `bash .ci/run` in a fresh clone of commit
-ce292db, and "CI run 4940eed" that of commit 4940eed, whose channel differs only in the latency
-bench's reltol. "Corners ce292db" is `make corners` (the track bench at the four corners) on the same
+ce292db, "CI run 4940eed" that of commit 4940eed, whose channel differs only in the latency
+bench's reltol, and "CI run 7d31d8e" that of commit 7d31d8e, with the present capture latch. "Corners ce292db" is `make corners` (the track bench at the four corners) on the same
 commit, and "model ce292db" is the model bench's block runs inside that CI run.
 
 ## Chain at the four corners
@@ -24,6 +24,8 @@ commit, and "model ce292db" is the model bench's block runs inside that CI run.
 | CLK to TEND, track bench | 2.133 ns | 3.359 ns | 3.121 ns | 1.458 ns | | corners ce292db |
 | TEND to SIGN_O, MAG and VALID settled, routed encoder | | 1.088 ns at the slow Liberty corner with the ss_cold ratio | | | 1.2 ns | tend_to_output row, CI run 4940eed |
 | CLK to outputs settled | | 4.55 ns | 4.30 ns | | 4.7 ns | sum of the two rows above |
+| DONE to Q at mid-rail, full strobe | | | 424 ps | | | capture cell alone, scratch copy of benches/capture_clear.sp, tree of commit f1f9d2b |
+| CLK to outputs settled, errors near zero, each input's last move plus its routed decode | | 4.708 ns (4.994 ns at V_REF 0.5 V) | 5.005 ns | | 5 ns | latency_band rows, CI run 7d31d8e |
 
 The comparator meets its budget on its own bench but not in the channel at ss_hot, where the 16
 capture-latch enables and the wire load DONE more than the bench's 45 fF and the clock comes
@@ -31,7 +33,11 @@ through the kit's driver. The detector's last stages take 0.46 ns of t_sat at ss
 are the next lever. From tap 1 to TEND the line takes 15 tap delays and the guard, 0.89 ns at tt
 and 1.42 ns at ss_hot (corners ce292db). CLK to TEND holds 3.5 ns at ss_hot with 42 ps to spare,
 and with the encoder's 1.09 ns the code settles 4.55 ns after the CLK rise there, within the 5 ns
-of the output contract.
+of the output contract. That sum holds for a decision whose latches settle by TEND. A decision
+in the last few hundred ps before TEND sets its latches after TEND, because the capture takes
+424 ps from DONE to Q at ss_cold and TEND comes only 129 ps after tap 16. The band bench times
+those cycles from the latches' own last moves (doc/design-notes.md, "Ready time over the zero
+band").
 
 ## Where the time went before
 
