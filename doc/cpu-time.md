@@ -65,3 +65,15 @@ minutes.
 A last clean-clone run of commit 977c9b1 (the model sweep shared between the model bench and the
 transfer sweeps, and documents) passed in 19 min 50 s of wall time and 114 CPU-minutes (6,787 s
 user and 48 s system time) with every row figure equal to that of commit 98dffb7.
+
+## Clean-clone run of commit 5e4b474
+
+The run of commit 5e4b474, with the band bench (three runs), the capture_clear rows (60 samples)
+and the keeper_on fault added, passed in 45 min 59 s of wall time and took 226 CPU-minutes
+(13,570 s user and 75 s system time, `/usr/bin/time -v`), over the 150 CPU-minutes. Its band runs
+took 949, 761 and 775 s, the 60 capture_clear samples 455 s and the capture deadline bench 339 s.
+The benches that did not change ran 1.9 to 2.3 times as long as in the run of commit 4940eed above
+(sign at ss_cold 764 s against 363 s, sweep at tt 720 s against 315 s, noise 22 s against 10 s),
+so this machine ran at about half the speed of that day. Scaled by that ratio the run is some 110
+CPU-minutes, but that was not measured, and the CPU time stands in signoff/pending (ci_cpu_time)
+until a clean-clone run measures it within 150 CPU-minutes.

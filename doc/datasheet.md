@@ -8,7 +8,7 @@ is frozen when the latch splits. A small encoder decodes the frozen taps into SI
 and VALID.
 
 Every figure below names its source (model, schematic or extracted layout) and the run that made
-it. "CI run 98dffb7", "CI run 713f62e", "CI run ce292db", "CI run 4940eed" and "CI run 7d31d8e" are the whole `signoff run` of every configuration inside
+it. "CI run 98dffb7", "CI run 713f62e", "CI run ce292db", "CI run 4940eed", "CI run 7d31d8e" and "CI run 5e4b474" are the whole `signoff run` of every configuration inside
 `bash .ci/run` in a fresh clone of that commit, with the comparator, done detector and delay line
 extracted (Magic, capacitance only) and the capture latches as a schematic with estimated wire
 loads.
@@ -152,13 +152,13 @@ within 5.005 ns at ss_cold, where a Q latch whose tap rose as the strobe ended s
 TEND in a cycle that reads the zero bin. That row stands in signoff/pending.
 
 Per corner, from the model bench's block runs (extracted comparator, detector and line, schematic
-capture latches; model/parameters.txt, CI run ce292db):
+capture latches; model/parameters.txt, CI run 5e4b474):
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| CLK to decision far above the knee (t_sat) | 1.04 | 1.66 | 1.37 | 0.73 | ns |
-| CLK to TEND | 2.15 | 3.39 | 3.17 | 1.46 | ns |
-| DONE to the captured DONE | 0.25 | 0.41 | 0.44 | 0.16 | ns |
+| CLK to decision far above the knee (t_sat) | 1.05 | 1.67 | 1.38 | 0.73 | ns |
+| CLK to TEND | 2.15 | 3.39 | 3.16 | 1.46 | ns |
+| DONE to the captured DONE | 0.26 | 0.43 | 0.44 | 0.17 | ns |
 
 At tt and ff_cold the comparator follows the log law up to 300 mV, so the model puts its knee at
 300 mV and t_sat is the law's value there.

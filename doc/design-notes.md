@@ -1309,3 +1309,7 @@ The runs above were made on the latch before "Capture latch under mismatch". The
 - The ss_cold figure at V_REF 0.6 V is now a Q latch whose tap rose as the strobe ended. Its cycle reads the zero bin, so the decode holds MAG at 0 in logic, but the routed encoder has done deep inside its gates for some MAG bits (6_final.v of the flow run of commit 1983246), so Q stays counted.
 - VALID low in cycle 38 of the first ss_cold run was not seen again and its trace was not kept, so its cause is not known.
 - In 20 to 25 of the 29 judged cycles an input crosses VDD/2 after TEND. From DONE to Q the capture takes 424 ps at ss_cold, and TEND comes 129 ps after tap 16, so every decision in the last few hundred ps before TEND sets its latches after TEND.
+
+## Model agreement at ff_cold after the capture latch change
+
+In the clean-clone CI run of commit 7d31d8e model_agreement read 2 codes at ff_cold (1 at the other three corners). The model reads one code above the channel at every error from 1 to 28.6 mV there, and -28.593 mV read -9 in the channel against +10 at +28.593 mV, a decision at a tap's edge. The line bench's capture delay at ff_cold moved only from 155 ps (model/parameters.txt, CI run ce292db) to 157 ps, so the bench that fits the model did not see the shift that the channel shows. A copy of the detector's last two stages in place of the kit buf_4 that drives DONE in benches/model/line.sp was tried, on the guess that the channel's slower DONE edge moved the capture, and left the capture delay at 160 ps and the error at 2 (`signoff sim signoff/nectime.toml model` at the four corners, tree of commit 8304b5f). It was not kept. The cause of the model's one-code lead at ff_cold is open and stands in signoff/pending.
