@@ -13,6 +13,18 @@ namespace eval channel {
     variable band_inputs {q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 done sign}
 }
 
+# OUTPUTS AT ONE TIME
+# SIGN_O, MAG and VALID read against the logic level, MAG as a number.
+proc channel::outputs {table time level} {
+    set times [dict get $table time]
+    set bits {}
+    foreach name {sign_o mag3 mag2 mag1 mag0 valid} {
+        dict set bits $name [expr {[trace::at $times [dict get $table $name] $time] > $level}]
+    }
+    dict set bits mag [expr {8 * [dict get $bits mag3] + 4 * [dict get $bits mag2] + 2 * [dict get $bits mag1] + [dict get $bits mag0]}]
+    return $bits
+}
+
 # DECODE EVERY CLOCK CYCLE
 # One dict per CLK rise that has a whole period after it: its time, the input
 # at the edge, whether DONE rose before the CLK fall, the first TEND rise in
@@ -28,16 +40,12 @@ proc channel::cycles {table} {
         if {$sample > [lindex $times end]} {
             break
         }
-        set bits {}
-        foreach name {sign_o mag3 mag2 mag1 mag0 valid} {
-            dict set bits $name [expr {[trace::at $times [dict get $table $name] $sample] > $level}]
-        }
-        set mag [expr {8 * [dict get $bits mag3] + 4 * [dict get $bits mag2] + 2 * [dict get $bits mag1] + [dict get $bits mag0]}]
+        set bits [outputs $table $sample $level]
         set decided [llength [trace::crossings $times [dict get $table done] $level rise $start $sample]]
         set strobes [trace::crossings $times [dict get $table tend] $level rise $start [expr {$start + $period}]]
         lappend found [dict create start $start sample $sample period $period \
             dv [trace::at $times [dict get $table dvin] $start] \
-            sign [dict get $bits sign_o] mag $mag valid [dict get $bits valid] \
+            sign [dict get $bits sign_o] mag [dict get $bits mag] valid [dict get $bits valid] \
             decided [expr {$decided > 0}] \
             tend [expr {[llength $strobes] ? [lindex $strobes 0] - $start : ""}]]
     }
@@ -386,11 +394,8 @@ proc channel::band {table delays} {
         }
 
         # CODE AT THE CLK FALL
-        set read {}
-        foreach name {sign_o mag3 mag2 mag1 mag0 valid done} {
-            dict set read $name [expr {[trace::at $times [dict get $table $name] $fall] > $level}]
-        }
-        set mag [expr {8 * [dict get $read mag3] + 4 * [dict get $read mag2] + 2 * [dict get $read mag1] + [dict get $read mag0]}]
+        set read [outputs $table $fall $level]
+        dict set read done [expr {[trace::at $times [dict get $table done] $fall] > $level}]
         set found {}
         if {![dict get $read valid]} {
             lappend found "VALID low"
@@ -462,7 +467,7 @@ proc channel::band {table delays} {
             set worst [expr {max($worst, $ready)}]
         }
         lappend report [format "cycle %d dV %+.1f uV: TEND %.3f ns, SIGN_O %d MAG %d VALID %d, after TEND %s, ready %.3f ns by %s%s" \
-            $number [expr {1e6 * $dv}] [expr {1e9 * ($tend - $start)}] [dict get $read sign_o] $mag \
+            $number [expr {1e6 * $dv}] [expr {1e9 * ($tend - $start)}] [dict get $read sign_o] [dict get $read mag] \
             [dict get $read valid] [expr {[llength $late] ? [join $late {, }] : "none"}] \
             [expr {1e9 * $ready}] $binding [expr {[llength $found] ? ": [join $found {, }]" : ""}]]
     }
