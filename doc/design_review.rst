@@ -414,9 +414,8 @@ ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
      - medium
      - Latency is given as TEND plus the routed decode, 4.55 ns.
      - README, datasheet Results and Timing; zero-band misses stated.
-   * - L3
-     - With mismatch at ss_cold, capture latches stayed set through the clear or stayed clear under a
-       full strobe.
+   * - L2
+     - With mismatch, capture latches stayed set or clear at ss_cold; near TEND they settled late.
      - high
-     - Keeper switched off by DONE and by STROBE; a strobe that reaches the rail.
-     - Rows capture_clear and capture_set; fault keeper_on.
+     - Keeper switched off by DONE and STROBE; full-swing strobe. Late settling open.
+     - capture_clear, capture_set, keeper_on; latency_band, inputs_by_tend (pending).
