@@ -11,6 +11,7 @@ namespace eval model {
     variable offset_step 2e-6    ;# and on this grid, in V
     variable large_error 16      ;# code error of a lost VALID or of a sweep with too few codes
     variable read_share 0.45     ;# Q outputs are read this far into the period, before the CLK fall
+    variable line_warm_up 3      ;# cycles of the line run before its taps are timed, as benches/model/line.sp has
 }
 
 # DECISIONS OF THE COMPARATOR RUN
@@ -183,14 +184,15 @@ proc model::fit_law {points} {
 # LINE AND CAPTURE RUN
 # Per cycle: the tap times and TEND after the CLK rise, the DONE edge, DONE to the captured
 # DONE and to Q1, and the taps captured, read before the CLK fall. Q must read as a
-# thermometer code. The first cycle is dropped, because the line starts late from its
-# operating point.
+# thermometer code. The warm-up cycles are dropped, because the line starts late from its
+# operating point and the replica's input node settles over them.
 proc model::line_cycles {table} {
     variable read_share
+    variable line_warm_up
     set times [dict get $table time]
     lassign [trace::clock $table] level rises period
     set found {}
-    foreach start [lrange $rises 1 end] {
+    foreach start [lrange $rises $line_warm_up end] {
         set stop [expr {$start + $period / 2}]
         if {$stop > [lindex $times end]} {
             break

@@ -30,21 +30,28 @@ RFB FBSRC VFB 1k
 CFB VFB 0 0.5p
 
 * BLOCKS
-* The capture latches are the detector's load, as in the channel, with their taps and TEND low.
+* The line and the capture latches are in place, as in the channel: the replica's resistors and
+* kick on the pins, the line's share of CLK and the latches set by running taps all move the
+* decision. Without them the comparator decided 4 to 28 ps earlier than in the channel at
+* ff_cold, from 50 mV down to 1 mV, and the model read one code above the channel.
+IREF VDD IREF 5u $ as in the line run
 XCOMP VDD 0 CLK VFB VREF OUTP OUTN nectime_comp
 XDETECT VDD 0 OUTP OUTN DECIDED SIGN nectime_done
-XCAPTURE VDD 0 DECIDED 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
-+ Q13 Q14 Q15 Q16 DONEQ nectime_capture
+XLINE VDD 0 CLK VFB VREF IREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
++ TAP13 TAP14 TAP15 TAP16 TEND nectime_dline
+XCAPTURE VDD 0 DECIDED TEND TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
++ TAP14 TAP15 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 DONEQ nectime_capture
 
 * WIRE ESTIMATES
 * The channel's own estimates on the same routes.
 XWIRE_DECIDED DECIDED 0 cparasitic c=20f
-XWIRE_DONEQ DONEQ 0 cparasitic c=5f
 XWIRE_OUTP OUTP 0 cparasitic c=2f
 XWIRE_OUTN OUTN 0 cparasitic c=2f
 CSIGN SIGN 0 5f $ encoder input
+.include "ROOT/benches/model/loads.inc"
 
-.nodeset v(outp)=0 v(outn)=0 v(decided)=0 v(doneq)=0 v(clk)=0
+.nodeset v(outp)=0 v(outn)=0 v(decided)=0 v(doneq)=0 v(clk)=0 v(iref)={vdd/2+0.05}
+.include "line_reset.inc"
 
 .control
 set num_threads=1

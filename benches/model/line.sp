@@ -55,40 +55,7 @@ XWIRE_OUTP OUTP 0 cparasitic c=2f
 XWIRE_OUTN OUTN 0 cparasitic c=2f
 CSIGN SIGN 0 5f
 XWIRE_DECIDED DECIDED 0 cparasitic c=20f
-XWIRE_DONEQ DONEQ 0 cparasitic c=5f
-XWIRE_TEND TEND 0 cparasitic c=5f
-XWIRE_TAP1 TAP1 0 cparasitic c=5f
-XWIRE_TAP2 TAP2 0 cparasitic c=5f
-XWIRE_TAP3 TAP3 0 cparasitic c=5f
-XWIRE_TAP4 TAP4 0 cparasitic c=5f
-XWIRE_TAP5 TAP5 0 cparasitic c=5f
-XWIRE_TAP6 TAP6 0 cparasitic c=5f
-XWIRE_TAP7 TAP7 0 cparasitic c=5f
-XWIRE_TAP8 TAP8 0 cparasitic c=5f
-XWIRE_TAP9 TAP9 0 cparasitic c=5f
-XWIRE_TAP10 TAP10 0 cparasitic c=5f
-XWIRE_TAP11 TAP11 0 cparasitic c=5f
-XWIRE_TAP12 TAP12 0 cparasitic c=5f
-XWIRE_TAP13 TAP13 0 cparasitic c=5f
-XWIRE_TAP14 TAP14 0 cparasitic c=5f
-XWIRE_TAP15 TAP15 0 cparasitic c=5f
-XWIRE_TAP16 TAP16 0 cparasitic c=5f
-XWIRE_Q1 Q1 0 cparasitic c=5f
-XWIRE_Q2 Q2 0 cparasitic c=5f
-XWIRE_Q3 Q3 0 cparasitic c=5f
-XWIRE_Q4 Q4 0 cparasitic c=5f
-XWIRE_Q5 Q5 0 cparasitic c=5f
-XWIRE_Q6 Q6 0 cparasitic c=5f
-XWIRE_Q7 Q7 0 cparasitic c=5f
-XWIRE_Q8 Q8 0 cparasitic c=5f
-XWIRE_Q9 Q9 0 cparasitic c=5f
-XWIRE_Q10 Q10 0 cparasitic c=5f
-XWIRE_Q11 Q11 0 cparasitic c=5f
-XWIRE_Q12 Q12 0 cparasitic c=5f
-XWIRE_Q13 Q13 0 cparasitic c=5f
-XWIRE_Q14 Q14 0 cparasitic c=5f
-XWIRE_Q15 Q15 0 cparasitic c=5f
-XWIRE_Q16 Q16 0 cparasitic c=5f
+.include "ROOT/benches/model/loads.inc"
 
 .control
 set num_threads=1
@@ -100,11 +67,13 @@ let vh = supply / 2
 
 * FIRST CYCLES
 * DONE comes after TEND, so nothing is captured. The line starts about 100 ps late in the
-* first cycle after the operating point, so the taps are timed in the second.
+* first cycle after the operating point, and the replica's input node (62 kOhm a pin, 0.34 pF)
+* takes its kicks for three cycles more: tap 1 came 57, 12.5, 4 and 0.1 ps late in the first
+* four cycles at ff_cold. So the taps are timed in the fourth, after three warm-up cycles.
 let period = 10e-9
-let start = 15e-9
+let start = 35e-9
 let read_at = start + 4.8e-9
-let cycles = 5
+let cycles = 8
 let end_time = 5e-9 + cycles * period
 stop when time > $&read_at
 tran 10p $&end_time 0 100p
@@ -116,11 +85,14 @@ end
 * CAPTURE POINT SEARCH
 * DONE is placed so that tap 8 rises the trial capture delay after it. Each tap captured or
 * not bounds the capture delay from one side, and the next trial is the middle of what is
-* left. Only scalars are used, because a vector made in the paused transient's plot is
-* stretched onto its time scale when the run resumes.
+* left. The delay counts from DONE's source, so it holds the driver's delay too: about 590 ps
+* at ss_hot, past the 512 ps that this search once started from. After the first trial what is
+* left is about one tap, and each trial after it halves that. Only scalars are used, because a
+* vector made in the paused transient's plot is stretched onto its time scale when the run
+* resumes.
 let low = 0
-let high = 512e-12
-repeat 3
+let high = 1024e-12
+repeat 4
   let trial = (low + high) / 2
   let delay = rise8 - trial
   let delay_ns = 1e9 * delay

@@ -80,8 +80,8 @@ proc bench::channel_fixture {} {
     spill [file join [environment SIGNOFF_DIR] channel_fixture.inc] [join $lines "\n"]
 }
 
-# The channel's reset nodesets for the line run, whose blocks sit at the top level. Its DONE
-# is the captured DONE, DONEQ there.
+# The channel's reset nodesets for the comparator and line runs, whose blocks sit at the top
+# level. Its DONE is the captured DONE, DONEQ there.
 proc bench::line_reset {} {
     variable root
     set text [string map {xch. {} v(done)= v(doneq)=} [slurp [file join $root benches channel_reset.inc]]]
@@ -128,10 +128,10 @@ proc bench::main {} {
     set errors [sweep_errors]
 
     # BLOCK RUNS
+    line_reset
     deck comp {}
     spice comp
     set law [model::fit_law [model::decisions [trace::read [file join $dir comp.txt] $model::comp_columns]]]
-    line_reset
     deck line {}
     spice line
     set line [model::fit_line [model::line_cycles [trace::read [file join $dir line.txt] $model::line_columns]]]

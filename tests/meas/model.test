@@ -46,12 +46,13 @@ proc write_comp {path errors tau t_sat knee v0 args} {
 }
 
 # Line run: tap k at launch + k t_d, TEND a fixed time after CLK, and DONE at the times
-# given for each cycle after the first two (empty: no DONE). Tap k is captured when it
+# given for each cycle after the warm-up cycles and the one that times the taps (empty: no DONE). Tap k is captured when it
 # rises before DONE plus the capture point, DONEQ and Q follow DONE by a fixed delay.
-# A cycle listed in bubble drops the capture of tap 2.
+# A cycle listed in bubble, counted in dones from 0, drops the capture of tap 2.
 proc write_line {path launch t_d capture dones args} {
     set options [dict merge {tend 3.2e-9 delay 250e-12 bubble {}} $args]
-    set dones [linsert $dones 0 {} {}]
+    set lead [expr {$::model::line_warm_up + 1}]
+    set dones [linsert $dones 0 {*}[lrepeat $lead {}]]
     set handle [open $path w]
     puts $handle "time [join $::model::line_columns]"
     set stop [expr {5e-9 + [llength $dones] * 10e-9}]
@@ -74,7 +75,7 @@ proc write_line {path launch t_d capture dones args} {
         }
         for {set k 1} {$k <= 16} {incr k} {
             set held [expr {$done ne "" && $launch + $k * $t_d < $done + $capture}]
-            if {$k == 2 && $index in [dict get $options bubble]} {
+            if {$k == 2 && $index - $lead in [dict get $options bubble]} {
                 set held 0
             }
             lappend row [expr {$held ? $high * [edge $phase [expr {$done + [dict get $options delay]}]] : 0.0}]
@@ -165,7 +166,7 @@ test model-2c {a tap delay twice as long is seen as such} -body {
 } -result 1
 
 test model-2d {a bubble in the captured taps is refused} -body {
-    line_fit bubble 2.0e-9 50e-12 180e-12 {2.31e-9 2.29e-9} bubble 2
+    line_fit bubble 2.0e-9 50e-12 180e-12 {2.31e-9 2.29e-9} bubble 0
 } -returnCodes error -match glob -result {Q3 is high above a low Q*}
 
 test model-2e {capture cycles that bound the capture point from one side only are refused} -body {
