@@ -43,7 +43,7 @@ rows run the real-number model and the encoder in Icarus and the encoder through
 | offset_sigma_stretch | 1.5 mV | 1.75 mV | ss_hot | extracted comparator with mismatch | missed (stretch) |
 | noise (estimate from .noise) | 1 mV rms | 0.37 mV rms | tt | extracted comparator | met |
 | power | 150 uW | 218.6 uW | tt | extracted core | open |
-| model_agreement | 1 code | 2 codes (1 at tt, ss_hot and ss_cold) | ff_cold | model against the extracted core | open |
+| model_agreement | 1 code | 1 code (0 at ss_hot), `signoff sim` of the model bench on commit a044125 | tt, ss_cold and ff_cold | model against the extracted core | met |
 | logic_bench | 0 checks | 0 of 6,666 checks failed | tt | RTL and model, Icarus | met |
 | logic_reset | 0 outputs | 0 unknown outputs, three reset schedules | tt | RTL, Icarus | met |
 | flow_setup | 0 ns or more | 0.124 ns | slow | routed encoder | met |

@@ -152,11 +152,11 @@ within 5.005 ns at ss_cold, where a Q latch whose tap rose as the strobe ended s
 TEND in a cycle that reads the zero bin. That row stands in signoff/pending.
 
 Per corner, from the model bench's block runs (extracted comparator, detector and line, schematic
-capture latches; model/parameters.txt, CI run 5e4b474):
+capture latches; model/parameters.txt, model bench on commit a044125):
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| CLK to decision far above the knee (t_sat) | 1.05 | 1.67 | 1.38 | 0.73 | ns |
+| CLK to decision far above the knee (t_sat) | 1.05 | 1.67 | 1.39 | 0.73 | ns |
 | CLK to TEND | 2.15 | 3.39 | 3.16 | 1.46 | ns |
 | DONE to the captured DONE | 0.26 | 0.43 | 0.44 | 0.17 | ns |
 
@@ -195,7 +195,7 @@ nears the critical point:
 At the slow corners the figures below are for the present comparator and capture latch. tau_c,
 T_c and t_c come from benches/capture_tau.sp (`signoff sim signoff/nectime.toml capture_tau` at
 ss_hot and ss_cold on commit e0ba797, capture latches as a schematic), the comparator's tau from
-the model bench (model/parameters.txt), and tau_ff and T_ff from benches/flop_tau.sp (kit
+the model bench (model/parameters.txt, commit a044125), and tau_ff and T_ff from benches/flop_tau.sp (kit
 sg13g2_dfrbpq_1, tree of commit 6bc2571). D_max takes TEND at 3.5 ns (the contract's latest), the
 critical decision that lead before it (critical_lead_ps of the same runs, 300 and 308 ps), the
 routed decode from the captured DONE (957 ps, meas/decode_delay.txt) and 0.2 ns of set-up. t_r is
@@ -203,8 +203,8 @@ routed decode from the captured DONE (957 ps, meas/decode_delay.txt) and 0.2 ns 
 
 | Corner | Comparator tau (ps) | tau_c (ps) | T_c (ps) | t_c (ps) | D_max (ns) | MTBF, consumer at the CLK fall | tau_ff (ps) | T_ff (ps) | MTBF, consumer a cycle later |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 145.6 | 67.4 | 103 | 466 | 0.64 | 0.4 us | 113.1 | 19.0 | 5e29 s |
-| ss_cold | 139.0 | 257 | 11.9 | 475 | 0.65 | 0.5 us | 183.7 | 123.2 | 7e14 s |
+| ss_hot | 152.5 | 67.4 | 103 | 466 | 0.64 | 0.4 us | 113.1 | 19.0 | 5e29 s |
+| ss_cold | 144.0 | 257 | 11.9 | 475 | 0.65 | 0.5 us | 183.7 | 123.2 | 7e14 s |
 
 At tt and ff_cold the same bench (runs on commit f1f9d2b, before the captured DONE's set stack was
 narrowed) does not resolve the race of this latch: the point 1e-3 ps from
