@@ -13,6 +13,15 @@ export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 export TEND_EARLIEST = 1.4
 export TEND_LATEST   = 3.5
 
+# LATCH OUTPUTS AFTER TEND (ns)
+# A decision just before TEND sets the captured DONE up to 0.327 ns after it, at ss_hot with
+# V_REF 0.5 and 0.6 V (latency_band bench, clean-clone CI run of commit 36a0e68), and the Q
+# latches of a captured decision set before their captured DONE. Taken as 0.33 ns on both.
+# A latch whose tap was caught in mid-edge can settle later still; that race is not a path,
+# and the datasheet gives its MTBF. final.tcl reads it.
+export LATCH_LATE = 0.33
+
+
 # CORNERS
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -31,13 +31,16 @@ set_input_transition 0.10 [get_ports sign]
 set_load 0.010 [all_outputs]
 
 # CAPTURE LATCHES
-# The input delays below take Q, the captured DONE and SIGN as settled by TEND. At the
-# slow corners the captured DONE and the Q latches of a decision shortly before TEND can
-# settle after TEND, so MAG can change after it too. Those arrivals are not covered here.
-# The channel's latency_band bench adds each input's routed decode delay to its last move
-# instead. They hold until the comparator and the latches clear after the CLK fall, SIGN
-# first, 0.64 ns after it at ff_cold (a copy of the latency deck with SIGN saved,
-# extracted core, tree of commit 09ed383), taken as 0.5 ns.
+# The flow optimizes the decode with Q, the captured DONE and SIGN taken at TEND. Q and the
+# captured DONE settle up to LATCH_LATE after it (config.mk), because the capture path from
+# DONE is longer than the line's guard after tap 16, and flow/final.tcl times them there
+# before it reports. With that arrival here the resizer, unable to close the path, put buf_16
+# input buffers on Q pins (20 fF on a latch output sized for 5 fF), and the decode from Q
+# came out 26 to 104 ps slower over set-up margins of -1 to 0.3 ns. SIGN settles with the
+# decision, before TEND in any cycle whose captured DONE sets. All three hold until the
+# comparator and the latches clear after the CLK fall, SIGN first, 0.64 ns after it at
+# ff_cold (a copy of the latency deck with SIGN saved, extracted core, tree of commit
+# 09ed383), taken as 0.5 ns.
 set clear_min 0.5
 set analog_inputs [get_ports {q[*] done sign}]
 set_input_delay -clock tend -max 0.0 $analog_inputs

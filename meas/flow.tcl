@@ -38,8 +38,8 @@ proc flow::count {text what} {
 
 # CORNER REPORT
 # Every corner exactly once with its slacks and its delay from TEND to the latest
-# output, the slow corner's decode by input group once, then the unrouted and antenna
-# counts.
+# output, the slow corner's decode by input group once, the latch outputs' delay after
+# TEND once, then the unrouted and antenna counts.
 proc flow::corner_report {path} {
     variable corners
     variable decode_keys
@@ -80,6 +80,15 @@ proc flow::corner_report {path} {
                 }
                 dict set result decode $decode
             }
+            latch_late_ns {
+                if {[llength $fields] != 2} {
+                    error "$path: unreadable line '$line'"
+                }
+                if {[dict exists $result latch_late]} {
+                    error "$path: latch_late_ns is given twice"
+                }
+                dict set result latch_late [number [lindex $fields 1] "the latch outputs' delay after TEND"]
+            }
             unrouted_nets - antenna_nets {
                 if {[llength $fields] != 2} {
                     error "$path: unreadable line '$line'"
@@ -96,17 +105,21 @@ proc flow::corner_report {path} {
             error "$path: corner $name is missing"
         }
     }
-    foreach key {decode unrouted_nets antenna_nets} {
+    foreach key {decode latch_late unrouted_nets antenna_nets} {
         if {![dict exists $result $key]} {
             error "$path: $key is missing"
         }
     }
 
-    # The groups are every start of a path from TEND, so the slowest of them must be the
-    # slow corner's delay from TEND to the outputs.
-    set slowest [tcl::mathfunc::max {*}[dict values [dict get $result decode]]]
+    # The groups are every start of a path from TEND, so the slowest of them, Q and DONE
+    # counted from their arrival after TEND, must be the slow corner's delay from TEND to the
+    # outputs.
+    set late [dict get $result latch_late]
+    set slowest [tcl::mathfunc::max {*}[dict values [dict map {group delay} [dict get $result decode] {
+        expr {$group in {q done} ? $delay + $late : $delay}
+    }]]]
     if {abs($slowest - [dict get $result corners slow output]) > 0.00015} {
-        error [format "%s: the slowest decode group, %.4f ns, is not the delay from TEND, %.4f ns" \
+        error [format "%s: the slowest decode group from TEND, %.4f ns, is not the delay from TEND, %.4f ns" \
             $path $slowest [dict get $result corners slow output]]
     }
     return $result

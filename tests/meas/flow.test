@@ -98,7 +98,16 @@ test flow-25 {a decode line of the fast corner fails} -body {
 
 test flow-26 {groups whose slowest is not the delay from TEND fail} -body {
     figures decode_short.rpt route_clean.json
-} -returnCodes error -match glob -result {*slowest decode group, 1.0100 ns, is not the delay from TEND, 1.0800 ns}
+} -returnCodes error -match glob -result {*slowest decode group from TEND, 1.0100 ns, is not the delay from TEND, 1.0800 ns}
+
+test flow-26b {Q and DONE arriving after TEND are counted from there, and their decode from the pin} -body {
+    set decode [dict get [figures late.rpt route_clean.json ratio_below.txt] decode_ns]
+    list [format %.4f [dict get $decode q]] [format %.4f [dict get [figures late.rpt route_clean.json ratio_below.txt] tend_to_output_ns]]
+} -result {1.1000 1.4300}
+
+test flow-26c {a report without the latch outputs' delay after TEND fails} -body {
+    figures no_late.rpt route_clean.json
+} -returnCodes error -match glob -result {*latch_late is missing}
 
 # COMMITTED DECODE TABLE
 proc short {report table} {
