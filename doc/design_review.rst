@@ -304,9 +304,9 @@ ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
        rise. The encoder decodes straight from the capture latches, TEND
        clocks only VALID, and the flow's constraints carry the contract.
        An own row holds CLK to TEND at the slow corners to 3.5 ns.
-     - flow_setup and tend_to_output (1.088 ns against 1.2 ns at the slow
-       corner with the ss_cold ratio, ``signoff sim ... flow`` on commit
-       4bcf8e7). clk_to_tend, missed at 4.82 ns at ss_hot before the
+     - flow_setup and tend_to_output, open: with Q and the captured DONE
+       timed 0.33 ns after TEND they read -0.206 ns and 1.422 ns against
+       1.2 ns (``sh flow/run.sh`` on commit 0be0c62). clk_to_tend, missed at 4.82 ns at ss_hot before the
        switched tail, reads 3.458 ns at ss_hot and 3.216 ns at ss_cold
        (latency bench, commit 33e4750 with reltol 1e-4).
    * - T7
@@ -333,8 +333,8 @@ ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
      - SIGN_O and MAG decoded straight from the capture latches: a
        3-input majority vote, the thermometer read bit by bit, a gate with
        the captured DONE. Inputs buffered, outputs not.
-     - tend_to_output, 1.076 ns at the slow Liberty corner and 1.088 ns
-       with the ss_cold ratio; logic_bench covers every level, clean and
+     - decode_table: the decode from Q is 1.076 ns at the slow Liberty
+       corner and 1.088 ns with the ss_cold ratio; logic_bench covers every level, clean and
        with each single flipped bit, both signs and the zero bin (0 of
        6,666 checks failed).
    * - Q5

@@ -46,14 +46,14 @@ rows run the real-number model and the encoder in Icarus and the encoder through
 | model_agreement | 1 code | 1 code (0 at ss_hot), `signoff sim` of the model bench on commit a044125 | tt, ss_cold and ff_cold | model against the extracted core | met |
 | logic_bench | 0 checks | 0 of 6,666 checks failed | tt | RTL and model, Icarus | met |
 | logic_reset | 0 outputs | 0 unknown outputs, three reset schedules | tt | RTL, Icarus | met |
-| flow_setup | 0 ns or more | 0.124 ns | slow | routed encoder | met |
+| flow_setup | 0 ns or more | -0.206 ns, with Q and the captured DONE 0.33 ns after TEND (0.124 ns with them at TEND), `sh flow/run.sh` on commit 0be0c62 | slow | routed encoder | open |
 | flow_hold | 0 ns or more | 0.304 ns | fast | routed encoder | met |
 | flow_violations | 0 | 0 | | routed encoder | met |
 | trip_mean (own row) | within 0.3 mV | 0.0002 mV | all four | extracted core | met |
 | overdrive_recovery (own row) | 0 cycles | 0 cycles | all four | extracted core | met |
 | encoder_cosim (own row) | 0 checks | 0 checks | tt | d_cosim | met |
 | clk_to_tend (own row) | 3.5 ns | 3.459 ns (3.216 ns at ss_cold) | ss_hot | extracted core | met |
-| tend_to_output (own row) | 1.2 ns | 1.088 ns | slow Liberty with the ss_cold ratio | routed encoder | met |
+| tend_to_output (own row) | 1.2 ns | 1.422 ns: 0.33 ns to the latch outputs and 1.088 ns of decode, the same run | slow Liberty with the ss_cold ratio | routed encoder | open |
 | latency_band (own row) | 5 ns | 5.005 ns (4.708 ns at ss_hot) | ss_cold | extracted core, routed decode per input | open |
 | latency_band_low_ref (own row) | 5 ns | 4.994 ns | ss_hot, V_REF 0.5 V | extracted core, routed decode per input | met |
 | inputs_by_tend (own row) | 0 cycles | 25 cycles of 29 (20 at ss_hot) | ss_cold | extracted core | open |

@@ -95,17 +95,17 @@ latches as a schematic.
 | Latency at 1 mV and zero, settled | 5 ns | 4.55 ns (4.30 ns at ss_cold) | 0.45 ns | ss_hot | CLK to TEND on the extracted core plus the routed encoder's 1.088 ns |
 | Noise | 1 mV rms | 0.37 mV rms | 0.63 mV | tt | .noise estimate, extracted comparator |
 | Power | 150 uW | 218.6 uW | missed by 68.6 uW | tt | extracted core |
-| Model agreement | 1 code | 2 codes (1 at tt, ss_hot and ss_cold) | missed by 1 code | ff_cold | model against the extracted core |
+| Model agreement | 1 code | 1 code (0 at ss_hot) | met | tt, ss_cold and ff_cold | model against the extracted core, model bench on commit a044125 |
 | Ramp through zero | 0 cycles | 0 | met | all four | extracted core |
 | Encoder bench | 0 failures | 0 of 6,666 checks | met | | RTL and model |
 | Reset test | 0 unknown outputs | 0 | met | | RTL |
-| Set-up slack, routed encoder | 0 ns | 0.124 ns | 0.124 ns | slow | routed encoder, 5 % derate |
+| Set-up slack, routed encoder | 0 ns | -0.206 ns | missed by 0.206 ns | slow | routed encoder, 5 % derate, Q and the captured DONE 0.33 ns after TEND, `sh flow/run.sh` on commit 0be0c62 |
 | Hold slack, routed encoder | 0 ns | 0.304 ns | 0.304 ns | fast | routed encoder, 5 % derate |
 | Routing violations | 0 | 0 | met | | routed encoder |
 | Trip point at nominal (own row) | within 0.3 mV | 0.0002 mV | 0.30 mV | all four | extracted core |
 | Recovery from 50 mV (own row) | 0 cycles | 0 | met | all four | extracted core |
 | CLK to TEND (own row) | 3.5 ns | 3.459 ns | 0.041 ns | ss_hot | extracted core |
-| TEND to outputs (own row) | 1.2 ns | 1.088 ns | 0.112 ns | slow Liberty with the ss_cold ratio | routed encoder, 5 % derate |
+| TEND to outputs (own row) | 1.2 ns | 1.422 ns | missed by 0.222 ns | slow Liberty with the ss_cold ratio | routed encoder, 5 % derate, the same run |
 | Settled over the zero band (own row) | 5 ns | 5.005 ns (4.708 ns at ss_hot) | missed by 0.005 ns | ss_cold | extracted core, routed decode per input |
 | The same at V_REF 0.5 V (own row) | 5 ns | 4.994 ns | 0.006 ns | ss_hot | extracted core, routed decode per input |
 | Encoder inputs settled by TEND (own row) | 0 cycles | 25 of 29 (20 at ss_hot, 23 at ss_hot with V_REF 0.5 V) | missed | ss_cold | extracted core |
@@ -116,34 +116,39 @@ latches as a schematic.
 
 The power row misses because the line, its replica, the comparator and the capture latches all
 take more than their budgets. It stands in signoff/pending with its reason, with the band rows.
+The set-up slack and TEND to outputs miss because the flow times Q and the captured DONE at their
+real arrival, up to 0.33 ns after TEND (next section); they stand in signoff/pending too.
 
 ## Timing
 
 A consumer samples SIGN_O, MAG and VALID at the CLK fall, 5 ns after the CLK rise, in a flip-flop
 of the kit, and they hold until the capture latches clear after the fall. The 5 ns are split at
-TEND: the routed encoder's constraints take Q, the captured DONE and SIGN as settled by TEND. At the
-slow corners the captured DONE and the Q latches of a decision shortly before TEND can settle after
-TEND, so MAG can change after it too, and SIGN_O with it. The race at the deadline is the subject of
-the next section.
+TEND. The capture path from DONE is longer than the line's guard after tap 16, so the captured DONE
+of a decision just before TEND sets up to 0.33 ns after TEND at ss_hot (latency_band runs, CI run
+36a0e68), and the Q latches of a captured decision set before it. The routed encoder's figures time
+Q and the captured DONE at that arrival (LATCH_LATE in flow/config.mk) and SIGN at TEND. The race
+at the deadline, a latch caught between levels, is the subject of the next section.
 
 | Segment | Budget | Figure | Corner | Source |
 |---|---|---|---|---|
 | CLK to TEND | 3.5 ns | 3.459 ns (3.216 ns at ss_cold) | ss_hot | latency bench, extracted core, CI run 7d31d8e |
-| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.088 ns (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, CI run 7d31d8e |
+| TEND to SIGN_O, MAG and VALID settled | 1.2 ns | 1.422 ns: 0.33 ns to the latch outputs and 1.088 ns of decode from Q (1.076 ns before the ratio) | slow Liberty with the ss_cold ratio | routed encoder, `sh flow/run.sh` on commit 0be0c62 |
 | Consumer set-up before the CLK fall | 0.2 ns | 0.19 ns | slow | sg13g2_dfrbp_1, kit Liberty |
 | Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
-| CLK to SIGN_O, MAG and VALID settled (latency row) | 5 ns | 4.55 ns (4.30 ns at ss_cold) | ss_hot | the two rows above summed, CI run 7d31d8e |
+| CLK to SIGN_O, MAG and VALID settled (latency row), 1 mV and zero | 5 ns | 4.55 ns (4.30 ns at ss_cold) | ss_hot | CLK to TEND and the decode from Q, CI run 7d31d8e |
 
 The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
-clock of CLK's period whose source latency runs from 1.4 ns to 3.5 ns after the CLK rise, the Q,
-DONE and SIGN inputs settle by it, and the outputs are due 0.2 ns before the CLK fall and held
-0.16 ns after it, at the slow and fast Liberty corners with a 5 % derate. ss_cold has no Liberty,
+clock of CLK's period whose source latency runs from 1.4 ns to 3.5 ns after the CLK rise, SIGN
+settles by it and Q and the captured DONE 0.33 ns after it, and the outputs are due 0.2 ns before
+the CLK fall and held 0.16 ns after it, at the slow and fast Liberty corners with a 5 % derate.
+With the latch outputs that late the set-up slack is -0.206 ns, so the encoder's part is missed
+for a decision just before TEND; with them at TEND it is 0.124 ns. ss_cold has no Liberty,
 so the slow figure is scaled by 1.0112, the ratio of a chain of the routed encoder's own cells
 simulated at ss_cold and ss_hot from the kit's cell netlists (benches/cell_ratio.tcl).
 
 The analog part meets its share at the slow corners. TEND comes 3.459 ns after CLK at ss_hot and
-3.216 ns at ss_cold, so with the encoder's 1.09 ns the code of a decision near tap 16 settles
-4.55 ns after CLK at ss_hot, 0.45 ns before the CLK fall. The chain segment by segment is in
+3.216 ns at ss_cold, so with the encoder's 1.09 ns the code of a decision whose latches settle
+by TEND, 1 mV among them, settles 4.55 ns after CLK at ss_hot, 0.45 ns before the CLK fall. The chain segment by segment is in
 doc/timing.md. The latency bench itself reads 3.480 ns (3.244 ns at ss_cold, CI run 7d31d8e): it
 decodes in d_cosim with no gate delay, so its figure is TEND. The 4.55 ns holds for 1 mV and an
 exact zero. The band bench, which adds each encoder input's routed decode delay to its last move,

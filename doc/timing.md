@@ -22,8 +22,9 @@ commit, and "model ce292db" is the model bench's block runs inside that CI run.
 | Tap 16 to TEND | 82 ps | 138 ps | 129 ps | 53 ps | at least the capture path | corners ce292db |
 | CLK to TEND, latest cycle of the latency bench | | 3.458 ns | 3.216 ns | | 3.5 ns | clk_to_tend row, CI run 4940eed |
 | CLK to TEND, track bench | 2.133 ns | 3.359 ns | 3.121 ns | 1.458 ns | | corners ce292db |
-| TEND to SIGN_O, MAG and VALID settled, routed encoder | | 1.088 ns at the slow Liberty corner with the ss_cold ratio | | | 1.2 ns | tend_to_output row, CI run 4940eed |
-| CLK to outputs settled | | 4.55 ns | 4.30 ns | | 4.7 ns | sum of the two rows above |
+| Decode from Q, routed encoder | | 1.088 ns at the slow Liberty corner with the ss_cold ratio | | | | meas/decode_delay.txt, `sh flow/run.sh` on commit 0be0c62 |
+| CLK to outputs settled, latches settled by TEND (1 mV and zero) | | 4.55 ns | 4.30 ns | | 4.7 ns | CLK to TEND, latest cycle, and the decode from Q |
+| TEND to SIGN_O, MAG and VALID settled, routed encoder, Q and the captured DONE 0.33 ns after TEND | | 1.422 ns at the slow Liberty corner with the ss_cold ratio | | | 1.2 ns | tend_to_output row, `sh flow/run.sh` on commit 0be0c62 |
 | DONE to Q at mid-rail, full strobe | | | 424 ps | | | capture cell alone, scratch copy of benches/capture_clear.sp, tree of commit f1f9d2b |
 | CLK to outputs settled, errors near zero, each input's last move plus its routed decode | | 4.708 ns (4.994 ns at V_REF 0.5 V) | 5.005 ns | | 5 ns | latency_band rows, CI run 7d31d8e |
 
@@ -37,7 +38,8 @@ of the output contract. That sum holds for a decision whose latches settle by TE
 in the last few hundred ps before TEND sets its latches after TEND, because the capture takes
 424 ps from DONE to Q at ss_cold and TEND comes only 129 ps after tap 16. The band bench times
 those cycles from the latches' own last moves (doc/design-notes.md, "Ready time over the zero
-band").
+band"), and the flow's figures time Q and the captured DONE 0.33 ns after TEND, the latest
+captured DONE of the band runs, so flow_setup reads -0.206 ns and tend_to_output 1.422 ns.
 
 ## Where the time went before
 
