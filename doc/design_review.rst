@@ -376,8 +376,9 @@ ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
        (ratios in doc/design-notes.md, "Tap"), so the tap stays logic-like
        with smaller switches.
      - code_monotonic 0 steps and overdrive_recovery 0 cycles at all four
-       corners (CI run ce292db); N_1mV from LAUNCH 12.86 to 14.37 (corners
-       ce292db), over 14 at ss_hot (dline_n1mv_ss_hot in signoff/pending).
+       corners (CI run ce292db); N_1mV from LAUNCH 12.78 to 14.70 (corners
+       d0cb85f), over 14 at tt, ss_hot and ff_cold (dline_n1mv in
+       signoff/pending).
    * - T5
      - No margin on the code count (6 at ff_cold).
      - medium

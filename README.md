@@ -82,11 +82,11 @@ The capture latch's keeper is switched off by DONE during the clear and by STROB
 so neither fights it, and its strobe reaches the rail at ss_cold. With the kit's mismatch no
 latch stays set or stays clear at 1.08 V and -40 C. The comparator's stage-2 tail is a switch, so
 the latch saturates within 1.5 ns of CLK at ss_hot, and the delay line, launched by a replica of
-the same scheme, tracks it closely enough that 1 mV lands on tap 8 to 10 at every corner
+the same scheme, tracks it closely enough that 1 mV lands on tap 9 to 12 at every corner
 (doc/corners.md). Power is 218.6 uW against 150 uW, with the levers that would close it not yet
 built. The open rows stand in `signoff/pending` with the project's own figures that are not met
-(t_sat with the channel's load on DONE, the replica's lead over corners, N_1mV at ss_hot, the
-guard, the code count of 8 and the drawn line's area).
+(t_sat with the channel's load on DONE, the replica's lead over corners, N_1mV at tt, ss_hot and
+ff_cold, the guard, the code count of 8 and the drawn line's area).
 
 The drawn blocks each have a configuration of kind analog with their own rows, at the four corners (extracted, same run):
 

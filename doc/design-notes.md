@@ -1321,3 +1321,17 @@ Cause and fix (commit a044125). A copy of the model bench's channel deck at ff_c
 - Its capture point was the middle of a 13.7 ps span, 176 ps, where the channel's cycles bound it to 181.0 to 183.5 ps.
 
 At 1 mV these add up to about 26 ps of the 36 ps tap. The comparator run now holds the line and the capture latches on its taps, the line run times its taps after three warm-up cycles, and its capture search takes four trials from a window of 0 to 1024 ps. With the old 512 ps window the search started below the capture delay at ss_hot, which is counted from DONE's source and holds the driver's delay, and left a span of 82 ps there. `signoff sim signoff/nectime.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 4` on commit a044125 gave code_error 1 at tt, ss_cold and ff_cold and 0 at ss_hot, with capture spans of 6 to 13 ps; 58 of the 64 readings agree (doc/model.md). The comparator run took 69 to 76 s, where the CI run of commit 36a0e68, on a slower day, took 30 to 40 s.
+
+## Latch outputs after TEND in the flow's figures
+
+flow/constraint.sdc took Q, the captured DONE and SIGN as settled by TEND, and flow_setup read 0.124 ns on that. In the band runs (clean-clone CI run of commit 36a0e68) the captured DONE of a decision just before TEND set up to 0.327 ns after TEND at ss_hot, at V_REF 0.5 and 0.6 V, and Q up to 0.41 ns after it in cycles whose captured DONE stayed clear. So the set-up figure rested on an arrival that comes later.
+
+- With `set_input_delay -max 0.3` on Q, DONE and SIGN in a scratch copy (tree of commit f9245d5) the flow gave -0.177 ns.
+- With 0.33 ns on Q and DONE in the constraint that the flow optimizes with (working tree of commit bdf722d), the resizer, unable to close the path, put buf_16 input buffers on Q pins, 20 fF on a latch output sized for 5 fF, and the decode from Q came out 1.114 ns with the ss_cold ratio against 1.088 ns. Set-up margins of -0.33, -1 and +0.3 ns gave 1.120, 1.192 and 1.121 ns, and leaving buf_8 and buf_16 out gave 1.126 ns with a SIGN decode of 0.83 ns. Each would have moved the band rows later by 26 ps or more.
+- Kept (commit 0be0c62): the flow optimizes with the latch outputs at TEND, as before, and flow/final.tcl times Q and the captured DONE at LATCH_LATE, 0.33 ns after TEND (flow/config.mk), before it reports. The decode is unchanged (1.088 ns from Q), hold is unchanged, flow_setup reads -0.206 ns and tend_to_output 1.422 ns, and both stand in signoff/pending.
+
+The cause is the capture path, 424 ps from DONE to Q at ss_cold against a guard of 129 ps after tap 16; closing it needs about 0.21 ns from the capture path, the decode or CLK to TEND.
+
+## N_1mV after the capture latch change
+
+`make corners` on commit d0cb85f gave N_1mV from LAUNCH of 14.22, 14.70, 12.78 and 14.03 at tt, ss_hot, ss_cold and ff_cold, where commit ce292db, before the capture latch was changed, gave 13.88, 14.37, 12.86 and 13.60. So the landing rule's 14 is now missed at tt and ff_cold as well as at ss_hot. N_1mV counts the tap delays to the captured DONE of the 1 mV decision, and DONE to the captured DONE grew by 14, 24, -3 and 13 ps (model bench: CI run ce292db against commit a044125), which is most of the shift. The captured DONE is slower because its set stack is narrower, so that it sets after every Q of a cut strobe (108 ps after the last Q at ss_cold). A faster captured DONE would lower N_1mV and eat that margin. Not changed; dline_n1mv in signoff/pending.

@@ -7,21 +7,21 @@ delay line with the capture latches as a schematic, and names its run. "CI run c
 whole `signoff run` of every configuration inside `bash .ci/run` in a fresh clone of commit
 ce292db, "CI run 4940eed" that of commit 4940eed, whose channel differs only in the latency
 bench's reltol, and "CI run 7d31d8e" that of commit 7d31d8e, with the present capture latch. "Corners ce292db" is `make corners` (the track bench at the four corners) on the same
-commit, and "model ce292db" is the model bench's block runs inside that CI run.
+commit. "Corners d0cb85f" is `make corners` on commit d0cb85f, with the present capture latch.
 
 ## Chain at the four corners
 
 | Segment | tt | ss_hot | ss_cold | ff_cold | Budget | Source |
 |---|---|---|---|---|---|---|
 | CLK to the detector's DONE at 300 mV, comparator bench (45 fF on DONE) | 0.940 ns | 1.483 ns | 1.200 ns | 0.655 ns | 1.1 ns (tt), 1.5 ns | comp_t_sat rows, CI run ce292db; ff_cold from `signoff run signoff/nectime_comp.toml` on commit 194b774 |
-| The same with the capture latches on DONE and the kit's clock driver | 1.04 ns | 1.66 ns | 1.37 ns | 0.73 ns | 1.1 ns (tt), 1.5 ns | model ce292db, T_SAT of the comparator record |
-| The replica's lead, LAUNCH less the detector's DONE at 300 mV | -13.8 ps | -49.0 ps | -11.0 ps | -0.1 ps | equal within half a tap (17.6 ps) | corners ce292db |
-| Tap delay t_d | 52.8 ps | 84.6 ps | 84.6 ps | 35.3 ps | | corners ce292db |
-| N_1mV, tap delays from LAUNCH to the captured 1 mV decision | 13.88 | 14.37 | 12.86 | 13.60 | 9 to 14 | corners ce292db |
-| DONE to the captured DONE | 246 ps | 410 ps | 439 ps | 155 ps | | model ce292db |
-| Tap 16 to TEND | 82 ps | 138 ps | 129 ps | 53 ps | at least the capture path | corners ce292db |
+| The same with the line, the capture latches on DONE and the kit's clock driver | 1.05 ns | 1.67 ns | 1.39 ns | 0.73 ns | 1.1 ns (tt), 1.5 ns | model bench on commit a044125, T_SAT of the comparator record |
+| The replica's lead, LAUNCH less the detector's DONE at 300 mV | -17.9 ps | -54.9 ps | -16.2 ps | -2.9 ps | equal within half a tap (17.6 ps) | corners d0cb85f |
+| Tap delay t_d | 52.8 ps | 84.6 ps | 84.6 ps | 35.3 ps | | corners d0cb85f |
+| N_1mV, tap delays from LAUNCH to the captured 1 mV decision | 14.22 | 14.70 | 12.78 | 14.03 | 9 to 14 | corners d0cb85f |
+| DONE to the captured DONE | 260 ps | 434 ps | 436 ps | 168 ps | | model bench on commit a044125 |
+| Tap 16 to TEND | 83 ps | 138 ps | 130 ps | 53 ps | at least the capture path | corners d0cb85f |
 | CLK to TEND, latest cycle of the latency bench | | 3.458 ns | 3.216 ns | | 3.5 ns | clk_to_tend row, CI run 4940eed |
-| CLK to TEND, track bench | 2.133 ns | 3.359 ns | 3.121 ns | 1.458 ns | | corners ce292db |
+| CLK to TEND, track bench | 2.133 ns | 3.359 ns | 3.121 ns | 1.457 ns | | corners d0cb85f |
 | Decode from Q, routed encoder | | 1.088 ns at the slow Liberty corner with the ss_cold ratio | | | | meas/decode_delay.txt, `sh flow/run.sh` on commit 0be0c62 |
 | CLK to outputs settled, latches settled by TEND (1 mV and zero) | | 4.55 ns | 4.30 ns | | 4.7 ns | CLK to TEND, latest cycle, and the decode from Q |
 | TEND to SIGN_O, MAG and VALID settled, routed encoder, Q and the captured DONE 0.33 ns after TEND | | 1.422 ns at the slow Liberty corner with the ss_cold ratio | | | 1.2 ns | tend_to_output row, `sh flow/run.sh` on commit 0be0c62 |
@@ -32,7 +32,7 @@ The comparator meets its budget on its own bench but not in the channel at ss_ho
 capture-latch enables and the wire load DONE more than the bench's 45 fF and the clock comes
 through the kit's driver. The detector's last stages take 0.46 ns of t_sat at ss_hot, and they
 are the next lever. From tap 1 to TEND the line takes 15 tap delays and the guard, 0.89 ns at tt
-and 1.42 ns at ss_hot (corners ce292db). CLK to TEND holds 3.5 ns at ss_hot with 42 ps to spare,
+and 1.41 ns at ss_hot (corners d0cb85f). CLK to TEND holds 3.5 ns at ss_hot with 42 ps to spare,
 and with the encoder's 1.09 ns the code settles 4.55 ns after the CLK rise there, within the 5 ns
 of the output contract. That sum holds for a decision whose latches settle by TEND. A decision
 in the last few hundred ps before TEND sets its latches after TEND, because the capture takes
