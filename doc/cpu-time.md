@@ -77,3 +77,18 @@ The benches that did not change ran 1.9 to 2.3 times as long as in the run of co
 so this machine ran at about half the speed of that day. Scaled by that ratio the run is some 110
 CPU-minutes, but that was not measured, and the CPU time stands in signoff/pending (ci_cpu_time)
 until a clean-clone run measures it within 150 CPU-minutes.
+
+## Clean-clone run of commit e1d0418
+
+The run of commit e1d0418 passed in 30 min 02 s of wall time and took 150.75 CPU-minutes (8,996 s
+user and 49 s system time, `/usr/bin/time -v`), 0.75 minutes over the 150. The model bench's
+comparator run now simulates the line and the capture latches as well (doc/model.md), so the model
+bench took 161 to 180 s a corner. By `tclsh doc/cpu_time.tcl` in that clone the channel's benches
+came to 8,057 s: the band bench 1,822 s (three runs), sign 1,739 s, sweep 1,668 s, offset 707 s
+(90 samples), model 696 s, ramp 565 s, capture_clear 359 s (60 samples), capture_deadline 240 s,
+power 81 s, latency 108 s, the flow 60 s and noise 11 s. The rest is the layout builds, the drawn
+blocks' configurations, the planted faults (the keeper_on fault reruns the 60 capture_clear
+samples) and the Tcl tests. Benches that did not change ran 1.1 to 1.3 times as long as in the run
+of commit 4940eed (sign at ss_cold 459 s against 363 s, sweep at tt 416 s against 315 s), so on
+that day's speed this run would be some 120 CPU-minutes, which was not measured. The CPU time stands
+in signoff/pending (ci_cpu_time).

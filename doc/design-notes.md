@@ -1314,9 +1314,9 @@ The runs above were made on the latch before "Capture latch under mismatch". The
 
 In the clean-clone CI run of commit 7d31d8e model_agreement read 2 codes at ff_cold (1 at the other three corners). The model reads one code above the channel at every error from 1 to 28.6 mV there, and -28.593 mV read -9 in the channel against +10 at +28.593 mV, a decision at a tap's edge. The line bench's capture delay at ff_cold moved only from 155 ps (model/parameters.txt, CI run ce292db) to 157 ps, so the bench that fits the model did not see the shift that the channel shows. A copy of the detector's last two stages in place of the kit buf_4 that drives DONE in benches/model/line.sp was tried, on the guess that the channel's slower DONE edge moved the capture, and left the capture delay at 160 ps and the error at 2 (`signoff sim signoff/nectime.toml model` at the four corners, tree of commit 8304b5f). It was not kept.
 
-Cause and fix (commit a044125). A copy of the model bench's channel deck at ff_cold with the taps, DONE and the latch outputs saved (tree of commit f9245d5) gave three shifts between the block runs and the channel, all in the direction of the model's lead:
+Cause and fix (commit a044125). A copy of the model bench's channel deck at ff_cold from the clean-clone CI run of commit 36a0e68, with the taps, DONE and the latch outputs saved, and a copy of its comparator deck with the line added, gave three shifts between the block runs and the channel, all in the direction of the model's lead:
 
-- The comparator run had no line. With the line, its replica on the pins and the capture latches on running taps added to a copy of benches/model/comp.sp, the comparator decided 4 ps later at 50 mV and 22 to 28 ps later at 1 and 2 mV, as it does in the channel (1081 and 1083 ps at +-1 mV against 1059 and 1055 ps without the line).
+- The comparator run had no line. With the line, its replica on the pins and the capture latches on running taps added to a copy of benches/model/comp.sp, the comparator decided 4 and 6 ps later at +-50 mV and 22 to 28 ps later at +-1 and +-2 mV, as it does in the channel (1081 and 1083 ps at +-1 mV against 1059 and 1055 ps without the line).
 - The line run timed its taps in its second cycle, while the replica's input node (62 kOhm a pin, 0.34 pF) still settled: tap 1 came 57, 12.5, 4.1 and 0.1 ps late in the first four cycles, so the mean tap times were some 4 ps late.
 - Its capture point was the middle of a 13.7 ps span, 176 ps, where the channel's cycles bound it to 181.0 to 183.5 ps.
 
