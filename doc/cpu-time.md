@@ -92,3 +92,9 @@ samples) and the Tcl tests. Benches that did not change ran 1.1 to 1.3 times as 
 of commit 4940eed (sign at ss_cold 459 s against 363 s, sweep at tt 416 s against 315 s), so on
 that day's speed this run would be some 120 CPU-minutes, which was not measured. The CPU time stands
 in signoff/pending (ci_cpu_time).
+
+The next clean-clone run, of commit 0f83be2 (documents and the pending file changed, the same
+figures in every row), took 167.25 CPU-minutes (9,978 s user and 57 s system time) in 32 min 44 s
+on the same machine later the same morning. Its channel benches came to 8,969 s (band 1,992 s, sign
+1,907 s, sweep 1,861 s), and sign at ss_cold took 496 s against 459 s. The same tree thus varies by
+some 10 % from run to run here, and both runs are over the 150 CPU-minutes.
