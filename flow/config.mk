@@ -21,7 +21,6 @@ export TEND_LATEST   = 3.5
 # and the datasheet gives its MTBF. final.tcl reads it.
 export LATCH_LATE = 0.33
 
-
 # CORNERS
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

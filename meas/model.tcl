@@ -11,7 +11,7 @@ namespace eval model {
     variable offset_step 2e-6    ;# and on this grid, in V
     variable large_error 16      ;# code error of a lost VALID or of a sweep with too few codes
     variable read_share 0.45     ;# Q outputs are read this far into the period, before the CLK fall
-    variable line_warm_up 3      ;# cycles of the line run before its taps are timed, as benches/model/line.sp has
+    variable line_warm_up 3      ;# cycles of the line run before its taps are timed; benches/model/run.tcl gives it to line.sp
 }
 
 # DECISIONS OF THE COMPARATOR RUN

@@ -69,11 +69,13 @@ let vh = supply / 2
 * DONE comes after TEND, so nothing is captured. The line starts about 100 ps late in the
 * first cycle after the operating point, and the replica's input node (62 kOhm a pin, 0.34 pF)
 * takes its kicks for three cycles more: tap 1 came 57, 12.5, 4 and 0.1 ps late in the first
-* four cycles at ff_cold. So the taps are timed in the fourth, after three warm-up cycles.
+* four cycles at ff_cold. So the taps are timed after LINE_WARM_UP warm-up cycles, a count that
+* benches/model/run.tcl fills in from meas/model.tcl, which drops the same cycles. The run is
+* those, the cycle that times the taps and four capture trials.
 let period = 10e-9
-let start = 35e-9
+let start = 5e-9 + LINE_WARM_UP * period
 let read_at = start + 4.8e-9
-let cycles = 8
+let cycles = LINE_WARM_UP + 5
 let end_time = 5e-9 + cycles * period
 stop when time > $&read_at
 tran 10p $&end_time 0 100p

@@ -132,7 +132,7 @@ proc bench::main {} {
     deck comp {}
     spice comp
     set law [model::fit_law [model::decisions [trace::read [file join $dir comp.txt] $model::comp_columns]]]
-    deck line {}
+    deck line [list LINE_WARM_UP $model::line_warm_up]
     spice line
     set line [model::fit_line [model::line_cycles [trace::read [file join $dir line.txt] $model::line_columns]]]
 

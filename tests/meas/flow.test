@@ -101,8 +101,8 @@ test flow-26 {groups whose slowest is not the delay from TEND fail} -body {
 } -returnCodes error -match glob -result {*slowest decode group from TEND, 1.0100 ns, is not the delay from TEND, 1.0800 ns}
 
 test flow-26b {Q and DONE arriving after TEND are counted from there, and their decode from the pin} -body {
-    set decode [dict get [figures late.rpt route_clean.json ratio_below.txt] decode_ns]
-    list [format %.4f [dict get $decode q]] [format %.4f [dict get [figures late.rpt route_clean.json ratio_below.txt] tend_to_output_ns]]
+    set result [figures late.rpt route_clean.json ratio_below.txt]
+    list [format %.4f [dict get $result decode_ns q]] [format %.4f [dict get $result tend_to_output_ns]]
 } -result {1.1000 1.4300}
 
 test flow-26c {a report without the latch outputs' delay after TEND fails} -body {

@@ -46,8 +46,9 @@ proc write_comp {path errors tau t_sat knee v0 args} {
 }
 
 # Line run: tap k at launch + k t_d, TEND a fixed time after CLK, and DONE at the times
-# given for each cycle after the warm-up cycles and the one that times the taps (empty: no DONE). Tap k is captured when it
-# rises before DONE plus the capture point, DONEQ and Q follow DONE by a fixed delay.
+# given for each cycle after the warm-up cycles and the one that times the taps (empty: no
+# DONE). Tap k is captured when it rises before DONE plus the capture point, DONEQ and Q
+# follow DONE by a fixed delay.
 # A cycle listed in bubble, counted in dones from 0, drops the capture of tap 2.
 proc write_line {path launch t_d capture dones args} {
     set options [dict merge {tend 3.2e-9 delay 250e-12 bubble {}} $args]
