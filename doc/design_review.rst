@@ -419,4 +419,5 @@ ce292db" is the clean-clone CI run of that commit, "corners ce292db" is
      - With mismatch, capture latches stayed set or clear at ss_cold; near TEND they settled late.
      - high
      - Keeper switched off by DONE and STROBE; full-swing strobe. Late settling open.
-     - capture_clear, capture_set, keeper_on; latency_band, inputs_by_tend (pending).
+     - capture_clear, capture_set, keeper_on; latency_band, inputs_by_tend,
+       flow_setup, tend_to_output (pending).

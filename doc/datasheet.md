@@ -137,12 +137,13 @@ at the deadline, a latch caught between levels, is the subject of the next secti
 | Hold after the CLK fall | 0.16 ns | 0.64 ns (SIGN falls first) | ff_cold | extracted core, tree of commit 09ed383 |
 | CLK to SIGN_O, MAG and VALID settled (latency row), 1 mV and zero | 5 ns | 4.55 ns (4.30 ns at ss_cold) | ss_hot | CLK to TEND and the decode from Q, CI run 7d31d8e |
 
-The routed encoder meets its part with the flow's own constraints (flow/constraint.sdc). TEND is a
-clock of CLK's period whose source latency runs from 1.4 ns to 3.5 ns after the CLK rise, SIGN
-settles by it and Q and the captured DONE 0.33 ns after it, and the outputs are due 0.2 ns before
-the CLK fall and held 0.16 ns after it, at the slow and fast Liberty corners with a 5 % derate.
-With the latch outputs that late the set-up slack is -0.206 ns, so the encoder's part is missed
-for a decision just before TEND; with them at TEND it is 0.124 ns. ss_cold has no Liberty,
+The routed encoder is timed with the flow's own constraints (flow/constraint.sdc) and the latch
+outputs' late arrival (flow/final.tcl). TEND is a clock of CLK's period whose source latency runs
+from 1.4 ns to 3.5 ns after the CLK rise, SIGN settles by it and Q and the captured DONE 0.33 ns
+after it, and the outputs are due 0.2 ns before the CLK fall and held 0.16 ns after it, at the
+slow and fast Liberty corners with a 5 % derate. With the latch outputs that late the set-up slack
+is -0.206 ns, so the encoder's part is missed for a decision just before TEND; with them at TEND
+it is 0.124 ns. ss_cold has no Liberty,
 so the slow figure is scaled by 1.0112, the ratio of a chain of the routed encoder's own cells
 simulated at ss_cold and ss_hot from the kit's cell netlists (benches/cell_ratio.tcl).
 
